@@ -25,6 +25,7 @@ GAIN_NOMINAL = 600e6
 TRIM_NOMINAL = 16
 
 # Sequence, in seconds
+T_SYNC = 60e-9
 T_RELEASE = 105e-9
 T_RESTART = 110e-9
 T_CLOSE = 115e-9
@@ -109,6 +110,8 @@ def level(bit, vdd):
 def run_ngspice(deck, folder, name):
     """Run one deck in its own folder, one thread, and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
+    # The kit's models take W as the total width of all fingers only in this mode
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     started = time.time()
@@ -264,7 +267,9 @@ def loop_deck(header, includes, vdd, setup, shift, stop, closed, waveform, fine_
         lines += kit_buffer(name, level(bit, vdd), name)
     edge = 0.2e-9
     lines += kit_buffer("preset_mid", f"pwl(0 {vdd} {T_RELEASE} {vdd} {T_RELEASE + edge} 0)", "preset_mid")
-    lines += kit_buffer("sync", f"pwl(0 {vdd} {T_RELEASE} {vdd} {T_RELEASE + edge} 0)", "sync")
+    # Let the divider run before the hold, so that it stops in a known state
+    lines += kit_buffer("sync", f"pwl(0 0 {T_SYNC} 0 {T_SYNC + edge} {vdd} {T_RELEASE} {vdd} {T_RELEASE + edge} 0)",
+                        "sync")
     if closed:
         lines += kit_buffer("hold", f"pwl(0 {vdd} {T_CLOSE} {vdd} {T_CLOSE + edge} 0)", "hold")
     else:
@@ -296,7 +301,7 @@ def loop_deck(header, includes, vdd, setup, shift, stop, closed, waveform, fine_
         "set numdgt=15",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option method=trap",
+        "option method=trap klu",
         "save v(xcore.ref_pfd) v(div_clk) v(clk_out) v(xcore.vctrl) i(vdd)",
         f"tran 20p {stop:.6e} 0 20p",
         f"wrdata {waveform} v(xcore.ref_pfd) v(div_clk) v(clk_out) v(xcore.vctrl) i(vdd)",
@@ -349,7 +354,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--behavioural", default="", help="comma-separated cells to replace by stand-ins")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--settle-us", type=float, default=4.0, help="closed-loop time after the loop closes")
+    parser.add_argument("--settle-us", type=float, default=2.5, help="closed-loop time after the loop closes")
     args = parser.parse_args()
     args.behavioural = [cell for cell in args.behavioural.split(",") if cell]
     unknown = set(args.behavioural) - set(CELLS) - {"divider"}

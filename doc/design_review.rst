@@ -96,3 +96,50 @@ First review
      - Loss of lock shows on the sticky bit, and auto_recal or the bring-up code recalibrates. See also case 1 of
        the second review.
      - Pending: model case with temperature moving over the whole range
+
+Second review
+-------------
+
+The second review worked four more cases through the plan and the specification. Each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Calibrated at -40 C with the target 10 % from the band's centre, an uncompensated starved ring drifts far
+       more than the 5 % left as the die heats to 125 C. vctrl reaches the end of its window, lock drops and
+       the core clock stops until a recalibration ends.
+     - Loss of the core clock in operation
+     - One band and trim code must hold lock over the whole temperature and supply range. The ring's fixed
+       starving current comes from a Vgs-referenced source whose temperature slope cancels that of the vctrl
+       follower.
+     - ``benches/blocks/ring_vco.sp`` at a fixed band and vctrl over -40, 27 and 125 C and 1.71 to 1.89 V;
+       pending: a bench that calibrates at each extreme and moves to the other
+   * - 2
+     - The spur row can pass on schematics, because the loop bench runs the xschem netlists and nothing extracts
+       the drawn PFD and pump. An LVS error or a few fC of layout imbalance in the pump would not show.
+     - Spur row met on the wrong netlist
+     - The loop bench prints ``spur_dbc`` only when the PFD and pump netlists are extracted layouts, and
+       ``spur_schematic_dbc`` otherwise, so the row fails until the layout exists.
+     - Loop bench; pending: a configuration of kind analog for pfd and charge_pump with a layout fault
+   * - 3
+     - The final band must count within 4 of 32 (plus or minus 12.5 %) while a band covers plus or minus 15 %, so
+       a fast corner at N = 12 or ss at -40 C with N = 20 ends in cal_fail although the range rows pass. Band 000
+       is never counted.
+     - Calibration fails where the range rows pass
+     - A band is accepted when the trim counts bracket the target (c1 <= 256 <= c2), and band 000 is counted
+       whenever it is the search result. The rule is in the datasheet's calibration section.
+     - Pending: logic bench with the target at each band's ends
+   * - 4
+     - The model takes one average gain per band, so bw_mhz returns the trim's own 2 MHz, while a curved band
+       locks where its slope is lower (1.2 MHz against 1.4 MHz in the worked case).
+     - Bandwidth row met by construction
+     - The model takes each band's simulated frequency against vctrl, the trim counts come from that curve, and
+       bw_mhz and pm_deg use the slope at the lock voltage for each N.
+     - Pending: phase-domain model

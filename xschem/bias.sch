@@ -387,3 +387,12 @@ C {devices/lab_pin.sym} 1200 2070 0 0 {name=l177 lab=ladder_30}
 C {devices/lab_pin.sym} 1200 2130 0 0 {name=l178 lab=ladder_29}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l179 lab=vss}
 T {267 ohm unit, 8 kohm ladder} 1250 2140 0 0 0.2 0.2 {}
+T {Wire estimates} 3120 -280 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3120 -200 0 0 {name=Cwire_pgate value=10f}
+C {devices/lab_pin.sym} 3120 -230 0 0 {name=lwire_pgate_a lab=pgate}
+C {devices/lab_pin.sym} 3120 -170 0 0 {name=lwire_pgate_b lab=vss}
+T {wire estimate, mirror gate line to the iref and ibias outputs, about 100 um} 3150 -210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3120 -80 0 0 {name=Cwire_ngate value=5f}
+C {devices/lab_pin.sym} 3120 -110 0 0 {name=lwire_ngate_a lab=ngate}
+C {devices/lab_pin.sym} 3120 -50 0 0 {name=lwire_ngate_b lab=vss}
+T {wire estimate, about 50 um} 3150 -90 0 0 0.2 0.2 {}

@@ -56,7 +56,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 2000 100 0 0 {name=MPnandup1 L=0.15 W=2 body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {drives the 3 Icp up switch} 2040 80 0 0 0.2 0.2 {}
+T {pull-up of the boost up gate} 2040 80 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 70 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l14 lab=up}
 C {devices/lab_pin.sym} 2020 130 0 0 {name=l15 lab=up_boost_b}
@@ -64,7 +64,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 2500 100 0 0 {name=MPnandup2 L=0.15 W=2 body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {drives the 3 Icp up switch} 2540 80 0 0 0.2 0.2 {}
+T {pull-up of the boost up gate} 2540 80 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2520 70 0 0 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 2480 100 0 0 {name=l17 lab=boost}
 C {devices/lab_pin.sym} 2520 130 0 0 {name=l18 lab=up_boost_b}
@@ -72,7 +72,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 0 350 0 0 {name=MNnandup1 L=0.15 W=1 body=vss nf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {stacked pair, fast fall into the boost switch} 40 330 0 0 0.2 0.2 {}
+T {weak stacked pull-down, sets the boost up delay} 40 330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l19 lab=up_boost_b}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l20 lab=up}
 C {devices/lab_pin.sym} 20 380 0 0 {name=l21 lab=nand_mid}
@@ -80,7 +80,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 500 350 0 0 {name=MNnandup2 L=0.15 W=1 body=vss 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {stacked pair, fast fall into the boost switch} 540 330 0 0 0.2 0.2 {}
+T {weak stacked pull-down, sets the boost up delay} 540 330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 320 0 0 {name=l22 lab=nand_mid}
 C {devices/lab_pin.sym} 480 350 0 0 {name=l23 lab=boost}
 C {devices/lab_pin.sym} 520 380 0 0 {name=l24 lab=vss}
@@ -104,7 +104,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 2000 350 0 0 {name=MPnordn1 L=0.15 W=12 body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {stacked pair, fast rise into the boost switch} 2040 330 0 0 0.2 0.2 {}
+T {strong stacked pull-up, sets the boost down delay} 2040 330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 320 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1980 350 0 0 {name=l32 lab=boost_b}
 C {devices/lab_pin.sym} 2020 380 0 0 {name=l33 lab=nor_mid}
@@ -112,7 +112,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 2500 350 0 0 {name=MPnordn2 L=0.15 W=12 body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {stacked pair, fast rise into the boost switch} 2540 330 0 0 0.2 0.2 {}
+T {strong stacked pull-up, sets the boost down delay} 2540 330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2520 320 0 0 {name=l34 lab=nor_mid}
 C {devices/lab_pin.sym} 2480 350 0 0 {name=l35 lab=dnb}
 C {devices/lab_pin.sym} 2520 380 0 0 {name=l36 lab=dn_boost}
@@ -120,7 +120,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 0 600 0 0 {name=MNnordn1 L=0.15 W=1 body=vss nf=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {drives the 3 Icp down switch} 40 580 0 0 0.2 0.2 {}
+T {pull-down of the boost down gate} 40 580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l37 lab=dn_boost}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l38 lab=dnb}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l39 lab=vss}
@@ -128,7 +128,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 500 600 0 0 {name=MNnordn2 L=0.15 W=1 body=vss n
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {drives the 3 Icp down switch} 540 580 0 0 0.2 0.2 {}
+T {pull-down of the boost down gate} 540 580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 570 0 0 {name=l40 lab=dn_boost}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l41 lab=boost_b}
 C {devices/lab_pin.sym} 520 630 0 0 {name=l42 lab=vss}
@@ -448,7 +448,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 2500 2100 0 0 {name=MPboostswitch L=0.15 W=10.5 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {balances the boost charge} 2540 2080 0 0 0.2 0.2 {}
+T {3 times the normal switch, same drop} 2540 2080 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2520 2070 0 0 {name=l160 lab=vdd}
 C {devices/lab_pin.sym} 2480 2100 0 0 {name=l161 lab=up_boost_b}
 C {devices/lab_pin.sym} 2520 2130 0 0 {name=l162 lab=boost_up_source}
@@ -472,7 +472,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1000 2350 0 0 {name=MNboostswitch L=0.15 W=15 bo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {balances the boost charge} 1040 2330 0 0 0.2 0.2 {}
+T {3 times the normal switch, same drop} 1040 2330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 2320 0 0 {name=l169 lab=boost_down_source}
 C {devices/lab_pin.sym} 980 2350 0 0 {name=l170 lab=dn_boost}
 C {devices/lab_pin.sym} 1020 2380 0 0 {name=l171 lab=vss}
@@ -513,3 +513,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2600 0 0 {name=Cnboost model=cap_mim_m3_1
 T {holds the boost gate while its sources switch} 2040 2580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 2570 0 0 {name=l187 lab=nbias_boost}
 C {devices/lab_pin.sym} 2000 2630 0 0 {name=l188 lab=vss}
+T {Wire estimates} 2820 -380 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2820 -300 0 0 {name=Cwire_pbias value=10f}
+C {devices/lab_pin.sym} 2820 -330 0 0 {name=lwire_pbias_a lab=pbias}
+C {devices/lab_pin.sym} 2820 -270 0 0 {name=lwire_pbias_b lab=vss}
+T {wire estimate, bias line along the up legs, about 100 um} 2850 -310 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2820 -180 0 0 {name=Cwire_nbias value=10f}
+C {devices/lab_pin.sym} 2820 -210 0 0 {name=lwire_nbias_a lab=nbias}
+C {devices/lab_pin.sym} 2820 -150 0 0 {name=lwire_nbias_b lab=vss}
+T {wire estimate, bias line along the down legs, about 100 um} 2850 -190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2820 -60 0 0 {name=Cwire_bias_gate value=5f}
+C {devices/lab_pin.sym} 2820 -90 0 0 {name=lwire_bias_gate_a lab=bias_gate}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=lwire_bias_gate_b lab=vss}
+T {wire estimate, about 50 um} 2850 -70 0 0 0.2 0.2 {}

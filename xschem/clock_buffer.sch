@@ -497,3 +497,12 @@ T {160 fF of spine in 100 ps} 1640 1850 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 1890 0 0 {name=l178 lab=clk_out}
 C {devices/lab_pin.sym} 1580 1920 0 0 {name=l179 lab=gated_drive_bar}
 C {devices/lab_pin.sym} 1620 1950 0 0 {name=l180 lab=vss}
+T {Wire estimates} 2560 -280 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2560 -200 0 0 {name=Cwire_clock value=4f}
+C {devices/lab_pin.sym} 2560 -230 0 0 {name=lwire_clock_a lab=clock}
+C {devices/lab_pin.sym} 2560 -170 0 0 {name=lwire_clock_b lab=vss}
+T {wire estimate, clock line to the flops and gate, about 40 um} 2590 -210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2560 -80 0 0 {name=Cwire_clock_bar value=3f}
+C {devices/lab_pin.sym} 2560 -110 0 0 {name=lwire_clock_bar_a lab=clock_bar}
+C {devices/lab_pin.sym} 2560 -50 0 0 {name=lwire_clock_bar_b lab=vss}
+T {wire estimate, about 30 um} 2590 -90 0 0 0.2 0.2 {}

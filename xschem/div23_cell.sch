@@ -287,3 +287,12 @@ T {long and weak, holds a stopped clock} 2130 1580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2100 1570 0 0 {name=l100 lab=mb}
 C {devices/lab_pin.sym} 2060 1600 0 0 {name=l101 lab=mod_out}
 C {devices/lab_pin.sym} 2100 1630 0 0 {name=l102 lab=vss}
+T {Wire estimates} 2920 -280 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2920 -200 0 0 {name=Cwire_in value=2f}
+C {devices/lab_pin.sym} 2920 -230 0 0 {name=lwire_in_a lab=in}
+C {devices/lab_pin.sym} 2920 -170 0 0 {name=lwire_in_b lab=vss}
+T {wire estimate, clock line inside the cell, about 20 um} 2950 -210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2920 -80 0 0 {name=Cwire_qb value=2f}
+C {devices/lab_pin.sym} 2920 -110 0 0 {name=lwire_qb_a lab=qb}
+C {devices/lab_pin.sym} 2920 -50 0 0 {name=lwire_qb_b lab=vss}
+T {wire estimate, about 20 um} 2950 -90 0 0 0.2 0.2 {}

@@ -257,3 +257,12 @@ C {devices/lab_pin.sym} 2020 1170 0 0 {name=l98 lab=high_b}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l100 lab=preset_high}
 T {2x nmos for a mid-rail threshold} 2050 1240 0 0 0.2 0.2 {}
+T {Wire estimates} 3120 -280 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3120 -200 0 0 {name=Cwire_plate value=20f}
+C {devices/lab_pin.sym} 3120 -230 0 0 {name=lwire_plate_a lab=plate}
+C {devices/lab_pin.sym} 3120 -170 0 0 {name=lwire_plate_b lab=vss}
+T {wire estimate, C1 top plate across the MIM array, about 200 um of met4} 3150 -210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3120 -80 0 0 {name=Cwire_vctrl value=10f}
+C {devices/lab_pin.sym} 3120 -110 0 0 {name=lwire_vctrl_a lab=vctrl}
+C {devices/lab_pin.sym} 3120 -50 0 0 {name=lwire_vctrl_b lab=vss}
+T {wire estimate, control line to R1, R1b and the presets, about 100 um} 3150 -90 0 0 0.2 0.2 {}

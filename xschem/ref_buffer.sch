@@ -104,3 +104,8 @@ C {devices/lab_pin.sym} 1280 80 0 0 {name=l28 sel=true lab=ref_clk}
 C {devices/lab_pin.sym} 1280 140 0 0 {name=l29 sel=true lab=vss}
 C {devices/lab_pin.sym} 1240 110 0 0 {name=l30 sel=true lab=schmitt}
 T {drives a clock buffer and 20 fF} 1305 95 0 0 0.2 0.2 {}
+T {Wire estimates} 1580 -280 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1580 -200 0 0 {name=Cwire_schmitt value=2f}
+C {devices/lab_pin.sym} 1580 -230 0 0 {name=lwire_schmitt_a lab=schmitt}
+C {devices/lab_pin.sym} 1580 -170 0 0 {name=lwire_schmitt_b lab=vss}
+T {wire estimate, trigger output to both branches, about 20 um} 1610 -210 0 0 0.2 0.2 {}

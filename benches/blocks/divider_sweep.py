@@ -10,6 +10,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 def deck(corner, frequency, ratio):
@@ -43,6 +44,10 @@ def run(corner, frequency, ratio):
     """Run one deck in its own folder and return its figures."""
     folder = os.path.join(ROOT, "build", "divider", corner, f"f{frequency / 1e6:.0f}_n{ratio}")
     os.makedirs(folder, exist_ok=True)
+
+    # Start ngspice in the kit's mode, which it needs for multi-finger widths
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
     with open(os.path.join(folder, "divider.sp"), "w") as handle:
         handle.write(deck(corner, frequency, ratio))
     result = subprocess.run(["ngspice", "-b", "divider.sp"], cwd=folder, capture_output=True, text=True)

@@ -16,6 +16,7 @@ CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
 BANDS = range(8)
 VCTRL = [round(0.5 + 0.1 * i, 1) for i in range(8)]
 WINDOW = (0.6, 1.1)
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 def fail(message):
@@ -38,6 +39,10 @@ def header_text(corner, temp=None, vdd=None):
 def run_point(folder, header, band, vctrl):
     """Run the deck once in its own folder and return (freq_mhz, power_mw)."""
     os.makedirs(folder, exist_ok=True)
+
+    # Start ngspice in the kit's mode, which it needs for multi-finger widths
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
     with open(os.path.join(folder, "header.spice"), "w") as handle:
         handle.write(header)
     deck = open(DECK).read()

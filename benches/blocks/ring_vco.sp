@@ -41,22 +41,27 @@ cwire out 0 5f
 .options method=trap
 .control
 set num_threads=1
-tran 10p 50n 0 10p
+tran 10p 70n 0 10p
 
-* measure six periods after start-up
+* measure six periods after the bias settles
+* nbias starts from 0 V at enable and takes about 25 ns to settle at tt.
 let vhalf = 0.5 * v(vdd)[0]
+let settle = 30e-9
 let t_stop = 0
-meas tran t_stop when v(out)=vhalf rise=8 td=8n
+meas tran t_stop when v(out)=vhalf rise=8 td=settle
 
 * rerun slow rings longer with a coarser step
 * A miss of the first t_stop is expected for slow rings, so the sweep script only
-* checks the measures after the marker line.
+* checks the measures after the marker line. Vectors of the first run are not seen
+* in the second run's plot, so vhalf and settle are set again.
 if t_stop = 0
-  tran 20p 150n 0 20p
-  meas tran t_stop when v(out)=vhalf rise=8 td=8n
+  tran 20p 250n 0 20p
+  let vhalf = 0.5 * v(vdd)[0]
+  let settle = 100e-9
+  meas tran t_stop when v(out)=vhalf rise=8 td=settle
 end
 echo final measures
-meas tran t_start when v(out)=vhalf rise=2 td=8n
+meas tran t_start when v(out)=vhalf rise=2 td=settle
 meas tran t_fall when v(out)=vhalf fall=1 td=t_start
 meas tran supply_avg avg i(vsupply) from=t_start to=t_stop
 meas tran out_high max v(out) from=t_start to=t_stop

@@ -6,6 +6,6 @@ turns a current change into less than half that frequency change. Shortening the
 worse, because the wide starving devices then dump their drain charge into the output on every edge and set the
 edge rate themselves.
 
-The fix keeps the inverters at 0.3 um and makes the vctrl follower carry most of the current (R2 = 3.1 kohm
-against R1 = 14.3 kohm for the fixed part). The current then more than doubles over the window and each band
-tunes by about +-17 % at tt.
+The inverters stay at 0.3 um, and the vctrl follower now carries most of the current (R2 = 5.3 kohm against
+R1 = 37 kohm for the fixed part). The current then more than doubles over the window and each band tunes by
+about +-20 % at tt.

@@ -25,11 +25,12 @@ GAIN_NOMINAL = 600e6
 TRIM_NOMINAL = 16
 
 # Sequence, in seconds
-T_SYNC = 60e-9
-T_RELEASE = 105e-9
-T_RESTART = 110e-9
-T_CLOSE = 115e-9
-T_FIRST = 130e-9
+T_RAMP = 20e-9
+T_SYNC = 100e-9
+T_RELEASE = 145e-9
+T_RESTART = 150e-9
+T_CLOSE = 155e-9
+T_FIRST = 170e-9
 BOOST_CYCLES = 64
 PHASE_ERROR = 2e-9
 LOCK_CYCLES = 20
@@ -87,13 +88,14 @@ def drawn(cells):
     return True
 
 
-def preamble(title, header, includes, vdd):
+def preamble(title, header, includes, vdd, ramp=False):
     lines = [title, f'.include "{header}"']
     lines += [f'.include "{path}"' for path in includes]
     lines.append(f'.include "{KIT_CELLS}"')
     lines.append(f".param divider_n={N}")
-    lines.append(f"vdd vdd 0 {vdd}")
-    lines.append(f"vbench vbench 0 {vdd}")
+    supply = f"pwl(0 0 {T_RAMP} {vdd})" if ramp else f"{vdd}"
+    lines.append(f"vdd vdd 0 {supply}")
+    lines.append(f"vbench vbench 0 {supply}")
     return lines
 
 
@@ -161,10 +163,10 @@ def ring_deck(header, includes, vdd, band, tap):
         ".control",
         "set num_threads=1",
         "option method=trap",
-        "tran 5p 70n",
-        f"meas tran t_first when v(div_in)={vdd / 2} rise=10",
-        f"meas tran t_last when v(div_in)={vdd / 2} rise=30",
-        "let freq_hz = 20/(t_last - t_first)",
+        "tran 5p 80n",
+        f"meas tran t_first when v(div_in)={vdd / 2} rise=5",
+        f"meas tran t_last when v(div_in)={vdd / 2} rise=15",
+        "let freq_hz = 10/(t_last - t_first)",
         "meas tran v_ctrl avg v(vctrl) from=20n to=60n",
         "print freq_hz v_ctrl",
         ".endc",
@@ -205,13 +207,23 @@ def characterise(header, includes, vdd, folder):
         pump[side] = read_values(text, ["icp_a", "vmid_v", "vlow_v", "vhigh_v"])
     taps = pump["up"]
 
+    # Search the bands as the calibration does, then try the faster neighbour
     target = N * F_REF
     bands = {}
-    for band in range(8):
-        text = run_ngspice(ring_deck(header, includes, vdd, band, "vmid"), folder, f"ring_band{band}")
-        bands[band] = read_values(text, ["freq_hz"])["freq_hz"]
-        log(f"band {band} at vmid: {bands[band] / 1e6:.1f} MHz")
-    band = min(bands, key=lambda key: abs(bands[key] - target))
+
+    def frequency(band):
+        if band not in bands:
+            text = run_ngspice(ring_deck(header, includes, vdd, band, "vmid"), folder, f"ring_band{band}")
+            bands[band] = read_values(text, ["freq_hz"])["freq_hz"]
+            log(f"band {band} at vmid: {bands[band] / 1e6:.1f} MHz")
+        return bands[band]
+
+    band = 0
+    for bit in (4, 2, 1):
+        if frequency(band | bit) < target:
+            band |= bit
+    if band < 7 and abs(frequency(band + 1) - target) < abs(frequency(band) - target):
+        band += 1
 
     ends = {}
     for tap in ("vlow", "vhigh"):
@@ -247,7 +259,7 @@ def reference_pwl(vdd, shift, stop):
 
 
 def loop_deck(header, includes, vdd, setup, shift, stop, closed, waveform, fine_from):
-    lines = preamble(f"soncorepll closed loop at N = {N}", header, includes, vdd)
+    lines = preamble(f"soncorepll closed loop at N = {N}", header, includes, vdd, ramp=True)
     band_bits = [(setup["band"] >> bit) & 1 for bit in (2, 1, 0)]
     trim_bits = [(setup["trim"] >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     n_bits = [(N >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
@@ -295,7 +307,8 @@ def loop_deck(header, includes, vdd, setup, shift, stop, closed, waveform, fine_
         lines += [f"vfine fine 0 pulse(0 1m {fine_from:.6e} 5p 5p 0 10p)", "rfine fine 0 1meg"]
 
     lines += [
-        ".ic v(xcore.vco_out)=0",
+        # Start from a supply ramp, since the operating point of the whole loop does not converge at ff
+        f".ic v(xcore.vctrl)={setup['vmid']:.4f} v(xcore.xfilter.plate)={setup['vmid']:.4f} v(xcore.xvco.ring1)=0",
         ".control",
         "set num_threads=1",
         "set numdgt=15",
@@ -303,7 +316,7 @@ def loop_deck(header, includes, vdd, setup, shift, stop, closed, waveform, fine_
         "set wr_vecnames",
         "option method=trap klu",
         "save v(xcore.ref_pfd) v(div_clk) v(clk_out) v(xcore.vctrl) i(vdd)",
-        f"tran 20p {stop:.6e} 0 20p",
+        f"tran 20p {stop:.6e} 0 20p uic",
         f"wrdata {waveform} v(xcore.ref_pfd) v(div_clk) v(clk_out) v(xcore.vctrl) i(vdd)",
         ".endc",
         ".end",
@@ -321,7 +334,8 @@ def initial_error(waves, vdd):
         raise BenchError("no divided edge after the loop closes")
     nearest = ref[abs(ref - fb_first[0]).argmin()]
     if abs(nearest - (T_FIRST + 0.5e-9)) > T_REF / 2:
-        raise BenchError(f"first divided edge at {fb_first[0] * 1e9:.2f} ns is not near the reference edge at 130 ns")
+        raise BenchError(f"first divided edge at {fb_first[0] * 1e9:.2f} ns is not near the reference edge "
+                         f"at {T_FIRST * 1e9:.0f} ns")
     return fb_first[0] - nearest
 
 
@@ -380,6 +394,8 @@ def main():
         print(f"icp_up_ua = {setup['icp_up'] * 1e6:.3f}")
         print(f"icp_dn_ua = {setup['icp_dn'] * 1e6:.3f}")
         print(f"f_vmid_mhz = {setup['bands'][setup['band']] / 1e6:.2f}")
+        print(f"f_vlow_mhz = {setup['f_low'] / 1e6:.2f}")
+        print(f"f_vhigh_mhz = {setup['f_high'] / 1e6:.2f}")
 
         # Find the natural error of the first edge pair, then set it to 2 ns
         stop_open = T_FIRST + 30e-9

@@ -31,15 +31,17 @@ def test_reference_moves_the_other_way_for_a_negative_shift():
 
 
 def test_first_error_is_feedback_minus_reference():
-    time = np.linspace(0, 200e-9, 200001)
+    time = np.linspace(0, 250e-9, 250001)
 
     def square(edges):
         return np.where(np.any([(time >= edge) & (time < edge + 5e-9) for edge in edges], axis=0), 1.8, 0.0)
 
-    ref = [10e-9, 30e-9, 50e-9, 70e-9, 90e-9, 110e-9, 130e-9, 150e-9]
-    waves = {"time": time, "v(xcore.ref_pfd)": square(ref), "v(div_clk)": square([112e-9, 132.3e-9, 152.3e-9])}
+    ref = [loop.T_FIRST - 20e-9 * k for k in range(8, 0, -1)] + [loop.T_FIRST, loop.T_FIRST + 20e-9]
+    late = [loop.T_RESTART + 2e-9, loop.T_FIRST + 2.3e-9, loop.T_FIRST + 22.3e-9]
+    waves = {"time": time, "v(xcore.ref_pfd)": square(ref), "v(div_clk)": square(late)}
     assert loop.initial_error(waves, 1.8) == pytest.approx(2.3e-9, abs=2e-12)
-    waves["v(div_clk)"] = square([112e-9, 128.4e-9, 148.4e-9])
+    early = [loop.T_RESTART + 2e-9, loop.T_FIRST - 1.6e-9, loop.T_FIRST + 18.4e-9]
+    waves["v(div_clk)"] = square(early)
     assert loop.initial_error(waves, 1.8) == pytest.approx(-1.6e-9, abs=2e-12)
 
 

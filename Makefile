@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 HEADERS := $(CORNERS:%=build/header/%.spice)
 
-.PHONY: all netlists headers test lock signoff clean
+.PHONY: all netlists headers test lock signoff plots clean
 
 all: netlists headers
 
@@ -39,3 +39,10 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# Plots committed in doc/img, made from a loop run and a ring sweep
+plots:
+	$(PYTHON) doc/plots/lock_transient.py build/loop/tt/loop.txt doc/img/lock_transient_tt.png \
+		--title "benches/loop.py --corner tt: every leaf cell on transistors (schematic), N = 20"
+	$(PYTHON) doc/plots/tuning_curves.py build/ring_vco/tuning_tt.csv doc/img/tuning_tt.png \
+		--title "benches/blocks/ring_sweep.py tt: ring_vco schematic, ideal 20 uA ibias"

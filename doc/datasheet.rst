@@ -99,9 +99,16 @@ its description.
 5. sync restarts the divider on a reference edge, hold falls and the loop acquires in boost for 64 cycles.
 6. Lock is flagged after 128 cycles with no late pulse and four consecutive 32-cycle counts of exactly 32.
 
-Temperature
------------
+Temperature and supply
+----------------------
 
 One band and trim code must hold lock while the die moves over the whole temperature and supply range. The ring
 takes its fixed starving current from a Vgs-referenced source whose temperature slope cancels that of the
-vctrl follower, so the frequency at a fixed band and vctrl moves by little over -40 to 125 C (see Results).
+vctrl follower. At band 5 and vctrl = 0.9 V the frequency moves by at most 0.7 % from -40 to 125 C at 1.8 V,
+but by about 9 % over 1.71 to 1.89 V (``benches/blocks/ring_sweep.py tt --drift 5 0.9``), so a change of supply
+after calibration is not yet held.
+
+The ring gain is not constant within a band. At the typical corner band 5 falls from about 1200 to about 340 MHz/V
+across the window (``benches/blocks/ring_sweep.py tt``), so the model takes each band's simulated frequency
+against vctrl, derives the trim counts from that curve, and computes the crossover and phase margin from the
+slope at the lock voltage for each N.

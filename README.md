@@ -17,38 +17,46 @@ Acquisition runs boosted (four times the pump current with R1 halved by a switch
 
 ## Results
 
-Every figure below names the run that made it. "Schematic" means the xschem netlists of the leaf cells with
-junction areas and estimated wire loads. No layout is extracted yet.
+Every figure names the run that made it. All come from the xschem netlists of the leaf cells (schematic), with
+junction areas and estimated wire loads. No layout is drawn or extracted yet.
 
-All figures in this table come from `signoff sim signoff/soncorepll.toml loop --corner tt` (the loop bench at
-the typical corner, 1.8 V, 27 C, every leaf cell on transistors from its schematic, N = 20). The figures over the
-slow and fast corners come from the sign-off run of `.ci/run` and are listed in CORNER_NOTE.
+The loop figures come from `python3 benches/loop.py --corner CORNER` at commit 67e8a60, the loop bench that
+`signoff run` calls, with every leaf cell on transistors at N = 20. Each run picks its band and trim from its own
+ring and pump runs as the calibration would, presets vctrl at vmid, closes the loop in boost with a 2.0 ns phase
+error and runs 2.5 us. The figures are taken over the last 20 reference cycles.
 
-| Row of the specification | Limit | Figure | Run |
+| Row of the specification | Limit | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
+| --- | --- | --- | --- | --- |
+| Lock on transistors | locked | locked | locked | locked |
+| Static phase error, locked loop | at most 120 ps | 10.7 ps | 19.0 ps | 14.2 ps |
+| Deterministic TIE, peak to peak | at most 25 ps | 3.3 ps | 4.3 ps | 1.7 ps |
+| Power with the output load | at most 14 mW at tt | 3.26 mW | 2.68 mW | 3.74 mW |
+| Reference spur | at most -32 dBc at ss, extracted PFD and pump | -59.1 dBc | -53.4 dBc | -60.7 dBc |
+
+The spur figures are from the schematics and are not sign-off figures: the spur row is judged only with the PFD
+and pump extracted from their layout, which is not drawn yet. The range, overlap, bandwidth, phase margin,
+jitter, cold start and model agreement rows, the logic, the bring-up code and the flow are not built yet and stand
+in `signoff/pending`, which CI prints at the end of every run, together with the block targets still missed.
+
+| Loop bench run | tt | ss | ff |
 | --- | --- | --- | --- |
-| Lock on transistors at typical (locked) | 1 | 1 | loop bench, tt, schematic |
-| Static phase error, locked loop | at most 120 ps | 4.9 ps | loop bench, tt, schematic |
-| Deterministic TIE, peak to peak over the last 20 reference cycles | at most 25 ps | 3.1 ps | loop bench, tt, schematic |
-| Power of the locked loop with its output load | at most 14 mW | 3.27 mW | loop bench, tt, schematic |
-| Reference spur | at most -32 dBc at ss, extracted PFD and pump | -60.5 dBc on schematics at tt (not a sign-off figure) | loop bench, tt, schematic |
-| Range, overlap, bandwidth, phase margin, jitter, cold start, model agreement, logic, flow | see `signoff/pending` | not built yet | none |
+| Band and trim chosen | 5, 14 | 7, 18 | 3, 10 |
+| Ring gain between the vlow and vhigh taps | 703 MHz/V | 566 MHz/V | 873 MHz/V |
+| Pump current up and down at trim 16 | 31.7, 31.8 uA | 25.3, 25.3 uA | 39.7, 39.8 uA |
+| Worst edge error and drift, last 20 cycles | 11.9 ps, 1.6 ps | 20.2 ps, 3.2 ps | 15.2 ps, 1.7 ps |
+| CPU time of the lock run | 22.3 min | 18.8 min | 25.5 min |
+| CPU time of the whole loop bench | 25.3 min | 21.6 min | 28.7 min |
 
-The run started from band 5 and trim 14, chosen from the bench's own ring and pump runs as the calibration would
-(ring gain 710 MHz/V between the vlow and vhigh taps, pump 31.7 uA up and 31.8 uA down at trim 16), with vctrl
-preset at vmid (933 MHz) and a 2.0 ns initial phase error. It locked within about 1.8 us of closing the loop
-(`doc/img/lock_transient_tt.png`). Over the last 20 reference cycles every divided edge lay within 5.2 ps of its
-reference edge and the phase error moved by 1.5 ps.
-
-| Time | Figure | Run |
-| --- | --- | --- |
-| CPU time of the lock run | 23.5 min | loop bench, tt |
-| CPU time of the whole loop bench | 29.0 min | loop bench, tt |
-| Wall time of CI | CI_TIME | `.ci/run` on an 8-core machine |
+The three runs ran side by side on an 8-core machine that was also running other simulations. The wall time of
+CI is printed on the last line of `.ci/run`. The block figures at five corners are in `doc/blocks.rst`, the
+bring-up of the loop from behavioural stand-ins in `doc/loop_bringup.rst`, and the design review in
+`doc/design_review.rst`.
 
 ![Lock transient at the typical corner](doc/img/lock_transient_tt.png)
 
-Figures not met yet, and every part of the specification not built yet, are listed in `signoff/pending`, which
-CI prints at the end of every run.
+![Ring tuning curves at the typical corner](doc/img/tuning_tt.png)
+
+The plots are made by `make plots` (`doc/plots/*.py`) from a loop run and a ring sweep.
 
 ## Sign-off
 

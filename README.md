@@ -21,9 +21,11 @@ Every figure names the run that made it. All come from the xschem netlists of th
 junction areas and estimated wire loads. No layout is drawn or extracted yet.
 
 The loop figures come from `python3 benches/loop.py --corner CORNER` at commit 67e8a60, the loop bench that
-`signoff run` calls, with every leaf cell on transistors at N = 20. Each run picks its band and trim from its own
-ring and pump runs as the calibration would, presets vctrl at vmid, closes the loop in boost with a 2.0 ns phase
-error and runs 2.5 us. The figures are taken over the last 20 reference cycles.
+`signoff run` calls, with every leaf cell on transistors at N = 20. The sign-off run of `.ci/run` on a fresh clone
+of commit 7e681f7, with the same bench and netlists, gave the same figures to the last printed digit and ended
+`SIGNOFF OPEN`. Each run picks its band and trim from its own ring and pump runs as the calibration would,
+presets vctrl at vmid, closes the loop in boost with a 2.0 ns phase error and runs 2.5 us. The figures are taken
+over the last 20 reference cycles.
 
 | Row of the specification | Limit | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
 | --- | --- | --- | --- | --- |
@@ -46,11 +48,17 @@ in `signoff/pending`, which CI prints at the end of every run, together with the
 | Worst edge error and drift, last 20 cycles | 11.9 ps, 1.6 ps | 20.2 ps, 3.2 ps | 15.2 ps, 1.7 ps |
 | CPU time of the lock run | 22.3 min | 18.8 min | 25.5 min |
 | CPU time of the whole loop bench | 25.3 min | 21.6 min | 28.7 min |
+| CPU time of the lock run in the CI sign-off run | 24.8 min | 23.4 min | 29.7 min |
+| CPU time of the whole loop bench in the CI sign-off run | 28.4 min | 26.9 min | 33.6 min |
 
-The three runs ran side by side on an 8-core machine that was also running other simulations. The wall time of
-CI is printed on the last line of `.ci/run`. The block figures at five corners are in `doc/blocks.rst`, the
-bring-up of the loop from behavioural stand-ins in `doc/loop_bringup.rst`, and the design review in
-`doc/design_review.rst`.
+The three corners run side by side, one ngspice process each, on an 8-core machine. The wall time of `.ci/run`
+on a fresh clone of commit 7e681f7 with an empty HOME was 33 min, almost all of it the loop bench. The lock run
+at ff is over the 25-minute budget of one core. If it passes the bench's 45-minute limit, the two-run form takes
+its place: a settling run with the ring and divider stand-ins of `benches/behavioural` fitted to their block
+benches at that corner, then ten reference cycles on transistors alone, started in lock.
+
+The block figures at five corners are in `doc/blocks.rst`, the bring-up of the loop from behavioural stand-ins
+in `doc/loop_bringup.rst`, and the design review in `doc/design_review.rst`.
 
 ![Lock transient at the typical corner](doc/img/lock_transient_tt.png)
 

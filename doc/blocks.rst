@@ -476,7 +476,7 @@ leakage is measured at 125 C at every corner, with every gate off.
      - 0.54
 
 R1 and R1b meet 14.0 kohm at tt only. At the other corners they follow the kit's res_high_po corner and its
-temperature coefficient, from -16.5 % to +19.8 %, so against the plan's fixed 14.0 kohm those columns miss. R1b
+temperature coefficient, from -16.5 % to +19.8 %, so against a fixed 14.0 kohm target those columns miss. R1b
 stays within 2 % of R1 at every corner. The loop does not depend on that value, because iref is forced across a
 resistor of R1's width and the product Icp R1 stays a resistor ratio times the trim code.
 

@@ -46,3 +46,38 @@ plots:
 		--title "benches/loop.py --corner tt: every leaf cell on transistors (schematic), N = 20"
 	$(PYTHON) doc/plots/tuning_curves.py build/ring_vco/tuning_tt.csv doc/img/tuning_tt.png \
 		--title "benches/blocks/ring_sweep.py tt: ring_vco schematic, ideal 20 uA ibias"
+
+# Trim table KG from the committed corner files
+.PHONY: table
+table:
+	$(PYTHON) -m soncorepll.gentable $(sort $(wildcard soncorepll/corners/*.json))
+
+# Control logic
+LOGIC_RTL := rtl/pll_ctrl.sv rtl/pll_ctrl_count.sv
+VERILATOR ?= verilator
+
+.PHONY: logic lint
+logic: build/logic/libpll_ctrl.so
+
+# Verilate pll_ctrl into a shared library for soncorepll/logic.py
+build/logic/libpll_ctrl.so: $(LOGIC_RTL) rtl/pll_ctrl_table.svh tb/logic_harness.cpp
+	@rm -rf build/logic/obj
+	@mkdir -p build/logic/obj
+	$(VERILATOR) --cc --build -j 2 -Irtl --top-module pll_ctrl -Mdir build/logic/obj -CFLAGS -fPIC $(LOGIC_RTL)
+	$(CXX) -shared -fPIC -O2 -std=c++17 -Ibuild/logic/obj -I$$($(VERILATOR) --getenv VERILATOR_ROOT)/include \
+		-I$$($(VERILATOR) --getenv VERILATOR_ROOT)/include/vltstd -o $@ tb/logic_harness.cpp \
+		-Wl,--whole-archive build/logic/obj/libVpll_ctrl.a build/logic/obj/libverilated.a -Wl,--no-whole-archive \
+		-pthread
+
+lint:
+	$(VERILATOR) --lint-only -Wall -Irtl --top-module pll_ctrl $(LOGIC_RTL)
+
+# Corner figures of the blocks bench for the model, one file a corner
+CORNER_FILES := $(foreach corner,tt ss ff,soncorepll/corners/$(corner).json)
+
+.PHONY: corners
+corners: $(CORNER_FILES)
+
+soncorepll/corners/%.json: benches/blocks.py build/header/%.spice $(NETLISTS) spice/divider.spice spice/soncorepll_core.spice
+	@mkdir -p $(@D)
+	$(PYTHON) benches/blocks.py --corner $* --write $@

@@ -10,7 +10,8 @@ two-run form if the transistor lock run ever exceeds its time.
 Each row below is one run of ``python3 benches/loop.py --corner tt --settle-us 2.5 --behavioural CELLS`` at the
 typical corner, N = 20, from the vmid preset with a 2 ns phase error, boosted for the first 64 reference cycles.
 The figures are over the last 20 reference cycles. The spur is the schematic figure, since the PFD and pump are not
-drawn yet. These runs were made before the estimated wire loads were added inside the cells, and the ring
+drawn yet. That version of the bench took the settling time in microseconds, and its last 21 cycles ran at 20 ps
+rather than 5 ps, as the note "Fine stretch ran at the settling step" records. These runs were made before the estimated wire loads were added inside the cells, and the ring
 schematic changed between the last two rows, so the final figures are those of the sign-off run in the README.
 
 .. list-table::
@@ -69,3 +70,183 @@ schematic changed between the last two rows, so the final figures are those of t
 The stand-in PFD and clock buffer switch through XSPICE bridges with fixed 40 ps edges, which shows as the
 80 ps static phase error and 19 ps of TIE in the first two rows. Those figures describe the stand-ins and not the
 design. The power of the first rows excludes the cells still on stand-ins.
+
+Running the loop bench
+======================
+
+``python3 benches/loop.py --corner CORNER`` calibrates the ring, measures the parts that the model comparison needs,
+and then runs the whole transistor loop at N = 20 with every leaf cell from its schematic. It runs one ngspice
+process at a time in its run folder (``build/loop/CORNER``, or the folder that you give with ``--dir``). Under
+``signoff sim`` it takes the models and netlists that signoff supplies. The netlists are copied into ``netlists/``
+of the run folder before the first run, so that every run of one bench reads the same nodes even while the
+schematics are netlisted again.
+
+Runs of one bench
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run folder
+     - Contents
+     - Largest step
+   * - ``taps``
+     - Operating point of the bias ladder (vlow, vmid, vhigh), and R1, C1, C2 and R1b from the loop filter's
+       admittance at 1 MHz and 100 MHz with boost off and on
+     - none
+   * - ``ring_bandB_mid``, ``ring_bandB_curve``
+     - The ring in band B from an operating point, loaded by the clock buffer, the divider and the spine, with
+       vctrl driven through 1 kohm and 1.52 pF. vctrl is held at vmid, or at five levels from vlow to vhigh, and
+       each level is counted over 16 ns after it has settled
+     - 12 ps
+   * - ``pump``
+     - UP and DN current at the chosen trim for vctrl from 0.55 V to 1.15 V, normal and boosted, each pump with its
+       own bias cell
+     - none
+   * - ``start``
+     - Supply ramp, preset_mid and the divider's sync, up to 152 ns, just before hold falls
+     - 20 ps
+   * - ``open``
+     - From ``start`` with hold kept high, up to the first divided edge after the restart
+     - 20 ps
+   * - ``settle0``, ``settle1``, ...
+     - From ``start``, hold falls with boost and the loop settles, each run continuing the last
+     - 20 ps
+   * - ``fine``
+     - The last three reference cycles
+     - 5 ps
+
+Band and trim come from ``soncorepll.model.calibrate``, the rule that the logic implements. Its count for a band
+and tap is ``floor(f x cycles x 20 ns / 20)``, where f is the frequency of the bench's ring run. Every band and tap
+is simulated once in a bench run. A request for vlow or vhigh runs the band's whole curve, which the model
+comparison uses as well.
+
+A run continues another from the node voltages that ``wrnodev`` writes at its end. The next run includes them as
+``.ic`` lines without ``uic``, so its operating point only solves the device-internal nodes.
+
+Sequence
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Event
+   * - 0 to 20 ns
+     - Supply ramp, with preset_mid, boost and hold asserted
+   * - 100 ns
+     - sync rises, after the divider has run freely for about 80 ns
+   * - 145 ns
+     - sync falls and preset_mid is released
+   * - 150 ns
+     - The divider restarts on this reference edge
+   * - 155 ns
+     - hold falls, so the loop closes in boost
+   * - 170 ns
+     - First compared reference edge (cycle 0)
+   * - Cycle 20
+     - boost falls
+
+The first phase error is the restart's own, which the ``open`` run measures. When it is smaller than 2 ns, the
+reference edges from cycle 0 on are moved so that it becomes 2 ns with the same sign.
+
+The loop settles in chunks. After 56 compared cycles, and then every 8 cycles, the bench applies the lock test to
+the first 17 edges of the window that will be judged, with a drift limit of 15 ps instead of 20 ps to leave room for
+the fine cycles. This test counts divided edges over whole periods centred on the reference edges, so that an
+error close to zero is neither missed nor counted twice. When the edges pass, or after 125 cycles (``--cycles``),
+the last three cycles run at 5 ps. Lock is then judged over the last 20 reference cycles: exactly 20 divided edges, each within 200 ps of its reference edge, and a
+phase error that moves by less than 20 ps. The static phase error, the TIE and the spur are taken over the three
+fine cycles. ``settle_steps_per_cycle`` and ``fine_steps_per_cycle`` give the least number of time steps in one
+1 ns VCO period over the settling and over the fine cycles.
+
+Note that the calibration sequence of the logic keeps boost for 64 cycles, while the bench keeps it for 20, to hold
+the lock run near its time budget. In runs with 64 boosted cycles (``--boost-cycles 64 --cycles 110 --fine-cycles
+3``, schematic netlists of 01:45 UTC) the boosted loop was within 15 ps of its boosted offset by cycle 24 at tt
+and ff, and within 40 ps by cycle 32 at ss. After boost fell the loop needed 22 to 39 more cycles before a
+20-cycle window passed the lock test, because the boosted and the normal loop settle to offsets 60 to 130 ps
+apart. Their settling runs alone took 18.4, 20.3 and 23.3 minutes of CPU time at ss, tt and ff.
+
+Model agreement
+---------------
+
+The bench builds the model's corner from its own figures: the taps, the band's five-point curve, the pump table at
+the trim (normal and boosted), R1, C1, C2 and R1b, and the restart's own error. ``soncorepll.model.acquisition``
+then runs the same sequence from the vctrl and the first phase error of the transistor run, with the same number
+of boosted cycles. ``step_error_pct`` is 100 times the largest difference between the model's and the transistors'
+phase error over the cycles from the close to the end of the run, divided by the largest transistor phase error.
+Both phase errors are taken at the reference edges. ``step_response.txt`` in the run folder holds both.
+
+Results
+-------
+
+The figures below come from ``python3 benches/loop.py --corner CORNER --dir build/loop/CORNER`` started at 02:53
+UTC on the schematic netlists of that time, the three corners side by side with other simulations on the machine
+(load average about 8 on 8 cores). The spur is the schematic figure. No corner passed the lock test, because the
+phase error moved when the step changed to 5 ps, as the note "Ring runs faster at the fine step" records. The TIE,
+static phase error and spur are therefore taken from cycles that had not settled again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, trim (counts c1, c2)
+     - 5, 12 (93, 143)
+     - 7, 12 (110, 158)
+     - 3, 10 (96, 153)
+   * - Ring gain between vlow and vhigh
+     - 819 MHz/V
+     - 833 MHz/V
+     - 892 MHz/V
+   * - Restart's own first error, first error used
+     - 2829 ps, 2830 ps
+     - 295 ps, 2001 ps
+     - 1939 ps, 2003 ps
+   * - Compared cycles run
+     - 80
+     - 96
+     - 64
+   * - Drift over the 16 settled cycles at 20 ps
+     - 10.8 ps
+     - 14.8 ps
+     - 8.4 ps
+   * - Locked, worst error, drift over the last 20 cycles
+     - no, 55.0 ps, 30.2 ps
+     - no, 147.6 ps, 34.5 ps
+     - no, 27.7 ps, 22.0 ps
+   * - Static phase error, three fine cycles
+     - -46.8 ps
+     - -137.8 ps
+     - -23.1 ps
+   * - TIE peak to peak, three fine cycles
+     - 26.6 ps
+     - 31.1 ps
+     - 16.0 ps
+   * - Spur, schematic
+     - -66.3 dBc
+     - -65.2 dBc
+     - -69.3 dBc
+   * - Power
+     - 2.88 mW
+     - 2.43 mW
+     - 3.30 mW
+   * - step_error_pct
+     - 71.2
+     - 84.5
+     - 67.9
+   * - Time points of the lock run
+     - 102988
+     - 116470
+     - 91204
+   * - CPU time of the lock run, of the whole bench
+     - 16.3 min, 18.0 min
+     - 17.1 min, 18.7 min
+     - 16.0 min, 17.7 min
+
+The model settles the first phase error about twice as fast as the transistors. In a run at ss with 64 boosted
+cycles (netlists of 01:45 UTC), compared with ``soncorepll.model.acquisition`` over its settling runs, the
+transistor error fell from 2001 ps to 1135 ps in two cycles and the model's to 33 ps, and the boosted transistor loop settled 111 ps away from its normal offset while the model's boosted and
+normal offsets agree. The pump run gives the boosted DN leg 52 to 68 uA at vmid, close to the UP leg, so the
+difference arises while the loop switches and not in the DC currents that the model takes.

@@ -142,6 +142,11 @@ def _pairs(ref_edges, fb_edges):
     return np.array(indices), np.array(errors)
 
 
+def paired_errors(ref_edges, fb_edges):
+    """Index of each paired reference edge and its phase error (feedback minus reference)."""
+    return _pairs(ref_edges, fb_edges)
+
+
 def phase_errors(ref_edges, fb_edges):
     """Feedback minus reference time of each paired edge (positive: feedback lags)."""
     return _pairs(ref_edges, fb_edges)[1]
@@ -256,3 +261,22 @@ def supply_power(time, current, voltage, start, stop):
     power = np.interp(grid, time, -current * voltage)
     energy = np.sum(np.diff(grid) * (power[1:] + power[:-1]) / 2)
     return float(energy / (stop - start))
+
+
+# Model agreement
+
+def step_error_pct(model_errors, tran_errors):
+    """Largest model-minus-transistor phase error over the largest transistor error, in percent."""
+    try:
+        model = _vector("model_errors", model_errors)
+        tran = _vector("tran_errors", tran_errors)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"phase errors are not numbers: {error}") from error
+    if tran.size == 0:
+        raise MeasurementError("tran_errors is empty")
+    if model.size != tran.size:
+        raise MeasurementError(f"model_errors has {model.size} cycles, tran_errors {tran.size}")
+    scale = float(np.max(np.abs(tran)))
+    if scale == 0:
+        raise MeasurementError("tran_errors are all zero, so no step is seen")
+    return float(100 * np.max(np.abs(model - tran)) / scale)

@@ -14,7 +14,7 @@ xfilter vdd vss vctrl boost preset_low preset_mid preset_high vlow vmid vhigh lo
 
 * Oscillator and clock tree
 xvco vdd vss vctrl ibias band2 band1 band0 enable vco_out ring_vco
-xclock vdd vss vco_out out_enable clk_out div_in clock_buffer
+xclock vdd vss vco_out out_enable enable clk_out div_in clock_buffer
 xdivider vdd vss div_in n4 n3 n2 n1 n0 sync ref_clk div_clk divider
 
 * Bias and preset taps

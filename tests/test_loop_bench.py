@@ -1,6 +1,8 @@
 """Loop bench helpers"""
 
+import math
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -17,40 +19,101 @@ def reference_edges(pwl):
     return times[rising]
 
 
-def test_reference_keeps_its_period_and_moves_after_the_first_compared_edge():
-    edges = reference_edges(loop.reference_pwl(1.8, 2e-9, 400e-9))
-    assert np.allclose(np.diff(edges[:6]), loop.T_REF)
-    moved = edges[edges > loop.T_FIRST - 1e-9]
-    assert moved[0] == pytest.approx(loop.T_FIRST + 2e-9)
-    assert np.allclose(np.diff(moved), loop.T_REF)
+def square(time, edges, width=5e-9):
+    high = np.zeros(time.size, dtype=bool)
+    for edge in edges:
+        high |= (time >= edge) & (time < edge + width)
+    return np.where(high, 1.8, 0.0)
 
 
-def test_reference_moves_the_other_way_for_a_negative_shift():
-    edges = reference_edges(loop.reference_pwl(1.8, -3e-9, 400e-9))
-    assert edges[edges > loop.T_CLOSE][0] == pytest.approx(loop.T_FIRST - 3e-9)
+# Stand-in for soncorepll.model with the shared interface
+class Calibration(types.SimpleNamespace):
+    pass
 
 
-def test_first_error_is_feedback_minus_reference():
-    time = np.linspace(0, 250e-9, 250001)
+def stub_calibrate(count, n):
+    steps = []
 
-    def square(edges):
-        return np.where(np.any([(time >= edge) & (time < edge + 5e-9) for edge in edges], axis=0), 1.8, 0.0)
+    def take(band, tap, cycles):
+        steps.append((band, tap, cycles, count(band, tap, cycles)))
+        return steps[-1][3]
 
-    ref = [loop.T_FIRST - 20e-9 * k for k in range(8, 0, -1)] + [loop.T_FIRST, loop.T_FIRST + 20e-9]
-    late = [loop.T_RESTART + 2e-9, loop.T_FIRST + 2.3e-9, loop.T_FIRST + 22.3e-9]
-    waves = {"time": time, "v(xcore.ref_pfd)": square(ref), "v(div_clk)": square(late)}
-    assert loop.initial_error(waves, 1.8) == pytest.approx(2.3e-9, abs=2e-12)
-    early = [loop.T_RESTART + 2e-9, loop.T_FIRST - 1.6e-9, loop.T_FIRST + 18.4e-9]
-    waves["v(div_clk)"] = square(early)
-    assert loop.initial_error(waves, 1.8) == pytest.approx(-1.6e-9, abs=2e-12)
+    band = 0
+    for bit in (4, 2, 1):
+        if take(band | bit, "mid", 32) <= 32:
+            band |= bit
+    c1, c2 = take(band, "low", 128), take(band, "high", 128)
+    return Calibration(band=band, trim=16, c1=c1, c2=c2, retried=False, fail=None, steps=steps)
 
 
-def test_first_error_fails_without_a_divided_edge():
-    time = np.linspace(0, 200e-9, 2001)
-    waves = {"time": time, "v(xcore.ref_pfd)": np.where(time % 20e-9 < 10e-9, 1.8, 0.0),
-             "v(div_clk)": np.where(time < 100e-9, 1.8 * (time % 20e-9 < 10e-9), 0.0)}
+class StubAcquisition:
+    calls = []
+
+    def __call__(self, corner, band, trim, n=20, phase_error_s=2e-9, vctrl0=None, boost_cycles=64, cycles=125,
+                 ring_scale=1.0):
+        self.calls.append({"corner": corner, "band": band, "trim": trim, "n": n, "phase": phase_error_s,
+                           "vctrl0": vctrl0, "boost_cycles": boost_cycles, "cycles": cycles})
+        return phase_error_s * 0.5 ** np.arange(cycles)
+
+
+def stub_model():
+    return types.SimpleNamespace(
+        calibrate=stub_calibrate, acquisition=StubAcquisition(),
+        Corner=lambda *args, **fields: types.SimpleNamespace(args=args, **fields))
+
+
+# Netlist sources
+
+@pytest.fixture
+def tree(tmp_path, monkeypatch):
+    """A project tree with every netlist that sources() may name."""
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    paths = [loop.COMMON_STAND_IN, loop.DIVIDER, loop.CORE, "build/header/tt.spice"]
+    paths += [path for pair in loop.CELLS.values() for path in pair]
+    for path in paths:
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text("* netlist\n")
+    return tmp_path
+
+
+def test_sources_take_every_cell_from_its_schematic(tree):
+    header, includes = loop.sources("tt")
+    print(f"includes: {includes}")
+    assert header == str(tree / "build/header/tt.spice")
+    expected = [str(tree / schematic) for schematic, _ in loop.CELLS.values()]
+    assert includes == expected + [str(tree / loop.DIVIDER), str(tree / loop.CORE)]
+
+
+def test_sources_swap_named_cells_for_stand_ins(tree):
+    _, includes = loop.sources("tt", ["ring_vco"])
+    assert includes[0] == str(tree / loop.COMMON_STAND_IN)
+    assert str(tree / "benches/behavioural/ring_vco.spice") in includes
+    assert str(tree / "build/xschem/ring_vco.spice") not in includes
+    assert str(tree / "build/xschem/pfd.spice") in includes
+    assert includes[-2:] == [str(tree / loop.DIVIDER), str(tree / loop.CORE)]
+
+
+def test_sources_swap_the_whole_divider_chain(tree):
+    _, includes = loop.sources("tt", ["divider"])
+    assert includes.count(str(tree / "benches/behavioural/divider.spice")) == 1
+    assert str(tree / loop.DIVIDER) not in includes
+    assert not any("div23_cell" in path or "divider_control" in path for path in includes)
+
+
+def test_sources_use_the_signoff_listing(tree, monkeypatch):
+    listing = tree / "cells.spice"
+    listing.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(listing))
+    _, includes = loop.sources("tt")
+    assert includes == [str(listing), str(tree / loop.DIVIDER), str(tree / loop.CORE)]
+
+
+def test_sources_fail_on_a_missing_netlist(tree):
+    (tree / "build/xschem/bias.spice").unlink()
     with pytest.raises(loop.BenchError):
-        loop.initial_error(waves, 1.8)
+        loop.sources("tt")
 
 
 def test_spur_is_given_only_for_extracted_pfd_and_pump(tmp_path, monkeypatch):
@@ -64,3 +127,229 @@ def test_spur_is_given_only_for_extracted_pfd_and_pump(tmp_path, monkeypatch):
     assert loop.drawn(["pfd", "charge_pump"])
     monkeypatch.delenv("SIGNOFF_NETLIST")
     assert not loop.drawn(["pfd", "charge_pump"])
+
+
+# Sources and runs that continue one another
+
+def test_pwl_starts_from_the_value_at_its_start():
+    text = loop.pwl([(0.0, 0.0), (10e-9, 1.0), (20e-9, 1.0), (30e-9, 0.0)], start=5e-9)
+    values = [float(word) for word in text[len("pwl("):-1].split()]
+    assert values[:2] == [0.0, pytest.approx(0.5)]
+    assert values[2::2] == [pytest.approx(5e-9), pytest.approx(15e-9), pytest.approx(25e-9)]
+    assert loop.pwl([(0.0, 0.0), (1e-9, 1.8)], start=2e-9) == "dc 1.8"
+
+
+def test_reference_keeps_its_period_and_moves_after_the_first_compared_edge():
+    edges = reference_edges(loop.reference_pwl(1.8, 2e-9, 400e-9))
+    assert np.allclose(np.diff(edges[:6]), loop.T_REF)
+    moved = edges[edges > loop.T_FIRST - 1e-9]
+    assert moved[0] == pytest.approx(loop.T_FIRST + 2e-9)
+    assert np.allclose(np.diff(moved), loop.T_REF)
+
+
+def test_reference_moves_the_other_way_for_a_negative_shift():
+    edges = reference_edges(loop.reference_pwl(1.8, -3e-9, 400e-9))
+    assert edges[edges > loop.T_CLOSE][0] == pytest.approx(loop.T_FIRST - 3e-9)
+
+
+def test_reference_from_a_later_start_keeps_its_edges():
+    whole = reference_edges(loop.reference_pwl(1.8, -1e-9, 400e-9))
+    later = reference_edges(loop.reference_pwl(1.8, -1e-9, 400e-9, start=loop.T_SPLIT)) + loop.T_SPLIT
+    assert np.allclose(later, whole[whole > loop.T_SPLIT])
+
+
+def test_joined_runs_drop_the_shared_point():
+    first = {"time": np.array([0.0, 1e-9, 2e-9]), "v(a)": np.array([0.0, 1.0, 2.0])}
+    second = {"time": np.array([0.0, 1e-9]), "v(a)": np.array([2.0, 3.0])}
+    joined = loop.join_waves([(0.0, first), (2e-9, second)])
+    assert np.allclose(joined["time"], [0.0, 1e-9, 2e-9, 3e-9])
+    assert np.allclose(joined["v(a)"], [0.0, 1.0, 2.0, 3.0])
+
+
+def test_statistics_are_read_from_the_log():
+    text = "Transient timepoints = 23748\nTransient iterations = 102737\nTransient load time = 151.3\n"
+    stats = loop.statistics(text)
+    assert stats == {"points": 23748, "iterations": 102737, "load_s": 151.3}
+
+
+# Initial phase error
+
+def test_first_error_is_feedback_minus_reference():
+    time = np.linspace(0, 250e-9, 250001)
+    ref = [loop.T_FIRST - 20e-9 * k for k in range(8, 0, -1)] + [loop.T_FIRST, loop.T_FIRST + 20e-9]
+    late = [loop.T_RESTART + 2e-9, loop.T_FIRST + 2.3e-9, loop.T_FIRST + 22.3e-9]
+    waves = {"time": time, "v(xcore.ref_pfd)": square(time, ref), "v(div_clk)": square(time, late)}
+    assert loop.initial_error(waves, 1.8) == pytest.approx(2.3e-9, abs=2e-12)
+    early = [loop.T_RESTART + 2e-9, loop.T_FIRST - 1.6e-9, loop.T_FIRST + 18.4e-9]
+    waves["v(div_clk)"] = square(time, early)
+    assert loop.initial_error(waves, 1.8) == pytest.approx(-1.6e-9, abs=2e-12)
+
+
+def test_first_error_fails_without_a_divided_edge():
+    time = np.linspace(0, 200e-9, 2001)
+    waves = {"time": time, "v(xcore.ref_pfd)": np.where(time % 20e-9 < 10e-9, 1.8, 0.0),
+             "v(div_clk)": np.where(time < 100e-9, 1.8 * (time % 20e-9 < 10e-9), 0.0)}
+    with pytest.raises(loop.BenchError):
+        loop.initial_error(waves, 1.8)
+
+
+@pytest.mark.parametrize("natural, error", [(0.5e-9, 2e-9), (-0.5e-9, -2e-9), (0.0, 2e-9),
+                                            (3e-9, 3e-9), (-2.5e-9, -2.5e-9)])
+def test_initial_error_is_at_least_the_restart_own_and_2_ns(natural, error):
+    assert natural - loop.reference_shift(natural) == pytest.approx(error)
+
+
+# Ring runs and calibration
+
+def test_ring_levels_are_counted_after_they_settle():
+    points, windows, stop = loop.ring_schedule([0.6, 0.8, 1.0])
+    assert windows[0] == (loop.RING_START, loop.RING_START + loop.RING_COUNT)
+    for index, (start, end) in enumerate(windows[1:], start=1):
+        changes = [time for time, level in points if level == [0.6, 0.8, 1.0][index]]
+        assert start - min(changes) == pytest.approx(loop.RING_SETTLE - loop.EDGE)
+        assert end - start == pytest.approx(loop.RING_COUNT)
+    assert stop > windows[-1][1]
+
+
+def test_ring_frequency_and_division():
+    time = np.arange(0, 100e-9, 5e-12)
+    ring = np.arange(0.3e-9, 100e-9, 1e-9)
+    waves = {"time": time, "v(div_in)": 0.9 - 0.9 * np.cos(2 * np.pi * 1e9 * (time - 0.05e-9)),
+             "v(div_clk)": square(time, ring[::20], 10e-9)}
+    frequencies, checked = loop.ring_frequencies(waves, 1.8, [(20e-9, 40e-9), (60e-9, 80e-9)])
+    assert frequencies == [pytest.approx(1e9, rel=1e-6), pytest.approx(1e9, rel=1e-6)]
+    assert checked >= 2
+    waves["v(div_clk)"] = square(time, ring[::19], 9e-9)
+    with pytest.raises(loop.BenchError):
+        loop.ring_frequencies(waves, 1.8, [(20e-9, 40e-9)])
+
+
+def test_counts_run_each_band_and_tap_once():
+    runs = []
+
+    def run(band, levels):
+        runs.append((band, len(levels)))
+        return [1.0e9 + 0.1e9 * (level - 0.8) for level in levels]
+
+    counts = loop.RingCounts(run, {"vlow": 0.6, "vmid": 0.8, "vhigh": 1.0})
+    assert counts(5, "mid", 32) == 32
+    assert counts(5, "mid", 32) == 32
+    assert counts(5, "low", 128) == math.floor(0.98e9 * 128 * 20e-9 / 20)
+    assert counts(5, "high", 128) == math.floor(1.02e9 * 128 * 20e-9 / 20)
+    assert runs == [(5, 1), (5, 5)]
+    assert counts.curves[5][0] == pytest.approx([0.6, 0.7, 0.8, 0.9, 1.0])
+    with pytest.raises(loop.BenchError):
+        counts(5, "top", 32)
+
+
+def test_calibration_takes_band_and_trim_from_the_model(monkeypatch, tmp_path):
+    centres = {band: 0.8e9 + 0.06e9 * band for band in range(8)}
+    monkeypatch.setattr(loop, "load_model", stub_model)
+
+    def fake_run(band, levels):
+        return [centres[band] * (1 + 0.5 * (level - 0.8)) for level in levels]
+
+    monkeypatch.setattr(loop, "RingCounts", lambda run, taps, real=loop.RingCounts: real(fake_run, taps))
+    result, counts = loop.calibrate("header", [], 1.8, {"vlow": 0.6, "vmid": 0.8, "vhigh": 1.0}, tmp_path)
+    print(f"band {result.band}, steps {result.steps}")
+    assert result.band == 3
+    assert result.band in counts.curves
+    assert [step[:2] for step in result.steps[:3]] == [(4, "mid"), (2, "mid"), (3, "mid")]
+
+
+def test_calibration_fails_on_a_model_failure(monkeypatch, tmp_path):
+    model = stub_model()
+    model.calibrate = lambda count, n: Calibration(band=0, trim=16, c1=0, c2=0, retried=True, fail="no_band",
+                                                   steps=[])
+    monkeypatch.setattr(loop, "load_model", lambda: model)
+    with pytest.raises(loop.BenchError, match="no_band"):
+        loop.calibrate("header", [], 1.8, {"vlow": 0.6, "vmid": 0.8, "vhigh": 1.0}, tmp_path)
+
+
+def test_missing_model_fails(monkeypatch):
+    import soncorepll
+    monkeypatch.setitem(sys.modules, "soncorepll.model", None)
+    monkeypatch.delattr(soncorepll, "model", raising=False)
+    with pytest.raises(loop.BenchError):
+        loop.load_model()
+
+
+# Model agreement
+
+def test_model_runs_the_same_sequence():
+    model = stub_model()
+    setup = {"band": 5, "trim": 14, "boost_cycles": 64}
+    errors = loop.model_errors(model, "corner", setup, 0.8, 2e-9, 70)
+    assert errors[:3] == pytest.approx([2e-9, 1e-9, 0.5e-9])
+    assert errors.size == 70
+    assert model.acquisition.calls[-1] == {"corner": "corner", "band": 5, "trim": 14, "n": 20, "phase": 2e-9,
+                                           "vctrl0": 0.8, "boost_cycles": 64, "cycles": 70}
+
+
+def test_transistor_errors_start_at_the_first_compared_edge():
+    time = np.arange(0, 300e-9, 10e-12)
+    ref = np.arange(10e-9, 290e-9, 20e-9)
+    fb = np.concatenate([ref[ref < loop.T_CLOSE], ref[ref > loop.T_CLOSE] + 1e-9])
+    waves = {"time": time, "v(xcore.ref_pfd)": square(time, ref), "v(div_clk)": square(time, fb)}
+    errors = loop.transistor_errors(waves, 1.8)
+    assert errors.size == np.count_nonzero(ref >= loop.T_FIRST)
+    assert np.allclose(errors, 1e-9, atol=20e-12)
+    waves["v(div_clk)"] = square(time, np.delete(fb, -3))
+    with pytest.raises(loop.BenchError):
+        loop.transistor_errors(waves, 1.8)
+
+
+def test_model_corner_holds_the_measured_band():
+    counts = loop.RingCounts(lambda band, levels: [1e9 + level * 1e8 for level in levels],
+                             {"vlow": 0.6, "vmid": 0.8, "vhigh": 1.0})
+    counts(4, "mid", 32)
+    counts(5, "low", 128)
+    pump = {"vctrl": [0.8, 0.9], "trim": [14], "up_a": [[28e-6] * 2], "dn_a": [[28e-6] * 2],
+            "boost_up_a": [[84e-6] * 2], "boost_dn_a": [[84e-6] * 2]}
+    passives = {"r1": 14e3, "c1": 22.8e-12, "c2": 1.52e-12, "r1b": 14e3}
+    corner = loop.model_corner(stub_model(), "tt", 1.8, 27, counts.taps, passives, pump, counts, 5, 0.4e-9)
+    name, vdd, taps, bands, pump_table, filter_values = corner.args
+    assert (name, vdd, filter_values) == ("tt", 1.8, passives)
+    assert list(bands) == [5]
+    assert bands[5][0] == pytest.approx([0.6, 0.7, 0.8, 0.9, 1.0])
+    assert corner.restart_lag_s == 0.4e-9
+
+
+def test_snapshot_copies_netlists_and_their_includes(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt cell a\n.ends\n")
+    listing = tmp_path / "cells.spice"
+    listing.write_text(f'.include "{cell}"\n* note\n')
+    copies = loop.snapshot([listing, cell], tmp_path / "run")
+    print(f"copies: {copies}")
+    assert len(copies) == 2 and all(str(tmp_path / "run/netlists") in path for path in copies)
+    assert Path(copies[0]).read_text() == f'.include "{copies[1]}"\n* note\n'
+    cell.write_text(".subckt cell a b\n.ends\n")
+    assert Path(copies[1]).read_text() == ".subckt cell a\n.ends\n"
+
+
+def ramps(time, edges, width=5e-9, rise=100e-12):
+    """Pulses with linear edges, so that their crossings fall between samples."""
+    value = np.zeros(time.size)
+    for edge in edges:
+        value += np.clip((time - edge) / rise, 0, 1) - np.clip((time - edge - width) / rise, 0, 1)
+    return 1.8 * value
+
+
+@pytest.mark.parametrize("offset, wander, settled", [(50e-12, 0.0, True), (50e-12, 10e-12, True),
+                                                     (50e-12, 30e-12, False), (-5e-12, 12e-12, True),
+                                                     (250e-12, 0.0, False)])
+def test_coarse_lock_leaves_room_for_the_fine_cycles(offset, wander, settled):
+    time = np.arange(0, 1.2e-6, 20e-12)
+    ref = np.arange(10e-9, 1.19e-6, 20e-9)
+    fb = ref + offset + wander * np.clip((ref - 0.8e-6) / 0.36e-6, 0, 1)
+    waves = {"time": time, "v(xcore.ref_pfd)": ramps(time, ref), "v(div_clk)": ramps(time, fb)}
+    result, text = loop.coarse_lock(waves, 1.8, 3)
+    print(f"wander {wander * 1e12:.0f} ps: {text}")
+    assert result == settled
+
+
+def test_coarse_lock_fails_on_a_short_record():
+    time = np.arange(0, 100e-9, 20e-12)
+    waves = {"time": time, "v(xcore.ref_pfd)": ramps(time, [10e-9, 30e-9]), "v(div_clk)": ramps(time, [10e-9])}
+    assert loop.coarse_lock(waves, 1.8, 3)[0] is False

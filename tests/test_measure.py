@@ -14,6 +14,7 @@ from soncorepll.measure import (
     read_waveforms,
     spur_dbc,
     static_phase_error,
+    step_error_pct,
     supply_power,
     tie,
     tie_peak_to_peak,
@@ -375,3 +376,73 @@ def test_read_waveforms_round_trip(tmp_path):
 def test_read_waveforms_rejects_garbled_file(name):
     with pytest.raises(MeasurementError):
         read_waveforms(CASES / name)
+
+
+# Model agreement
+
+def loop_step(bandwidth, cycles=80, period=20e-9, step=2e-9, zeta=0.9):
+    """Phase error of a second-order loop after a phase step, one value a reference cycle."""
+    natural = 2 * np.pi * bandwidth / 2.0
+    damped = natural * math.sqrt(1 - zeta ** 2)
+    time = period * np.arange(cycles)
+    envelope = np.exp(-zeta * natural * time)
+    return step * envelope * (np.cos(damped * time) - zeta * natural / damped * np.sin(damped * time))
+
+
+def test_step_error_known_answer():
+    tran = np.array([2.0, 1.0, 0.5, 0.25]) * 1e-9
+    model = np.array([2.0, 1.2, 0.5, 0.25]) * 1e-9
+    assert step_error_pct(model, tran) == pytest.approx(10.0)
+
+
+def test_step_error_of_equal_responses_is_zero():
+    response = loop_step(2e6)
+    assert step_error_pct(response, response) == 0.0
+
+
+def test_step_error_scales_by_the_transistor_response():
+    small = np.array([1.0, 0.5, 0.0]) * 1e-9
+    large = np.array([2.0, 0.5, 0.0]) * 1e-9
+    assert step_error_pct(small, large) == pytest.approx(50.0)
+    assert step_error_pct(large, small) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("where", [1, 30])
+def test_step_error_takes_the_worst_cycle_in_either_order(where):
+    tran = loop_step(2e6)
+    model = tran.copy()
+    model[where] += 0.3e-9
+    model[50 - where] -= 0.1e-9
+    assert step_error_pct(model, tran) == pytest.approx(15.0)
+    model[where] -= 0.6e-9
+    model[50 - where] += 0.2e-9
+    assert step_error_pct(model, tran) == pytest.approx(15.0)
+
+
+def test_step_error_sees_negative_steps():
+    tran = -loop_step(2e6)
+    model = tran.copy()
+    model[3] -= 0.5e-9
+    assert step_error_pct(model, tran) == pytest.approx(25.0)
+
+
+def test_step_error_fails_twice_the_bandwidth():
+    tran = loop_step(2e6)
+    assert step_error_pct(loop_step(4e6), tran) > 20
+    assert step_error_pct(loop_step(1e6), tran) > 20
+    assert step_error_pct(loop_step(2.1e6), tran) < 20
+
+
+@pytest.mark.parametrize("model, tran", [
+    ([1e-9, None], [1e-9, 0.5e-9]),
+    ([1e-9, 0.5e-9], [1e-9, float("nan")]),
+    ([1e-9, 0.5e-9], [1e-9]),
+    ([], []),
+    ([0.0, 0.0], [0.0, 0.0]),
+    (["1e-9", "late"], [1e-9, 0.5e-9]),
+    ([[1e-9, 0.5e-9]], [[1e-9, 0.5e-9]]),
+    (None, [1e-9, 0.5e-9]),
+])
+def test_step_error_rejects_missing_or_garbled_input(model, tran):
+    with pytest.raises(MeasurementError):
+        step_error_pct(model, tran)

@@ -283,18 +283,18 @@ C {devices/lab_pin.sym} 2400 1230 0 0 {name=l115 lab=ladder_8}
 C {devices/lab_pin.sym} 2380 1200 0 0 {name=l116 lab=vss}
 T {267 ohm unit, 8 kohm ladder} 2450 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 1200 0 0 {name=Rladder_9 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 1170 0 0 {name=l117 lab=ladder_10}
+C {devices/lab_pin.sym} 2800 1170 0 0 {name=l117 lab=vlow}
 C {devices/lab_pin.sym} 2800 1230 0 0 {name=l118 lab=ladder_9}
 C {devices/lab_pin.sym} 2780 1200 0 0 {name=l119 lab=vss}
 T {267 ohm unit, 8 kohm ladder} 2850 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=Rladder_10 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l120 lab=vlow}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=l121 lab=ladder_10}
+C {devices/lab_pin.sym} 0 1470 0 0 {name=l120 lab=ladder_11}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l121 lab=vlow}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=vss}
 T {267 ohm unit, 8 kohm ladder} 50 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=Rladder_11 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l123 lab=ladder_12}
-C {devices/lab_pin.sym} 400 1530 0 0 {name=l124 lab=vlow}
+C {devices/lab_pin.sym} 400 1530 0 0 {name=l124 lab=ladder_11}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l125 lab=vss}
 T {267 ohm unit, 8 kohm ladder} 450 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 1500 0 0 {name=Rladder_12 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
@@ -318,18 +318,18 @@ C {devices/lab_pin.sym} 2000 1530 0 0 {name=l136 lab=ladder_15}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l137 lab=vss}
 T {267 ohm unit, 8 kohm ladder} 2050 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 1500 0 0 {name=Rladder_16 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 1470 0 0 {name=l138 lab=vhigh}
+C {devices/lab_pin.sym} 2400 1470 0 0 {name=l138 lab=ladder_17}
 C {devices/lab_pin.sym} 2400 1530 0 0 {name=l139 lab=ladder_16}
 C {devices/lab_pin.sym} 2380 1500 0 0 {name=l140 lab=vss}
 T {267 ohm unit, 8 kohm ladder} 2450 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 1500 0 0 {name=Rladder_17 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 1470 0 0 {name=l141 lab=ladder_18}
-C {devices/lab_pin.sym} 2800 1530 0 0 {name=l142 lab=vhigh}
+C {devices/lab_pin.sym} 2800 1470 0 0 {name=l141 lab=vhigh}
+C {devices/lab_pin.sym} 2800 1530 0 0 {name=l142 lab=ladder_17}
 C {devices/lab_pin.sym} 2780 1500 0 0 {name=l143 lab=vss}
 T {267 ohm unit, 8 kohm ladder} 2850 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=Rladder_18 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l144 lab=ladder_19}
-C {devices/lab_pin.sym} 0 1830 0 0 {name=l145 lab=ladder_18}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l145 lab=vhigh}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=vss}
 T {267 ohm unit, 8 kohm ladder} 50 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1800 0 0 {name=Rladder_19 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}

@@ -9,8 +9,9 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -160 0 0 {name=p3 lab=in}
 C {devices/ipin.sym} -400 -140 0 0 {name=p4 lab=out_enable}
-C {devices/opin.sym} -400 -120 0 0 {name=p5 lab=clk_out}
-C {devices/opin.sym} -400 -100 0 0 {name=p6 lab=div_in}
+C {devices/ipin.sym} -400 -120 0 0 {name=p7 lab=enable}
+C {devices/opin.sym} -400 -100 0 0 {name=p5 lab=clk_out}
+C {devices/opin.sym} -400 -80 0 0 {name=p6 lab=div_in}
 T {Level restoring input and divider branch} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 0 0 0 {name=MPRestore L=0.15 W=1.7 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,14 +102,14 @@ T {2.2x nmos, even edges} 680 170 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 210 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l32 lab=first_master}
 C {devices/lab_pin.sym} 660 270 0 0 {name=l33 lab=first_master_bar}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 240 0 0 {name=MNFirstMaster L=0.15 W=0.5 body=vss nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 960 240 0 0 {name=MNFirstMaster L=0.15 W=1.0 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fast, one pass gate load} 1000 170 0 0 0.15 0.15 {}
+T {2x for the reset stack} 1000 170 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 980 210 0 0 {name=l34 lab=first_master_bar}
 C {devices/lab_pin.sym} 940 240 0 0 {name=l35 lab=first_master}
-C {devices/lab_pin.sym} 980 270 0 0 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 980 270 0 0 {name=l36 lab=first_master_reset}
 C {sky130_fd_pr/pfet3_01v8.sym} 1280 240 0 0 {name=MPFirstMasterKeep L=0.15 W=0.42 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -157,12 +158,12 @@ T {small, loads the clock} 360 410 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 340 450 0 0 {name=l52 lab=first_slave}
 C {devices/lab_pin.sym} 300 480 0 0 {name=l53 lab=clock}
 C {devices/lab_pin.sym} 340 510 0 0 {name=l54 lab=first_master_bar}
-C {sky130_fd_pr/pfet3_01v8.sym} 640 480 0 0 {name=MPFirstSlave L=0.15 W=1.1 body=vdd nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 640 480 0 0 {name=MPFirstSlave L=0.15 W=2.2 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {2.2x nmos, even edges} 680 410 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 660 450 0 0 {name=l55 lab=vdd}
+T {2x for the reset stack} 680 410 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 660 450 0 0 {name=l55 lab=first_slave_reset}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l56 lab=first_slave}
 C {devices/lab_pin.sym} 660 510 0 0 {name=l57 lab=first_q}
 C {sky130_fd_pr/nfet3_01v8.sym} 960 480 0 0 {name=MNFirstSlave L=0.15 W=0.5 body=vss nf=1 mult=1
@@ -230,14 +231,14 @@ T {2.2x nmos, even edges} 680 650 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 690 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 620 720 0 0 {name=l80 lab=second_master}
 C {devices/lab_pin.sym} 660 750 0 0 {name=l81 lab=second_master_bar}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 720 0 0 {name=MNSecondMaster L=0.15 W=0.5 body=vss nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 960 720 0 0 {name=MNSecondMaster L=0.15 W=1.0 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fast, one pass gate load} 1000 650 0 0 0.15 0.15 {}
+T {2x for the reset stack} 1000 650 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 980 690 0 0 {name=l82 lab=second_master_bar}
 C {devices/lab_pin.sym} 940 720 0 0 {name=l83 lab=second_master}
-C {devices/lab_pin.sym} 980 750 0 0 {name=l84 lab=vss}
+C {devices/lab_pin.sym} 980 750 0 0 {name=l84 lab=second_master_reset}
 C {sky130_fd_pr/pfet3_01v8.sym} 1280 720 0 0 {name=MPSecondMasterKeep L=0.15 W=0.42 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -286,12 +287,12 @@ T {small, loads the clock} 360 890 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 340 930 0 0 {name=l100 lab=second_slave}
 C {devices/lab_pin.sym} 300 960 0 0 {name=l101 lab=clock}
 C {devices/lab_pin.sym} 340 990 0 0 {name=l102 lab=second_master_bar}
-C {sky130_fd_pr/pfet3_01v8.sym} 640 960 0 0 {name=MPSecondSlave L=0.15 W=1.1 body=vdd nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 640 960 0 0 {name=MPSecondSlave L=0.15 W=2.2 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {2.2x nmos, even edges} 680 890 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 660 930 0 0 {name=l103 lab=vdd}
+T {2x for the reset stack} 680 890 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 660 930 0 0 {name=l103 lab=second_slave_reset}
 C {devices/lab_pin.sym} 620 960 0 0 {name=l104 lab=second_slave}
 C {devices/lab_pin.sym} 660 990 0 0 {name=l105 lab=second_q}
 C {sky130_fd_pr/nfet3_01v8.sym} 960 960 0 0 {name=MNSecondSlave L=0.15 W=0.5 body=vss nf=1 mult=1
@@ -359,14 +360,14 @@ T {2.2x nmos, even edges} 680 1130 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 1170 0 0 {name=l127 lab=vdd}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l128 lab=gate_store}
 C {devices/lab_pin.sym} 660 1230 0 0 {name=l129 lab=gate_bar}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 1200 0 0 {name=MNGate L=0.15 W=0.5 body=vss nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 960 1200 0 0 {name=MNGate L=0.15 W=1.0 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fast, two gate loads} 1000 1130 0 0 0.15 0.15 {}
+T {2x for the reset stack} 1000 1130 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 980 1170 0 0 {name=l130 lab=gate_bar}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l131 lab=gate_store}
-C {devices/lab_pin.sym} 980 1230 0 0 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 980 1230 0 0 {name=l132 lab=gate_reset}
 C {sky130_fd_pr/pfet3_01v8.sym} 1280 1200 0 0 {name=MPGateKeep L=0.15 W=0.42 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -497,6 +498,103 @@ T {160 fF of spine in 100 ps} 1640 1850 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 1890 0 0 {name=l178 lab=clk_out}
 C {devices/lab_pin.sym} 1580 1920 0 0 {name=l179 lab=gated_drive_bar}
 C {devices/lab_pin.sym} 1620 1950 0 0 {name=l180 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2560 240 0 0 {name=MPFirstMasterReset L=0.15 W=0.42 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset pull-up, static} 2600 170 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2580 210 0 0 {name=l181 lab=vdd}
+C {devices/lab_pin.sym} 2540 240 0 0 {name=l182 lab=enable}
+C {devices/lab_pin.sym} 2580 270 0 0 {name=l183 lab=first_master_bar}
+C {sky130_fd_pr/nfet3_01v8.sym} 2880 240 0 0 {name=MNFirstMasterReset L=0.15 W=1.0 body=vss nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {in the stack, equal width} 2920 170 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2900 210 0 0 {name=l184 lab=first_master_reset}
+C {devices/lab_pin.sym} 2860 240 0 0 {name=l185 lab=enable}
+C {devices/lab_pin.sym} 2900 270 0 0 {name=l186 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2560 720 0 0 {name=MPSecondMasterReset L=0.15 W=0.42 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset pull-up, static} 2600 650 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2580 690 0 0 {name=l187 lab=vdd}
+C {devices/lab_pin.sym} 2540 720 0 0 {name=l188 lab=enable}
+C {devices/lab_pin.sym} 2580 750 0 0 {name=l189 lab=second_master_bar}
+C {sky130_fd_pr/nfet3_01v8.sym} 2880 720 0 0 {name=MNSecondMasterReset L=0.15 W=1.0 body=vss nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {in the stack, equal width} 2920 650 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2900 690 0 0 {name=l190 lab=second_master_reset}
+C {devices/lab_pin.sym} 2860 720 0 0 {name=l191 lab=enable}
+C {devices/lab_pin.sym} 2900 750 0 0 {name=l192 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2560 1200 0 0 {name=MPGateReset L=0.15 W=0.42 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset pull-up, static} 2600 1130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2580 1170 0 0 {name=l193 lab=vdd}
+C {devices/lab_pin.sym} 2540 1200 0 0 {name=l194 lab=enable}
+C {devices/lab_pin.sym} 2580 1230 0 0 {name=l195 lab=gate_bar}
+C {sky130_fd_pr/nfet3_01v8.sym} 2880 1200 0 0 {name=MNGateReset L=0.15 W=1.0 body=vss nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {in the stack, equal width} 2920 1130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2900 1170 0 0 {name=l196 lab=gate_reset}
+C {devices/lab_pin.sym} 2860 1200 0 0 {name=l197 lab=enable}
+C {devices/lab_pin.sym} 2900 1230 0 0 {name=l198 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2560 480 0 0 {name=MPFirstSlaveReset L=0.15 W=2.2 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {in the stack, equal width} 2600 410 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2580 450 0 0 {name=l199 lab=vdd}
+C {devices/lab_pin.sym} 2540 480 0 0 {name=l200 lab=reset}
+C {devices/lab_pin.sym} 2580 510 0 0 {name=l201 lab=first_slave_reset}
+C {sky130_fd_pr/nfet3_01v8.sym} 2880 480 0 0 {name=MNFirstSlaveReset L=0.15 W=0.42 body=vss nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset pull-down, static} 2920 410 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2900 450 0 0 {name=l202 lab=first_q}
+C {devices/lab_pin.sym} 2860 480 0 0 {name=l203 lab=reset}
+C {devices/lab_pin.sym} 2900 510 0 0 {name=l204 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2560 960 0 0 {name=MPSecondSlaveReset L=0.15 W=2.2 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {in the stack, equal width} 2600 890 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2580 930 0 0 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 2540 960 0 0 {name=l206 lab=reset}
+C {devices/lab_pin.sym} 2580 990 0 0 {name=l207 lab=second_slave_reset}
+C {sky130_fd_pr/nfet3_01v8.sym} 2880 960 0 0 {name=MNSecondSlaveReset L=0.15 W=0.42 body=vss nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset pull-down, static} 2920 890 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2900 930 0 0 {name=l208 lab=second_q}
+C {devices/lab_pin.sym} 2860 960 0 0 {name=l209 lab=reset}
+C {devices/lab_pin.sym} 2900 990 0 0 {name=l210 lab=vss}
+T {Reset while enable is low} 600 1320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 640 1440 0 0 {name=MPReset L=0.15 W=0.84 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2x nmos, static} 680 1370 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 660 1410 0 0 {name=l211 lab=vdd}
+C {devices/lab_pin.sym} 620 1440 0 0 {name=l212 lab=enable}
+C {devices/lab_pin.sym} 660 1470 0 0 {name=l213 lab=reset}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 1440 0 0 {name=MNReset L=0.15 W=0.42 body=vss nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {minimum, a static line} 1000 1370 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 980 1410 0 0 {name=l214 lab=reset}
+C {devices/lab_pin.sym} 940 1440 0 0 {name=l215 lab=enable}
+C {devices/lab_pin.sym} 980 1470 0 0 {name=l216 lab=vss}
 T {Wire estimates} 2560 -280 0 0 0.3 0.3 {}
 C {devices/capa.sym} 2560 -200 0 0 {name=Cwire_clock value=4f}
 C {devices/lab_pin.sym} 2560 -230 0 0 {name=lwire_clock_a lab=clock}

@@ -7,6 +7,7 @@ Clock buffer bench
 .param edge=150p
 .param enable_on=1n
 .param enable_off=1
+.param power_on=0.1n
 .options method=trap
 
 * Supplies, the cell's own measured apart
@@ -18,11 +19,18 @@ Vring ring 0 PULSE(0.15 {vdd-0.15} 0.3n {edge} {edge} {0.5/freq-edge} {1/freq})
 Rring ring in_source 2k
 Vsense in_source in 0
 
-* Enable from a logic buffer
-Venable enable_source 0 PWL(0 0 {enable_on} 0 {enable_on+100p} {vdd} {enable_off} {vdd} {enable_off+100p} 0)
-Xenable enable_source 0 0 vdd_load vdd_load out_enable sky130_fd_sc_hd__buf_2
+* Enables from logic buffers, the ring's enable first
+Vout_enable out_enable_source 0 PWL(0 0 {enable_on} 0 {enable_on+100p} {vdd} {enable_off} {vdd} {enable_off+100p} 0)
+Xout_enable out_enable_source 0 0 vdd_load vdd_load out_enable sky130_fd_sc_hd__buf_2
+Venable enable_source 0 PWL(0 0 {power_on} 0 {power_on+100p} {vdd})
+Xenable enable_source 0 0 vdd_load vdd_load enable sky130_fd_sc_hd__buf_1
 
-Xcell vdd 0 in out_enable clk_out div_in clock_buffer
+Xcell vdd 0 in out_enable enable clk_out div_in clock_buffer
+
+* Start both flops and the gate latch at 1, the worst state a power-up can leave
+.ic v(xcell.first_master)={vdd} v(xcell.first_master_bar)=0 v(xcell.first_slave)=0 v(xcell.first_q)={vdd}
+.ic v(xcell.second_master)={vdd} v(xcell.second_master_bar)=0 v(xcell.second_slave)=0 v(xcell.second_q)={vdd}
+.ic v(xcell.gate_store)={vdd} v(xcell.gate_bar)=0 v(xcell.gate_enable)={vdd}
 
 * Divider input, one TSPC 2/3 cell and its wire (estimate)
 Cdivider div_in 0 10f
@@ -235,7 +243,7 @@ while $slot < $phases
   let low_mark = 0.05*level
   let high_mark = 0.9*level
 
-  * Count pulses before the enable, from the power-up state
+  * Count pulses before out_enable rises, from the power-up state
   if $slot = 0
     let startup = 0
     let k = 1

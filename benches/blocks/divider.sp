@@ -2,6 +2,7 @@ Divider bench
 .include ../../build/header/tt.spice
 .include ../../build/xschem/div23_cell.spice
 .include ../../build/xschem/divider_control.spice
+.include ../../build/xschem/clock_buffer.spice
 .include ../../spice/divider.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -9,6 +10,7 @@ Divider bench
 .param fin=1e9
 .param b4=1 b3=0 b2=1 b1=0 b0=0
 .param hold_edge=3 holds=2
+.param phase=0
 .param period={1/fin}
 .options method=trap
 
@@ -16,9 +18,17 @@ Divider bench
 Vdut vdd_dut 0 {vdd}
 Vdrive vdrive 0 {vdd}
 
-* Input clock through a kit inverter
-Vclock clock_source 0 PULSE(0 {vdd} 0 60p 60p {period/2-60p} {period})
-Xclock clock_source 0 0 vdrive vdrive in sky130_fd_sc_hd__clkinv_8
+* Input clock from the clock buffer's divider branch, fed like the ring output
+Vclock clock_source 0 PULSE(0.15 {vdd-0.15} {phase} 150p 150p {period/2-150p} {period})
+Rclock clock_source ring 2k
+Xbuffer vdrive 0 ring out_enable enable clk_out in clock_buffer
+
+* Clock buffer enables, clk_out gated off
+Venable enable_source 0 {vdd}
+Xenable enable_source 0 0 vdrive vdrive enable sky130_fd_sc_hd__buf_1
+Vout_enable out_enable_source 0 0
+Xout_enable out_enable_source 0 0 vdrive vdrive out_enable sky130_fd_sc_hd__buf_1
+Cspine clk_out 0 150f
 
 * Reference every 20 ns from 1 ns
 Vref ref_source 0 PULSE(0 {vdd} 1n 100p 100p 9.9n 20n)
@@ -59,6 +69,21 @@ tran 20p 190n 0 20p
 let half = v(vdd_dut)[0] / 2
 let ok = 1
 
+* Input edges, 20 % to 80 %
+let rise_ps = -1
+let fall_ps = -1
+let low_mark = 0.2 * v(vdd_dut)[0]
+let high_mark = 0.8 * v(vdd_dut)[0]
+meas tran rise_ps trig v(in) val=$&low_mark rise=2 targ v(in) val=$&high_mark rise=2
+meas tran fall_ps trig v(in) val=$&high_mark fall=2 targ v(in) val=$&low_mark fall=2
+if (rise_ps lt 0) or (fall_ps lt 0)
+  let ok = 0
+end
+let rise_ps = rise_ps * 1e12
+let fall_ps = fall_ps * 1e12
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+
 * Restart latency from the reference edge after sync falls
 let tref = -1
 let tfirst = -1
@@ -69,6 +94,20 @@ if (tref lt 0) or (tfirst lt 0)
 end
 let latency_ns = (tfirst - tref) * 1e9
 echo "latency_ns = $&latency_ns"
+
+* Split the latency at the input edge that restarts cell 0's clock
+let tclock = -1
+let tedge = -1
+meas tran tclock when v(xdivider.clk0)=half rise=1 td=tref
+let edge_from = tclock - 0.4e-9
+meas tran tedge when v(in)=half rise=1 td=edge_from
+if (tclock lt 0) or (tedge lt 0) or (tedge gt tclock)
+  let ok = 0
+end
+let wait_ns = (tedge - tref) * 1e9
+let own_ns = (tfirst - tedge) * 1e9
+echo "wait_ns = $&wait_ns"
+echo "own_ns = $&own_ns"
 
 * Count input rising edges in each output period
 let high = v(in) gt half

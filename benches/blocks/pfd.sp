@@ -12,6 +12,7 @@ Vref ref_source 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
 
 * Feedback, one phase offset a cycle
 * Offsets in ps: 0 0 -50 -10 0 10 50 1000 2000 0 500 0
+* then 1100 to 1900 in 100 ps steps, and -1100 to -1900
 Vfb fb_source 0 PWL(
 + 0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0
 + 25.1n {vdd} 35n {vdd} 35.1n 0 44.95n 0 45.05n {vdd} 54.95n {vdd}
@@ -21,7 +22,25 @@ Vfb fb_source 0 PWL(
 + 146.1n {vdd} 156n {vdd} 156.1n 0 167n 0 167.1n {vdd} 177n {vdd}
 + 177.1n 0 185n 0 185.1n {vdd} 195n {vdd} 195.1n 0 205.5n 0
 + 205.6n {vdd} 215.5n {vdd} 215.6n 0 225n 0 225.1n {vdd} 235n {vdd}
-+ 235.1n 0)
++ 235.1n 0
++ 246.1n 0 246.2n {vdd} 256n {vdd} 256.1n 0
++ 266.2n 0 266.3n {vdd} 276.1n {vdd} 276.2n 0
++ 286.3n 0 286.4n {vdd} 296.2n {vdd} 296.3n 0
++ 306.4n 0 306.5n {vdd} 316.3n {vdd} 316.4n 0
++ 326.5n 0 326.6n {vdd} 336.4n {vdd} 336.5n 0
++ 346.6n 0 346.7n {vdd} 356.5n {vdd} 356.6n 0
++ 366.7n 0 366.8n {vdd} 376.6n {vdd} 376.7n 0
++ 386.8n 0 386.9n {vdd} 396.7n {vdd} 396.8n 0
++ 406.9n 0 407n {vdd} 416.8n {vdd} 416.9n 0
++ 423.9n 0 424n {vdd} 433.8n {vdd} 433.9n 0
++ 443.8n 0 443.9n {vdd} 453.7n {vdd} 453.8n 0
++ 463.7n 0 463.8n {vdd} 473.6n {vdd} 473.7n 0
++ 483.6n 0 483.7n {vdd} 493.5n {vdd} 493.6n 0
++ 503.5n 0 503.6n {vdd} 513.4n {vdd} 513.5n 0
++ 523.4n 0 523.5n {vdd} 533.3n {vdd} 533.4n 0
++ 543.3n 0 543.4n {vdd} 553.2n {vdd} 553.3n 0
++ 563.2n 0 563.3n {vdd} 573.1n {vdd} 573.2n 0
++ 583.1n 0 583.2n {vdd} 593n {vdd} 593.1n 0)
 
 * Hold during the cycle at 205 ns
 Vhold hold_source 0 PWL(0 0 200n 0 200.1n {vdd} 215n {vdd} 215.1n 0)
@@ -43,7 +62,7 @@ Clate late 0 5f
 .options method=trap
 .control
 set num_threads=1
-tran 5p 240n 0 10p
+tran 5p 605n 0 10p
 let failures = 0
 meas tran supply find v(vdd) at=1n
 let vhalf = supply / 2
@@ -141,6 +160,41 @@ let late_2ns = late_2ns_v gt vhalf
 let late_clear = late_clear_v gt vhalf
 print late_1ns late_2ns late_clear
 print hold_up_max hold_dn_max
+
+* Lag at which late first sets, fb behind ref then fb ahead
+let cycle = 12
+foreach side up dn
+  let {$side}_threshold_ns = -1
+  let lag_ps = 1100
+  let settled = 0
+  while lag_ps < 1950
+    let sample_at = 20e-9 + cycle * 20e-9
+    let late_now = -1
+    meas tran late_now find v(late) at=$&sample_at
+    if late_now lt -0.5
+      echo "late_{$side}_$&lag_ps = failed"
+      let failures = failures + 1
+    end
+    if late_now gt vhalf
+      if settled = 0
+        let {$side}_threshold_ns = lag_ps / 1000
+        let settled = 1
+      end
+    else
+      if settled = 1
+        echo "late_{$side} cleared again at $&lag_ps ps"
+        let failures = failures + 1
+      end
+    end
+    let lag_ps = lag_ps + 100
+    let cycle = cycle + 1
+  end
+  if settled = 0
+    echo "late_{$side} never set up to 1900 ps"
+    let failures = failures + 1
+  end
+end
+print up_threshold_ns dn_threshold_ns
 
 * Power
 let power_uw = -supply_current * supply * 1e6

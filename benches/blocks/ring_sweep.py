@@ -4,19 +4,38 @@ import argparse
 import math
 import os
 import re
+import resource
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 DECK = os.path.join(ROOT, "benches", "blocks", "ring_vco.sp")
+SPICEINIT = os.path.join(ROOT, "benches", "blocks", ".spiceinit")
 NETLIST = os.path.join(ROOT, "build", "xschem", "ring_vco.spice")
+BIAS_NETLIST = os.path.join(ROOT, "build", "xschem", "bias.spice")
 CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
 BANDS = range(8)
-VCTRL = [round(0.5 + 0.1 * i, 1) for i in range(8)]
-WINDOW = (0.6, 1.1)
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+GRID = [round(0.5 + 0.1 * i, 1) for i in range(8)]
+
+# Ladder taps of the bias cell as fractions of vdd (30 units, taps at 10, 14 and 18)
+TAP_FRACTIONS = {"vlow": 10 / 30, "vmid": 14 / 30, "vhigh": 18 / 30}
+
+# The bias cell and its iref load replace the ideal ibias source, on a supply of their own.
+# Its enable is high from the start, so the operating point starts it. The sequence gives
+# the bias 64 reference cycles before the first count, far longer than its start.
+BIAS_LINES = (
+    f".include {BIAS_NETLIST}\n"
+    "vbias_supply bias_vdd 0 'vdd'\n"
+    "vbias_enable bias_enable_source 0 'vdd'\n"
+    "rbias_enable bias_enable_source bias_enable 1k\n"
+    "xbias bias_vdd vss bias_enable ibias iref vlow vmid vhigh bias\n"
+    "xiref_load iref iref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
+    "nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1"
+)
 
 
 def fail(message):
@@ -36,23 +55,37 @@ def header_text(corner, temp=None, vdd=None):
     return text
 
 
-def run_point(folder, header, band, vctrl):
-    """Run the deck once in its own folder and return (freq_mhz, power_mw)."""
-    os.makedirs(folder, exist_ok=True)
+def header_vdd(header):
+    match = re.search(r"^\.param vdd=(\S+)", header, flags=re.M)
+    if not match:
+        fail("no .param vdd in the corner header")
+    return float(match.group(1))
 
-    # Start ngspice in the kit's mode, which it needs for multi-finger widths
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-    with open(os.path.join(folder, "header.spice"), "w") as handle:
-        handle.write(header)
+
+def deck_text(band, vctrl, bias):
     deck = open(DECK).read()
     deck = re.sub(r"^\.include .*header/.*$", ".include header.spice", deck, count=1, flags=re.M)
     deck = re.sub(r"^\.include .*ring_vco\.spice$", f".include {NETLIST}", deck, count=1, flags=re.M)
     bits = " ".join(f"band{b}={(band >> b) & 1}" for b in (2, 1, 0))
     deck = re.sub(r"^\.param band2=.*$", f".param {bits}", deck, count=1, flags=re.M)
-    deck = re.sub(r"^\.param vctrl=.*$", f".param vctrl={vctrl}", deck, count=1, flags=re.M)
+    deck = re.sub(r"^\.param vctrl=.*$", f".param vctrl={vctrl:.4f}", deck, count=1, flags=re.M)
+    if bias:
+        deck, count = re.subn(r"^bibias .*$", BIAS_LINES, deck, count=1, flags=re.M)
+        if count != 1:
+            fail("no ibias source line in the deck")
+    return deck
+
+
+def run_point(folder, header, band, vctrl, bias=False):
+    """Run the deck once in its own folder and return its figures."""
+    os.makedirs(folder, exist_ok=True)
+
+    # Copy the shared start-up file, which sets the kit's finger mode
+    shutil.copyfile(SPICEINIT, os.path.join(folder, ".spiceinit"))
+    with open(os.path.join(folder, "header.spice"), "w") as handle:
+        handle.write(header)
     with open(os.path.join(folder, "ring_vco.sp"), "w") as handle:
-        handle.write(deck)
+        handle.write(deck_text(band, vctrl, bias))
 
     result = subprocess.run(["ngspice", "-b", "ring_vco.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -62,96 +95,166 @@ def run_point(folder, header, band, vctrl):
         fail(f"ngspice exited with {result.returncode} in {folder}")
     if re.search(r"Fatal|aborted", log) or "final measures" not in log:
         fail(f"failed simulation in {folder}")
-    if re.search(r"failed", log.split("final measures", 1)[1]):
+    final = log.split("final measures", 1)[1]
+    if re.search(r"failed", final):
         fail(f"failed measure or simulation in {folder}")
 
     values = {}
-    for name in ("freq_mhz", "power_mw"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, flags=re.M)
+    for name in ("freq_mhz", "power_mw", "duty_pct", "swing_pct", "ring_supply_avg"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", final, flags=re.M)
         if not match:
             fail(f"no {name} in {folder}")
         values[name] = float(match.group(1))
         if not math.isfinite(values[name]) or values[name] <= 0:
             fail(f"bad {name} = {values[name]} in {folder}")
-    return values["freq_mhz"], values["power_mw"]
+    return values
 
 
-def summarize(table):
-    """Return range, worst overlap and the gain where the bands reach 1 GHz."""
-    inside = [v for v in VCTRL if WINDOW[0] - 1e-9 <= v <= WINDOW[1] + 1e-9]
-    low = {b: min(table[b, v][0] for v in inside) for b in BANDS}
-    high = {b: max(table[b, v][0] for v in inside) for b in BANDS}
-    overlaps = [100 * (high[b] - low[b + 1]) / low[b + 1] for b in list(BANDS)[:-1]]
+def run_all(points, jobs, report):
+    """Run (folder, header, band, vctrl, bias) points, one ngspice process per worker."""
+    def run(point):
+        values = run_point(*point)
+        report(point, values)
+        return values
 
-    # band whose 1 GHz point lies nearest the window centre
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(run, points))
+
+
+def band_centre(vctrl, freq):
+    """vctrl where the band reaches the mean of its end frequencies."""
+    target = 0.5 * (freq[0] + freq[-1])
+    return float(np.interp(target, freq, vctrl))
+
+
+def summarize(table, taps):
+    """Range, spans, overlaps and the 1 GHz point inside the window of the taps."""
+    low_tap, high_tap = taps["vlow"], taps["vhigh"]
+    figures = {"low": {}, "high": {}, "span": {}, "centre": {}}
+    for b in BANDS:
+        inside = sorted(v for v in table[b] if low_tap - 1e-6 <= v <= high_tap + 1e-6)
+        freqs = np.array([table[b][v]["freq_mhz"] for v in inside])
+        if np.any(np.diff(freqs) <= 0):
+            fail(f"band {b} does not rise with vctrl inside the window")
+        figures["low"][b], figures["high"][b] = freqs[0], freqs[-1]
+        figures["span"][b] = 100 * (freqs[-1] - freqs[0]) / (freqs[-1] + freqs[0])
+        figures["centre"][b] = band_centre(inside, freqs)
+    figures["overlap"] = [100 * (figures["high"][b] - figures["low"][b + 1]) / figures["low"][b + 1]
+                          for b in list(BANDS)[:-1]]
+
+    # band whose 1 GHz point lies nearest vmid
     best = None
     for b in BANDS:
-        freqs = np.array([table[b, v][0] for v in inside])
-        if freqs[0] <= 1000 <= freqs[-1] and np.all(np.diff(freqs) > 0):
+        inside = sorted(v for v in table[b] if low_tap - 1e-6 <= v <= high_tap + 1e-6)
+        freqs = [table[b][v]["freq_mhz"] for v in inside]
+        if freqs[0] <= 1000 <= freqs[-1]:
             vctrl = float(np.interp(1000, freqs, inside))
-            if best is None or abs(vctrl - 0.85) < abs(best[1] - 0.85):
-                best = (b, vctrl)
-    if best is None:
-        return low, high, overlaps, None
-    band, vctrl = best
-    index = min(max(int(np.searchsorted(inside, vctrl)), 1), len(inside) - 1)
-    v0, v1 = inside[index - 1], inside[index]
-    gain = (table[band, v1][0] - table[band, v0][0]) / (v1 - v0)
-    power = float(np.interp(vctrl, inside, [table[band, v][1] for v in inside]))
-    return low, high, overlaps, (band, vctrl, gain, power)
+            if best is None or abs(vctrl - taps["vmid"]) < abs(best[1] - taps["vmid"]):
+                best = (b, vctrl, inside, freqs)
+    figures["one_ghz"] = None
+    if best is not None:
+        band, vctrl, inside, freqs = best
+        index = min(max(int(np.searchsorted(inside, vctrl)), 1), len(inside) - 1)
+        v0, v1 = inside[index - 1], inside[index]
+        gain = (freqs[index] - freqs[index - 1]) / (v1 - v0)
+        power = float(np.interp(vctrl, inside, [table[band][v]["power_mw"] for v in inside]))
+        duty = float(np.interp(vctrl, inside, [table[band][v]["duty_pct"] for v in inside]))
+        figures["one_ghz"] = (band, vctrl, gain, power, duty)
+    return figures
 
 
-def sweep(corner):
+def sweep(corner, jobs, bias, fractions):
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     header = header_text(corner)
-    table = {}
-    for band in BANDS:
-        for vctrl in VCTRL:
-            folder = os.path.join(ROOT, "build", "ring_vco", corner, f"band{band}_vctrl{vctrl:.1f}")
-            table[band, vctrl] = run_point(folder, header, band, vctrl)
-            print(f"{corner} band {band} vctrl {vctrl:.1f}: {table[band, vctrl][0]:.1f} MHz, "
-                  f"{table[band, vctrl][1]:.3f} mW", flush=True)
+    vdd = header_vdd(header)
+    taps = {name: fraction * vdd for name, fraction in fractions.items()}
+    vctrls = sorted(set(GRID) | {round(v, 4) for v in taps.values()})
+    tag = f"{corner}_bias" if bias else corner
+    if fractions != TAP_FRACTIONS:
+        tag += "_taps" + "_".join(f"{round(30 * f)}" for f in fractions.values())
+    print(f"{corner}: vdd {vdd} V, taps vlow {taps['vlow']:.3f}, vmid {taps['vmid']:.3f}, vhigh {taps['vhigh']:.3f} V, "
+          f"ibias from {'the bias cell' if bias else 'the ideal source'}", flush=True)
+
+    # run every band at every point
+    points = [(os.path.join(ROOT, "build", "ring_vco", tag, f"band{band}_vctrl{vctrl:.4f}"), header, band, vctrl, bias)
+              for band in BANDS for vctrl in vctrls]
+    def report(point, values):
+        print(f"{corner} band {point[2]} vctrl {point[3]:.3f}: {values['freq_mhz']:.1f} MHz, {values['power_mw']:.3f} mW, "
+              f"duty {values['duty_pct']:.1f} %, ring_supply {values['ring_supply_avg']:.3f} V", flush=True)
+
+    table = {band: {} for band in BANDS}
+    for point, values in zip(points, run_all(points, jobs, report)):
+        table[point[2]][point[3]] = values
 
     # write the table
-    csv = os.path.join(ROOT, "build", "ring_vco", f"tuning_{corner}.csv")
+    csv = os.path.join(ROOT, "build", "ring_vco", f"tuning_{tag}.csv")
     with open(csv, "w") as handle:
-        handle.write("band,vctrl,freq_mhz,power_mw\n")
+        handle.write("band,vctrl,freq_mhz,power_mw,duty_pct,swing_pct\n")
         for band in BANDS:
-            for vctrl in VCTRL:
-                freq, power = table[band, vctrl]
-                handle.write(f"{band},{vctrl:.1f},{freq:.2f},{power:.4f}\n")
+            for vctrl in vctrls:
+                row = table[band][vctrl]
+                handle.write(f"{band},{vctrl:.4f},{row['freq_mhz']:.2f},{row['power_mw']:.4f},"
+                             f"{row['duty_pct']:.2f},{row['swing_pct']:.2f}\n")
     print(f"wrote {csv}")
 
     # print the figures
-    low, high, overlaps, one_ghz = summarize(table)
-    print(f"fmin_mhz = {low[0]:.1f}")
-    print(f"fmax_mhz = {high[7]:.1f}")
-    print(f"overlap_pct = {min(overlaps):.1f}")
+    figures = summarize(table, taps)
+    worst = int(np.argmin(figures["overlap"]))
+    narrow = min(BANDS, key=lambda b: figures["span"][b])
+    duties = [row["duty_pct"] for band in BANDS for vctrl, row in table[band].items()
+              if taps["vlow"] - 1e-6 <= vctrl <= taps["vhigh"] + 1e-6]
+    print(f"vlow_v = {taps['vlow']:.3f}")
+    print(f"vmid_v = {taps['vmid']:.3f}")
+    print(f"vhigh_v = {taps['vhigh']:.3f}")
+    print(f"fmin_mhz = {figures['low'][0]:.1f}")
+    print(f"fmax_mhz = {figures['high'][7]:.1f}")
+    print(f"span_min_pct = {figures['span'][narrow]:.1f} (band {narrow})")
+    print(f"span_max_pct = {max(figures['span'].values()):.1f}")
+    print(f"overlap_pct = {figures['overlap'][worst]:.1f} (bands {worst}-{worst + 1})")
     for b in list(BANDS)[:-1]:
-        print(f"overlap band {b}-{b + 1}: {overlaps[b]:.1f} %")
-    if one_ghz is None:
+        print(f"overlap band {b}-{b + 1}: {figures['overlap'][b]:.1f} %")
+    centre = float(np.mean(list(figures["centre"].values())))
+    print(f"centre_v = {centre:.3f} (mean over the bands of the vctrl at each band's mid frequency)")
+    print(f"duty_pct = {min(duties):.1f} to {max(duties):.1f}")
+    if figures["one_ghz"] is None:
         print("gain_mhz_per_v = none, no band reaches 1 GHz inside the window")
     else:
-        band, vctrl, gain, power = one_ghz
+        band, vctrl, gain, power, duty = figures["one_ghz"]
         print(f"band_1ghz = {band}")
         print(f"vctrl_1ghz = {vctrl:.3f}")
         print(f"gain_mhz_per_v = {gain:.0f}")
         print(f"power_1ghz_mw = {power:.3f}")
+        print(f"duty_1ghz_pct = {duty:.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime) / 60
+    print(f"cpu_min = {cpu:.1f}")
 
 
-def drift(band, vctrl):
+def drift(band, vctrl, jobs, bias):
     """Run one band and control voltage at tt over temperature and supply."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    grid = [(temp, vdd) for temp in (-40, 27, 125) for vdd in (1.71, 1.8, 1.89)]
+    tag = f"drift_band{band}_vctrl{vctrl:.3f}" + ("_bias" if bias else "")
+    points = [(os.path.join(ROOT, "build", "ring_vco", tag, f"t{temp}_v{vdd}"), header_text("tt", temp, vdd),
+               band, vctrl, bias) for temp, vdd in grid]
+    def report(point, values):
+        print(f"tt {os.path.basename(point[0])} band {band} vctrl {vctrl}: {values['freq_mhz']:.1f} MHz", flush=True)
+
     results = {}
-    for temp in (-40, 27, 125):
-        for vdd in (1.71, 1.8, 1.89):
-            folder = os.path.join(ROOT, "build", "ring_vco", "drift", f"t{temp}_v{vdd}")
-            results[temp, vdd] = run_point(folder, header_text("tt", temp, vdd), band, vctrl)[0]
-            print(f"tt {temp} C {vdd} V band {band} vctrl {vctrl}: {results[temp, vdd]:.1f} MHz", flush=True)
+    for (temp, vdd), values in zip(grid, run_all(points, jobs, report)):
+        results[temp, vdd] = values["freq_mhz"]
     nominal = results[27, 1.8]
     print("temp_c,vdd_v,freq_mhz,drift_pct")
     for (temp, vdd), freq in results.items():
         print(f"{temp},{vdd},{freq:.1f},{100 * (freq / nominal - 1):+.1f}")
+    supply = max(abs(results[27, vdd] / nominal - 1) for vdd in (1.71, 1.89))
+    temperature = max(abs(results[temp, 1.8] / nominal - 1) for temp in (-40, 125))
     worst = max(abs(freq / nominal - 1) for freq in results.values())
+    print(f"supply_drift_pct = {100 * supply:.1f}")
+    print(f"temperature_drift_pct = {100 * temperature:.1f}")
     print(f"drift_pct = {100 * worst:.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime) / 60:.1f}")
 
 
 def main():
@@ -159,13 +262,25 @@ def main():
     parser.add_argument("corner", choices=CORNERS)
     parser.add_argument("--drift", nargs=2, metavar=("BAND", "VCTRL"),
                         help="run one band and control voltage over temperature and supply at tt instead")
+    parser.add_argument("--bias", action="store_true", help="feed ibias from the bias cell instead of the ideal source")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
+    parser.add_argument("--taps", nargs=3, type=int, metavar=("LOW", "MID", "HIGH"),
+                        help="ladder units of 30 under vlow, vmid and vhigh, instead of 10, 14 and 18")
     args = parser.parse_args()
-    if not os.path.isfile(NETLIST):
-        fail(f"missing {NETLIST}, run make build/xschem/ring_vco.spice")
+    fractions = TAP_FRACTIONS
+    if args.taps:
+        if not 0 < args.taps[0] < args.taps[1] < args.taps[2] < 30:
+            fail("--taps needs 0 < LOW < MID < HIGH < 30")
+        fractions = {name: units / 30 for name, units in zip(("vlow", "vmid", "vhigh"), args.taps)}
+    for path in (NETLIST, SPICEINIT) + ((BIAS_NETLIST,) if args.bias else ()):
+        if not os.path.isfile(path):
+            fail(f"missing {path}, run make netlists")
+    if args.jobs < 1:
+        fail("--jobs must be at least 1")
     if args.drift:
-        drift(int(args.drift[0]), float(args.drift[1]))
+        drift(int(args.drift[0]), float(args.drift[1]), args.jobs, args.bias)
     else:
-        sweep(args.corner)
+        sweep(args.corner, args.jobs, args.bias, fractions)
 
 
 if __name__ == "__main__":

@@ -41,31 +41,35 @@ cwire out 0 5f
 .options method=trap
 .control
 set num_threads=1
-tran 10p 70n 0 10p
 
-* measure six periods after the bias settles
-* nbias starts from 0 V at enable and takes about 25 ns to settle at tt.
+* measure six periods after the start
+* ring_supply, the V-to-I stack and the output's coupling node settle within about
+* 60 ns of enable at ss, so the count starts there.
+let settle = 60e-9
+let t_end = settle + 40e-9
+tran 10p $&t_end 0 10p
 let vhalf = 0.5 * v(vdd)[0]
-let settle = 30e-9
 let t_stop = 0
-meas tran t_stop when v(out)=vhalf rise=8 td=settle
+meas tran t_stop when v(out)=vhalf rise=8 td=$&settle
 
 * rerun slow rings longer with a coarser step
 * A miss of the first t_stop is expected for slow rings, so the sweep script only
 * checks the measures after the marker line. Vectors of the first run are not seen
 * in the second run's plot, so vhalf and settle are set again.
 if t_stop = 0
-  tran 20p 250n 0 20p
+  let t_end = 300e-9
+  tran 20p $&t_end 0 20p
   let vhalf = 0.5 * v(vdd)[0]
-  let settle = 100e-9
-  meas tran t_stop when v(out)=vhalf rise=8 td=settle
+  let settle = 150e-9
+  meas tran t_stop when v(out)=vhalf rise=8 td=$&settle
 end
 echo final measures
-meas tran t_start when v(out)=vhalf rise=2 td=settle
+meas tran t_start when v(out)=vhalf rise=2 td=$&settle
 meas tran t_fall when v(out)=vhalf fall=1 td=t_start
 meas tran supply_avg avg i(vsupply) from=t_start to=t_stop
 meas tran out_high max v(out) from=t_start to=t_stop
 meas tran out_low min v(out) from=t_start to=t_stop
+meas tran ring_supply_avg avg v(xvco.ring_supply) from=t_start to=t_stop
 
 * report
 let period = (t_stop - t_start) / 6
@@ -73,6 +77,6 @@ let freq_mhz = 1e-6 / period
 let power_mw = -1e3 * supply_avg * v(vdd)[0]
 let duty_pct = 100 * (t_fall - t_start) / period
 let swing_pct = 100 * (out_high - out_low) / v(vdd)[0]
-print freq_mhz power_mw duty_pct swing_pct
+print freq_mhz power_mw duty_pct swing_pct ring_supply_avg
 .endc
 .end

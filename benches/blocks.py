@@ -1,0 +1,793 @@
+#!/usr/bin/env python3
+"""soncorepll block figures and model rows"""
+
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from soncorepll import measure  # noqa: E402
+
+CELLS = ["bias", "charge_pump", "loop_filter", "ring_vco", "clock_buffer", "ref_buffer", "pfd",
+         "div23_cell", "divider_control"]
+SPICEINIT = ROOT / "benches/blocks/.spiceinit"
+CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 125), "ff": ("ff", 1.89, -40)}
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+N_VALUES = range(12, 21)
+BANDS = range(8)
+VCTRL = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
+PUMP_VCTRL = VCTRL
+TRIMS = (8, 16, 31)
+TRIM_NOMINAL = 16
+
+# Hold row extremes as (temperature, supply), and their vctrl points
+EXTREMES = {"cold": (-40.0, 1.89), "hot": (125.0, 1.71)}
+EXTREME_VCTRL = [0.5, 0.64, 0.78, 0.92, 1.06, 1.2]
+
+# Ring run lengths in seconds, longer for the slow bands
+POINT_TIME = [32e-9, 30e-9, 28e-9, 26e-9, 24e-9, 23e-9, 22e-9, 21e-9]
+SETTLE_TIME = 15e-9
+MAX_STEP = 25e-12
+SETTLE_LIMIT_PCT = 1.0
+T_EDGE = 0.2e-9
+
+# Divider restart times, with reference edges at 10 ns + k x 20 ns
+T_SYNC = 35e-9
+T_RELEASE = 65e-9
+T_RESTART = 70e-9
+T_RESTART_STOP = 100e-9
+
+COLD_START_CYCLES = 2000
+
+
+class BenchError(Exception):
+    """A simulation, a measurement or the model failed."""
+
+
+def log(message):
+    print(f"blocks: {message}", flush=True)
+
+
+# Figure arithmetic
+
+def band_span(vctrl, freq_hz, vlow, vhigh):
+    """Lowest and highest frequency of one curve inside [vlow, vhigh], piecewise linear."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    if vctrl.size < 2 or vctrl.size != freq_hz.size:
+        raise BenchError("a band curve needs at least two points of vctrl and frequency")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq_hz))):
+        raise BenchError("a band curve holds a value that is not finite")
+    if np.any(np.diff(vctrl) <= 0):
+        raise BenchError("a band curve's vctrl does not rise strictly")
+    if not vctrl[0] <= vlow < vhigh <= vctrl[-1]:
+        raise BenchError(f"the window {vlow:.3f} to {vhigh:.3f} V is not inside the curve's "
+                         f"{vctrl[0]:.3f} to {vctrl[-1]:.3f} V")
+    inside = np.concatenate(([vlow], vctrl[(vctrl > vlow) & (vctrl < vhigh)], [vhigh]))
+    values = np.interp(inside, vctrl, freq_hz)
+    return float(values.min()), float(values.max())
+
+
+def overlap_pct(span_a, span_b):
+    """Shared range of two bands over the faster band's lowest frequency, in percent."""
+    (low_a, high_a), (low_b, high_b) = span_a, span_b
+    faster_low = low_a if low_a + high_a > low_b + high_b else low_b
+    shared = min(high_a, high_b) - max(low_a, low_b)
+    return 100.0 * shared / faster_low
+
+
+def unreachable(spans, n_values=N_VALUES):
+    """Values of N whose output frequency no band reaches inside the window."""
+    return [n for n in n_values if not any(low <= n * F_REF <= high for low, high in spans)]
+
+
+def point_frequency(time_s, wave, level, start, end):
+    """Frequency from the rising edges within [start, end], and its drift in percent.
+
+    The drift compares the mean frequency of the window's first half with that of its second half, so the
+    step-to-step scatter of single periods does not count.
+    """
+    rising = measure.edges(time_s, wave, level)
+    kept = rising[(rising >= start) & (rising <= end)]
+    if kept.size < 3:
+        raise BenchError(f"{kept.size} rising edges between {start * 1e9:g} and {end * 1e9:g} ns, 3 needed")
+    middle = (kept.size - 1) // 2
+    frequency = (kept.size - 1) / (kept[-1] - kept[0])
+    first = middle / (kept[middle] - kept[0])
+    second = (kept.size - 1 - middle) / (kept[-1] - kept[middle])
+    drift = 100.0 * abs(second - first) / frequency
+    return float(frequency), float(drift)
+
+
+def read_values(text, names):
+    """Pick 'name = value' lines that a deck printed, failing on a missing or garbled one."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise BenchError(f"{match.group(1)} is not a number: {match.group(2)}") from error
+            if not math.isfinite(value):
+                raise BenchError(f"{match.group(1)} is not finite")
+            values[match.group(1)] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    return values
+
+
+def read_table(path, columns):
+    """Read a wrdata file with vector names into arrays, failing on a garbled one."""
+    try:
+        waves = measure.read_waveforms(path)
+    except measure.MeasurementError as error:
+        raise BenchError(str(error)) from error
+    missing = [name for name in columns if name not in waves]
+    if missing:
+        raise BenchError(f"{path} has no column {', '.join(missing)}")
+    return waves
+
+
+# Netlists and headers
+
+class Setup:
+    """Models, netlists and conditions of one run of the bench."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = folder
+        process, vdd, temp = CORNERS.get(corner, (corner, 1.8, 27))
+        self.process = os.environ.get("SIGNOFF_PROCESS") or process
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or vdd)
+        self.temp = float(os.environ.get("SIGNOFF_TEMP") or temp)
+        header = os.environ.get("SIGNOFF_HEADER") or str(ROOT / f"build/header/{corner}.spice")
+        self.header_path = Path(header)
+        if os.environ.get("SIGNOFF_NETLIST"):
+            self.includes = [Path(os.environ["SIGNOFF_NETLIST"])]
+        else:
+            self.includes = [ROOT / f"build/xschem/{cell}.spice" for cell in CELLS]
+        self.includes.append(ROOT / "spice/divider.spice")
+        for path in [self.header_path] + self.includes + [SPICEINIT]:
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+        self.header_text = self.header_path.read_text()
+        self.headers = {}
+
+    def header(self, temp, vdd):
+        """A copy of the model header at one temperature and supply, written into the run folder."""
+        key = (temp, vdd)
+        if key not in self.headers:
+            lines = [line for line in self.header_text.splitlines()
+                     if not re.match(r"^\s*\.temp\b", line, re.I) and not re.match(r"^\s*\.param\s+vdd\s*=", line, re.I)]
+            lines += [f".temp {temp:g}", f".param vdd={vdd:g}"]
+            name = f"header_{temp:g}C_{vdd:g}V.spice".replace("-", "m")
+            path = self.folder / name
+            path.write_text("\n".join(lines) + "\n")
+            self.headers[key] = path
+        return self.headers[key]
+
+    def preamble(self, title, temp, vdd):
+        lines = [title, f'.include "{self.header(temp, vdd)}"']
+        lines += [f'.include "{path}"' for path in self.includes]
+        lines += [f"vdd vdd 0 {vdd:g}", "vss vss 0 0"]
+        return lines
+
+
+def core_lines():
+    """Instance and wire lines of the analog top, keyed by element name, continuations joined."""
+    path = ROOT / "spice/soncorepll_core.spice"
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    elements, inside = {}, False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == "soncorepll_core":
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0] == "+" and elements:
+            last = next(reversed(elements))
+            elements[last] += words[1:]
+        elif inside and words[0][0].lower() in "xc":
+            elements[words[0]] = words[1:]
+    return elements
+
+
+def instance(name, rename=None, suffix=""):
+    """One instance of the analog top with its nets renamed, so the bench follows the top's port order."""
+    elements = core_lines()
+    if name not in elements:
+        raise BenchError(f"the analog top has no instance {name}")
+    words = elements[name]
+    rename = rename or {}
+    nets = [rename.get(net, net) for net in words[:-1]]
+    return f"{name}{suffix} " + " ".join(nets + [words[-1]])
+
+
+def wires(nets, rename=None):
+    """The analog top's wire estimates on the given nets."""
+    rename = rename or {}
+    lines = []
+    for name, words in core_lines().items():
+        if name.lower().startswith("c") and words[0] in nets:
+            lines.append(f"{name} {rename.get(words[0], words[0])} 0 {words[2]}")
+    return lines
+
+
+def static_level(name, bit, vdd):
+    """A control held at a rail through 1 kohm."""
+    return [f"v{name} {name}_source 0 {vdd if bit else 0:g}", f"r{name} {name}_source {name} 1k"]
+
+
+def pulse_level(name, points):
+    """A control through 1 kohm that follows (time, volts) pairs."""
+    body = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return [f"v{name} {name}_source 0 pwl({body})", f"r{name} {name}_source {name} 1k"]
+
+
+def run_ngspice(deck, folder, name):
+    """Run one deck in its own folder, one thread, and return its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(SPICEINIT, folder / ".spiceinit")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    started = time.time()
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}), see {name}.log")
+    for marker in ("aborted", "Timestep too small", "Error on line", "could not find a valid modelname",
+                   "Unknown subckt", "unknown subckt", "singular matrix", "no such vector", "Error:"):
+        if marker in text:
+            raise BenchError(f"ngspice stopped on {path}: {marker}, see {name}.log")
+    log(f"{name} done in {time.time() - started:.1f} s")
+    return text
+
+
+# Ring curves
+
+def ring_deck(setup, band, temp, vdd, points):
+    lines = setup.preamble(f"soncorepll ring band {band} at {temp:g} C, {vdd:g} V", temp, vdd)
+
+    # Hold every control at its level, with N = 20 and sync low
+    lines += static_level("enable", 1, vdd)
+    for bit in (2, 1, 0):
+        lines += static_level(f"band{bit}", (band >> bit) & 1, vdd)
+    for bit in (4, 3, 2, 1, 0):
+        lines += static_level(f"n{bit}", (20 >> bit) & 1, vdd)
+    lines += static_level("sync", 0, vdd) + static_level("ref_clk", 0, vdd) + static_level("out_enable", 0, vdd)
+
+    # Drive vctrl through a source resistance and the filter's C2
+    lines += [f"vcontrol control 0 {points[0]:g}", "rcontrol control vctrl 1k", "ccontrol vctrl 0 1.52p"]
+
+    # Place the bias, the ring and its loads
+    lines += [instance(name) for name in ("xbias", "xvco", "xclock", "xdivider")]
+    lines += wires({"vco_out", "div_in", "div_clk", "ibias", "iref", "vlow", "vmid", "vhigh"})
+    lines += ["rload_iref iref 0 60k", "cload_clk_out clk_out 0 150f"]
+
+    # Start every run from the operating point at its vctrl, with the ring kicked off its balanced state.
+    # A staircase read 1 to 2 % off at low vctrl, because the mirrors settle slowly there. The ring's own
+    # supply node still moves for about 15 ns after the start, so the count begins after that.
+    lines += [
+        ".ic v(xvco.ring1)=0",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap klu",
+        "op",
+        "let vlow_v = v(vlow)",
+        "let vmid_v = v(vmid)",
+        "let vhigh_v = v(vhigh)",
+        "print vlow_v vmid_v vhigh_v",
+        "save v(div_in) v(vctrl)",
+    ]
+    for index, level in enumerate(points):
+        lines += [f"alter vcontrol dc = {level:g}",
+                  f"tran 10p {POINT_TIME[band]:.4e} 0 {MAX_STEP:.3e}",
+                  f"wrdata ring_band{band}_{index}.txt v(div_in) v(vctrl)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_curve(setup, band, temp, vdd, folder, points=VCTRL):
+    """Frequency of one band at each vctrl point, with the bias taps of its operating point."""
+    text = run_ngspice(ring_deck(setup, band, temp, vdd, points), folder, f"ring_band{band}")
+    taps = read_values(text, ["vlow_v", "vmid_v", "vhigh_v"])
+    measured = {}
+    for index, level in enumerate(points):
+        waves = read_table(folder / f"ring_band{band}_{index}.txt", ["time", "v(div_in)", "v(vctrl)"])
+        if abs(float(waves["v(vctrl)"][-1]) - level) > 5e-3:
+            raise BenchError(f"band {band}: vctrl is {waves['v(vctrl)'][-1]:.4f} V, not {level} V")
+        try:
+            measured[level] = point_frequency(waves["time"], waves["v(div_in)"], vdd / 2, SETTLE_TIME,
+                                              POINT_TIME[band])
+        except (BenchError, measure.MeasurementError) as error:
+            raise BenchError(f"band {band} at {level} V: {error}") from error
+    return {"band": band, "vctrl": list(points), "freq_hz": [measured[level][0] for level in points],
+            "drift_pct": max(measured[level][1] for level in points),
+            "taps": {"vlow": taps["vlow_v"], "vmid": taps["vmid_v"], "vhigh": taps["vhigh_v"]}}
+
+
+# Pump, taps and filter
+
+def static_deck(setup):
+    vdd, temp = setup.vdd, setup.temp
+    lines = setup.preamble("soncorepll pump currents, bias taps and loop filter", temp, vdd)
+    lines += static_level("enable", 1, vdd)
+    lines += static_level("boost", 0, vdd)
+    for name in ("up", "upb", "dn", "dnb"):
+        lines += static_level(name, name.endswith("b"), vdd)
+    for bit in (4, 3, 2, 1, 0):
+        lines += static_level(f"trim{bit}", (TRIM_NOMINAL >> bit) & 1, vdd)
+    lines += static_level("on", 1, vdd) + static_level("off", 0, vdd)
+    low, high = PUMP_VCTRL[0], PUMP_VCTRL[-1]
+    step = round(PUMP_VCTRL[1] - PUMP_VCTRL[0], 6)
+
+    # Load the bias with the pump, the ring and the presets
+    presets_off = {"boost": "off", "preset_low": "off", "preset_mid": "off", "preset_high": "off"}
+    lines += [
+        instance("xbias"),
+        instance("xvco", {"vctrl": "vring", "band2": "off", "band1": "off", "band0": "off"}),
+        "vring vring 0 0.85",
+        instance("xpump", {"vctrl": "out"}),
+        f"vout out 0 {low:g}",
+        instance("xfilter", dict(presets_off, vctrl="vpreset"), "_preset"),
+        "vpreset vpreset 0 0.85",
+    ]
+    lines += wires({"iref", "ibias", "vlow", "vmid", "vhigh"})
+
+    # Bias each filter at vmid through 1 Gohm, boost off and on
+    for name, boost in (("normal", "off"), ("boosted", "on")):
+        lines += [instance("xfilter", dict(presets_off, vctrl=f"vctrl_{name}", boost=boost), f"_{name}"),
+                  f"iac_{name} 0 vctrl_{name} dc 0 ac 1",
+                  f"rset_{name} vctrl_{name} vmid 1G"]
+
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
+
+    # Read the taps
+    lines += ["op", "let vlow_v = v(vlow)", "let vmid_v = v(vmid)", "let vhigh_v = v(vhigh)",
+              "print vlow_v vmid_v vhigh_v"]
+
+    # Sweep the pump for each trim, side and boost
+    for trim in TRIMS:
+        for bit in (4, 3, 2, 1, 0):
+            lines.append(f"alter vtrim{bit} dc = {vdd if (trim >> bit) & 1 else 0:g}")
+        for side in ("up", "dn"):
+            on = {"up": side == "up", "dn": side == "dn"}
+            for name in ("up", "dn"):
+                lines.append(f"alter v{name} dc = {vdd if on[name] else 0:g}")
+                lines.append(f"alter v{name}b dc = {0 if on[name] else vdd:g}")
+            for boost in (0, 1):
+                lines.append(f"alter vboost dc = {vdd if boost else 0:g}")
+                lines.append(f"dc vout {low:g} {high:g} {step:g}")
+                lines.append(f"wrdata pump_t{trim}_{side}_b{boost}.txt i(vout)")
+
+    # Fit the filter at 1 MHz and 100 MHz
+    # The fit uses 1 MHz rather than lower, because the off gates and the bias resistor shunt vctrl at 125 C.
+    lines += ["ac dec 1 1meg 100meg", "let omega = 2*pi*real(frequency)", "let top = length(omega) - 1"]
+    for name in ("normal", "boosted"):
+        lines += [
+            f"let admittance = 1/v(vctrl_{name})",
+            "let c2 = imag(admittance[top])/omega[top]",
+            "let branch = 1/(admittance[0] - j(omega[0]*c2))",
+            f"let r_{name} = real(branch)",
+            f"let c1_{name} = -1/(omega[0]*imag(branch))",
+            f"let c2_{name} = c2",
+        ]
+    lines += ["let r1_ohm = r_normal", "let r1b_ohm = 1/(1/r_boosted - 1/r_normal)",
+              "let c1_f = c1_normal", "let c2_f = c2_normal",
+              "print r1_ohm r1b_ohm c1_f c2_f", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_and_filter(setup, folder):
+    text = run_ngspice(static_deck(setup), folder, "static")
+    values = read_values(text, ["vlow_v", "vmid_v", "vhigh_v", "r1_ohm", "r1b_ohm", "c1_f", "c2_f"])
+    taps = {"vlow": values["vlow_v"], "vmid": values["vmid_v"], "vhigh": values["vhigh_v"]}
+    for name in ("r1_ohm", "r1b_ohm", "c1_f", "c2_f"):
+        if values[name] <= 0:
+            raise BenchError(f"the filter fit gave {name} = {values[name]:.4g}")
+    filter_values = {"r1": values["r1_ohm"], "c1": values["c1_f"], "c2": values["c2_f"], "r1b": values["r1b_ohm"]}
+
+    # Collect the pump currents, positive for both legs
+    pump = {"vctrl": list(PUMP_VCTRL), "trim": list(TRIMS), "up_a": [], "dn_a": [], "boost_up_a": [], "boost_dn_a": []}
+    for trim in TRIMS:
+        for side in ("up", "dn"):
+            sign = 1.0 if side == "up" else -1.0
+            currents = []
+            for boost in (0, 1):
+                waves = read_table(folder / f"pump_t{trim}_{side}_b{boost}.txt", ["i(vout)"])
+                sweep = waves[next(iter(waves))]
+                if sweep.size != len(PUMP_VCTRL) or np.max(np.abs(sweep - PUMP_VCTRL)) > 1e-6:
+                    raise BenchError(f"pump sweep for trim {trim} {side} did not cover {PUMP_VCTRL}")
+                currents.append(sign * waves["i(vout)"])
+            normal, extra = currents[0], currents[1] - currents[0]
+            if np.any(normal <= 0) or np.any(extra <= 0):
+                raise BenchError(f"the pump's {side} current at trim {trim} is not positive: normal "
+                                 f"{normal.tolist()}, boost legs {extra.tolist()}")
+            pump[f"{side}_a"].append(normal.tolist())
+            pump[f"boost_{side}_a"].append(extra.tolist())
+    return taps, pump, filter_values
+
+
+# Divider restart
+
+def reference_pwl(vdd, stop):
+    """50 MHz reference with 1 ns edges and its first rising edge at 10 ns."""
+    points = [(0.0, 0.0)]
+    edge = 10e-9
+    while edge < stop:
+        points += [(edge, 0.0), (edge + 1e-9, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + 1e-9, 0.0)]
+        edge += T_REF
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def restart_deck(setup, band, vctrl, n=20):
+    vdd, temp = setup.vdd, setup.temp
+    lines = setup.preamble(f"soncorepll divider restart at N = {n}, band {band}", temp, vdd)
+
+    # Run the ring from the operating point and raise sync after 35 input periods
+    lines += static_level("enable", 1, vdd)
+    for bit in (2, 1, 0):
+        lines += static_level(f"band{bit}", (band >> bit) & 1, vdd)
+    for bit in (4, 3, 2, 1, 0):
+        lines += static_level(f"n{bit}", (n >> bit) & 1, vdd)
+    lines += pulse_level("sync", [(0, 0), (T_SYNC, 0), (T_SYNC + T_EDGE, vdd), (T_RELEASE, vdd),
+                                  (T_RELEASE + T_EDGE, 0)])
+    lines += static_level("out_enable", 0, vdd) + static_level("hold", 1, vdd)
+
+    # Feed the reference through 50 ohm and a pad
+    lines += [f"vref ref_source 0 {reference_pwl(vdd, T_RESTART_STOP)}", "rref ref_source ref_in 50",
+              "cpad ref_in 0 200f", f"vcontrol control 0 {vctrl:.4f}", "rcontrol control vctrl 1k",
+              "ccontrol vctrl 0 1.52p"]
+
+    # Place the reference and divider paths
+    lines += [instance(name) for name in ("xbias", "xref", "xpfd", "xvco", "xclock", "xdivider")]
+    lines += wires({"ref_pfd", "up", "upb", "dn", "dnb", "vco_out", "div_in", "div_clk", "ibias", "iref",
+                    "vlow", "vmid", "vhigh"})
+    lines += ["rload_iref iref 0 60k", "cload_clk_out clk_out 0 150f", "cload_ref_clk ref_clk 0 20f",
+              "cload_late late 0 5f"]
+    lines += [
+        ".ic v(xvco.ring1)=0",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap klu",
+        "save v(ref_pfd) v(div_clk)",
+        f"tran 10p {T_RESTART_STOP:.6e} 0 {MAX_STEP:.3e}",
+        "wrdata restart.txt v(ref_pfd) v(div_clk)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def restart_lag(setup, band, vctrl, folder):
+    """First divided edge after the restart minus its reference edge, in seconds."""
+    run_ngspice(restart_deck(setup, band, vctrl), folder, "restart")
+    waves = read_table(folder / "restart.txt", ["time", "v(ref_pfd)", "v(div_clk)"])
+    try:
+        ref = measure.edges(waves["time"], waves["v(ref_pfd)"], setup.vdd / 2)
+        fb = measure.edges(waves["time"], waves["v(div_clk)"], setup.vdd / 2)
+    except measure.MeasurementError as error:
+        raise BenchError(f"restart: {error}") from error
+    return first_lag(ref, fb)
+
+
+def first_lag(ref, fb):
+    """The first divided edge after the restart minus the reference edge that follows the restart."""
+    compared = T_RESTART + T_REF
+    after = fb[fb > T_RESTART + 5e-9]
+    if after.size == 0 or ref.size == 0:
+        raise BenchError("no divided edge after the divider's restart")
+    nearest = ref[np.argmin(np.abs(ref - after[0]))]
+    if abs(nearest - compared) > 2e-9 or abs(after[0] - nearest) > T_REF / 2:
+        raise BenchError(f"the first divided edge at {after[0] * 1e9:.2f} ns does not follow the reference "
+                         f"edge at {compared * 1e9:.0f} ns")
+    return float(after[0] - nearest)
+
+
+# Band figures
+
+def band_figures(bands, taps):
+    """Range, overlap and reachable N of the curves inside the window of the taps."""
+    spans = [band_span(entry["vctrl"], entry["freq_hz"], taps["vlow"], taps["vhigh"]) for entry in bands]
+    overlaps = [overlap_pct(spans[b], spans[b + 1]) for b in range(len(spans) - 1)]
+    return {
+        "fmin_hz": spans[0][0],
+        "fmax_hz": spans[-1][1],
+        "overlaps": overlaps,
+        "spans": spans,
+        "unreachable": unreachable(spans),
+    }
+
+
+def nearest_band(bands, taps, target):
+    """The band whose curve meets the target nearest to vmid, and that vctrl."""
+    best = None
+    for entry in bands:
+        freq = np.asarray(entry["freq_hz"])
+        if freq.min() <= target <= freq.max() and np.all(np.diff(freq) > 0):
+            vctrl = float(np.interp(target, freq, entry["vctrl"]))
+            if best is None or abs(vctrl - taps["vmid"]) < abs(best[1] - taps["vmid"]):
+                best = (entry["band"], vctrl)
+    if best is None:
+        raise BenchError(f"no band reaches {target / 1e6:.0f} MHz for the divider restart")
+    return best
+
+
+# Model rows
+
+def load_model():
+    try:
+        from soncorepll import model
+    except Exception as error:  # noqa: BLE001
+        raise BenchError(f"the model does not load: {error}") from error
+    return model
+
+
+def calibrations(model, corner):
+    results = {}
+    for n in N_VALUES:
+        calibration = model.calibrate(model.curve_count(corner, n), n)
+        if calibration.fail is not None:
+            raise BenchError(f"N = {n}: calibration failed with cause {calibration.fail}")
+        results[n] = calibration
+    return results
+
+
+def cold_starts(model, corner):
+    """Cycles from the start to the lock flag for each N, the logic closed around the model."""
+    try:
+        from soncorepll import closed_loop, logic
+    except Exception as error:  # noqa: BLE001
+        raise BenchError(f"the logic or its closed loop does not load: {error}") from error
+    times = {}
+    for n in N_VALUES:
+        try:
+            harness = logic.Logic()
+            cycles = closed_loop.cold_start(harness, model.Loop(corner, n=n), n, COLD_START_CYCLES)
+        except logic.LogicError as error:
+            raise BenchError(f"N = {n}: {error}") from error
+        if cycles is None:
+            raise BenchError(f"N = {n}: no lock flag within {COLD_START_CYCLES} reference cycles")
+        times[n] = cycles * T_REF
+        log(f"N = {n}: lock flag after {cycles} cycles, {times[n] * 1e6:.2f} us")
+    return times
+
+
+def scaled_bands(corner_bands, simulated, vctrl_grid=VCTRL):
+    """Curves at an extreme: simulated bands as they are, others scaled by the nearest simulated band's drift."""
+    bands = []
+    for entry in corner_bands:
+        band = entry["band"]
+        if band in simulated:
+            bands.append({"band": band, "vctrl": simulated[band]["vctrl"], "freq_hz": simulated[band]["freq_hz"]})
+            continue
+        nearest = min(simulated, key=lambda other: (abs(other - band), other))
+        ratio = (np.interp(vctrl_grid, simulated[nearest]["vctrl"], simulated[nearest]["freq_hz"])
+                 / np.interp(vctrl_grid, corner_bands[nearest]["vctrl"], corner_bands[nearest]["freq_hz"]))
+        freq = np.interp(vctrl_grid, entry["vctrl"], entry["freq_hz"]) * ratio
+        bands.append({"band": band, "vctrl": list(vctrl_grid), "freq_hz": freq.tolist()})
+    return bands
+
+
+def lock_voltage(vctrl, freq_hz, target):
+    """vctrl where a rising curve meets the target, extended along its end slopes."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    if np.any(np.diff(freq_hz) <= 0):
+        raise BenchError("a ring curve does not rise strictly, so its lock voltage is not unique")
+    if target < freq_hz[0]:
+        return float(vctrl[0] - (freq_hz[0] - target) * (vctrl[1] - vctrl[0]) / (freq_hz[1] - freq_hz[0]))
+    if target > freq_hz[-1]:
+        return float(vctrl[-1] + (target - freq_hz[-1]) * (vctrl[-1] - vctrl[-2]) / (freq_hz[-1] - freq_hz[-2]))
+    return float(np.interp(target, freq_hz, vctrl))
+
+
+def hold_margins(model, extremes):
+    """Least distance of the lock vctrl from the window ends after moving from one extreme to the other."""
+    results = []
+    for first, second in (("cold", "hot"), ("hot", "cold")):
+        start, end = extremes[first], extremes[second]
+        corner_start = model.Corner.from_dict(start["data"])
+        for n in N_VALUES:
+            calibration = model.calibrate(model.curve_count(corner_start, n), n)
+            if calibration.band is None:
+                raise BenchError(f"hold: N = {n} finds no band at the {first} extreme ({calibration.fail})")
+            if calibration.fail is not None:
+                log(f"hold: N = {n} fails to calibrate at the {first} extreme ({calibration.fail}), "
+                    f"so its band {calibration.band} is held")
+            entry = end["data"]["bands"][calibration.band]
+            vlock = lock_voltage(entry["vctrl"], entry["freq_hz"], n * F_REF)
+            taps = end["data"]["taps"]
+            margin = min(vlock - taps["vlow"], taps["vhigh"] - vlock)
+            exact = calibration.band in end["simulated"] and calibration.band in start["simulated"]
+            results.append({"n": n, "from": first, "to": second, "band": calibration.band, "trim": calibration.trim,
+                            "vlock": vlock, "margin_v": margin, "exact": exact})
+    return results
+
+
+# Main
+
+def corner_document(setup, command, taps, bands, pump, filter_values, lag):
+    return {
+        "generated_by": command,
+        "corner": setup.corner, "process": setup.process, "vdd": setup.vdd, "temp": setup.temp,
+        "taps": taps,
+        "bands": [{"band": entry["band"], "vctrl": entry["vctrl"], "freq_hz": entry["freq_hz"]} for entry in bands],
+        "pump": pump,
+        "filter": filter_values,
+        "restart_lag_s": lag,
+    }
+
+
+def corner_text(document):
+    """The corner file as JSON, with the generating command on its first line."""
+    rest = {key: value for key, value in document.items() if key != "generated_by"}
+    return "{" + f'"generated_by": {json.dumps(document["generated_by"])},' + json.dumps(rest, indent=1)[1:] + "\n"
+
+
+def run_parallel(jobs, tasks):
+    """Run (function, args) tasks on a pool of workers, keeping their order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(function, *args) for function, args in tasks]
+        return [future.result() for future in futures]
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="soncorepll block figures and model rows at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--write", metavar="PATH", help="write the corner figures to PATH and stop before the model")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.dir or ROOT / f"build/blocks/{args.corner}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    command = " ".join(["python3 benches/blocks.py"] + (argv if argv is not None else sys.argv[1:]))
+    started = time.time()
+
+    try:
+        setup = Setup(args.corner, folder)
+        log(f"corner {setup.corner} ({setup.process}, {setup.vdd:g} V, {setup.temp:g} C), run folder {folder}")
+
+        # Simulate the bands, the pump and the filter
+        tasks = [(ring_curve, (setup, band, setup.temp, setup.vdd, folder)) for band in BANDS]
+        tasks.append((pump_and_filter, (setup, folder)))
+        results = run_parallel(args.jobs, tasks)
+        bands, (taps, pump, filter_values) = results[:-1], results[-1]
+        for entry in bands:
+            log(f"band {entry['band']}: " + ", ".join(f"{v:.2f} V {f / 1e6:.1f}"
+                                                      for v, f in zip(entry["vctrl"], entry["freq_hz"])) + " MHz")
+        drift = max(entry["drift_pct"] for entry in bands)
+        if drift > SETTLE_LIMIT_PCT:
+            raise BenchError(f"a ring run was still moving by {drift:.2f} % at its end")
+        log(f"taps {taps['vlow']:.4f}, {taps['vmid']:.4f}, {taps['vhigh']:.4f} V; R1 {filter_values['r1']:.0f} ohm, "
+            f"C1 {filter_values['c1'] * 1e12:.2f} pF, C2 {filter_values['c2'] * 1e12:.3f} pF, "
+            f"R1b {filter_values['r1b']:.0f} ohm")
+
+        # Restart the divider at 1 GHz
+        band, vctrl = nearest_band(bands, taps, 20 * F_REF)
+        lag = restart_lag(setup, band, vctrl, folder)
+        log(f"divider restart lag {lag * 1e9:.3f} ns in band {band} at {vctrl:.3f} V")
+
+        # Print the band figures
+        figures = band_figures(bands, taps)
+        print(f"fmin_mhz = {figures['fmin_hz'] / 1e6:.2f}")
+        print(f"fmax_mhz = {figures['fmax_hz'] / 1e6:.2f}")
+        print(f"overlap_pct = {min(figures['overlaps']):.2f}")
+        print(f"unreachable_n = {len(figures['unreachable'])}")
+        for index, value in enumerate(figures["overlaps"]):
+            print(f"overlap_band{index}_pct = {value:.2f}")
+        print(f"settle_drift_pct = {drift:.3f}")
+        print(f"restart_lag_ns = {lag * 1e9:.3f}")
+        if figures["unreachable"]:
+            log("unreachable N: " + ", ".join(str(n) for n in figures["unreachable"]))
+
+        # Write the corner figures
+        document = corner_document(setup, command, taps, bands, pump, filter_values, lag)
+        target = Path(args.write) if args.write else folder / "corner.json"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(corner_text(document))
+        log(f"wrote {target}")
+        if args.write:
+            print(f"bench_cpu_min = {cpu_minutes():.2f}")
+            return 0
+
+        # Calibrate every N on the model
+        model = load_model()
+        corner = model.Corner.load(target)
+        chosen = calibrations(model, corner)
+        for n, calibration in chosen.items():
+            try:
+                loop = model.loop_figures(corner, n, calibration)
+            except Exception as error:  # noqa: BLE001
+                raise BenchError(f"N = {n}: {error}") from error
+            print(f"bw_mhz = {loop['bw_mhz']:.4f}")
+            print(f"pm_deg = {loop['pm_deg']:.3f}")
+            print(f"band_n{n} = {calibration.band}")
+            print(f"trim_n{n} = {calibration.trim}")
+            print(f"vlock_n{n} = {loop['vlock']:.4f}")
+            log(f"N = {n}: band {calibration.band}, trim {calibration.trim}, bw {loop['bw_mhz']:.3f} MHz, "
+                f"pm {loop['pm_deg']:.2f} deg at {loop['vlock']:.3f} V")
+
+        # Start cold with the logic closed around the model
+        times = cold_starts(model, corner)
+        print(f"lock_time_us = {max(times.values()) * 1e6:.3f}")
+
+        # Simulate the slowest and fastest chosen bands at both extremes
+        # Bands between them take the drift of the nearer simulated band, which keeps the run time down.
+        used = sorted({calibration.band for calibration in chosen.values()})
+        simulated_bands = sorted({used[0], used[-1]})
+        log(f"bands {', '.join(map(str, simulated_bands))} at the extremes of temperature and supply")
+        tasks, keys = [], []
+        for name, (temp, vdd) in EXTREMES.items():
+            (folder / name).mkdir(exist_ok=True)
+            for band in simulated_bands:
+                tasks.append((ring_curve, (setup, band, temp, vdd, folder / name, EXTREME_VCTRL)))
+                keys.append((name, band))
+        results = run_parallel(args.jobs, tasks)
+        extremes = {}
+        for name, (temp, vdd) in EXTREMES.items():
+            simulated = {band: result for (key, band), result in zip(keys, results) if key == name}
+            for band, result in simulated.items():
+                log(f"{name}, band {band}: " + ", ".join(f"{v:.2f} V {f / 1e6:.1f}" for v, f in
+                                                          zip(result["vctrl"], result["freq_hz"])) + " MHz")
+            data = dict(document, corner=f"{setup.corner}_{name}", vdd=vdd, temp=temp,
+                        taps=simulated[simulated_bands[0]]["taps"], bands=scaled_bands(document["bands"], simulated))
+            extremes[name] = {"data": data, "simulated": simulated}
+            (folder / f"corner_{name}.json").write_text(corner_text(data))
+
+        # Hold lock from one extreme to the other
+        holds = hold_margins(model, extremes)
+        worst = min(holds, key=lambda item: item["margin_v"])
+        for item in holds:
+            log(f"hold N = {item['n']}, {item['from']} to {item['to']}: band {item['band']}, "
+                f"lock at {item['vlock']:.3f} V, margin {item['margin_v'] * 1e3:.0f} mV"
+                + ("" if item["exact"] else " (neighbour's drift)"))
+        print(f"hold_margin_mv = {worst['margin_v'] * 1e3:.1f}")
+        print(f"hold_worst_n = {worst['n']}")
+        for first, second in (("cold", "hot"), ("hot", "cold")):
+            margin = min(item["margin_v"] for item in holds if item["from"] == first)
+            print(f"hold_{first}_to_{second}_mv = {margin * 1e3:.1f}")
+
+    except (BenchError, measure.MeasurementError, OSError, ValueError) as error:
+        print(f"blocks: FAILED: {error}", flush=True)
+        return 1
+    finally:
+        log(f"{cpu_minutes():.2f} CPU minutes in ngspice, {(time.time() - started) / 60:.2f} minutes elapsed")
+
+    print(f"bench_cpu_min = {cpu_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,292 @@
+"""Corner figures for the loop model"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+BANDS = 8
+TAPS = ("low", "mid", "high")
+NOMINAL_VDD = 1.8
+
+# Ladder taps of the bias cell at tt
+NOMINAL_TAPS = {"vlow": 0.598, "vmid": 0.837, "vhigh": 1.076}
+NOMINAL_FILTER = {"r1": 14.0e3, "c1": 22.8e-12, "c2": 1.52e-12, "r1b": 14.0e3}
+
+# Pump range where the block meets its matching target
+PUMP_WINDOW = (0.55, 1.15)
+
+# Step of the resampled ring curves
+GRID_STEP = 1e-3
+
+
+class CornerError(ValueError):
+    """Corner figures that are missing, garbled or out of range."""
+
+
+# Checks
+
+def _number(where, value, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CornerError(f"{where} is not a number: {value!r}")
+    value = float(value)
+    if math.isnan(value) or math.isinf(value):
+        raise CornerError(f"{where} is not finite: {value}")
+    if value < 0 or (positive and value == 0):
+        raise CornerError(f"{where} must be {'positive' if positive else 'non-negative'}, got {value}")
+    return value
+
+
+def _vector(where, values, length=None, positive=False):
+    if not isinstance(values, (list, tuple, np.ndarray)):
+        raise CornerError(f"{where} is not a list")
+    array = np.array([_number(f"{where}[{i}]", value, positive) for i, value in enumerate(values)])
+    if length is not None and array.size != length:
+        raise CornerError(f"{where} holds {array.size} values, {length} expected")
+    return array
+
+
+def _increasing(where, values):
+    array = _vector(where, values)
+    if array.size < 2:
+        raise CornerError(f"{where} holds {array.size} values, 2 needed")
+    if np.any(np.diff(array) <= 0):
+        raise CornerError(f"{where} does not increase strictly")
+    return array
+
+
+def _field(data, key, where):
+    if not isinstance(data, dict):
+        raise CornerError(f"{where} is not an object")
+    if key not in data:
+        raise CornerError(f"{where} has no key {key!r}")
+    return data[key]
+
+
+# Ring curve
+
+class Curve:
+    """One band's frequency against vctrl, resampled on a fine grid."""
+
+    def __init__(self, vctrl, freq_hz):
+        self.vctrl = np.asarray(vctrl, dtype=float)
+        self.freq_hz = np.asarray(freq_hz, dtype=float)
+        shape = PchipInterpolator(self.vctrl, self.freq_hz)
+        slope = shape.derivative()
+
+        # Extend past the measured ends along the end slopes
+        # The ring's frequency is floored at zero, so a falling extension stops the ring.
+        low, high = self.vctrl[0], self.vctrl[-1]
+        self.grid = np.arange(-0.5, 2.5 + GRID_STEP / 2, GRID_STEP)
+        inside = (self.grid >= low) & (self.grid <= high)
+        values = np.empty_like(self.grid)
+        values[inside] = shape(self.grid[inside])
+        below = self.grid < low
+        above = self.grid > high
+        values[below] = self.freq_hz[0] + float(slope(low)) * (self.grid[below] - low)
+        values[above] = self.freq_hz[-1] + float(slope(high)) * (self.grid[above] - high)
+        self.values = np.maximum(values, 0.0)
+        self._shape = shape
+        self._slope = slope
+
+    def __call__(self, vctrl):
+        return np.interp(vctrl, self.grid, self.values)
+
+    def slope(self, vctrl):
+        """Local gain in Hz/V, taken from the monotone cubic inside the measured range."""
+        vctrl = np.clip(vctrl, self.vctrl[0], self.vctrl[-1])
+        return self._slope(vctrl)
+
+    def voltage(self, freq_hz):
+        """First vctrl where the curve reaches freq_hz, or None outside the measured range."""
+        rising = np.flatnonzero((self.freq_hz[:-1] <= freq_hz) & (self.freq_hz[1:] >= freq_hz))
+        if rising.size == 0:
+            return None
+        low, high = self.vctrl[rising[0]], self.vctrl[rising[0] + 1]
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self._shape(middle) < freq_hz:
+                low = middle
+            else:
+                high = middle
+        return float(0.5 * (low + high))
+
+
+# Corner
+
+class Corner:
+    """Block figures of one corner, as the blocks bench writes them."""
+
+    def __init__(self, name, vdd, taps, bands, pump, filter_values, restart_lag_s=0.0,
+                 process=None, temp=None, generated_by=None):
+        self.name = name
+        self.vdd = vdd
+        self.taps = dict(taps)
+        self.curves = {band: Curve(vctrl, freq) for band, (vctrl, freq) in bands.items()}
+        self.pump = {key: np.asarray(value, dtype=float) for key, value in pump.items()}
+        self._per_code = {}
+        self.filter = dict(filter_values)
+        self.restart_lag_s = restart_lag_s
+        self.process = process
+        self.temp = temp
+        self.generated_by = generated_by
+
+    # Loading
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise CornerError(f"cannot read corner file {path}: {error.strerror or error}") from error
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise CornerError(f"{path} is not valid JSON: {error}") from error
+        try:
+            return cls.from_dict(data)
+        except CornerError as error:
+            raise CornerError(f"{path}: {error}") from error
+
+    @classmethod
+    def from_dict(cls, data):
+        vdd = _number("vdd", _field(data, "vdd", "corner"), positive=True)
+
+        # Read the taps
+        taps_data = _field(data, "taps", "corner")
+        taps = {key: _number(f"taps.{key}", _field(taps_data, key, "taps"), positive=True)
+                for key in ("vlow", "vmid", "vhigh")}
+        if not taps["vlow"] < taps["vmid"] < taps["vhigh"]:
+            raise CornerError(f"taps must rise from vlow to vhigh, got {taps}")
+
+        # Read the band curves
+        band_list = _field(data, "bands", "corner")
+        if not isinstance(band_list, list) or len(band_list) != BANDS:
+            raise CornerError(f"bands must be a list of {BANDS} entries")
+        bands = {}
+        for index, entry in enumerate(band_list):
+            where = f"bands[{index}]"
+            band = _field(entry, "band", where)
+            if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS or band in bands:
+                raise CornerError(f"{where}.band must be a distinct integer 0 to {BANDS - 1}, got {band!r}")
+            vctrl = _increasing(f"{where}.vctrl", _field(entry, "vctrl", where))
+            freq = _vector(f"{where}.freq_hz", _field(entry, "freq_hz", where), len(vctrl), positive=True)
+            bands[band] = (vctrl, freq)
+
+        # Read the pump table
+        pump_data = _field(data, "pump", "corner")
+        vctrl = _increasing("pump.vctrl", _field(pump_data, "vctrl", "pump"))
+        trims = _vector("pump.trim", _field(pump_data, "trim", "pump"), positive=True)
+        if trims.size == 0 or np.any(np.diff(trims) <= 0) or np.any(trims != np.round(trims)):
+            raise CornerError(f"pump.trim must hold rising integer codes, got {trims.tolist()}")
+        pump = {"vctrl": vctrl, "trim": trims}
+        for key in ("up_a", "dn_a", "boost_up_a", "boost_dn_a"):
+            rows = _field(pump_data, key, "pump")
+            if not isinstance(rows, list) or len(rows) != trims.size:
+                raise CornerError(f"pump.{key} must hold one row per trim ({trims.size})")
+            pump[key] = np.array([_vector(f"pump.{key}[{i}]", row, vctrl.size) for i, row in enumerate(rows)])
+
+        # Read the filter and the divider's restart lag
+        filter_data = _field(data, "filter", "corner")
+        filter_values = {key: _number(f"filter.{key}", _field(filter_data, key, "filter"), positive=True)
+                         for key in ("r1", "c1", "c2", "r1b")}
+        restart_lag = _number("restart_lag_s", _field(data, "restart_lag_s", "corner"))
+        if restart_lag >= T_REF:
+            raise CornerError(f"restart_lag_s must be under one reference period, got {restart_lag}")
+
+        return cls(str(data.get("corner", "unnamed")), vdd, taps, bands, pump, filter_values, restart_lag,
+                   process=data.get("process"), temp=data.get("temp"), generated_by=data.get("generated_by"))
+
+    @classmethod
+    def from_figures(cls, taps, vctrl, freq_hz, up_a, dn_a, boost_up_a=None, boost_dn_a=None, r1=14.0e3,
+                     c1=22.8e-12, c2=1.52e-12, r1b=None, band=0, trim=16, vdd=NOMINAL_VDD,
+                     restart_lag_s=0.0, name="figures", pump_window=None):
+        """Build a corner from the few figures that the loop bench measures.
+
+        taps is a dict of vlow, vmid and vhigh. The pump currents are single values at the given trim. They are
+        held flat over pump_window (by default the pump's matched range scaled with vdd) and fall to zero
+        towards the rails outside it. The boost legs default to three times the normal ones.
+        """
+        scale = vdd / NOMINAL_VDD
+        if pump_window is None:
+            pump_window = (PUMP_WINDOW[0] * scale, PUMP_WINDOW[1] * scale)
+        boost_up_a = 3 * up_a if boost_up_a is None else boost_up_a
+        boost_dn_a = 3 * dn_a if boost_dn_a is None else boost_dn_a
+        data = {
+            "corner": name, "vdd": vdd, "taps": taps,
+            "bands": [{"band": b, "vctrl": list(vctrl), "freq_hz": list(freq_hz)} for b in range(BANDS)],
+            "pump": {"vctrl": list(pump_window), "trim": [trim],
+                     "up_a": [[up_a] * 2], "dn_a": [[dn_a] * 2],
+                     "boost_up_a": [[boost_up_a] * 2], "boost_dn_a": [[boost_dn_a] * 2]},
+            "filter": {"r1": r1, "c1": c1, "c2": c2, "r1b": r1 if r1b is None else r1b},
+            "restart_lag_s": restart_lag_s,
+        }
+        corner = cls.from_dict(data)
+        corner.curves = {band: corner.curves[band]}
+        return corner
+
+    # Figures
+
+    def tap(self, name):
+        key = name if name.startswith("v") else f"v{name}"
+        if key not in self.taps:
+            raise CornerError(f"no tap {name!r}, expected one of {', '.join(TAPS)}")
+        return self.taps[key]
+
+    def curve(self, band):
+        if band not in self.curves:
+            raise CornerError(f"corner {self.name} has no curve for band {band}")
+        return self.curves[band]
+
+    def pump_current(self, trim, vctrl, boost=False):
+        """UP and DN currents in amps at a trim code and vctrl, boost legs added when boost is set.
+
+        Each measured trim is scaled to a current per code, which is interpolated over the code. Past the
+        measured vctrl range, UP falls linearly to zero at vdd and DN to zero at 0 V, and each holds its end
+        value on the other side.
+        """
+        up = self._leg("up_a", trim, vctrl)
+        dn = self._leg("dn_a", trim, vctrl)
+        if boost:
+            up = up + self._leg("boost_up_a", trim, vctrl)
+            dn = dn + self._leg("boost_dn_a", trim, vctrl)
+        return up, dn
+
+    def _leg(self, key, trim, vctrl):
+        per_code = self._per_code.get((key, trim))
+        if per_code is None:
+            table = self.pump[key] / self.pump["trim"][:, None]
+            trims = self.pump["trim"]
+            per_code = np.array([np.interp(trim, trims, table[:, i]) for i in range(table.shape[1])])
+            self._per_code[key, trim] = per_code
+        points = self.pump["vctrl"]
+        vctrl = np.asarray(vctrl, dtype=float)
+        current = trim * np.interp(vctrl, points, per_code)
+
+        # Taper to the rail on the side where the leg runs out of headroom
+        if key.endswith("up_a"):
+            edge, rail = points[-1], self.vdd
+            fraction = np.clip((rail - vctrl) / (rail - edge), 0.0, 1.0) if rail > edge else 0.0
+            current = np.where(vctrl > edge, current * fraction, current)
+        else:
+            edge = points[0]
+            fraction = np.clip(vctrl / edge, 0.0, 1.0) if edge > 0 else 0.0
+            current = np.where(vctrl < edge, current * fraction, current)
+        return current if current.ndim else float(current)
+
+    def to_dict(self):
+        """The corner in the JSON form that load reads, for bands that it holds."""
+        return {
+            "corner": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp,
+            "taps": self.taps,
+            "bands": [{"band": b, "vctrl": c.vctrl.tolist(), "freq_hz": c.freq_hz.tolist()}
+                      for b, c in sorted(self.curves.items())],
+            "pump": {key: value.tolist() for key, value in self.pump.items()},
+            "filter": self.filter,
+            "restart_lag_s": self.restart_lag_s,
+        }

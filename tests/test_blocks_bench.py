@@ -1,0 +1,196 @@
+"""Blocks bench figures"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import blocks  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+VCTRL = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
+
+
+def straight(low_hz, high_hz):
+    """A band rising linearly from low_hz at 0.6 V to high_hz at 1.1 V."""
+    slope = (high_hz - low_hz) / 0.5
+    return [low_hz + slope * (v - 0.6) for v in VCTRL]
+
+
+def square(time, edges, width=0.4e-9):
+    return np.where(np.any([(time >= edge) & (time < edge + width) for edge in edges], axis=0), 1.8, 0.0)
+
+
+# Band span
+
+def test_span_is_taken_at_the_window_ends_of_a_rising_curve():
+    low, high = blocks.band_span(VCTRL, straight(500e6, 700e6), 0.6, 1.1)
+    assert low == pytest.approx(500e6)
+    assert high == pytest.approx(700e6)
+
+
+def test_span_interpolates_between_points_and_finds_an_inner_peak():
+    freq = [400e6, 500e6, 600e6, 700e6, 720e6, 710e6, 690e6, 680e6]
+    low, high = blocks.band_span(VCTRL, freq, 0.65, 1.05)
+    assert low == pytest.approx(550e6)
+    assert high == pytest.approx(720e6)
+
+
+def test_span_fails_when_the_window_leaves_the_curve():
+    with pytest.raises(blocks.BenchError):
+        blocks.band_span(VCTRL, straight(500e6, 700e6), 0.45, 1.1)
+
+
+def test_span_fails_on_a_nan_point():
+    freq = straight(500e6, 700e6)
+    freq[3] = float("nan")
+    with pytest.raises(blocks.BenchError):
+        blocks.band_span(VCTRL, freq, 0.6, 1.1)
+
+
+# Overlap
+
+def test_overlap_is_shared_range_over_the_faster_bands_lowest_frequency():
+    slow, fast = (500e6, 700e6), (600e6, 800e6)
+    assert blocks.overlap_pct(slow, fast) == pytest.approx(100 * 100e6 / 600e6)
+
+
+def test_overlap_is_the_same_in_both_orders():
+    slow, fast = (520e6, 710e6), (640e6, 860e6)
+    expected = 100 * (710e6 - 640e6) / 640e6
+    assert blocks.overlap_pct(slow, fast) == pytest.approx(expected)
+    assert blocks.overlap_pct(fast, slow) == pytest.approx(expected)
+
+
+def test_overlap_is_negative_for_a_gap():
+    assert blocks.overlap_pct((500e6, 600e6), (660e6, 800e6)) == pytest.approx(-100 * 60e6 / 660e6)
+
+
+def test_least_overlap_is_the_worst_adjacent_pair():
+    bands = [{"band": 0, "vctrl": VCTRL, "freq_hz": straight(500e6, 700e6)},
+             {"band": 1, "vctrl": VCTRL, "freq_hz": straight(600e6, 800e6)},
+             {"band": 2, "vctrl": VCTRL, "freq_hz": straight(760e6, 1100e6)}]
+    figures = blocks.band_figures(bands, {"vlow": 0.6, "vmid": 0.8, "vhigh": 1.1})
+    assert figures["overlaps"] == pytest.approx([100 * 100 / 600, 100 * 40 / 760])
+    assert min(figures["overlaps"]) == pytest.approx(100 * 40 / 760)
+    assert figures["fmin_hz"] == pytest.approx(500e6)
+    assert figures["fmax_hz"] == pytest.approx(1100e6)
+
+
+# Reachable N
+
+def test_every_n_is_reached_by_covering_bands():
+    assert blocks.unreachable([(590e6, 760e6), (740e6, 1010e6)]) == []
+
+
+def test_n_above_the_fastest_band_and_in_a_gap_is_unreachable():
+    spans = [(590e6, 720e6), (760e6, 940e6)]
+    assert blocks.unreachable(spans) == [15, 19, 20]
+
+
+def test_n_on_a_band_edge_is_reached():
+    assert blocks.unreachable([(600e6, 1000e6)]) == []
+
+
+# Ring runs
+
+def test_frequency_counts_whole_periods_after_the_settling_time():
+    time = np.linspace(0, 20e-9, 20001)
+    edges = np.concatenate((np.arange(0.5e-9, 7e-9, 1.2e-9), 7.3e-9 + np.arange(12) * 1e-9))
+    frequency, drift = blocks.point_frequency(time, square(time, edges), 0.9, 7e-9, 20e-9)
+    assert frequency == pytest.approx(1e9, rel=1e-3)
+    assert drift == pytest.approx(0, abs=0.5)
+
+
+def test_frequency_fails_with_too_few_edges():
+    time = np.linspace(0, 20e-9, 20001)
+    with pytest.raises(blocks.BenchError):
+        blocks.point_frequency(time, square(time, [8e-9, 14e-9]), 0.9, 7e-9, 20e-9)
+
+
+def test_restart_lag_is_feedback_minus_the_next_reference_edge():
+    ref = 10e-9 + 20e-9 * np.arange(5) + 0.4e-9
+    fb = np.array([44e-9, 70.2e-9, 93.9e-9])
+    assert blocks.first_lag(ref, fb) == pytest.approx(93.9e-9 - 90.4e-9)
+
+
+def test_restart_lag_fails_without_a_divided_edge():
+    ref = 10e-9 + 20e-9 * np.arange(5)
+    with pytest.raises(blocks.BenchError):
+        blocks.first_lag(ref, np.array([44e-9, 70.2e-9]))
+
+
+# Simulation output
+
+def test_values_are_read_from_printed_lines():
+    text = "Circuit: x\nvlow_v = 6.574399e-01\nvmid_v = 8.367417e-01\n"
+    assert blocks.read_values(text, ["vlow_v", "vmid_v"]) == {"vlow_v": 0.6574399, "vmid_v": 0.8367417}
+
+
+def test_a_missing_value_fails():
+    with pytest.raises(blocks.BenchError):
+        blocks.read_values("vlow_v = 6.5e-01\n", ["vlow_v", "vhigh_v"])
+
+
+def test_a_garbled_value_fails():
+    with pytest.raises(blocks.BenchError):
+        blocks.read_values("r1_ohm = 1.4O00e+04\n", ["r1_ohm"])
+
+
+def test_a_nan_value_fails():
+    with pytest.raises(blocks.BenchError):
+        blocks.read_values("c1_f = nan\n", ["c1_f"])
+
+
+def test_a_garbled_waveform_file_fails():
+    with pytest.raises(blocks.BenchError):
+        blocks.read_table(CASES / "wrdata_text.txt", ["time", "v(ref)"])
+
+
+def test_a_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(blocks.BenchError):
+        blocks.read_table(tmp_path / "ring_band0_0.txt", ["time", "v(div_in)"])
+
+
+def test_a_waveform_file_without_the_column_fails():
+    with pytest.raises(blocks.BenchError):
+        blocks.read_table(CASES / "wrdata_good.txt", ["time", "v(div_in)"])
+
+
+# Hold
+
+def test_lock_voltage_inside_and_beyond_the_curve():
+    freq = straight(500e6, 700e6)
+    assert blocks.lock_voltage(VCTRL, freq, 600e6) == pytest.approx(0.85)
+    assert blocks.lock_voltage(VCTRL, freq, 780e6) == pytest.approx(1.3)
+    assert blocks.lock_voltage(VCTRL, freq, 420e6) == pytest.approx(0.4)
+
+
+def test_lock_voltage_fails_on_a_curve_that_does_not_rise():
+    with pytest.raises(blocks.BenchError):
+        blocks.lock_voltage(VCTRL, [500e6, 520e6, 510e6, 530e6, 540e6, 550e6, 560e6, 570e6], 515e6)
+
+
+def test_unsimulated_bands_follow_the_drift_of_the_nearest_simulated_band():
+    corner = [{"band": b, "vctrl": VCTRL, "freq_hz": straight(500e6 + 100e6 * b, 700e6 + 100e6 * b)}
+              for b in range(4)]
+    simulated = {1: {"vctrl": VCTRL, "freq_hz": [0.9 * f for f in corner[1]["freq_hz"]]},
+                 3: {"vctrl": VCTRL, "freq_hz": [1.1 * f for f in corner[3]["freq_hz"]]}}
+    bands = blocks.scaled_bands(corner, simulated)
+    assert bands[0]["freq_hz"] == pytest.approx([0.9 * f for f in corner[0]["freq_hz"]])
+    assert bands[1]["freq_hz"] == pytest.approx(simulated[1]["freq_hz"])
+    assert bands[2]["freq_hz"] == pytest.approx([0.9 * f for f in corner[2]["freq_hz"]])
+    assert bands[3]["freq_hz"] == pytest.approx(simulated[3]["freq_hz"])
+
+
+# Circuit fault
+
+def test_circuit_fault_says_what_it_is_and_applies_to_the_present_sheet():
+    path = Path(__file__).parent / "faults" / "circuit_trim_bit3_weight.patch"
+    assert path.read_text().startswith("Deliberate test bug.")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(path)],
+                            cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -56,13 +56,13 @@ EDGE = 0.2e-9
 BOOST_CYCLES = 20
 PHASE_ERROR = 2e-9
 LOCK_CYCLES = 20
-FINE_CYCLES = 3
 CYCLES = 125
-FIRST_CHECK = 36
-CHUNK_CYCLES = 8
-COARSE_WANDER = 15e-12
+FIRST_CHECK = 28
+CHUNK_CYCLES = 4
+LONG_CHUNK_CYCLES = 8
+SETTLED_WANDER = 15e-12
 
-# Time steps: 50 a VCO cycle while settling, 200 over the measured cycles
+# Time steps: 50 a VCO cycle while settling and judging, 200 over the optional fine stretch
 STEP_SETTLE = 20e-12
 STEP_FINE = 5e-12
 STEP_RING = 12e-12
@@ -610,7 +610,7 @@ def reference_shift(natural):
 
 
 def lock_run(header, includes, vdd, setup, max_cycles, fine_cycles, folder):
-    """Supply ramp to just before the loop closes, the open restart, then settling and the fine stretch."""
+    """Supply ramp to just before the loop closes, the open restart, settling, and the optional fine stretch."""
     stats = []
 
     # Ramp, preset and restart, saved before hold falls
@@ -629,58 +629,54 @@ def lock_run(header, includes, vdd, setup, max_cycles, fine_cycles, folder):
     shift = reference_shift(natural)
     log(f"restart's own first error {natural * 1e12:.0f} ps, reference moved by {shift * 1e12:.0f} ps")
 
-    # Close the loop in boost and settle, a chunk at a time, until the coarse cycles pass the lock test
+    # Close the loop in boost and settle, a chunk at a time, until the last 20 cycles pass the lock test
     cycles = min(max_cycles, setup["boost_cycles"] + FIRST_CHECK)
     state, begin, chunk = start_state, T_SPLIT, 0
     while True:
-        fine_from = T_FIRST + (cycles - 1 - fine_cycles) * T_REF + shift - 2e-9
+        settled_stop = T_FIRST + (cycles - 1) * T_REF + shift + 5e-9
         name = f"settle{chunk}"
-        _, run = run_ngspice(loop_deck(header, includes, vdd, setup, shift, begin, fine_from, STEP_SETTLE, True,
-                                       state=state, save_state=True), folder / name, "loop")
+        _, run = run_ngspice(loop_deck(header, includes, vdd, setup, shift, begin, settled_stop, STEP_SETTLE,
+                                       True, state=state, save_state=True), folder / name, "loop")
         stats.append(run)
         parts.append((begin, measure.read_waveforms(folder / name / "wave.txt")))
-        settled, state_text = coarse_lock(join_waves(parts), vdd, fine_cycles)
-        log(f"{cycles - fine_cycles - 1} cycles settled at 20 ps: {state_text}")
+        settled, drift, state_text = settle_check(join_waves(parts), vdd)
+        log(f"{cycles} cycles at 20 ps: {state_text}")
         if settled or cycles >= max_cycles:
             break
-        state, begin, chunk = folder / name / "state.ic", fine_from, chunk + 1
-        cycles = min(max_cycles, cycles + CHUNK_CYCLES)
-    last_edge = T_FIRST + (cycles - 1) * T_REF + shift
-    stop = last_edge + 5e-9
+        state, begin, chunk = folder / name / "state.ic", settled_stop, chunk + 1
 
-    # Finish with the finer step over the measured cycles
-    _, run = run_ngspice(loop_deck(header, includes, vdd, setup, shift, fine_from, stop, STEP_FINE, True,
-                                   state=folder / name / "state.ic"), folder / "fine", "loop")
-    stats.append(run)
-    parts.append((fine_from, measure.read_waveforms(folder / "fine/wave.txt")))
+        # Take longer chunks while the error is still far from settled
+        step = LONG_CHUNK_CYCLES if drift > 2 * SETTLED_WANDER else CHUNK_CYCLES
+        cycles = min(max_cycles, cycles + step)
+
+    # Optionally settle again at the finer step and measure the last cycles there
+    fine_from = None
+    if fine_cycles:
+        fine_from = settled_stop
+        stop = fine_from + fine_cycles * T_REF
+        _, run = run_ngspice(loop_deck(header, includes, vdd, setup, shift, fine_from, stop, STEP_FINE, True,
+                                       state=folder / name / "state.ic"), folder / "fine", "loop")
+        stats.append(run)
+        parts.append((fine_from, measure.read_waveforms(folder / "fine/wave.txt")))
 
     waves = join_waves(parts)
     write_waves(folder / "loop.txt", waves)
-    return waves, natural, shift, fine_from, cycles, stats
+    return waves, natural, shift, settled_stop, fine_from, cycles, stats
 
 
-def coarse_lock(waves, vdd, fine_cycles):
-    """Lock test over the settled part of the judged window, with room left for the fine cycles."""
+def settle_check(waves, vdd):
+    """Lock test over the last 20 reference cycles, with a tighter drift limit than the judged one."""
     time_ = waves["time"]
     ref = measure.edges(time_, waves["v(xcore.ref_pfd)"], vdd / 2)
     fb = measure.edges(time_, waves["v(div_clk)"], vdd / 2)
-    edges = LOCK_CYCLES - fine_cycles
     ref = ref[ref < time_[-1] - 1e-9]
-    if ref.size < edges + 1 or fb.size < 2:
-        return False, f"{ref.size} reference edges"
-
-    # Count over whole periods centred on the edges, so that an error near zero is not counted twice or missed
-    span = ref[-edges:]
-    count = int(np.count_nonzero((fb >= span[0] - T_REF / 2) & (fb < span[-1] + T_REF / 2)))
     try:
-        indices, errors = measure.paired_errors(ref, fb)
+        state = measure.lock_state(ref, fb, cycles=LOCK_CYCLES, wander=SETTLED_WANDER)
     except measure.MeasurementError as error:
-        return False, str(error)
-    errors = errors[indices >= ref.size - edges]
-    worst = float(np.max(np.abs(errors))) if errors.size else math.inf
-    drift = float(np.ptp(errors)) if errors.size else math.inf
-    settled = count == edges and errors.size == edges and worst < 200e-12 and drift < COARSE_WANDER
-    return settled, f"{count} divided edges, worst {worst * 1e12:.0f} ps, drift {drift * 1e12:.1f} ps"
+        return False, math.inf, str(error)
+    text = (f"{state['count']} divided edges, worst {state['worst'] * 1e12:.0f} ps, "
+            f"drift {state['drift'] * 1e12:.1f} ps")
+    return state["locked"], state["drift"], text
 
 
 def steps_per_cycle(time_, period, start, stop):
@@ -689,37 +685,33 @@ def steps_per_cycle(time_, period, start, stop):
     return period / np.max(np.diff(inside))
 
 
-def loop_figures(waves, vdd, fine_from, fine_cycles):
+def loop_figures(waves, vdd, judged_stop):
+    """Lock, phase error, TIE, spur and power over the last 20 reference cycles before judged_stop."""
     time_ = waves["time"]
     ref = measure.edges(time_, waves["v(xcore.ref_pfd)"], vdd / 2)
     fb = measure.edges(time_, waves["v(div_clk)"], vdd / 2)
     out = measure.edges(time_, waves["v(clk_out)"], vdd / 2)
     period = T_REF / N
 
-    # Lock over the last 20 cycles
+    # Judge the last 20 cycles
+    ref = ref[ref < judged_stop - 1e-9]
     state = measure.lock_state(ref, fb, cycles=LOCK_CYCLES)
     start, stop = ref[-LOCK_CYCLES - 1], ref[-1]
-
-    # Phase error, TIE and spur over the finely stepped cycles
-    fine_start = ref[-fine_cycles - 1]
-    if fine_start < fine_from:
-        raise BenchError("the fine stretch does not cover the measured cycles")
-    fine_out = out[(out >= fine_start) & (out < stop)]
-    figures = {
+    judged_out = out[(out >= start) & (out < stop)]
+    error = measure.static_phase_error(ref, fb[fb < stop + T_REF / 2], LOCK_CYCLES)
+    return {
         "locked": int(state["locked"]),
         "lock_count": state["count"],
         "lock_worst_ps": state["worst"] * 1e12,
         "lock_drift_ps": state["drift"] * 1e12,
-        "spe_ps": abs(measure.static_phase_error(ref, fb, fine_cycles)) * 1e12,
-        "spe_signed_ps": measure.static_phase_error(ref, fb, fine_cycles) * 1e12,
-        "tie_pp_ps": measure.tie_peak_to_peak(fine_out, period) * 1e12,
-        "spur_dbc": measure.spur_dbc(fine_out, period, F_REF),
+        "spe_ps": abs(error) * 1e12,
+        "spe_signed_ps": error * 1e12,
+        "tie_pp_ps": measure.tie_peak_to_peak(judged_out, period) * 1e12,
+        "spur_dbc": measure.spur_dbc(judged_out, period, F_REF),
         "power_mw": measure.supply_power(time_, waves["i(vdd)"], vdd, start, stop) * 1e3,
-        "out_edges": fine_out.size,
-        "settle_steps_per_cycle": steps_per_cycle(time_, period, T_CLOSE, fine_from),
-        "fine_steps_per_cycle": steps_per_cycle(time_, period, fine_start, stop),
+        "out_edges": judged_out.size,
+        "judged_steps_per_cycle": steps_per_cycle(time_, period, start, stop),
     }
-    return figures
 
 
 def transistor_errors(waves, vdd):
@@ -771,15 +763,16 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--cycles", type=int, default=CYCLES, help="most compared reference cycles after the close")
     parser.add_argument("--boost-cycles", type=int, default=BOOST_CYCLES, help="boosted cycles after the close")
-    parser.add_argument("--fine-cycles", type=int, default=FINE_CYCLES, help="cycles measured at the finer step")
+    parser.add_argument("--fine-cycles", type=int, default=0,
+                        help=f"cycles at 5 ps after settling, the last {LOCK_CYCLES} of them judged")
     args = parser.parse_args()
     behavioural = [cell for cell in args.behavioural.split(",") if cell]
     unknown = set(behavioural) - set(CELLS) - {"divider"}
     if unknown:
         raise SystemExit(f"loop: unknown cells {', '.join(sorted(unknown))}")
-    if args.cycles < args.boost_cycles + LOCK_CYCLES or not 3 <= args.fine_cycles <= LOCK_CYCLES:
+    if args.cycles < args.boost_cycles + LOCK_CYCLES or 0 < args.fine_cycles < LOCK_CYCLES:
         raise SystemExit(f"loop: --cycles must cover the boosted and {LOCK_CYCLES} judged cycles, "
-                         f"and --fine-cycles lie between 3 and {LOCK_CYCLES}")
+                         f"and --fine-cycles be 0 or at least {LOCK_CYCLES}")
 
     folder = Path(args.dir or ROOT / f"build/loop/{args.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -821,14 +814,16 @@ def main():
 
         # Run the sequence on transistors
         lock_start = cpu_seconds()
-        waves, natural, shift, fine_from, cycles, stats = lock_run(header, includes, vdd, setup, args.cycles,
-                                                                   args.fine_cycles, folder)
+        waves, natural, shift, settled_stop, fine_from, cycles, stats = lock_run(
+            header, includes, vdd, setup, args.cycles, args.fine_cycles, folder)
         lock_cpu = cpu_seconds() - lock_start
         initial = initial_error(waves, vdd)
         print(f"restart_error_ps = {natural * 1e12:.1f}")
         print(f"initial_error_ps = {initial * 1e12:.1f}")
         print(f"cycles = {cycles}")
-        figures = loop_figures(waves, vdd, fine_from, args.fine_cycles)
+        figures = loop_figures(waves, vdd, waves["time"][-1] if fine_from else settled_stop)
+        log(f"lock, phase error, TIE, spur and power are judged over the last {LOCK_CYCLES} cycles, "
+            f"run at {figures['judged_steps_per_cycle']:.0f} time steps a VCO cycle")
 
         # The spur row is judged with the drawn PFD and pump only
         schematic_spur = figures.pop("spur_dbc")

@@ -1206,21 +1206,24 @@ rises. hold also enters the run gate directly, so when sync has fallen the next 
 without waiting for the two flops. The latch that is open while in is low passes the release to cell 0's clock on
 the next input edge that comes late enough, and the chain's first divided edge follows that edge by a clock gate and
 the output flop. The restart latency is therefore the wait for the ring's next usable edge, up to one period, plus
-the divider's own 0.27 ns to 0.42 ns. The ring's phase against ref is random, so you should allow one input period
-and the missed window below on top of the divider's own part. Keep sync low for at least 31 input periods of a
-running clock before you raise it.
+the divider's own delay, at most 0.45 ns with the clock buffer's edges. The ring's phase against ref is random, so
+you should allow one input period and the missed window below on top of the divider's own part. Keep sync low for at
+least 31 input periods of a running clock before you raise it.
 
-``benches/blocks/divider_sweep.py CORNER --frequencies F`` runs ``divider.sp`` for N = 12 to 20 at one input
-frequency per corner. The ring is being redesigned to reach about 1.55 GHz at tt, so F is 1.1 times the fastest
-frequency that ``ring_sweep.py`` gives for the present ring at that corner, scaled by 1.55/1.41 and rounded up to
-10 MHz. The input comes through a kit inverter, and a run counts only if three divided periods all equal N and the
-restart after sync comes within four input periods and 1 ns. ``divider_sweep.py CORNER --restart 4`` runs
-``divider.sp`` at 1 GHz for N = 12 and 20 with the input edge at four phases a quarter period apart, and splits each
-latency at the input edge that restarts cell 0's clock. The boundary between missed and caught input edges lies
-between the two rows below that give them. In a run at tt with the edge 0.391 ns after ref, the first divided edge came 1.02 ns after ref and
-every later period still counted N.
+``benches/blocks/divider_sweep.py CORNER --frequencies F`` runs ``divider.sp`` for N = 12 to 20 at each input
+frequency F (GHz, ascending) and stops at the first frequency that misses. The input comes from the clock buffer
+cell's divider branch, whose own input is fed like the ring output (0.15 V to vdd - 0.15 V through 2 kohm, 150 ps
+edges), so ``in`` has the edges of the product. A run counts only if three divided periods all equal N and the
+restart after sync comes within four input periods and 1 ns. The target input is 1.1 times the fastest ring
+frequency at the corner (band 7 at vhigh in the ring_vco section), rounded up to 10 MHz. At tt and ff the figure
+with the bias cell is used. At ss, ss_cold and ff_hot the higher figure with the bench's ideal bias is used.
 
-.. list-table:: Figures of ``benches/blocks/divider_sweep.py`` (``divider.sp``) from the schematic netlists
+``divider_sweep.py CORNER --restart 4`` runs ``divider.sp`` at 1 GHz for N = 12 and 20 with the input edge at four
+phases a quarter period apart, and splits each latency at the input edge that restarts cell 0's clock. The boundary
+between missed and caught input edges lies between the two rows below that give them. Each sweep prints the CPU time
+of every run, and every figure below comes from the schematic netlists.
+
+.. list-table:: Figures of ``divider_sweep.py CORNER --frequencies F`` at the target input
    :header-rows: 1
 
    * - Figure
@@ -1230,13 +1233,13 @@ every later period still counted N.
      - ff
      - ss_cold
      - ff_hot
-   * - Input frequency (GHz)
+   * - Input frequency F (GHz)
      - 1.1 times the fastest ring frequency
-     - 1.71
-     - 1.37
-     - 2.18
-     - 1.41
-     - 1.70
+     - 1.77
+     - 1.42
+     - 2.27
+     - 1.49
+     - 1.85
    * - Ratios 12 to 20 counted exactly
      - 9 of 9
      - 9 of 9
@@ -1244,51 +1247,126 @@ every later period still counted N.
      - 9 of 9
      - 9 of 9
      - 9 of 9
+   * - Rise and fall of ``in``, 20 % to 80 % (ps)
+     - none
+     - 107, 84
+     - 130, 117
+     - 98, 66
+     - 133, 92
+     - 107, 89
    * - Longest restart latency at that input (ns)
      - none
-     - 1.08
-     - 1.44
-     - 0.73
-     - 1.55
-     - 0.73
+     - 1.29
+     - 1.56
+     - 0.80
+     - 1.35
+     - 1.09
    * - Highest power at that input (mW)
      - none
-     - 0.947
-     - 0.707
-     - 1.295
-     - 0.687
-     - 0.899
-   * - Input edge to first divided edge after a restart, 1 GHz (ns)
-     - under 0.5
-     - 0.32
-     - 0.40
-     - 0.27
-     - 0.42
-     - 0.31
-   * - Latest input edge missed after ref, 1 GHz (ns)
+     - 0.967
+     - 0.723
+     - 1.344
+     - 0.714
+     - 0.967
+   * - CPU time of the sweep (min)
      - none
-     - 0.19
-     - 0.42
-     - 0.21
-     - 0.43
-     - 0.20
-   * - Earliest input edge caught after ref, 1 GHz (ns)
-     - none
-     - 0.44
-     - 0.67
-     - 0.46
-     - 0.68
-     - 0.45
-   * - Longest restart latency over the four phases, 1 GHz (ns)
-     - none
-     - 1.51
-     - 1.82
-     - 1.47
-     - 1.85
-     - 1.51
+     - 5.7
+     - 5.2
+     - 7.0
+     - 5.7
+     - 5.5
 
-``divider.sp`` as it stands (1 GHz in, N = 20) at tt counts 20 every period, restarts 0.77 ns after ref and draws
-0.550 mW, against 1.5 mW at typical.
+.. list-table:: Figures of ``divider_sweep.py CORNER --restart 4`` at 1 GHz
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss
+     - ss_cold
+   * - Input edge to first divided edge after a restart (ns)
+     - under 0.5
+     - 0.34
+     - 0.43
+     - 0.45
+   * - Latest input edge missed after ref (ns)
+     - none
+     - 0.39
+     - 0.41
+     - 0.41
+   * - Earliest input edge caught after ref (ns)
+     - none
+     - 0.63
+     - 0.65
+     - 0.66
+   * - Longest restart latency over the four phases (ns)
+     - none
+     - 1.73
+     - 1.84
+     - 1.86
+   * - CPU time (min)
+     - none
+     - 5.3
+     - 4.9
+     - 4.8
+
+The restart runs were not repeated at ff and ff_hot with the clock buffer drive. With the kit inverter that the bench
+used before, the divider's own restart delay there was 0.27 ns and 0.31 ns.
+
+Above the target, the sweep was run for N = 12 and N = 20 alone (``--ratios 12`` or ``--ratios 20``) with the
+frequencies in the table. Most misses there are a restart that comes too late, because the hold closes the clock
+gate one period after the end of the cycle while every period still counts N. At ff and 2.84 GHz with N = 20 the
+chain also stopped inside the counted periods. At ff_hot and 2.31 GHz with N = 12 the hold did not stop the chain
+at all and one period counted 13. The restart margin is smallest at ss_cold, where N = 20 at 1.64 GHz already
+restarts 7.28 ns after ref.
+
+.. list-table:: Figures of ``divider_sweep.py CORNER --ratios N --frequencies 1.0,F1,F2`` above the target
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot
+   * - Frequencies run after 1.0 (GHz)
+     - 1.95, 2.20
+     - 1.56, 1.78
+     - 2.50, 2.84
+     - 1.64, 1.86
+     - 2.04, 2.31
+   * - Highest exact input, N = 12 (GHz)
+     - 1.95
+     - 1.56
+     - 2.84 (highest run)
+     - 1.64
+     - 2.04
+   * - Highest exact input, N = 20 (GHz)
+     - 1.95
+     - 1.78 (highest run)
+     - 2.50
+     - 1.49 (target sweep)
+     - 2.04
+   * - Power at 1 GHz, N = 12 (mW)
+     - 0.549
+     - 0.511
+     - 0.599
+     - 0.482
+     - 0.531
+   * - Power at 1 GHz, N = 20 (mW)
+     - 0.544
+     - 0.506
+     - 0.593
+     - 0.476
+     - 0.527
+   * - CPU time, N = 12 and N = 20 (min)
+     - 1.8, 2.6
+     - 1.5, 2.3
+     - 1.7, 3.0
+     - 1.8, 1.5
+     - 1.7, 2.3
+
+The power at 1 GHz is 0.61 mW or less at every corner, against 1.5 mW at tt.
 
 What misses
 -----------
@@ -1302,20 +1380,15 @@ What misses
      - Value
      - Target
    * - charge_pump
-     - Imbalance of the first pulse pair (fC)
-     - ff_hot
-     - 1.85
-     - under 1.3
-   * - charge_pump
-     - Imbalance of the third pulse pair (fC)
-     - ff_hot
-     - 2.14
-     - under 1.3
-   * - charge_pump
-     - Worst leakage at out (nA)
-     - ff_hot
-     - 9.77
-     - under 8
+     - Code error over codes 8 to 31 (%)
+     - ss
+     - 2.32
+     - within 2
+   * - ring_vco
+     - Widest band span (+-%)
+     - ff
+     - 24.3
+     - about 15
    * - loop_filter
      - R1 at vctrl = 0.85 V (kohm)
      - ss

@@ -113,7 +113,7 @@ Runs of one bench
      - From ``start``, hold falls with boost and the loop settles, each run continuing the last
      - 20 ps
    * - ``fine``
-     - The last three reference cycles
+     - Only with ``--fine-cycles``, that many reference cycles after the last settling run
      - 5 ps
 
 Band and trim come from ``soncorepll.model.calibrate``, the rule that the logic implements. Its count for a band
@@ -150,14 +150,22 @@ Sequence
 The first phase error is the restart's own, which the ``open`` run measures. When it is smaller than 2 ns, the
 reference edges from cycle 0 on are moved so that it becomes 2 ns with the same sign.
 
-The loop settles in chunks. After 56 compared cycles, and then every 8 cycles, the bench applies the lock test to
-the first 17 edges of the window that will be judged, with a drift limit of 15 ps instead of 20 ps to leave room for
-the fine cycles. This test counts divided edges over whole periods centred on the reference edges, so that an
-error close to zero is neither missed nor counted twice. When the edges pass, or after 125 cycles (``--cycles``),
-the last three cycles run at 5 ps. Lock is then judged over the last 20 reference cycles: exactly 20 divided edges, each within 200 ps of its reference edge, and a
-phase error that moves by less than 20 ps. The static phase error, the TIE and the spur are taken over the three
-fine cycles. ``settle_steps_per_cycle`` and ``fine_steps_per_cycle`` give the least number of time steps in one
-1 ns VCO period over the settling and over the fine cycles.
+The loop settles in chunks. The first run stops after 48 compared cycles. The bench then applies the lock test to
+the last 20 reference cycles with a drift limit of 15 ps, and runs 8 more cycles while the drift is above 30 ps and
+4 more otherwise, until the test passes or 125 cycles have run (``--cycles``). The tighter drift limit keeps the
+judged window clear of the limit, because the TIE of a settling loop follows its drift.
+
+Lock is judged over the same 20 cycles: exactly 20 divided edges, each within 200 ps of its reference edge, and a
+phase error that moves by less than 20 ps. Every divided edge is paired with the reference edge whose period,
+centred on that edge, contains it. This keeps the count at 20 when the error changes sign inside the window. The
+static phase error, the TIE, the spur and the power are taken over the same cycles. They run at the settling step
+of 20 ps, which is 50 steps a VCO cycle rather than 200, and the bench prints a line that says so.
+``judged_steps_per_cycle`` gives the least number of time steps in one 1 ns VCO period over these cycles.
+
+If you pass ``--fine-cycles F`` (at least 20), the bench continues for F cycles at 5 ps after the loop has settled,
+and every judged figure is taken over the last 20 of them instead. The loop must settle again first, because the
+ring runs faster at the finer step. This stretch is off by default, because it does not fit the time budget, as the
+note "Ring runs faster at the fine step" records.
 
 Note that the calibration sequence of the logic keeps boost for 64 cycles, while the bench keeps it for 20, to hold
 the lock run near its time budget. In runs with 64 boosted cycles (``--boost-cycles 64 --cycles 110 --fine-cycles

@@ -163,7 +163,7 @@ def static_phase_error(ref_edges, fb_edges, cycles):
 
 
 def lock_state(ref_edges, fb_edges, cycles=20, window=200e-12, wander=20e-12):
-    """Lock figures over the last cycles reference periods."""
+    """Lock figures over the last cycles reference periods, each centred on its reference edge."""
     if int(cycles) != cycles or cycles < 1:
         raise MeasurementError(f"cycles must be a positive integer, got {cycles}")
     cycles = int(cycles)
@@ -172,19 +172,26 @@ def lock_state(ref_edges, fb_edges, cycles=20, window=200e-12, wander=20e-12):
     if ref.size < cycles + 1:
         raise MeasurementError(f"{ref.size} reference edges, {cycles + 1} needed")
 
-    # Count feedback edges in the span
-    # The span is half open, so an edge aligned with both ends counts once.
-    start, stop = ref[-cycles - 1], ref[-1]
-    count = int(np.count_nonzero((fb >= start) & (fb < stop)))
+    # Bound each judged reference edge by the midpoints to its neighbours
+    # Count over whole periods centred on the edges, because a span that starts and ends on reference edges
+    # counts 19 or 21 edges when the error changes sign inside it.
+    span = ref[-cycles - 1:]
+    bounds = np.append((span[:-1] + span[1:]) / 2, span[-1] + np.median(np.diff(span)) / 2)
+    counts = np.diff(np.searchsorted(fb, bounds))
+    count = int(counts.sum())
 
-    # Judge the errors of the span's reference edges
-    indices, errors = _pairs(ref, fb)
-    errors = errors[indices >= ref.size - cycles - 1]
-    if errors.size == 0:
-        raise MeasurementError(f"no feedback edge pairs with the last {cycles + 1} reference edges")
+    # Take the nearest feedback edge in each period
+    errors = []
+    for index, edge in enumerate(span[1:]):
+        inside = fb[(fb >= bounds[index]) & (fb < bounds[index + 1])]
+        if inside.size:
+            errors.append(inside[np.argmin(np.abs(inside - edge))] - edge)
+    if not errors:
+        raise MeasurementError(f"no feedback edge lies in the last {cycles} reference periods")
+    errors = np.array(errors)
     worst = float(np.max(np.abs(errors)))
     drift = float(np.ptp(errors))
-    locked = count == cycles and worst < window and drift < wander
+    locked = count == cycles and bool(np.all(counts == 1)) and worst < window and drift < wander
     return {"locked": bool(locked), "count": count, "worst": worst, "drift": drift}
 
 

@@ -144,7 +144,8 @@ def acquisition(corner, band, trim, n=20, phase_error_s=2e-9, vctrl0=None, boost
 
     The loop closes on reference edge 0 with the divided edge phase_error_s after it (at the ring rate of
     vctrl0), vctrl and C1's plate start at vctrl0 (vmid when None), and the first boost_cycles compared edges
-    run boosted. A reference edge with no divided edge within half a period gives NaN.
+    run boosted. ring_scale is the ring's rate in the closed loop over that of the band curve at the same vctrl.
+    A reference edge with no divided edge within half a period gives NaN.
     """
     loop = Loop(corner, n=n, ring_scale=ring_scale, vctrl0=vctrl0, phase0_s=phase_error_s)
     edges = []

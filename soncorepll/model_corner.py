@@ -23,6 +23,9 @@ PUMP_WINDOW = (0.55, 1.15)
 # Step of the resampled ring curves
 GRID_STEP = 1e-3
 
+# Pulse charge over current times width, for pulses that deliver their whole charge
+DELIVERED_FULL = {"up": 1.0, "dn": 1.0, "boost_up": 1.0, "boost_dn": 1.0}
+
 
 class CornerError(ValueError):
     """Corner figures that are missing, garbled or out of range."""
@@ -127,6 +130,8 @@ class Corner:
         self.vdd = vdd
         self.taps = dict(taps)
         self.curves = {band: Curve(vctrl, freq) for band, (vctrl, freq) in bands.items()}
+        pump = dict(pump)
+        self.delivered = dict(DELIVERED_FULL, **pump.pop("delivered", {}))
         self.pump = {key: np.asarray(value, dtype=float) for key, value in pump.items()}
         self._per_code = {}
         self.filter = dict(filter_values)
@@ -191,6 +196,20 @@ class Corner:
                 raise CornerError(f"pump.{key} must hold one row per trim ({trims.size})")
             pump[key] = np.array([_vector(f"pump.{key}[{i}]", row, vctrl.size) for i, row in enumerate(rows)])
 
+        # Read the delivered charge of a pulse, whole when the file gives none
+        delivered = pump_data.get("delivered", {})
+        if not isinstance(delivered, dict):
+            raise CornerError("pump.delivered is not an object")
+        unknown = sorted(set(delivered) - set(DELIVERED_FULL))
+        if unknown:
+            raise CornerError(f"pump.delivered has unknown keys {unknown}, expected {sorted(DELIVERED_FULL)}")
+        pump["delivered"] = {}
+        for key, value in delivered.items():
+            fraction = _number(f"pump.delivered.{key}", value, positive=True)
+            if fraction > 1.2:
+                raise CornerError(f"pump.delivered.{key} must lie between 0 and 1.2, got {fraction}")
+            pump["delivered"][key] = fraction
+
         # Read the filter and the divider's restart lag
         filter_data = _field(data, "filter", "corner")
         filter_values = {key: _number(f"filter.{key}", _field(filter_data, key, "filter"), positive=True)
@@ -243,6 +262,12 @@ class Corner:
             raise CornerError(f"corner {self.name} has no curve for band {band}")
         return self.curves[band]
 
+    def pulse_current(self, trim, vctrl, boost=False):
+        """UP and DN currents during a pulse, the static currents scaled by the charge that a pulse delivers."""
+        up, dn = self.pump_current(trim, vctrl, boost)
+        prefix = "boost_" if boost else ""
+        return up * self.delivered[prefix + "up"], dn * self.delivered[prefix + "dn"]
+
     def pump_current(self, trim, vctrl, boost=False):
         """UP and DN currents in amps at a trim code and vctrl, boost legs added when boost is set.
 
@@ -286,7 +311,7 @@ class Corner:
             "taps": self.taps,
             "bands": [{"band": b, "vctrl": c.vctrl.tolist(), "freq_hz": c.freq_hz.tolist()}
                       for b, c in sorted(self.curves.items())],
-            "pump": {key: value.tolist() for key, value in self.pump.items()},
+            "pump": dict({key: value.tolist() for key, value in self.pump.items()}, delivered=self.delivered),
             "filter": self.filter,
             "restart_lag_s": self.restart_lag_s,
         }

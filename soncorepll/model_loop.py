@@ -296,7 +296,7 @@ class Loop:
             up, dn = self.up, self.dn
 
             def current_at(vctrl):
-                source, sink = self.corner.pump_current(trim, vctrl, boost)
+                source, sink = self.corner.pulse_current(trim, vctrl, boost)
                 return (source if up else 0.0) - (sink if dn else 0.0)
 
             return self._pumped(curve, resistance, duration, counting, current_at)

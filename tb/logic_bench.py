@@ -836,7 +836,8 @@ def main():
     for name, lock_s in retry_lock_s.items():
         print(f"retry_lock_us_{name} = {lock_s * 1e6:.2f}" if lock_s is not None else f"retry_lock_us_{name} = none")
     print(f"hold_lag_worst_lock_us = {hold_lock_s * 1e6:.2f}")
-    print(f"restart_ring_excess_pct = {100 * excess_low:.1f} to {100 * excess_high:.1f}")
+    print(f"restart_ring_excess_low_pct = {100 * excess_low:.1f}")
+    print(f"restart_ring_excess_high_pct = {100 * excess_high:.1f}")
     return 0
 
 

@@ -337,19 +337,53 @@ def ramps(time, edges, width=5e-9, rise=100e-12):
 
 
 @pytest.mark.parametrize("offset, wander, settled", [(50e-12, 0.0, True), (50e-12, 10e-12, True),
-                                                     (50e-12, 30e-12, False), (-5e-12, 12e-12, True),
+                                                     (50e-12, 18e-12, False), (-5e-12, 12e-12, True),
                                                      (250e-12, 0.0, False)])
-def test_coarse_lock_leaves_room_for_the_fine_cycles(offset, wander, settled):
+def test_settle_check_is_tighter_than_the_lock_test(offset, wander, settled):
     time = np.arange(0, 1.2e-6, 20e-12)
-    ref = np.arange(10e-9, 1.19e-6, 20e-9)
-    fb = ref + offset + wander * np.clip((ref - 0.8e-6) / 0.36e-6, 0, 1)
+    ref = 10e-9 + 20e-9 * np.arange(59)
+    fb = ref + offset + wander * np.clip((ref - 0.79e-6) / 0.38e-6, 0, 1)
     waves = {"time": time, "v(xcore.ref_pfd)": ramps(time, ref), "v(div_clk)": ramps(time, fb)}
-    result, text = loop.coarse_lock(waves, 1.8, 3)
+    result, drift, text = loop.settle_check(waves, 1.8)
     print(f"wander {wander * 1e12:.0f} ps: {text}")
     assert result == settled
+    assert drift == pytest.approx(wander, abs=0.5e-12)
 
 
-def test_coarse_lock_fails_on_a_short_record():
+def test_settle_check_fails_on_a_short_record():
     time = np.arange(0, 100e-9, 20e-12)
     waves = {"time": time, "v(xcore.ref_pfd)": ramps(time, [10e-9, 30e-9]), "v(div_clk)": ramps(time, [10e-9])}
-    assert loop.coarse_lock(waves, 1.8, 3)[0] is False
+    result, drift, _ = loop.settle_check(waves, 1.8)
+    assert result is False and drift == math.inf
+
+
+def locked_record(settled_cycles, fine_cycles=0):
+    """A record of a loop locked 30 ps late, with clk_out at N times the reference."""
+    step = 10e-12
+    stop = 10e-9 + (settled_cycles + fine_cycles) * 20e-9 + 5e-9
+    time = np.arange(0, stop, step)
+    ref = np.arange(10e-9, stop - 2e-9, 20e-9)
+    out = np.arange(10e-9 + 30e-12, stop - 1e-9, 1e-9)
+    waves = {"time": time, "v(xcore.ref_pfd)": ramps(time, ref), "v(div_clk)": ramps(time, ref + 30e-12),
+             "v(clk_out)": ramps(time, out, width=0.5e-9, rise=50e-12), "i(vdd)": np.full(time.size, -1e-3)}
+    return waves, 10e-9 + (settled_cycles - 1) * 20e-9 + 5e-9
+
+
+def test_figures_are_taken_over_the_last_20_settled_cycles():
+    waves, settled_stop = locked_record(40)
+    figures = loop.loop_figures(waves, 1.8, settled_stop)
+    print(f"figures: {figures}")
+    assert figures["locked"] == 1 and figures["lock_count"] == 20
+    assert figures["spe_ps"] == pytest.approx(30, abs=0.5)
+    assert figures["tie_pp_ps"] < 1
+    assert figures["out_edges"] == 20 * loop.N
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-6)
+    assert figures["judged_steps_per_cycle"] == pytest.approx(100)
+
+
+def test_figures_stop_at_the_judged_end():
+    waves, settled_stop = locked_record(40, fine_cycles=10)
+    waves["v(div_clk)"] = np.where(waves["time"] > settled_stop + 1e-9, 0.0, waves["v(div_clk)"])
+    print(f"settled at {settled_stop * 1e9:.1f} ns, record ends at {waves['time'][-1] * 1e9:.1f} ns")
+    assert loop.loop_figures(waves, 1.8, settled_stop)["locked"] == 1
+    assert loop.loop_figures(waves, 1.8, waves["time"][-1])["locked"] == 0

@@ -216,12 +216,12 @@ def test_lock_state_window(offset, locked):
 
 def test_lock_state_drift():
     feedback = REF.copy()
-    feedback[-21:] += np.linspace(0, 30 * PS, 21)
+    feedback[-20:] += np.linspace(0, 30 * PS, 20)
     state = lock_state(REF, feedback)
     assert state["drift"] == pytest.approx(30 * PS, abs=1e-18)
     assert not state["locked"]
     feedback = REF.copy()
-    feedback[-21:] += np.linspace(0, 15 * PS, 21)
+    feedback[-20:] += np.linspace(0, 15 * PS, 20)
     assert lock_state(REF, feedback)["locked"]
 
 
@@ -235,6 +235,23 @@ def test_lock_state_worst_in_either_order(first, second):
     assert state["worst"] == pytest.approx(180 * PS, abs=1e-18)
     assert state["drift"] == pytest.approx(330 * PS, abs=1e-18)
     assert state["locked"]
+
+
+@pytest.mark.parametrize("first, last", [(-8 * PS, 8 * PS), (8 * PS, -8 * PS)])
+def test_lock_state_counts_once_when_the_error_changes_sign(first, last):
+    feedback = REF.copy()
+    feedback[-21:] += np.linspace(first, last, 21)
+    state = lock_state(REF, feedback)
+    print(f"error from {first / PS:.0f} to {last / PS:.0f} ps: {state}")
+    assert state["count"] == 20
+    assert state["locked"]
+
+
+def test_lock_state_counts_a_doubled_edge():
+    feedback = np.sort(np.append(REF + 10 * PS, REF[25] + 3e-9))
+    state = lock_state(REF, feedback)
+    assert state["count"] == 21
+    assert not state["locked"]
 
 
 def test_lock_state_needs_edges():

@@ -139,8 +139,17 @@ def edit_text_value(data):
     data["vdd"] = "1.8"
 
 
+def edit_delivered_too_large(data):
+    data["pump"]["delivered"] = {"boost_up": 1.5}
+
+
+def edit_delivered_unknown_leg(data):
+    data["pump"]["delivered"] = {"boost": 0.8}
+
+
 @pytest.mark.parametrize("edit", [edit_missing_key, edit_missing_top, edit_falling_vctrl, edit_negative_current,
-                                  edit_seven_bands, edit_text_value])
+                                  edit_seven_bands, edit_text_value, edit_delivered_too_large,
+                                  edit_delivered_unknown_leg])
 def test_broken_corner_figures_are_refused(tmp_path, edit):
     data = json.loads(STRAIGHT.read_text())
     edit(data)
@@ -274,6 +283,26 @@ def test_pump_compliance_slows_the_charge_near_the_rail(straight):
         rises.append(loop.step(Controls(hold=False, boost=True, band=5, trim=16)).vctrl - 1.2)
     print(f"vctrl rise {rises[0] * 1e3:.1f} mV with the full pump, {rises[1] * 1e3:.1f} mV near compliance")
     assert 0.6 < rises[1] / rises[0] < 0.8
+
+
+def test_pulses_deliver_whole_charge_unless_the_corner_gives_a_fraction(straight):
+    assert straight.delivered == {"up": 1.0, "dn": 1.0, "boost_up": 1.0, "boost_dn": 1.0}
+    data = json.loads(STRAIGHT.read_text())
+    data["pump"]["delivered"] = {"boost_up": 0.8, "up": 0.75}
+    partial = Corner.from_dict(data)
+    assert Corner.from_dict(partial.to_dict()).delivered == partial.delivered
+    assert partial.pump_current(16, 0.85, boost=True) == straight.pump_current(16, 0.85, boost=True)
+
+    # Compare the charge of one boosted UP pulse with the fraction times current times width
+    vlock = straight.curve(5).voltage(1e9)
+    for corner, fraction in ((straight, 1.0), (partial, 0.8)):
+        loop = Loop(corner, n=20, vctrl0=vlock, phase0_s=2e-9)
+        cycle = loop.step(Controls(hold=False, boost=True, band=5, trim=16))
+        charge = loop.c1 * (loop.vp - vlock) + loop.c2 * (loop.vc - vlock)
+        expected = fraction * 128e-6 * cycle.pumped_s
+        print(f"fraction {fraction}: {charge * 1e15:.2f} fC over {cycle.pumped_s / PS:.0f} ps, "
+              f"{expected * 1e15:.2f} fC expected")
+        assert charge == pytest.approx(expected, rel=1e-6)
 
 
 def test_sync_restarts_the_divider_on_the_edge_after_it_falls(straight):

@@ -187,11 +187,11 @@ Both phase errors are taken at the reference edges. ``step_response.txt`` in the
 Results
 -------
 
-The figures below come from ``python3 benches/loop.py --corner CORNER --dir build/loop/CORNER`` started at 02:53
-UTC on the schematic netlists of that time, the three corners side by side with other simulations on the machine
-(load average about 8 on 8 cores). The spur is the schematic figure. No corner passed the lock test, because the
-phase error moved when the step changed to 5 ps, as the note "Ring runs faster at the fine step" records. The TIE,
-static phase error and spur are therefore taken from cycles that had not settled again.
+The figures below come from ``python3 benches/loop.py --corner CORNER --dir build/loop/CORNER`` started at 04:10 UTC
+on the schematic netlists of that time, the three corners side by side (load average about 3 on 8 cores). Every
+corner locked. The judged figures are taken over the last 20 cycles at the settling step, and the spur is the
+schematic figure. The whole bench took 15.9 and 16.9 minutes of CPU time at tt and ss, more than the 15 minutes that
+you should allow for a machine 1.6 times slower within the 45 minutes of the bench.
 
 .. list-table::
    :header-rows: 1
@@ -214,28 +214,24 @@ static phase error and spur are therefore taken from cycles that had not settled
      - 1939 ps, 2003 ps
    * - Compared cycles run
      - 80
-     - 96
-     - 64
-   * - Drift over the 16 settled cycles at 20 ps
-     - 10.8 ps
-     - 14.8 ps
-     - 8.4 ps
+     - 100
+     - 60
    * - Locked, worst error, drift over the last 20 cycles
-     - no, 55.0 ps, 30.2 ps
-     - no, 147.6 ps, 34.5 ps
-     - no, 27.7 ps, 22.0 ps
-   * - Static phase error, three fine cycles
-     - -46.8 ps
-     - -137.8 ps
-     - -23.1 ps
-   * - TIE peak to peak, three fine cycles
-     - 26.6 ps
-     - 31.1 ps
-     - 16.0 ps
+     - yes, 33.7 ps, 9.4 ps
+     - yes, 120.4 ps, 11.4 ps
+     - yes, 19.3 ps, 13.6 ps
+   * - Static phase error
+     - -27.3 ps
+     - -114.0 ps
+     - -9.0 ps
+   * - TIE peak to peak
+     - 14.2 ps
+     - 13.0 ps
+     - 14.2 ps
    * - Spur, schematic
-     - -66.3 dBc
-     - -65.2 dBc
-     - -69.3 dBc
+     - -66.1 dBc
+     - -65.7 dBc
+     - -61.2 dBc
    * - Power
      - 2.88 mW
      - 2.43 mW
@@ -245,13 +241,13 @@ static phase error and spur are therefore taken from cycles that had not settled
      - 84.5
      - 67.9
    * - Time points of the lock run
-     - 102988
-     - 116470
-     - 91204
+     - 93059
+     - 110484
+     - 77028
    * - CPU time of the lock run, of the whole bench
-     - 16.3 min, 18.0 min
-     - 17.1 min, 18.7 min
-     - 16.0 min, 17.7 min
+     - 14.2 min, 15.9 min
+     - 15.2 min, 16.9 min
+     - 12.1 min, 13.9 min
 
 The model settles the first phase error about twice as fast as the transistors. In a run at ss with 64 boosted
 cycles (netlists of 01:45 UTC), compared with ``soncorepll.model.acquisition`` over its settling runs, the

@@ -305,6 +305,17 @@ def test_pulses_deliver_whole_charge_unless_the_corner_gives_a_fraction(straight
         assert charge == pytest.approx(expected, rel=1e-6)
 
 
+def test_ring_scale_matches_a_curve_scaled_by_the_same_factor(straight):
+    data = json.loads(STRAIGHT.read_text())
+    for entry in data["bands"]:
+        entry["freq_hz"] = [1.02 * value for value in entry["freq_hz"]]
+    faster = Corner.from_dict(data)
+    scaled = model.acquisition(straight, 5, 16, phase_error_s=2e-9, boost_cycles=20, cycles=60, ring_scale=1.02)
+    redrawn = model.acquisition(faster, 5, 16, phase_error_s=2e-9, boost_cycles=20, cycles=60)
+    print(f"largest difference {np.max(np.abs(scaled - redrawn)) / PS:.2e} ps over {scaled.size} cycles")
+    assert np.allclose(scaled, redrawn, rtol=0, atol=0.01 * PS)
+
+
 def test_sync_restarts_the_divider_on_the_edge_after_it_falls(straight):
     loop = Loop(straight, n=20, phase0_s=7e-9)
     sequence = [Controls(sync=True, band=5)] * 2 + [Controls(band=5)] * 2

@@ -7,9 +7,9 @@ old deck at tt, the last 60 ns held 3083 time points, a median step of 20 ps, so
 integration order to one after every breakpoint, which gave 4.4 points for each 5 ps.
 
 The lock run is now split into runs that continue one another. Each run ends with `wrnodev`, which writes every
-circuit node as an `.ic` line, and the next run includes that file without `uic`, so its operating point only
-solves the device-internal nodes. The last run takes the measured cycles with a maximum step of 5 ps. A run
-restarted this way at 300 ns matched a continuous run to within 0.7 ps on div_clk and 1.3 ps on clk_out over the
+circuit node as an `.ic` line, and the next run includes that file without `uic`, so its operating point only solves
+the device-internal nodes. The optional fine stretch (`--fine-cycles`) is such a run, with a maximum step of 5 ps. A
+run restarted this way at 300 ns matched a continuous run to within 0.7 ps on div_clk and 1.3 ps on clk_out over the
 next 100 ns (tt, schematic netlists, both at 20 ps).
 
 Device bypass (`option bypass=1`) was tried on the same 100 ns for its 31 % saving and dropped, because div_clk moved

@@ -45,13 +45,16 @@ T_REF = 1 / F_REF
 N = 20
 
 # Sequence, in seconds
+# The close waits 400 ns longer than the sequence needs, because the pump's bias lines take up to 374 ns
+# after the supply ramp to come within 10 mV of their final values.
 T_RAMP = 20e-9
-T_SYNC = 100e-9
-T_RELEASE = 145e-9
-T_RESTART = 150e-9
-T_SPLIT = 152e-9
-T_CLOSE = 155e-9
-T_FIRST = 170e-9
+T_SYNC = 500e-9
+T_RELEASE = 545e-9
+T_RESTART = 550e-9
+T_SPLIT = 552e-9
+T_CLOSE = 555e-9
+T_FIRST = 570e-9
+RING_WINDOW = (T_RELEASE - 60e-9, T_RELEASE)
 EDGE = 0.2e-9
 BOOST_CYCLES = 20
 PHASE_ERROR = 2e-9
@@ -66,6 +69,13 @@ SETTLED_WANDER = 15e-12
 STEP_SETTLE = 20e-12
 STEP_FINE = 5e-12
 STEP_RING = 12e-12
+
+# Pulsed pump: one pulse or pair every 20 ns, single pulses 400 ps wide, boosted pairs led by each lead
+PULSE_START = 5e-9
+PULSE_SPACING = 20e-9
+PULSE_WIDTH = 400e-12
+PULSE_EDGE = 50e-12
+PULSE_LEADS = [1e-9, 2e-9]
 
 # Ring runs: each control voltage is held for one level and counted after it settles
 RING_START = 16e-9
@@ -365,6 +375,102 @@ def measure_pump(header, includes, vdd, trim, folder):
     }
 
 
+def pulse_points(vdd, pulses, stop):
+    """PWL points for pulses given as (start, width) at half swing, with PULSE_EDGE edges."""
+    points = [(0.0, 0.0)]
+    for start, width in sorted(pulses):
+        points += [(start - PULSE_EDGE / 2, 0.0), (start + PULSE_EDGE / 2, vdd),
+                   (start + width - PULSE_EDGE / 2, vdd), (start + width + PULSE_EDGE / 2, 0.0)]
+    points.append((stop + PULSE_SPACING, 0.0))
+    return points
+
+
+def pulse_schedule():
+    """UP and DN pulses of the normal and the boosted pump, and the slots that each charge is taken over."""
+    slots = [PULSE_START + index * PULSE_SPACING for index in range(2 * len(PULSE_LEADS))]
+    normal = {"up": [(slots[0], PULSE_WIDTH)], "dn": [(slots[1], PULSE_WIDTH)]}
+    boosted = {"up": [], "dn": []}
+    for index, lead in enumerate(PULSE_LEADS):
+        for leading, lagging, slot in (("up", "dn", slots[index]), ("dn", "up", slots[len(PULSE_LEADS) + index])):
+            boosted[leading].append((slot, lead + PULSE_WIDTH))
+            boosted[lagging].append((slot + lead, PULSE_WIDTH))
+    return normal, boosted, slots, slots[-1] + PULSE_SPACING
+
+
+def pulse_deck(header, includes, vdd, trim, vmid):
+    """A normal and a boosted pump, each with its own bias cell and loop filter, pulsed through kit buffers."""
+    normal, boosted, _, stop = pulse_schedule()
+    lines = preamble(f"soncorepll pump pulses at trim {trim}", header, includes)
+    lines += [f"vdd vdd 0 {vdd}", f"vbench vbench 0 {vdd}"] + ties()
+    trim_bits = " ".join(bits(trim, 5))
+    for name, boost, pulses in (("normal", 0, normal), ("boosted", 1, boosted)):
+        for leg in ("up", "dn"):
+            points = pulse_points(vdd, pulses[leg], stop)
+            inverse = [(time_, vdd - value) for time_, value in points]
+            lines += [f"v{leg}_{name} {leg}_{name}_src 0 {pwl(points)}",
+                      f"v{leg}b_{name} {leg}b_{name}_src 0 {pwl(inverse)}",
+                      f"x{leg}_{name} {leg}_{name}_src 0 0 vbench vbench {leg}_{name} sky130_fd_sc_hd__buf_2",
+                      f"x{leg}b_{name} {leg}b_{name}_src 0 0 vbench vbench {leg}b_{name} sky130_fd_sc_hd__buf_2"]
+        lines += [
+            f"xbias_{name} vdd 0 tie_high ibias_{name} iref_{name} vlow_{name} vmid_{name} vhigh_{name} bias",
+            f"rload_{name} ibias_{name} 0 30k",
+            f"xpump_{name} vdd 0 iref_{name} up_{name} upb_{name} dn_{name} dnb_{name} {trim_bits} "
+            f"{tie(boost)} tie_high out_{name} charge_pump",
+            f"vmeter_{name} out_{name} vctrl_{name} 0",
+            f"xfilter_{name} vdd 0 vctrl_{name} {tie(boost)} tie_low tie_low tie_low vlow_{name} vmid_{name} "
+            f"vhigh_{name} loop_filter",
+            f"cw_out_{name} out_{name} 0 10f",
+        ]
+
+    # Start both filters at vmid, since the operating point leaves vctrl floating
+    lines.append(" ".join([".ic"] + [f"v(vctrl_{name})={vmid:.4f} v(xfilter_{name}.plate)={vmid:.4f}"
+                                     for name in ("normal", "boosted")]))
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
+        "option method=trap klu",
+        "save i(vmeter_normal) i(vmeter_boosted) v(vctrl_normal) v(vmid_normal) v(vctrl_boosted)",
+        # Stop half a step off the grid, to avoid a last step of a few zs that ngspice rejects
+        f"tran 10p {stop + 5e-12:.6e} 0 10p",
+        "wrdata pulses.txt i(vmeter_normal) i(vmeter_boosted) v(vctrl_normal) v(vmid_normal) v(vctrl_boosted)",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def measure_delivered(header, includes, vdd, trim, pump, vmid, folder):
+    """Charge of each pulse into the filter over the static current times the pulse or lead width."""
+    run_ngspice(pulse_deck(header, includes, vdd, trim, vmid), folder / "pulses", "pulses")
+    waves = measure.read_waveforms(folder / "pulses/pulses.txt")
+    time_ = waves["time"]
+    _, _, slots, _ = pulse_schedule()
+
+    def charge(name, slot):
+        current = waves[f"i(vmeter_{name})"]
+        quiet = (time_ > slot - 3e-9) & (time_ < slot - 1e-9)
+        inside = (time_ >= slot - 1e-9) & (time_ <= slot + PULSE_SPACING - 3e-9)
+        return np.trapezoid(current[inside] - current[quiet].mean(), time_[inside])
+
+    # Take the static currents at vmid
+    static = {key: float(np.interp(vmid, pump["vctrl"], pump[f"{key}_a"][0])) for key in
+              ("up", "dn", "boost_up", "boost_dn")}
+    boosted_up = static["up"] + static["boost_up"]
+    boosted_dn = static["dn"] + static["boost_dn"]
+
+    delivered = {"up": charge("normal", slots[0]) / (static["up"] * PULSE_WIDTH),
+                 "dn": -charge("normal", slots[1]) / (static["dn"] * PULSE_WIDTH)}
+    count = len(PULSE_LEADS)
+    delivered["boost_up"] = float(np.mean([charge("boosted", slots[index]) / (boosted_up * lead)
+                                           for index, lead in enumerate(PULSE_LEADS)]))
+    delivered["boost_dn"] = float(np.mean([-charge("boosted", slots[count + index]) / (boosted_dn * lead)
+                                           for index, lead in enumerate(PULSE_LEADS)]))
+    return {key: float(value) for key, value in delivered.items()}
+
+
 # Ring
 
 def ring_schedule(levels):
@@ -613,12 +719,13 @@ def lock_run(header, includes, vdd, setup, max_cycles, fine_cycles, folder):
     """Supply ramp to just before the loop closes, the open restart, settling, and the optional fine stretch."""
     stats = []
 
-    # Ramp, preset and restart, saved before hold falls
+    # Ramp, bias settling, preset and restart, saved before hold falls
     _, run = run_ngspice(loop_deck(header, includes, vdd, setup, 0.0, 0.0, T_SPLIT, STEP_SETTLE, True,
                                    save_state=True), folder / "start", "loop")
     stats.append(run)
     start_state = folder / "start/state.ic"
     parts = [(0.0, measure.read_waveforms(folder / "start/wave.txt"))]
+    held_rate = held_ring(parts[0][1], vdd)
 
     # Measure the restart's own first error with the loop held open
     _, run = run_ngspice(loop_deck(header, includes, vdd, setup, 0.0, T_SPLIT, T_FIRST + 10e-9, STEP_SETTLE,
@@ -661,7 +768,28 @@ def lock_run(header, includes, vdd, setup, max_cycles, fine_cycles, folder):
 
     waves = join_waves(parts)
     write_waves(folder / "loop.txt", waves)
-    return waves, natural, shift, settled_stop, fine_from, cycles, stats
+    return waves, natural, shift, settled_stop, fine_from, cycles, held_rate, stats
+
+
+def held_ring(waves, vdd):
+    """Ring frequency on clk_out and the mean vctrl over the last 60 ns that the preset holds vctrl."""
+    time_ = waves["time"]
+    start, stop = RING_WINDOW
+    out = measure.edges(time_, waves["v(clk_out)"], vdd / 2)
+    inside = out[(out >= start) & (out <= stop)]
+    if inside.size < 5:
+        raise BenchError(f"{inside.size} clk_out edges between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    window = (time_ >= inside[0]) & (time_ <= inside[-1])
+    span = time_[window][-1] - time_[window][0]
+    vctrl = float(np.trapezoid(waves["v(xcore.vctrl)"][window], time_[window]) / span)
+    return frequency, vctrl
+
+
+def ring_scale(counts, band, frequency, vctrl):
+    """Held ring frequency over the band curve's at the same vctrl."""
+    levels, frequencies = counts.curves[band]
+    return frequency / float(np.interp(vctrl, levels, frequencies))
 
 
 def settle_check(waves, vdd):
@@ -739,10 +867,10 @@ def model_corner(model, corner, vdd, temp, taps, passives, pump, counts, band, r
                         generated_by=f"python3 benches/loop.py --corner {corner}")
 
 
-def model_errors(model, corner, setup, vctrl0, phase0, cycles):
+def model_errors(model, corner, setup, vctrl0, phase0, cycles, scale=1.0):
     """Phase error of the model for each reference cycle of the same sequence."""
     errors = model.acquisition(corner, setup["band"], setup["trim"], n=N, phase_error_s=phase0, vctrl0=vctrl0,
-                               boost_cycles=setup["boost_cycles"], cycles=cycles)
+                               boost_cycles=setup["boost_cycles"], cycles=cycles, ring_scale=scale)
     return np.asarray(errors, dtype=float)
 
 
@@ -793,6 +921,7 @@ def main():
         taps, passives = measure_taps(header, includes, vdd, folder)
         result, counts = calibrate(header, includes, vdd, taps, folder)
         pump = measure_pump(header, includes, vdd, result.trim, folder)
+        pump["delivered"] = measure_delivered(header, includes, vdd, result.trim, pump, taps["vmid"], folder)
         setup = {"band": result.band, "trim": result.trim, "vmid": taps["vmid"], "boost_cycles": args.boost_cycles}
         levels, frequencies = counts.curves[result.band]
         gain = (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0])
@@ -809,14 +938,19 @@ def main():
             "r1b_kohm": passives["r1b"] / 1e3,
             "vmid_v": taps["vmid"],
         }
+        figures.update({f"delivered_{key}": value for key, value in pump["delivered"].items()})
         for name, value in figures.items():
             print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
         # Run the sequence on transistors
         lock_start = cpu_seconds()
-        waves, natural, shift, settled_stop, fine_from, cycles, stats = lock_run(
+        waves, natural, shift, settled_stop, fine_from, cycles, (held_frequency, held_vctrl), stats = lock_run(
             header, includes, vdd, setup, args.cycles, args.fine_cycles, folder)
         lock_cpu = cpu_seconds() - lock_start
+        scale = ring_scale(counts, result.band, held_frequency, held_vctrl)
+        print(f"held_ring_mhz = {held_frequency / 1e6:.6g}")
+        print(f"held_vctrl_v = {held_vctrl:.6g}")
+        print(f"ring_scale = {scale:.6g}")
         initial = initial_error(waves, vdd)
         print(f"restart_error_ps = {natural * 1e12:.1f}")
         print(f"initial_error_ps = {initial * 1e12:.1f}")
@@ -844,7 +978,7 @@ def main():
         corner = model_corner(model, args.corner, vdd, temp, taps, passives, pump, counts, result.band, natural)
         (folder / "corner.json").write_text(json.dumps(corner.to_dict(), indent=1) + "\n")
         vctrl0 = vctrl_at(waves, T_FIRST - 1e-9)
-        modelled = model_errors(model, corner, setup, vctrl0, initial, tran.size)
+        modelled = model_errors(model, corner, setup, vctrl0, initial, tran.size, scale)
         np.savetxt(folder / "step_response.txt", np.column_stack([tran, modelled]), header="tran_s model_s")
         log(f"model from vctrl {vctrl0:.4f} V and a first error of {initial * 1e12:.0f} ps over {tran.size} cycles")
         agreement = measure.step_error_pct(modelled, tran)

@@ -2,9 +2,11 @@ soncorepll datasheet
 ====================
 
 soncorepll multiplies a 50 MHz reference by N = 12 to 20 and gives one rail-to-rail clock of 600 MHz to 1 GHz
-to the core clock spine. It runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C. This sheet describes
-the analog core as it stands: every leaf cell is a transistor-level xschem schematic, and the control logic is
-not built yet, so its controls are driven from the testbench.
+to the core clock spine. It runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C. The analog core is
+built from transistor-level xschem schematics of the SKY130 kit (sky130A), and the control logic ``pll_ctrl`` is
+synthesisable SystemVerilog clocked by the reference. The logic brings the loop up, picks the oscillator band,
+trims the pump current for the loop bandwidth and reports lock. No layout is drawn yet, so every transistor
+figure on this sheet comes from the schematic netlists with junction areas and estimated wire loads.
 
 Pins of the analog core
 -----------------------
@@ -41,7 +43,7 @@ Pins of the analog core
      - Oscillator band, 000 slowest and 111 fastest
    * - trim4..trim0
      - input
-     - Pump current, trim times 2 uA
+     - Pump current, trim times 2 uA at the typical corner, a fixed fraction of vdd over a resistor
    * - boost
      - input
      - Adds three times the pump current and switches R1b across R1
@@ -53,13 +55,142 @@ Pins of the analog core
      - Keeps both PFD flops in reset, so the loop is open
    * - sync
      - input
-     - Holds the divider; it restarts on the reference edge after sync falls
+     - Stops the divider at the end of its cycle. It restarts on the reference edge after sync falls
    * - out_enable
      - input
      - Opens the core clock gate, retimed by two flops on the output clock
    * - enable
      - input
-     - Starts the bias, pump and oscillator
+     - Starts the bias, pump and oscillator, and holds the clock gate's flops and latch in reset while low
+
+Control logic
+-------------
+
+``pll_ctrl`` (``rtl/pll_ctrl.sv``, ``rtl/pll_ctrl_count.sv``) is clocked by ref_clk and holds an APB slave on the
+same clock. Its only other clock is div_clk, which drives the edge counter. Reset is asserted asynchronously and
+released on ref_clk.
+
+.. list-table:: Ports of pll_ctrl
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_clk, rst_n
+     - input
+     - Buffered reference from the core, active-low reset
+   * - div_clk, late
+     - input
+     - Divided clock and the detector's late flag, both from the core
+   * - psel, penable, pwrite, paddr[7:0], pwdata[31:0]
+     - input
+     - APB request
+   * - prdata[31:0], pready, pslverr
+     - output
+     - APB response. pready is always high
+   * - enable, out_enable, hold, sync, boost, preset_low, preset_mid, preset_high, n[4:0], band[2:0], trim[4:0]
+     - output
+     - Controls of the analog core
+   * - locked
+     - output
+     - Lock flag, as in STATUS
+
+.. list-table:: Registers (32-bit words)
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+   * - 0x00
+     - CTRL
+     - 0 enable, 1 start (write only, reads 0), 2 manual, 3 out_hold, 4 auto_recal
+     - 0
+   * - 0x04
+     - N
+     - 4:0 n, 12 to 20
+     - 20
+   * - 0x08
+     - BAND
+     - 2:0 band
+     - 0
+   * - 0x0C
+     - TRIM
+     - 4:0 trim
+     - 16
+   * - 0x10
+     - STATUS
+     - 0 locked, 1 loss_of_lock (sticky, write 1 to clear), 2 cal_done, 3 busy
+     - 0
+   * - 0x14
+     - CALFAIL
+     - 0 cal_fail, 1 no_band, 2 trim_range, 3 count_timeout (read only, cleared when a calibration starts)
+     - 0
+
+Writing enable from idle starts the sequence below. Writing start together with enable runs the calibration again
+on a running loop, and a write of N while the loop is locked or after a failed calibration does the same. Writing
+enable low closes the output gate first, and enable to the core falls one cycle later. In manual mode the band and
+trim come from BAND and TRIM. A write of N outside 12 to 20, a write of N, BAND or TRIM while busy, and an access to
+any other address are answered with pslverr, and no register changes.
+
+Calibration and lock
+--------------------
+
+The sequence counts reference cycles of 20 ns from the write that starts it. hold keeps the loop open during every
+count. Counts are rising div_clk edges in a window that opens and closes on the falling edge of ref_clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Action
+   * - Bias
+     - 64
+     - enable rises and preset_mid holds vctrl at vmid, the bands' frequency centre
+   * - Band search
+     - 5 x 48
+     - Each band bit from the top is tried, settled for 16 cycles and kept while a 32-cycle count stays at or below
+       32. The result and its faster neighbour are then counted again, and the one whose count is nearer 32 is
+       kept (the slower one on a tie)
+   * - Trim
+     - 2 x 160
+     - vctrl is held at vlow, then vhigh, and each is settled for 32 cycles and counted for 128 (c1, c2)
+   * - Preset
+     - 32
+     - preset_mid again, while the trim code is computed
+   * - Boost
+     - 64
+     - boost and sync rise together. sync is held for two cycles, and hold and preset_mid fall with it, so the
+       divider restarts on the next reference edge and the first pair that the detector compares is the
+       restart's own pair
+   * - Settle
+     - 64
+     - boost falls. The first lock window opens 8 cycles before the step ends
+   * - Lock
+     - 128
+     - The lock flag rises after 128 cycles with no late pulse and four consecutive 32-cycle counts of exactly 32
+
+The band is accepted when c1 <= 128 <= c2, so the target lies inside the vctrl window. Otherwise the neighbour on
+the side of the target is tried once, with its own trim counts. The trim code is
+
+    trim = round(KG[bin] / (4 (c2 - c1))), with bin = min(7, floor(8 (128 - c1) / (c2 - c1)))
+
+where KG is a table of eight integers, 64 K g(x). K is the count difference at trim 16 that gives a 2 MHz
+crossover on a straight tuning curve, and g(x) is the ratio of the chord across the window to the local slope at
+the bin's centre, taken from the simulated curves of every band at tt, ss and ff. ``make table`` writes the table
+into ``soncorepll/cal_table.py`` and ``rtl/pll_ctrl_table.svh`` from the corner files. Because the pump current
+and the taps are both fixed fractions of vdd over resistors of the kit's res_high_po, the trimmed crossover does
+not depend on resistor and capacitor corners, mobility, supply, band or N.
+
+The calibration stops with cal_fail set and the loop held open when no band brackets the target after the retry
+(no_band), when the trim code falls outside 1 to 31 (trim_range), or when a count window does not close because
+div_clk has stopped (count_timeout). A late pulse or any window count other than 32 drops the lock flag at once
+and sets the sticky loss_of_lock bit. A write of N drops the lock flag, closes the output gate and runs the band
+search, trim and boost again. out_enable follows the lock flag unless out_hold is set.
+
+From the start write to the lock flag a cold start takes 913 cycles (18.26 us). The hand-back of each count to the
+reference domain overlaps the next step's settling, so the retry adds 328 cycles (24.8 us in all).
 
 Loop
 ----
@@ -70,45 +201,157 @@ Loop
    * - Parameter
      - Value
    * - Pump current
-     - 32 uA at trim 16, 2 uA a step, set from iref = Vt / Rref
+     - trim times 2 uA at the typical corner, set from iref = Vt / Rref
    * - Filter
      - R1 = 14.0 kohm (res_high_po), C1 = 22.8 pF, C2 = 1.52 pF (cap_mim_m3_1)
    * - Zero, crossover, pole
-     - 0.5 MHz, 2.0 MHz, 8.0 MHz at typical with a ring gain of 600 MHz/V
+     - 0.5 MHz, 2.0 MHz, 8.0 MHz at typical with a ring gain of 600 MHz/V and trim 16
+   * - Phase margin
+     - 61.9 degrees by the open-loop gain, 54.7 degrees with the detector's half-period sampling delay
    * - Boost
      - 4 Icp with R1b = 14.0 kohm across R1, crossover 4 MHz at the same phase margin
+   * - vctrl window
+     - vlow to vhigh, 0.598 to 1.076 V at tt, fixed fractions of vdd
+   * - Bands
+     - 8, each spanning plus or minus 17 to 24 % over the window
 
-The trim holds the crossover at 2 MHz when the ring gain differs from 600 MHz/V. Because iref is a fixed
-fraction of vdd forced across a resistor of R1's width, Icp R1 depends only on a resistor ratio and the code, and
-the ring gain is measured against taps of the same supply.
+The loop bandwidth is the unity-gain crossover of the open-loop gain
+Icp Kvco (1 + s R1 C1) / (2 pi N s^2 (C1 + C2)(1 + s R1 Cs)), with Cs = C1 C2 / (C1 + C2) and Kvco in rad/s/V.
+The phase-domain model (``soncorepll.model``) takes each band's simulated frequency against vctrl at the corner,
+the pump's current against vctrl and trim, and R1, C1 and C2 of the filter's own simulation, and computes the
+crossover and phase margin from the curve's slope at the lock voltage for each N.
 
-Calibration
------------
-
-The sequence below is carried out by the control logic, which is not built yet. The rules that follow are part of
-its description.
-
-1. The bias starts, and preset_mid holds vctrl at the mid tap.
-2. A binary band search sets each band bit, settles for 16 reference cycles and counts divided edges for 32
-   cycles against 32. It ends by counting the slower neighbour of the result and keeping the band whose count is
-   nearer 32, the slower one on a tie. Band 000 is counted whenever it is the search result.
-3. The trim counts 256 cycles with vctrl at vlow (c1) and at vhigh (c2). A band is accepted when
-   c1 <= 256 <= c2, so the target lies inside the tuning window. Otherwise the next band towards the target is
-   tried, and cal_fail is set when none brackets it.
-4. trim = round(16 K / (c2 - c1)), where K is the count difference that gives a 2 MHz crossover.
-5. sync restarts the divider on a reference edge, hold falls and the loop acquires in boost for 64 cycles.
-6. Lock is flagged after 128 cycles with no late pulse and four consecutive 32-cycle counts of exactly 32.
+The model agreement is ``step_error_pct = 100 max|e_model(k) - e_tran(k)| / max|e_tran(k)|``, where e(k) is the
+phase error (divided edge minus reference edge) at reference edge k, taken over every cycle from the loop's closing
+to the end of the transistor run, and the model runs the same sequence (the phase error at the close, vctrl's
+preset, the boosted cycles) from the figures that the loop bench measures at that corner.
 
 Temperature and supply
 ----------------------
 
 One band and trim code must hold lock while the die moves over the whole temperature and supply range. The ring
-takes its fixed starving current from a Vgs-referenced source whose temperature slope cancels that of the
-vctrl follower. At band 5 and vctrl = 0.9 V the frequency moves by at most 0.7 % from -40 to 125 C at 1.8 V,
-but by about 9 % over 1.71 to 1.89 V (``benches/blocks/ring_sweep.py tt --drift 5 0.9``), so a change of supply
-after calibration is not yet held.
+runs from its own supply node, fed by a saturated pmos that copies its V-to-I current, so vdd reaches the stages
+only through that source's output resistance. At band 5 and vctrl = 0.9 V the frequency moves by at most 1.1 % for
+5 % of supply and by 0.7 % from -40 to 125 C (``benches/blocks/ring_sweep.py tt --drift 5 0.9``, ideal ibias). At
+the ends of the vctrl window the temperature moves it by 2.7 to 3.5 %.
 
-The ring gain is not constant within a band. At the typical corner band 5 falls from about 1200 to about 340 MHz/V
-across the window (``benches/blocks/ring_sweep.py tt``), so the model takes each band's simulated frequency
-against vctrl, derives the trim counts from that curve, and computes the crossover and phase margin from the
-slope at the lock voltage for each N.
+The blocks bench calibrates at -40 C and 1.89 V, moves the die to 125 C and 1.71 V, and the reverse, with the
+chosen band's curve simulated at both extremes, and reports how far the needed lock voltage stays inside the
+window (hold_margin_mv). The margin is 14.8 mV at tt, 0.3 mV at ss and 34.5 mV at ff (``benches/blocks.py``,
+schematic), so at the slow corner one calibration holds the whole range with no margin left. A larger drift shows
+as loss of lock, and auto_recal or the bring-up code then runs the calibration again.
+
+Figures
+-------
+
+Every figure below comes from the schematic netlists (no layout is drawn yet) or from the phase-domain model, as
+the source column says. The blocks bench figures are from ``python3 benches/blocks.py --corner C`` run at 04:30 UTC
+on commit eea64b5. The loop rows are from ``python3 benches/loop.py --corner C`` started at 04:31 UTC on a copy of the tree with the
+same bench and netlists (the README gives the run in full). The logic figures are from ``python3 tb/logic_bench.py`` on the same commit, and the
+PFD and pump rows from ``signoff sim signoff/pfd.toml pfd`` and ``signoff sim signoff/charge_pump.toml pump`` at
+each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Source
+     - tt (1.8 V, 27 C)
+     - ss (1.71 V, 125 C)
+     - ff (1.89 V, -40 C)
+   * - Lowest frequency of the slowest band
+     - at most 600 MHz
+     - transistors
+     - 413.0 MHz
+     - 311.8 MHz
+     - 569.9 MHz
+   * - Highest frequency of the fastest band
+     - at least 1000 MHz
+     - transistors
+     - 1589.1 MHz
+     - 1250.6 MHz
+     - 2039.4 MHz
+   * - Least adjacent band overlap
+     - at least 10 %
+     - transistors
+     - 26.5 %
+     - 18.6 %
+     - 32.8 %
+   * - Values of N that no band reaches
+     - none
+     - transistors
+     - none
+     - none
+     - none
+   * - Loop bandwidth after trim, N = 12 to 20
+     - 1.4 to 2.8 MHz
+     - model
+     - 1.96 to 2.09 MHz
+     - 1.90 to 2.03 MHz
+     - 1.98 to 2.17 MHz
+   * - Phase margin after trim, N = 12 to 20
+     - at least 50 degrees
+     - model
+     - 61.4 to 61.5
+     - 60.1 to 60.6
+     - 60.5 to 61.0
+   * - Cold start to the lock flag, worst N
+     - at most 25 us
+     - model and RTL
+     - 18.26 us
+     - 18.26 us
+     - 18.26 us
+   * - Lock margin after moving across temperature and supply, worst N
+     - at least 0 mV
+     - model on transistor curves
+     - 14.8 mV
+     - 0.3 mV
+     - 34.5 mV
+   * - Lock on transistors at 1 GHz
+     - locked
+     - transistors
+     - locked
+     - locked
+     - locked
+   * - Static phase error, locked loop
+     - at most 120 ps
+     - transistors
+     - 20.7 ps
+     - 114.8 ps
+     - 15.6 ps
+   * - Deterministic TIE, peak to peak
+     - at most 25 ps
+     - transistors
+     - 12.0 ps
+     - 13.3 ps
+     - 12.3 ps
+   * - Power with the output load
+     - at most 14 mW at tt
+     - transistors
+     - 2.88 mW
+     - 2.43 mW
+     - 3.30 mW
+   * - Model agreement on the acquisition
+     - at most 20 %
+     - model against transistors
+     - 11.4 %
+     - 11.6 %
+     - 6.7 %
+   * - Static phase error of the PFD alone
+     - at most 120 ps
+     - transistors
+     - 0.32 ps
+     - 0.10 ps
+     - 0.62 ps
+   * - Static phase error of the pump alone
+     - at most 120 ps
+     - transistors
+     - 17.0 ps
+     - 10.8 ps
+     - 30.3 ps
+
+The logic bench (320 cases at the tt, ss and ff corner files) reports no failure, no false lock and no unknown
+output after reset. The jitter estimate, the reference spur with the extracted PFD and pump, and the static phase
+error under mismatch are not built yet. The spur that the loop bench measures on the schematics is not a
+sign-off figure.

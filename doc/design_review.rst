@@ -23,20 +23,20 @@ First review
      - Misses bandwidth and phase margin
      - The trim counts divided edges with vctrl held at two ladder taps. Each preset drives vctrl and C1's top
        plate together. The pump has no forced-current input.
-     - Pending: blocks bench (trim code, bw_mhz, pm_deg at every corner and N)
+     - Blocks bench (trim code, bw_mhz, pm_deg at every corner and N)
    * - 2
      - A trim of Icp Kvco / (N Ctot) ignores R1, which moves with the resistor corner, so ss crosses at 2.4 MHz
        with about 49 degrees and ff at 1.4 MHz.
      - Misses phase margin or bandwidth
      - iref is a vdd ladder tap forced across a res_high_po of R1's width (bias cell), so Icp R1 is a resistor
        ratio times the code. The two counts use taps of the same supply.
-     - Pending: blocks bench at ss and ff for every N, crossings run with passives against transistors
+     - Blocks bench at ss and ff for every N; pending: crossings run with passives against transistors
    * - 3
      - Calling the closed-loop -3 dB frequency the bandwidth gives 2.95 MHz at typical, above 2.8 MHz.
      - Misses bandwidth as worded
      - The bandwidth is the unity-gain crossover of the open-loop gain. The model prints the -3 dB frequency
        beside it.
-     - Pending: model unit test (2.0 MHz crossover, about 62 degrees)
+     - ``tests/test_model.py`` (2.0 MHz crossover, 61.9 degrees)
    * - 4
      - A binary MIM bank with plus or minus 11 % bands leaves the three fastest band pairs overlapping by only
        4.5 to 9.5 %.
@@ -56,13 +56,13 @@ First review
      - Breaks lock in operation
      - Nearer-of-two band comparison with a stated tie rule. Lock also needs 128 cycles with no late pulse, and
        the PFD's late output exists for that.
-     - Pending: logic bench (railed 0.5 % slow with no false lock, target at a band edge)
+     - Logic bench (loop held 0.5 % off frequency with no false lock, targets at band boundaries)
    * - 7
      - A count window launched just after the rising reference edge changes inside the synchroniser's aperture
        when div_clk is aligned to it, so a locked loop can count 31 or 33.
      - False loss of lock
      - The window opens and closes on the falling reference edge, 10 ns from the aligned edges.
-     - Pending: logic bench with div_clk swept over one reference period
+     - Logic bench with div_clk swept over one reference period
    * - 8
      - out_enable arrives at a fixed phase of the output period, and at some corner it meets the gate latch's
        closing edge and sends a runt pulse to the core.
@@ -95,7 +95,7 @@ First review
      - Loss of lock in operation
      - Loss of lock shows on the sticky bit, and auto_recal or the bring-up code recalibrates. See also case 1 of
        the second review.
-     - Pending: model case with temperature moving over the whole range
+     - Blocks bench hold_margin_mv (calibrated at one extreme of temperature and supply, moved to the other)
 
 Second review
 -------------
@@ -133,13 +133,181 @@ The second review worked four more cases through the plan and the specification.
        a fast corner at N = 12 or ss at -40 C with N = 20 ends in cal_fail although the range rows pass. Band 000
        is never counted.
      - Calibration fails where the range rows pass
-     - A band is accepted when the trim counts bracket the target (c1 <= 256 <= c2), and band 000 is counted
+     - A band is accepted when the trim counts bracket the target (c1 <= 128 <= c2 over 128-cycle counts), and band 000 is counted
        whenever it is the search result. The rule is in the datasheet's calibration section.
-     - Pending: logic bench with the target at each band's ends
+     - Logic bench with targets at band boundaries and a retry case
    * - 4
      - The model takes one average gain per band, so bw_mhz returns the trim's own 2 MHz, while a curved band
        locks where its slope is lower (1.2 MHz against 1.4 MHz in the worked case).
      - Bandwidth row met by construction
      - The model takes each band's simulated frequency against vctrl, the trim counts come from that curve, and
        bw_mhz and pm_deg use the slope at the lock voltage for each N.
-     - Pending: phase-domain model
+     - Blocks bench (bw_mhz and pm_deg from the slope at the lock voltage for each N)
+
+Third review
+------------
+
+The calibration and verification sections of the plan were revised after the first transistor loop locked. A
+reviewer who had only the specification, the revised plan and the measured block figures worked the calibration
+through its limits and mode changes by arithmetic. Cases 1 to 5 below are its findings. Cases 6 to 16 were found in
+the first transistor runs and on reading the benches against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Setting a band bit speeds the ring up, so the search ends on the fastest band at or below the target, and
+       its slower neighbour can never be nearer. With the 7.3 % overlap at ss, a target 1.15 times the slower
+       band's centre ends in a band whose high count falls short, the bracket fails and the retry takes the cold
+       start to 34 us.
+     - Misses cold start
+     - The search counts the result and its faster neighbour, vmid sits at the bands' frequency centre, the trim
+       counts run for 128 cycles (912 cycles, 18.2 us, in all), and the overlap is designed with margin so that
+       the retry is never needed at a specified corner.
+     - Logic bench (cold start at every N and corner, a target at a band edge), blocks bench (overlap_pct,
+       lock_time_us)
+   * - 2
+     - The trim sets the chord gain across the window, but the loop crosses over at the local slope, which on band
+       5 at tt falls from 1.7 to 0.5 times the chord. Targets high in a band cross at 1.05 to 1.4 MHz.
+     - Misses bandwidth
+     - The trim code is scaled by g(x), the chord-to-slope ratio where the counts place the target, and the model
+       takes each band's curve and its slope at the lock voltage for each N.
+     - Blocks bench (bw_mhz and pm_deg for every N at every corner)
+   * - 3
+     - The trim ends at preset_high, so the loop closed from vhigh with the ring 5 to 13 % fast and the divider
+       2.7 to 4.3 ns late. In boost a 4.3 ns UP pulse lifts vctrl by about 0.4 V, past the pump's compliance.
+     - Lock time at risk
+     - A 32-cycle preset_mid step comes before sync, and the divider's restart lag is mended in the circuit.
+     - Loop bench started from the sequence's preset_mid step and restart; divider bench restart error
+   * - 4
+     - At 9 % for 5 % of supply, a sag from 1.8 V to 1.71 V after calibration at N = 20 asks for vctrl above
+       1.23 V, past the window and the pump's compliance, and the loop loses lock.
+     - Loss of lock in operation
+     - The ring's supply pushing is budgeted at 2.5 % for 5 % of supply, and the search keeps the target near the
+       band's centre.
+     - Blocks bench hold_margin_mv (calibrate at one extreme, move to the other), ring sweep drift run
+   * - 5
+     - Resetting the clock gate's flops while out_enable is low would close the gate at any output phase on every
+       write of N, which is the runt that case 8 of the first review retimed away. Without any reset, up to two
+       pulses reach clk_out at power-up.
+     - Runt pulses on the core clock
+     - The flops and the latch are reset from enable, while the ring is stopped, and the sequencer drops
+       out_enable a reference cycle before enable.
+     - Clock buffer bench (power-up case with both flops at 1, enable sweep), logic bench (out_enable before
+       enable)
+   * - 6
+     - The loop bench's lock run took 18.8 to 25.5 CPU minutes here, and a machine of the same kind 1.6 times
+       slower timed it out at tt and ff against its 45-minute limit.
+     - Sign-off fails on a slower machine
+     - The lock run continues from saved node voltages in short runs, stops settling once the lock criterion
+       holds, boosts for 20 cycles, and drives the static controls through two shared kit buffers. It closes
+       555 ns after the supply ramp, once the pump's bias has settled, which the model agreement needs.
+     - CPU minutes of every corner in the README (16.5, 22.5 and 17.0 at tt, ss and ff, still over the
+       15-minute third of the limit, listed as ``loop_bench_time``)
+   * - 7
+     - The 5 ps stretch of the loop bench never ran at 5 ps, because its pulse source added no time points, so
+       every earlier loop figure came from 20 ps steps. At a true 5 ps step the ring runs 0.03 to 0.06 % faster
+       and the loop pulls again for several of its time constants.
+     - Figures taken at another step than stated
+     - The bench judges over its last 20 settled cycles at the step at which it settled, and says so. A 5 ps
+       stretch long enough to settle again would add over 20 CPU minutes, so it is an option (``--fine-cycles``),
+       and the plan's 200 steps a cycle are listed as ``loop_judged_step``
+     - ``doc/notes/loop-fine-step-source.md``, ``doc/notes/loop-fine-step-frequency.md``
+   * - 8
+     - In the ss lock run the pump added charge while DN was the wider boosted pulse, so the boosted DN leg
+       added nothing. The boost sources took their gates through pass switches from the normal bias lines, and
+       each pulse dragged those lines by 36 to 60 mV. The block bench fired only aligned pulse pairs.
+     - Lock time and model agreement at risk
+     - The boost legs have their own diodes at three times Icp, shorter sources and no pass switches.
+     - ``benches/blocks/charge_pump.sp`` with unequal boosted pairs, each side leading by 0.5 to 4 ns, at five
+       corners
+   * - 9
+     - The loop bench counted the ring 6.5 to 16.5 ns after the supply rose, before the bias had settled, and
+       read 1008.7 MHz at ss where the settled ring gives 1014.5 MHz.
+     - Wrong band or trim
+     - The ring runs start from an operating point with the clock buffer, divider and spine as load, and count
+       after settling.
+     - Loop bench ring runs, blocks bench tuning curves
+   * - 10
+     - The worst adjacent bands overlapped by 7.3 % at ss and 7.0 % at ff, 125 C and 1.71 V, against 10 %, so
+       the search's retry would be needed at a specified corner.
+     - Misses band overlap
+     - The ring was rebuilt on its own supply node with a new band unit. The worst pair now overlaps by 18.6 %
+       at ss.
+     - Blocks bench overlap_pct at tt, ss and ff, ``ring_sweep.py`` at five corners
+   * - 11
+     - The clock gate's retiming flops had no reset, so up to two whole pulses reached clk_out after the ring
+       started with out_enable low.
+     - Runt pulses on the core clock
+     - The flops and the latch are held at 0 while enable is low.
+     - ``benches/blocks/clock_buffer.sp`` power-up case with both flops at 1, at five corners
+   * - 12
+     - The divider's first edge after a restart lagged the reference by 2.7 to 4.3 ns, more than the 2 ns that
+       the boosted pump handles within its compliance.
+     - Lock time at risk
+     - hold feeds the divider's run gate directly, so a restart skips the two flops on the input clock. The
+       divider's own delay is 0.27 to 0.45 ns, and the lag with the wait for the ring's next edge is 1.6 to
+       2.0 ns at 1 GHz.
+     - ``benches/blocks/divider_sweep.py --restart 4``, corner files (restart_lag_s)
+   * - 13
+     - At ss and -40 C the late flag did not set for a 2 ns lag, because the squaring inverter after the RC
+       delay slowed when cold and the MIM capacitor of the delay moved with the corner.
+     - Lock flag can rise with a large phase error
+     - A low-threshold squaring inverter and an nmos gate capacitor. The flag now sets between 1.3 and 1.7 ns
+       at every corner.
+     - ``benches/blocks/pfd.sp`` lag sweep at five corners
+   * - 14
+     - At ff, 125 C and 1.71 V one pulse pair was 1.85 to 2.14 fC out of balance and the pump leaked 9.77 nA.
+     - Static phase error at a crossing
+     - Each dump switch turns off before its switch turns on, and the replica switch is widened.
+     - ``benches/blocks/charge_pump.sp`` at ff_hot
+   * - 15
+     - The ring moved 9 % for 5 % of supply at a fixed band and vctrl, so one calibration could not hold lock
+       over the supply tolerance.
+     - Loss of lock in operation
+     - The ring runs from its own supply node fed by a current source, so vdd reaches it only through that
+       source's output resistance. It moves 1.1 % for 5 % of supply.
+     - ``ring_sweep.py tt --drift 5 0.9``, blocks bench hold_margin_mv
+   * - 16
+     - The calibration rule was written twice, in the loop bench and in the plan's description of the logic, so
+       they could drift apart.
+     - Loop bench picks codes the logic would not
+     - The rule exists once, in ``soncorepll.model.calibrate``. The loop bench and the blocks bench call it, and
+       the logic bench checks the RTL's band and trim against it, replayed with the counts that the RTL saw.
+     - Logic bench, loop bench
+   * - 17
+     - The model restarted the divider one reference edge before the silicon does, and the logic's hold
+       release was fitted to the model. In silicon the detector would be live for a period before the restart
+       and hold about 20 ns of boosted UP.
+     - Lock time at risk
+     - The model samples sync on the reference edge as the divider's control cell does. sync is held for two
+       cycles, and hold and preset_mid fall with it, so the first pair compared is the restart's own.
+     - Logic bench first-pair check, ``tests/test_model.py``
+   * - 18
+     - Handing each count back to the reference domain cost about 8 cycles, so a cold start with the retry took
+       26.4 us against 25 us.
+     - Misses cold start on a drifted part
+     - The next step's settling starts while the count is handed back. A cold start takes 18.26 us and one with
+       the retry 24.84 us.
+     - Logic bench retry case
+   * - 19
+     - Every leaf schematic is a grid of devices joined only by net labels, which a reviewer cannot read as a
+       circuit.
+     - Schematics cannot be reviewed
+     - None yet. The sheets are to be redrawn with wires before the layout of the PFD and pump.
+     - Pending (``schematic_wiring``)
+   * - 20
+     - The loop bench closed the loop 135 ns after its supply ramp, while the pump's bias lines were still rising,
+       so for four cycles the pump delivered a few percent of its charge and the phase error grew to 7 ns. The
+       model, which pumps at once, disagreed with the transistors by 68 to 84 %.
+     - Model agreement row missed
+     - The bench closes at 555 ns, measures the ring's offset from its curve while vctrl is held and the charge
+       that a pulse really delivers, and gives both to the model. The model keeps the divided edge that comes
+       before the close when DN leads.
+     - Loop bench step_error_pct at tt, ss and ff, ``tests/test_model.py``

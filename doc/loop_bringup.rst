@@ -103,8 +103,14 @@ Runs of one bench
      - UP and DN current at the chosen trim for vctrl from 0.55 V to 1.15 V, normal and boosted, each pump with its
        own bias cell
      - none
+   * - ``pulses``
+     - A normal and a boosted pump at the chosen trim, each with its own bias cell and loop filter, driven
+       through kit buffers. The normal pump takes one 400 ps UP pulse and one 400 ps DN pulse. The boosted pump
+       takes pairs with UP leading by 1 ns and 2 ns, then DN leading by as much, the lagging pulse 400 ps wide
+     - 10 ps
    * - ``start``
-     - Supply ramp, preset_mid and the divider's sync, up to 152 ns, just before hold falls
+     - Supply ramp, the pump's bias settling with preset_mid asserted, and the divider's sync, up to 552 ns, just
+       before hold falls
      - 20 ps
    * - ``open``
      - From ``start`` with hold kept high, up to the first divided edge after the restart
@@ -134,18 +140,27 @@ Sequence
      - Event
    * - 0 to 20 ns
      - Supply ramp, with preset_mid, boost and hold asserted
-   * - 100 ns
-     - sync rises, after the divider has run freely for about 80 ns
-   * - 145 ns
+   * - 485 to 545 ns
+     - clk_out and vctrl are measured for the ring's rate in the loop
+   * - 500 ns
+     - sync rises
+   * - 545 ns
      - sync falls and preset_mid is released
-   * - 150 ns
+   * - 550 ns
      - The divider restarts on this reference edge
-   * - 155 ns
+   * - 555 ns
      - hold falls, so the loop closes in boost
-   * - 170 ns
+   * - 570 ns
      - First compared reference edge (cycle 0)
    * - Cycle 20
      - boost falls
+
+The loop closes 535 ns after the supply ramp because the pump's bias lines (pbias, nbias, pbias_boost) need up to
+374 ns to come within 10 mV of their final values, as the note "Model against transistors on the boosted
+acquisition" records. The product never pulses the pump this early, because pll_ctrl holds 64 reference cycles in
+its bias state and then calibrates. The whole stretch before the close runs at 20 ps. A run of its first 480 ns at
+a 100 ps largest step saved 30 s of CPU time at tt but moved the restart's own first error from 2132 ps to 2863 ps,
+because the ring's phase at the restart sets where its first divided edge falls within one VCO period.
 
 The first phase error is the restart's own, which the ``open`` run measures. When it is smaller than 2 ns, the
 reference edges from cycle 0 on are moved so that it becomes 2 ns with the same sign.
@@ -178,20 +193,28 @@ Model agreement
 ---------------
 
 The bench builds the model's corner from its own figures: the taps, the band's five-point curve, the pump table at
-the trim (normal and boosted), R1, C1, C2 and R1b, and the restart's own error. ``soncorepll.model.acquisition``
-then runs the same sequence from the vctrl and the first phase error of the transistor run, with the same number
-of boosted cycles. ``step_error_pct`` is 100 times the largest difference between the model's and the transistors'
-phase error over the cycles from the close to the end of the run, divided by the largest transistor phase error.
-Both phase errors are taken at the reference edges. ``step_response.txt`` in the run folder holds both.
+the trim (normal and boosted), the delivered fractions of the ``pulses`` run, R1, C1, C2 and R1b, and the
+restart's own error. ``soncorepll.model.acquisition`` then runs the same sequence from the vctrl and the first
+phase error of the transistor run, with the same number of boosted cycles and the measured ring_scale.
+``step_error_pct`` is 100 times the largest difference between the model's and the transistors' phase error over
+the cycles from the close to the end of the run, divided by the largest transistor phase error. Both phase errors
+are taken at the reference edges. ``step_response.txt`` in the run folder holds both.
+
+The delivered fraction of a single pulse is its charge into the filter over the static current at vmid times
+400 ps. For a boosted pair it is the net charge over the boosted current of the leading leg times the lead, and the
+bench takes the mean of the 1 ns and 2 ns leads. Each charge is taken from 1 ns before the pulse to 17 ns after it,
+less the leakage seen just before. ring_scale is the rate of clk_out between 485 and 545 ns over the band curve's
+rate at the mean vctrl of the same window. The bench prints both (``delivered_up``, ``delivered_dn``,
+``delivered_boost_up``, ``delivered_boost_dn``, ``held_ring_mhz``, ``held_vctrl_v`` and ``ring_scale``).
 
 Results
 -------
 
-The figures below come from ``python3 benches/loop.py --corner CORNER --dir build/loop/CORNER`` started at 04:10 UTC
-on the schematic netlists of that time, the three corners side by side (load average about 3 on 8 cores). Every
-corner locked. The judged figures are taken over the last 20 cycles at the settling step, and the spur is the
-schematic figure. The whole bench took 15.9 and 16.9 minutes of CPU time at tt and ss, more than the 15 minutes that
-you should allow for a machine 1.6 times slower within the 45 minutes of the bench.
+The figures below come from ``python3 benches/loop.py --corner CORNER --dir DIR`` started at 04:30 UTC on the
+schematic netlists of that time, the three corners side by side with other simulations on the machine (load average
+up to 7.5 on 8 cores). Every corner locked. The judged figures are taken over the last 20 cycles at the settling
+step, and the spur is the schematic figure. The ss run stopped before the model comparison, as the note "Loop closed
+before the pump's bias settled" records, so its whole-bench CPU time is the one that ``/usr/bin/time`` gave.
 
 .. list-table::
    :header-rows: 1
@@ -208,49 +231,60 @@ you should allow for a machine 1.6 times slower within the 45 minutes of the ben
      - 819 MHz/V
      - 833 MHz/V
      - 892 MHz/V
+   * - Delivered fraction up, dn, boost_up, boost_dn
+     - 0.696, 0.783, 0.855, 0.816
+     - 0.703, 0.771, 0.830, 0.800
+     - 0.711, 0.764, 0.874, 0.816
+   * - ring_scale
+     - 1.0188
+     - 1.0306
+     - 1.0109
    * - Restart's own first error, first error used
-     - 2829 ps, 2830 ps
-     - 295 ps, 2001 ps
-     - 1939 ps, 2003 ps
+     - 2132 ps, 2133 ps
+     - -86 ps, -1999 ps
+     - 1057 ps, 2001 ps
    * - Compared cycles run
-     - 80
-     - 100
      - 60
+     - 104
+     - 48
    * - Locked, worst error, drift over the last 20 cycles
-     - yes, 33.7 ps, 9.4 ps
-     - yes, 120.4 ps, 11.4 ps
-     - yes, 19.3 ps, 13.6 ps
+     - yes, 23.5 ps, 11.1 ps
+     - yes, 121.7 ps, 12.0 ps
+     - yes, 20.5 ps, 12.2 ps
    * - Static phase error
-     - -27.3 ps
-     - -114.0 ps
-     - -9.0 ps
+     - -20.7 ps
+     - -114.8 ps
+     - -15.6 ps
    * - TIE peak to peak
-     - 14.2 ps
-     - 13.0 ps
-     - 14.2 ps
+     - 12.0 ps
+     - 13.3 ps
+     - 12.3 ps
    * - Spur, schematic
-     - -66.1 dBc
-     - -65.7 dBc
-     - -61.2 dBc
+     - -63.7 dBc
+     - -67.0 dBc
+     - -65.0 dBc
    * - Power
      - 2.88 mW
      - 2.43 mW
      - 3.30 mW
    * - step_error_pct
-     - 71.2
-     - 84.5
-     - 67.9
+     - 11.4
+     - 11.6 (see below)
+     - 6.7
    * - Time points of the lock run
-     - 93059
-     - 110484
-     - 77028
+     - 93088
+     - 134953
+     - 85766
    * - CPU time of the lock run, of the whole bench
-     - 14.2 min, 15.9 min
-     - 15.2 min, 16.9 min
-     - 12.1 min, 13.9 min
+     - 14.4 min, 16.5 min
+     - 20.8 min, 22.5 min
+     - 15.0 min, 17.0 min
 
-The model settles the first phase error about twice as fast as the transistors. In a run at ss with 64 boosted
-cycles (netlists of 01:45 UTC), compared with ``soncorepll.model.acquisition`` over its settling runs, the
-transistor error fell from 2001 ps to 1135 ps in two cycles and the model's to 33 ps, and the boosted transistor loop settled 111 ps away from its normal offset while the model's boosted and
-normal offsets agree. The pump run gives the boosted DN leg 52 to 68 uA at vmid, close to the UP leg, so the
-difference arises while the loop switches and not in the DC currents that the model takes.
+The ss run stopped before it printed step_error_pct, because the divided edge led the reference at the close
+(-1999 ps) and the model gave no edge for the first cycle. The model now keeps that edge. The bench's own
+comparison (``transistor_errors``, ``model_errors`` and ``measure.step_error_pct``), rerun on the stored waveforms
+of that run with the mended model, gives 11.6 %.
+
+Before the close was moved to 555 ns the bench closed 135 ns after its supply ramp, while the pump's bias lines
+were still rising. The transistor error then grew for four cycles while the model corrected it at once, and the
+agreement was 68 to 84 % (``doc/notes/model-acquisition-agreement.md``).

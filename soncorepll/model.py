@@ -148,7 +148,9 @@ def acquisition(corner, band, trim, n=20, phase_error_s=2e-9, vctrl0=None, boost
     A reference edge with no divided edge within half a period gives NaN.
     """
     loop = Loop(corner, n=n, ring_scale=ring_scale, vctrl0=vctrl0, phase0_s=phase_error_s)
-    edges = []
+
+    # Keep the divided edge that came before the close when DN leads
+    edges = [phase_error_s] if phase_error_s < 0 else []
     for k in range(cycles + 1):
         controls = Controls(hold=False, boost=k < boost_cycles, band=band, trim=trim, n=n)
         edges += [k * T_REF + t for t in loop.step(controls).div_edges]

@@ -8,6 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from soncorepll import measure  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
 
@@ -52,7 +55,8 @@ class StubAcquisition:
     def __call__(self, corner, band, trim, n=20, phase_error_s=2e-9, vctrl0=None, boost_cycles=64, cycles=125,
                  ring_scale=1.0):
         self.calls.append({"corner": corner, "band": band, "trim": trim, "n": n, "phase": phase_error_s,
-                           "vctrl0": vctrl0, "boost_cycles": boost_cycles, "cycles": cycles})
+                           "vctrl0": vctrl0, "boost_cycles": boost_cycles, "cycles": cycles,
+                           "ring_scale": ring_scale})
         return phase_error_s * 0.5 ** np.arange(cycles)
 
 
@@ -140,7 +144,7 @@ def test_pwl_starts_from_the_value_at_its_start():
 
 
 def test_reference_keeps_its_period_and_moves_after_the_first_compared_edge():
-    edges = reference_edges(loop.reference_pwl(1.8, 2e-9, 400e-9))
+    edges = reference_edges(loop.reference_pwl(1.8, 2e-9, 800e-9))
     assert np.allclose(np.diff(edges[:6]), loop.T_REF)
     moved = edges[edges > loop.T_FIRST - 1e-9]
     assert moved[0] == pytest.approx(loop.T_FIRST + 2e-9)
@@ -148,14 +152,24 @@ def test_reference_keeps_its_period_and_moves_after_the_first_compared_edge():
 
 
 def test_reference_moves_the_other_way_for_a_negative_shift():
-    edges = reference_edges(loop.reference_pwl(1.8, -3e-9, 400e-9))
+    edges = reference_edges(loop.reference_pwl(1.8, -3e-9, 800e-9))
     assert edges[edges > loop.T_CLOSE][0] == pytest.approx(loop.T_FIRST - 3e-9)
 
 
 def test_reference_from_a_later_start_keeps_its_edges():
-    whole = reference_edges(loop.reference_pwl(1.8, -1e-9, 400e-9))
-    later = reference_edges(loop.reference_pwl(1.8, -1e-9, 400e-9, start=loop.T_SPLIT)) + loop.T_SPLIT
+    whole = reference_edges(loop.reference_pwl(1.8, -1e-9, 800e-9))
+    later = reference_edges(loop.reference_pwl(1.8, -1e-9, 800e-9, start=loop.T_SPLIT)) + loop.T_SPLIT
+    assert later.size > 5
     assert np.allclose(later, whole[whole > loop.T_SPLIT])
+
+
+def test_sequence_keeps_its_order_and_closes_after_the_bias_settles():
+    sequence = [loop.T_RAMP, loop.T_SYNC, loop.T_RELEASE, loop.T_RESTART, loop.T_SPLIT,
+                loop.T_CLOSE, loop.T_FIRST]
+    print(f"sequence in ns: {[round(t * 1e9) for t in sequence]}")
+    assert sequence == sorted(sequence)
+    assert loop.T_CLOSE - loop.T_RAMP >= 500e-9
+    assert loop.T_RAMP < loop.RING_WINDOW[0] < loop.RING_WINDOW[1] <= loop.T_RELEASE
 
 
 def test_joined_runs_drop_the_shared_point():
@@ -175,7 +189,7 @@ def test_statistics_are_read_from_the_log():
 # Initial phase error
 
 def test_first_error_is_feedback_minus_reference():
-    time = np.linspace(0, 250e-9, 250001)
+    time = np.linspace(loop.T_FIRST - 170e-9, loop.T_FIRST + 80e-9, 250001)
     ref = [loop.T_FIRST - 20e-9 * k for k in range(8, 0, -1)] + [loop.T_FIRST, loop.T_FIRST + 20e-9]
     late = [loop.T_RESTART + 2e-9, loop.T_FIRST + 2.3e-9, loop.T_FIRST + 22.3e-9]
     waves = {"time": time, "v(xcore.ref_pfd)": square(time, ref), "v(div_clk)": square(time, late)}
@@ -279,16 +293,16 @@ def test_missing_model_fails(monkeypatch):
 def test_model_runs_the_same_sequence():
     model = stub_model()
     setup = {"band": 5, "trim": 14, "boost_cycles": 64}
-    errors = loop.model_errors(model, "corner", setup, 0.8, 2e-9, 70)
+    errors = loop.model_errors(model, "corner", setup, 0.8, 2e-9, 70, 1.02)
     assert errors[:3] == pytest.approx([2e-9, 1e-9, 0.5e-9])
     assert errors.size == 70
     assert model.acquisition.calls[-1] == {"corner": "corner", "band": 5, "trim": 14, "n": 20, "phase": 2e-9,
-                                           "vctrl0": 0.8, "boost_cycles": 64, "cycles": 70}
+                                           "vctrl0": 0.8, "boost_cycles": 64, "cycles": 70, "ring_scale": 1.02}
 
 
 def test_transistor_errors_start_at_the_first_compared_edge():
-    time = np.arange(0, 300e-9, 10e-12)
-    ref = np.arange(10e-9, 290e-9, 20e-9)
+    time = np.arange(0, loop.T_FIRST + 130e-9, 10e-12)
+    ref = np.arange(10e-9, loop.T_FIRST + 120e-9, 20e-9)
     fb = np.concatenate([ref[ref < loop.T_CLOSE], ref[ref > loop.T_CLOSE] + 1e-9])
     waves = {"time": time, "v(xcore.ref_pfd)": square(time, ref), "v(div_clk)": square(time, fb)}
     errors = loop.transistor_errors(waves, 1.8)
@@ -387,3 +401,81 @@ def test_figures_stop_at_the_judged_end():
     print(f"settled at {settled_stop * 1e9:.1f} ns, record ends at {waves['time'][-1] * 1e9:.1f} ns")
     assert loop.loop_figures(waves, 1.8, settled_stop)["locked"] == 1
     assert loop.loop_figures(waves, 1.8, waves["time"][-1])["locked"] == 0
+
+
+# Held ring and pump pulses
+
+def test_held_ring_counts_clk_out_and_averages_vctrl():
+    time = np.arange(loop.T_RELEASE - 80e-9, loop.T_SPLIT, 5e-12)
+    period = 1 / 0.95e9
+    out = np.arange(loop.T_RELEASE - 79.9e-9, loop.T_SPLIT - 1e-9, period)
+    waves = {"time": time, "v(clk_out)": ramps(time, out, width=period / 2, rise=50e-12),
+             "v(xcore.vctrl)": np.full(time.size, 0.84)}
+    frequency, vctrl = loop.held_ring(waves, 1.8)
+    print(f"held ring {frequency / 1e6:.2f} MHz at {vctrl:.3f} V")
+    assert frequency == pytest.approx(0.95e9, rel=1e-4)
+    assert vctrl == pytest.approx(0.84)
+
+
+def test_held_ring_fails_without_edges():
+    time = np.arange(loop.T_RELEASE - 80e-9, loop.T_SPLIT, 5e-12)
+    waves = {"time": time, "v(clk_out)": np.zeros(time.size), "v(xcore.vctrl)": np.full(time.size, 0.84)}
+    with pytest.raises(loop.BenchError):
+        loop.held_ring(waves, 1.8)
+
+
+def test_ring_scale_is_held_over_curve_frequency():
+    counts = loop.RingCounts(lambda band, levels: [1e9 + (level - 0.8) * 1e9 for level in levels],
+                             {"vlow": 0.6, "vmid": 0.8, "vhigh": 1.0})
+    counts(5, "low", 128)
+    assert loop.ring_scale(counts, 5, 1.02 * 0.95e9, 0.75) == pytest.approx(1.02)
+
+
+def test_pulse_schedule_pairs_each_lead_both_ways():
+    normal, boosted, slots, stop = loop.pulse_schedule()
+    assert normal == {"up": [(slots[0], loop.PULSE_WIDTH)], "dn": [(slots[1], loop.PULSE_WIDTH)]}
+    count = len(loop.PULSE_LEADS)
+    for index, lead in enumerate(loop.PULSE_LEADS):
+        assert (slots[index], lead + loop.PULSE_WIDTH) in boosted["up"]
+        assert (slots[index] + lead, loop.PULSE_WIDTH) in boosted["dn"]
+        assert (slots[count + index], lead + loop.PULSE_WIDTH) in boosted["dn"]
+        assert (slots[count + index] + lead, loop.PULSE_WIDTH) in boosted["up"]
+    assert stop > max(start + width for start, width in boosted["up"] + boosted["dn"])
+
+
+def test_pulse_points_rise_in_time_and_keep_the_width_at_half_swing():
+    _, boosted, _, stop = loop.pulse_schedule()
+    points = loop.pulse_points(1.8, boosted["up"], stop)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    edges = measure.edges(np.array(times), np.array([value for _, value in points]), 0.9)
+    assert edges[0] == pytest.approx(loop.PULSE_START)
+
+
+def test_delivered_fractions_come_from_the_pulse_charges(monkeypatch, tmp_path):
+    normal, boosted, slots, stop = loop.pulse_schedule()
+    pump = {"vctrl": [0.7, 0.9], "trim": [12], "up_a": [[20e-6] * 2], "dn_a": [[25e-6] * 2],
+            "boost_up_a": [[60e-6] * 2], "boost_dn_a": [[55e-6] * 2]}
+    fraction = {"up": 0.7, "dn": 0.8, "boost_up": 0.85, "boost_dn": 0.9}
+
+    # Deliver each single pulse, or the lead of each pair, at its fraction over a 1 nA leak
+    def fake_run(deck, folder, name):
+        time = np.arange(0, stop + 5e-12, 5e-12)
+        currents = {}
+        for label, pulses, scale in (("normal", normal, (20e-6, 25e-6, "up", "dn")),
+                                     ("boosted", boosted, (80e-6, 80e-6, "boost_up", "boost_dn"))):
+            current = np.full(time.size, 1e-9)
+            for leg, sign, amps, key in (("up", 1, scale[0], scale[2]), ("dn", -1, scale[1], scale[3])):
+                for start, width in pulses[leg]:
+                    if label == "boosted":
+                        width -= loop.PULSE_WIDTH
+                    current += sign * fraction[key] * amps * ((time >= start) & (time < start + width))
+            currents[f"i(vmeter_{label})"] = current
+        folder.mkdir(parents=True, exist_ok=True)
+        loop.write_waves(folder / "pulses.txt", dict(time=time, **currents))
+        return "", {}
+
+    monkeypatch.setattr(loop, "run_ngspice", fake_run)
+    delivered = loop.measure_delivered("header", [], 1.8, 12, pump, 0.8, tmp_path)
+    print(f"delivered: {delivered}")
+    assert delivered == pytest.approx(fraction, rel=0.02)

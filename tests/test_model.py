@@ -242,6 +242,14 @@ def test_loop_locks_from_a_two_nanosecond_error(straight):
     assert np.max(np.abs(errors[-20:])) < 1 * PS
 
 
+def test_loop_locks_when_the_divided_edge_leads_at_the_close(straight):
+    errors = model.acquisition(straight, 5, 16, n=20, phase_error_s=-2e-9, cycles=200)
+    print(f"first errors {np.round(errors[:4] / PS)} ps, last {errors[-1] / PS:.3f} ps")
+    assert errors[0] == pytest.approx(-2e-9, abs=1 * PS)
+    assert np.all(np.isfinite(errors))
+    assert np.max(np.abs(errors[-20:])) < 1 * PS
+
+
 def test_loop_runs_a_thousand_cycles_in_well_under_a_second(straight):
     loop = Loop(straight, n=20, phase0_s=2e-9)
     started = time.process_time()

@@ -5,60 +5,90 @@ accelerator. It multiplies a 50 MHz reference by N = 12 to 20 and drives one rai
 1 GHz into the core clock spine. The bandwidth is set by a ratiometric calibration: the pump's unit current is a
 supply tap forced across a res_high_po matched to R1, and the ring gain is measured by two counts at ladder taps
 of the same supply, so the crossover holds at 2 MHz over resistor, capacitor, mobility and supply corners.
-Acquisition runs boosted (four times the pump current with R1 halved by a switched R1b).
+Acquisition runs boosted (four times the pump current with R1 halved by a switched R1b). The control logic
+`pll_ctrl` runs the band search, the trim and the lock detection, and holds the registers.
 
 ```
  ref_in ─► ref_buffer ─┬─► pfd ─UP/DN─► charge_pump ─► loop_filter ─vctrl─► ring_vco ─► clock_buffer ─► clk_out
                        │    ▲  │ late    ▲ trim, boost   ▲ boost, presets   ▲ band         │ gated core branch
                        │    └──┼── fb ───┼───────────────┼──────────────────┼── divider ◄──┘ divider branch
                        │       ▼         │ iref          │ vlow vmid vhigh  │ ibias   │ n, sync
-                       └─ ref_clk ─► control logic (registers, sequencer, band search, trim, lock) ◄─ div_clk
+                       └─ ref_clk ─► pll_ctrl (registers, sequencer, band search, trim, lock) ◄─ div_clk
 ```
 
 ## Results
 
-Every figure names the run that made it. All come from the xschem netlists of the leaf cells (schematic), with
-junction areas and estimated wire loads. No layout is drawn or extracted yet.
+Every figure names the run that made it. Transistor figures come from the xschem netlists of the leaf cells
+(schematic), with junction areas and estimated wire loads. No layout is drawn or extracted yet. The datasheet
+(`doc/datasheet.rst`) gives the registers, the calibration sequence and every row at each corner.
 
-The loop figures come from `python3 benches/loop.py --corner CORNER` at commit 67e8a60, the loop bench that
-`signoff run` calls, with every leaf cell on transistors at N = 20. The sign-off run of `.ci/run` on a fresh clone
-of commit 7e681f7, with the same bench and netlists, gave the same figures to the last printed digit and ended
-`SIGNOFF OPEN`. Each run picks its band and trim from its own ring and pump runs as the calibration would,
-presets vctrl at vmid, closes the loop in boost with a 2.0 ns phase error and runs 2.5 us. The figures are taken
-over the last 20 reference cycles.
+The blocks bench (`python3 benches/blocks.py --corner C`, run at 04:30 UTC on commit eea64b5, the bench that
+`signoff run` calls) simulates every band's tuning curve with the real bias cell and the divider as the ring's
+load, the bias taps, the pump and the filter, then runs the calibration, the model and the Verilator-built logic
+closed around the model.
+
+| Row of the specification | Limit | Source | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
+| --- | --- | --- | --- | --- | --- |
+| Lowest frequency, slowest band | at most 600 MHz | transistors | 413.0 MHz | 311.8 MHz | 569.9 MHz |
+| Highest frequency, fastest band | at least 1000 MHz | transistors | 1589.1 MHz | 1250.6 MHz | 2039.4 MHz |
+| Least adjacent band overlap | at least 10 % | transistors | 26.5 % | 18.6 % | 32.8 % |
+| Values of N not reached | none | transistors | none | none | none |
+| Bandwidth after trim, N = 12 to 20 | 1.4 to 2.8 MHz | model | 1.96 to 2.09 MHz | 1.90 to 2.03 MHz | 1.98 to 2.17 MHz |
+| Phase margin after trim | at least 50 deg | model | 61.4 to 61.5 | 60.1 to 60.6 | 60.5 to 61.0 |
+| Cold start to the lock flag | at most 25 us | model and RTL | 18.26 us | 18.26 us | 18.26 us |
+| Lock margin across temperature and supply | at least 0 mV | model, transistor curves | 14.8 mV | 0.3 mV | 34.5 mV |
+| CPU time of the blocks bench | | | 10.6 min | 7.7 min | 11.9 min |
+
+The last row but one is the project's own: the loop is calibrated at -40 C and 1.89 V and moved to 125 C and
+1.71 V, and the reverse. At ss it holds with only 0.3 mV to spare.
+
+The loop figures come from `python3 benches/loop.py --corner C`, the loop bench that `signoff run` calls, with every
+leaf cell on transistors at N = 20. The three corners were started side by side at 04:31 UTC on a copy of the tree
+with this bench and these netlists. Each run picks its band and trim with `soncorepll.model.calibrate` from its own
+ring runs (after the bias has settled, with the clock buffer and divider as load), holds vctrl at vmid until
+555 ns, restarts the divider and closes the loop in boost with a phase error of at least 2 ns and at least the
+restart's own, boosts for 20 cycles, and settles until the lock criterion holds. Lock, phase error, TIE, spur and
+power are taken over the last 20 reference cycles, at 50 time steps a VCO cycle. The model agreement compares the
+model's run of the same sequence, from the figures that the bench measures, with the transistors' phase error at
+every cycle. At ss the run stopped before printing it, because the model left the first cycle empty when the
+divided edge led at the close. That was mended in the model, and the ss figure below is the bench's own comparison
+rerun on that run's stored waveforms.
 
 | Row of the specification | Limit | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
 | --- | --- | --- | --- | --- |
 | Lock on transistors | locked | locked | locked | locked |
-| Static phase error, locked loop | at most 120 ps | 10.7 ps | 19.0 ps | 14.2 ps |
-| Deterministic TIE, peak to peak | at most 25 ps | 3.3 ps | 4.3 ps | 1.7 ps |
-| Power with the output load | at most 14 mW at tt | 3.26 mW | 2.68 mW | 3.74 mW |
-| Reference spur | at most -32 dBc at ss, extracted PFD and pump | -59.1 dBc | -53.4 dBc | -60.7 dBc |
-
-The spur figures are from the schematics and are not sign-off figures: the spur row is judged only with the PFD
-and pump extracted from their layout, which is not drawn yet. The range, overlap, bandwidth, phase margin,
-jitter, cold start and model agreement rows, the logic, the bring-up code and the flow are not built yet and stand
-in `signoff/pending`, which CI prints at the end of every run, together with the block targets still missed.
+| Static phase error, locked loop | at most 120 ps | 20.7 ps | 114.8 ps | 15.6 ps |
+| Deterministic TIE, peak to peak | at most 25 ps | 12.0 ps | 13.3 ps | 12.3 ps |
+| Power with the output load | at most 14 mW at tt | 2.88 mW | 2.43 mW | 3.30 mW |
+| Model agreement on the acquisition | at most 20 % | 11.4 % | 11.6 % | 6.7 % |
+| Reference spur | at most -32 dBc at ss, extracted PFD and pump | -63.7 dBc (schematic) | -67.0 dBc (schematic) | -65.0 dBc (schematic) |
 
 | Loop bench run | tt | ss | ff |
 | --- | --- | --- | --- |
-| Band and trim chosen | 5, 14 | 7, 18 | 3, 10 |
-| Ring gain between the vlow and vhigh taps | 703 MHz/V | 566 MHz/V | 873 MHz/V |
-| Pump current up and down at trim 16 | 31.7, 31.8 uA | 25.3, 25.3 uA | 39.7, 39.8 uA |
-| Worst edge error and drift, last 20 cycles | 11.9 ps, 1.6 ps | 20.2 ps, 3.2 ps | 15.2 ps, 1.7 ps |
-| CPU time of the lock run | 22.3 min | 18.8 min | 25.5 min |
-| CPU time of the whole loop bench | 25.3 min | 21.6 min | 28.7 min |
-| CPU time of the lock run in the CI sign-off run | 24.8 min | 23.4 min | 29.7 min |
-| CPU time of the whole loop bench in the CI sign-off run | 28.4 min | 26.9 min | 33.6 min |
+| Band and trim chosen | 5, 12 | 7, 12 | 3, 10 |
+| Pump current up and down at that trim | 23.9, 24.0 uA | 19.0, 19.0 uA | 25.1, 25.3 uA |
+| Ring offset from its curve while vctrl is held | 1.019 | 1.031 | 1.011 |
+| Phase error at the close | 2132 ps | -1999 ps | 2001 ps |
+| Cycles run after the close | 60 | 104 | 48 |
+| Worst edge error and drift, last 20 cycles | 23.5 ps, 11.1 ps | 121.7 ps, 12.0 ps | 20.5 ps, 12.2 ps |
+| CPU time of the whole loop bench | 16.5 min | 22.5 min | 17.0 min |
 
-The three corners run side by side, one ngspice process each, on an 8-core machine. The wall time of `.ci/run`
-on a fresh clone of commit 7e681f7 with an empty HOME was 33 min, almost all of it the loop bench. The lock run
-at ff is over the 25-minute budget of one core. If it passes the bench's 45-minute limit, the two-run form takes
-its place: a settling run with the ring and divider stand-ins of `benches/behavioural` fitted to their block
-benches at that corner, then ten reference cycles on transistors alone, started in lock.
+The static phase error at ss sits 5 ps under its limit, and its cause is not isolated yet. The loop bench is over
+a third of its 45-minute limit at every corner. Both stand in `signoff/pending`. The spur figures are from the
+schematics and are not sign-off figures, because the spur row is judged only with the PFD and pump extracted from
+their layout.
 
-The block figures at five corners are in `doc/blocks.rst`, the bring-up of the loop from behavioural stand-ins
-in `doc/loop_bringup.rst`, and the design review in `doc/design_review.rst`.
+The logic bench (`python3 tb/logic_bench.py`, 320 cases around the model at the tt, ss and ff corner files, and
+the Icarus reset test) gives failures = 0, false_locks = 0 and reset_unknowns = 0 in about 0.4 CPU minutes. The
+planted logic fault (`tests/faults/logic_bin_scale.patch`) gives 39 failures, and the planted circuit fault
+(`tests/faults/circuit_trim_bit3_weight.patch`, a trim DAC bit of half its weight) brings the least bandwidth over N
+to 1.31 MHz at tt, 1.38 MHz at ss and 1.16 MHz at ff, under the 1.4 MHz limit. Both were run on copies of the tree.
+
+The jitter estimate, the drawn PFD and pump with the reference spur and the mismatch bench, the C bring-up code and
+the logic's flow are not built yet. They stand in `signoff/pending`, which CI prints at the end of every run,
+together with the rows still missed and the block targets still missed. The block figures at five corners are in
+`doc/blocks.rst`, the loop bench in `doc/loop_bringup.rst`, the design review in `doc/design_review.rst`, and each
+design failure in a note in `doc/notes`.
 
 ![Lock transient at the typical corner](doc/img/lock_transient_tt.png)
 
@@ -70,19 +100,30 @@ The plots are made by `make plots` (`doc/plots/*.py`) from a loop run and a ring
 
 The project's sign-off is the `signoff` command installed on the machine, a tool that this project needs and does
 not contain. `signoff run signoff/soncorepll.toml` runs every bench at the typical, slow and fast corners and
-judges each figure against the specification's limits. Only a last line of `SIGNOFF PASS` is signed off. While
-items on the pending list fail, the last line is `SIGNOFF OPEN`.
+judges each figure against the specification's limits, and `signoff/pfd.toml` and `signoff/charge_pump.toml` do
+the same for the two blocks that are to be drawn. Only a last line of `SIGNOFF PASS` is signed off. While items
+on the pending list fail, the last line is `SIGNOFF OPEN`.
 
 ## Running it
 
-You need the machine's EDA tools (xschem, ngspice, signoff) and the sky130A kit under `$PDK_ROOT`.
+You need the machine's EDA tools (xschem, ngspice, Verilator, Icarus Verilog, g++, signoff) and the sky130A kit
+under `$PDK_ROOT`.
 
 | Command | What it does |
 | --- | --- |
+| `bash .ci/run` | Installs the packages, builds the netlists, runs the unit tests (`make test`) and the sign-off of every configuration |
+| `make test` | The Python unit tests of the measurements, the model, the logic harness and the benches |
 | `make lock` | Netlists the leaf cells and runs the closed transistor loop at the typical corner through `signoff sim` |
-| `bash .ci/run` | Installs the packages, builds the netlists, runs the unit tests (`make test`) and the whole sign-off |
-| `make test` | The Python unit tests of the measurements |
-| `python3 benches/loop.py --corner tt --behavioural ring_vco,...` | The loop with named cells replaced by the stand-ins in `benches/behavioural` |
+| `make logic`, `make lint` | Builds pll_ctrl with Verilator for the Python harness, and lints it with `-Wall` |
+| `make corners` | Runs the block simulations of `benches/blocks.py` at tt, ss and ff and writes `soncorepll/corners/*.json` |
+| `make table` | Writes the trim table into `soncorepll/cal_table.py` and `rtl/pll_ctrl_table.svh` from the corner files |
+| `python3 tb/logic_bench.py` | The logic bench: pll_ctrl closed around the model at each corner, and the Icarus reset test |
+| `python3 -m soncorepll.model soncorepll/corners/tt.json` | Band, trim, crossover and phase margin for N = 12 to 20 |
+| `python3 benches/loop.py --corner tt` | The whole transistor loop at N = 20 (about 16 CPU minutes) |
+| `make plots` | The plots in `doc/img` from a loop run and a ring sweep |
+
+After a change to a leaf cell, run `make corners` and then `make table`, because the logic bench and the trim
+table read the committed corner files.
 
 ## Layout of the repository
 
@@ -90,8 +131,10 @@ You need the machine's EDA tools (xschem, ngspice, signoff) and the sky130A kit 
 | --- | --- |
 | `xschem` | Leaf cells as xschem schematics |
 | `spice` | The divider chain and the analog top, `soncorepll_core` |
-| `benches` | The loop bench, block testbenches (`benches/blocks`) and behavioural stand-ins |
-| `soncorepll` | Python package with the spur, time-interval-error and phase-error measurements |
-| `signoff` | Sign-off configuration, the copied limits and the pending list |
-| `doc` | Datasheet, design review, design notes and plots |
-| `tests` | Unit tests and their inputs |
+| `rtl` | The control logic `pll_ctrl` in SystemVerilog, and its generated trim table |
+| `tb` | The logic bench, its Verilator harness and the Icarus reset test |
+| `benches` | The blocks and loop benches, the block testbenches (`benches/blocks`), the PFD and pump offset decks and behavioural stand-ins |
+| `soncorepll` | Python package: the phase-domain model, the calibration rule, the logic harness and the measurements |
+| `signoff` | Sign-off configurations, the copied limits and the pending list |
+| `doc` | Datasheet, block figures, design review, design notes and plots |
+| `tests` | Unit tests, their inputs (`tests/cases`) and the planted faults (`tests/faults`) |

@@ -11,8 +11,8 @@ continues another at the same step matched a continuous run within 1.3 ps, so th
 it.
 
 The loop needs many cycles to settle again at 5 ps. A stretch of 18 cycles at 5 ps was run with the bench's own
-`loop_deck` from the saved state of the last settling run of `python3 benches/loop.py --corner CORNER --dir
-/work/scratch/loop2/dev_CORNER` (started at 03:37 UTC, schematic netlists), and judged with its `loop_figures`. At tt the phase error went from -24.4 ps to -70.8 ps within 8 cycles and was back
+`loop_deck` from the saved state of the last settling run of `python3 benches/loop.py --corner CORNER` with
+the early close (started at 03:37 UTC, schematic netlists), and judged with its `loop_figures`. At tt the phase error went from -24.4 ps to -70.8 ps within 8 cycles and was back
 to -54.0 ps after 18, still moving by 2.3 ps a cycle. At ss it went from -109.0 ps to -167.1 ps and back to
 -148.5 ps, still moving by 2.8 ps a cycle. The stretches took 436 s (tt) and 395 s (ss) of CPU time, 22 to 24 s a
 reference cycle against about 10 s at 20 ps. Settling again takes a few times the filter's R1 C1 time constant of

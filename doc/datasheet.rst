@@ -128,7 +128,8 @@ released on ref_clk.
      - 0
 
 Writing enable from idle starts the sequence below. Writing start together with enable runs the calibration again
-on a running loop, and a write of N while the loop is locked or after a failed calibration does the same. Writing
+on a running loop, and a write of N while the loop is locked or after a failed calibration does the same. A start
+written during the bias does not shorten it, and the calibration then runs once. Writing
 enable low closes the output gate first, and enable to the core falls one cycle later. In manual mode the band and
 trim come from BAND and TRIM. A write of N outside 12 to 20, a write of N, BAND or TRIM while busy, and an access to
 any other address are answered with pslverr, and no register changes.

@@ -200,7 +200,10 @@ module pll_ctrl (
   logic retune_request;
 
   // Start from IDLE on enable, and recalibrate a running loop on start
-  assign start_request = write_ok && paddr == ADDR_CTRL && pwdata[0] && (pwdata[1] || state == IDLE);
+  // A start during the bias is left to the end of the bias, where the search starts anyway. Sending it
+  // through STOP would cut the bias wait short.
+  assign start_request = write_ok && paddr == ADDR_CTRL && pwdata[0]
+                         && (state == IDLE || (pwdata[1] && state != BIAS));
   assign stop_request = write_ok && paddr == ADDR_CTRL && !pwdata[0] && state != IDLE;
   assign retune_request = write_ok && paddr == ADDR_N && (state == TRACK || state == FAIL);
 
@@ -387,8 +390,11 @@ module pll_ctrl (
   assign trim_numerator = 18'(KG[bin_final]) + {8'd0, difference, 1'b0};
 
   // Calibration failures
+  logic       bracketed;
   logic       fail_now;
   logic [1:0] fail_now_cause;
+
+  assign bracketed = count_low <= 9'd128 && count_high >= 9'd128;
 
   always_comb begin
     fail_now = 1'b0;
@@ -398,7 +404,7 @@ module pll_ctrl (
       fail_now_cause = CAUSE_TIMEOUT;
     end
     if (state == SOLVE) begin
-      if (count_low <= 9'd128 && count_high >= 9'd128) begin
+      if (bracketed) begin
         fail_now = difference == 9'd0;
       end else begin
         fail_now = retried || (count_high < 9'd128 && search_band == 3'd7)
@@ -521,8 +527,9 @@ module pll_ctrl (
       // Step the sequence
       step_timer <= step_timer + 7'd1;
       case (state)
-        BIAS: begin
-          if (step_timer == 7'(BIAS_CYCLES - 1)) begin
+        // Start the search, or the preset in manual mode, after the bias or at once from STOP
+        BIAS, STOP: begin
+          if (state == STOP || step_timer == 7'(BIAS_CYCLES - 1)) begin
             if (ctrl_manual) begin
               state <= PRESET;
             end else begin
@@ -537,50 +544,27 @@ module pll_ctrl (
           end
         end
 
-        STOP: begin
-          if (ctrl_manual) begin
-            state <= PRESET;
-          end else begin
-            state <= SEARCH;
-          end
-          step_timer <= 7'd0;
-          stage <= STAGE_BIT;
-          search_mask <= 3'b100;
-          search_band <= 3'b100;
-          retried <= 1'b0;
-          measure_start <= !ctrl_manual;
-        end
-
         // Set up the next search step as soon as a window closes
-        // A new bit is tried on top of the one just counted, which its result may still clear.
+        // A new bit is tried on top of the one just counted, which its result may still clear. The faster
+        // neighbour follows the last bit, except from band 7, which has none.
         SEARCH: begin
           if (count_closing) begin
             pending_stage <= stage;
             pending_mask <= search_mask;
-            case (stage)
-              STAGE_BIT: begin
-                if (search_mask == 3'b001) begin
-                  stage <= STAGE_BASE;
-                end else begin
-                  search_band <= search_band | (search_mask >> 1);
-                  search_mask <= search_mask >> 1;
-                end
+            if (stage == STAGE_BIT) begin
+              if (search_mask == 3'b001) begin
+                stage <= STAGE_BASE;
+              end else begin
+                search_band <= search_band | (search_mask >> 1);
+                search_mask <= search_mask >> 1;
               end
-              // Count the faster neighbour, which band 7 lacks
-              STAGE_BASE: begin
-                if (search_band == 3'd7) begin
-                  state <= TRIM;
-                  high_tap <= 1'b0;
-                end else begin
-                  stage <= STAGE_NEXT;
-                  search_band <= search_band + 3'd1;
-                end
-              end
-              default: begin
-                state <= TRIM;
-                high_tap <= 1'b0;
-              end
-            endcase
+            end else if (stage == STAGE_BASE && search_band != 3'd7) begin
+              stage <= STAGE_NEXT;
+              search_band <= search_band + 3'd1;
+            end else begin
+              state <= TRIM;
+              high_tap <= 1'b0;
+            end
           end
         end
 
@@ -600,7 +584,7 @@ module pll_ctrl (
 
         // Accept a band that brackets the target, else try its neighbour once
         SOLVE: begin
-          if (count_low <= 9'd128 && count_high >= 9'd128) begin
+          if (bracketed) begin
             state <= DIVIDE;
             divide_trim <= 1'b0;
             divide_bit <= 3'd2;

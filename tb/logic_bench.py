@@ -21,6 +21,7 @@ import logic_reset  # noqa: E402
 T_REF = 20e-9
 LOCK_LIMIT_S = 25e-6
 LOCK_WINDOW = 32
+BIAS_CYCLES = 64
 CORNERS = ("tt", "ss", "ff")
 
 # Lock flag against the divided count
@@ -260,6 +261,12 @@ def rtl_steps(trace, start=0):
     return steps
 
 
+def first_window(trace, start):
+    """Period in which the first count window from start opens, or None."""
+    return next((k for k in range(max(start, 1), len(trace))
+                 if trace[k]["controls"]["window_phase"] != trace[k - 1]["controls"]["window_phase"]), None)
+
+
 def replay(steps, n, timed_out=False):
     """model.calibrate fed with the logic's counts. Returns (Calibration, mismatch or None)."""
     queue = list(steps)
@@ -290,6 +297,7 @@ class Bench:
         self.failures = 0
         self.false_locks = 0
         self.cases = 0
+        self.bias_references = {}
 
     def result(self, name, reason=None):
         self.cases += 1
@@ -487,6 +495,99 @@ class Bench:
         if found and not reason:
             reason = f"{found} false lock periods"
         self.result(name, reason)
+
+    # Writes during the bias
+
+    def bias_run(self, corner, n, delay=None, addr=CTRL, data=CTRL_ENABLE | CTRL_START):
+        """An enable-only start, with a second write committed delay cycles after enable rises.
+
+        Returns the session, the period that takes the enable write, the period in which enable rises and
+        the second write's response (None without one).
+        """
+        session = Session(Recorded(model.Loop(corner, n=n)))
+        if session.logic.apb_write(N, n):
+            raise BenchError(f"a write of N {n} after reset was refused")
+        first = session.write(CTRL, CTRL_ENABLE)["commit"]
+        rise = first + 1
+        response = None
+        if delay is not None:
+            # Leave room for the setup and access periods of the transfer
+            session.step(rise + delay - 2 - len(session.trace))
+            response = session.write(addr, data)
+            if response["commit"] != rise + delay:
+                raise BenchError(f"the write meant for period {rise + delay} landed in {response['commit']}")
+        session.until_locked(1500)
+        session.step(200)
+        return session, first, rise, response
+
+    def bias_reference(self, corner_name, corner, n):
+        """First window and lock flag of an enable-only start, in cycles after the enable write."""
+        if (corner_name, n) not in self.bias_references:
+            session, first, rise, _ = self.bias_run(corner, n)
+            opened = first_window(session.trace, rise)
+            locked = next((k for k in range(first, len(session.trace)) if session.trace[k]["outputs"]["locked"]),
+                          None)
+            if opened is None or locked is None:
+                raise BenchError(f"the enable-only start at {corner_name} N {n} opened no window or did not lock")
+            self.account(session)
+            log(f"enable-only start at {corner_name} N {n}: first window {opened - first} cycles and lock flag "
+                f"{locked - first} cycles after the enable write")
+            self.bias_references[(corner_name, n)] = (opened - first, locked - first)
+        return self.bias_references[(corner_name, n)]
+
+    def write_during_bias(self, corner_name, corner, delay, register="CTRL"):
+        """A start or a write of N that arrives delay cycles after enable rises, inside the bias wait.
+
+        Guards the bias wait of the sequencer. The write must neither cut the wait short nor start a second
+        calibration, so the first window must open at least 64 cycles after enable rises and where an
+        enable-only start opens it, the lock flag must rise as late as in that start, and the logic must
+        take the counts of exactly one calibration. A write of N is refused while the logic is busy.
+        """
+        n = 16
+        other = 14
+        window_after_write, lock_after_write = self.bias_reference(corner_name, corner, n)
+        if register == "N":
+            name = f"write of N {other} {delay} cycles into the bias at {corner_name} N {n}"
+            session, first, rise, response = self.bias_run(corner, n, delay, N, other)
+        else:
+            name = f"start written {delay} cycle{'s' if delay != 1 else ''} into the bias at {corner_name} N {n}"
+            session, first, rise, response = self.bias_run(corner, n, delay)
+        trace = session.trace
+        opened = first_window(trace, rise)
+        locked = next((k for k in range(first, len(trace)) if trace[k]["outputs"]["locked"]), None)
+        boosts = sum(1 for k in range(first, len(trace))
+                     if trace[k]["controls"]["boost"] and not trace[k - 1]["controls"]["boost"])
+        reason = None
+        if trace[rise - 1]["controls"]["enable"] or not trace[rise]["controls"]["enable"]:
+            reason = f"enable did not rise in period {rise}"
+        elif register == "N" and not response["pslverr"]:
+            reason = "the write of N was not refused while busy"
+        elif register != "N" and response["pslverr"]:
+            reason = "the start write was refused"
+        elif opened is None:
+            reason = "no count window opened"
+        elif opened - rise < BIAS_CYCLES:
+            reason = f"the first count window opened {opened - rise} cycles after enable rose"
+        elif opened - first != window_after_write:
+            reason = (f"the first count window opened {opened - first} cycles after the enable write, "
+                      f"{window_after_write} without the second write")
+        elif boosts != 1:
+            reason = f"boost rose {boosts} times"
+        elif locked is None:
+            reason = "no lock flag"
+        elif locked - first != lock_after_write:
+            reason = (f"the lock flag rose {locked - first} cycles after the enable write, "
+                      f"{lock_after_write} without the second write")
+        elif not all(entry["outputs"]["locked"] for entry in trace[locked:]):
+            reason = "the lock flag fell again"
+        reason = reason or self.check_calibration(session, n, first)
+        if not reason and register == "N" and session.read(N)[0] != n:
+            reason = f"N reads {session.read(N)[0]} after the refused write"
+        found = self.account(session)
+        if found and not reason:
+            reason = f"{found} false lock periods"
+        detail = f"first window {opened - rise} cycles after enable" if opened is not None else "no window"
+        self.result(f"{name} ({detail})", reason)
 
     # Failing calibrations
 
@@ -801,6 +902,10 @@ def main():
         for corner_name, corner in corners.items():
             bench.n_change(corner_name, corner, 12, 20)
             bench.n_change(corner_name, corner, 20, 12)
+        log("writes during the bias")
+        for delay in (1, 5, 63):
+            bench.write_during_bias("tt", corners["tt"], delay)
+        bench.write_during_bias("tt", corners["tt"], 5, register="N")
         log("failing calibrations")
         for corner_name, corner in corners.items():
             bench.slow_ring(corner_name, corner)

@@ -42,8 +42,8 @@ clean:
 
 # Plots committed in doc/img, made from a loop run and a ring sweep
 plots:
-	$(PYTHON) doc/plots/lock_transient.py build/loop/tt/loop.txt doc/img/lock_transient_tt.png \
-		--title "benches/loop.py --corner tt: every leaf cell on transistors (schematic), N = 20"
+	$(PYTHON) doc/plots/lock_transient.py build/loop/tt/settling.txt doc/img/lock_transient_tt.png \
+		--title "benches/loop.py --corner tt, settling run: ring and divider fitted, others on transistors"
 	$(PYTHON) doc/plots/tuning_curves.py build/ring_vco/tuning_tt.csv doc/img/tuning_tt.png \
 		--title "benches/blocks/ring_sweep.py tt: ring_vco schematic, ideal 20 uA ibias"
 

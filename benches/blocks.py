@@ -4,12 +4,8 @@
 import argparse
 import concurrent.futures
 import json
-import math
 import os
-import re
 import resource
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -20,11 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from soncorepll import measure  # noqa: E402
-
-CELLS = ["bias", "charge_pump", "loop_filter", "ring_vco", "clock_buffer", "ref_buffer", "pfd",
-         "div23_cell", "divider_control"]
-SPICEINIT = ROOT / "benches/blocks/.spiceinit"
-CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 125), "ff": ("ff", 1.89, -40)}
+from simulate import (MAX_STEP, BenchError, Setup, instance, log, pulse_level, read_table,  # noqa: E402
+                      read_values, ring_curve, run_ngspice, static_level, wires)
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -39,10 +32,6 @@ TRIM_NOMINAL = 16
 EXTREMES = {"cold": (-40.0, 1.89), "hot": (125.0, 1.71)}
 EXTREME_VCTRL = [0.5, 0.64, 0.78, 0.92, 1.06, 1.2]
 
-# Ring run lengths in seconds, longer for the slow bands
-POINT_TIME = [32e-9, 30e-9, 28e-9, 26e-9, 24e-9, 23e-9, 22e-9, 21e-9]
-SETTLE_TIME = 15e-9
-MAX_STEP = 25e-12
 SETTLE_LIMIT_PCT = 1.0
 T_EDGE = 0.2e-9
 
@@ -53,14 +42,6 @@ T_RESTART = 70e-9
 T_RESTART_STOP = 100e-9
 
 COLD_START_CYCLES = 2000
-
-
-class BenchError(Exception):
-    """A simulation, a measurement or the model failed."""
-
-
-def log(message):
-    print(f"blocks: {message}", flush=True)
 
 
 # Figure arithmetic
@@ -94,239 +75,6 @@ def overlap_pct(span_a, span_b):
 def unreachable(spans, n_values=N_VALUES):
     """Values of N whose output frequency no band reaches inside the window."""
     return [n for n in n_values if not any(low <= n * F_REF <= high for low, high in spans)]
-
-
-def point_frequency(time_s, wave, level, start, end):
-    """Frequency from the rising edges within [start, end], and its drift in percent.
-
-    The drift compares the mean frequency of the window's first half with that of its second half, so the
-    step-to-step scatter of single periods does not count.
-    """
-    rising = measure.edges(time_s, wave, level)
-    kept = rising[(rising >= start) & (rising <= end)]
-    if kept.size < 3:
-        raise BenchError(f"{kept.size} rising edges between {start * 1e9:g} and {end * 1e9:g} ns, 3 needed")
-    middle = (kept.size - 1) // 2
-    frequency = (kept.size - 1) / (kept[-1] - kept[0])
-    first = middle / (kept[middle] - kept[0])
-    second = (kept.size - 1 - middle) / (kept[-1] - kept[middle])
-    drift = 100.0 * abs(second - first) / frequency
-    return float(frequency), float(drift)
-
-
-def read_values(text, names):
-    """Pick 'name = value' lines that a deck printed, failing on a missing or garbled one."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError as error:
-                raise BenchError(f"{match.group(1)} is not a number: {match.group(2)}") from error
-            if not math.isfinite(value):
-                raise BenchError(f"{match.group(1)} is not finite")
-            values[match.group(1)] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"no value for {', '.join(missing)}")
-    return values
-
-
-def read_table(path, columns):
-    """Read a wrdata file with vector names into arrays, failing on a garbled one."""
-    try:
-        waves = measure.read_waveforms(path)
-    except measure.MeasurementError as error:
-        raise BenchError(str(error)) from error
-    missing = [name for name in columns if name not in waves]
-    if missing:
-        raise BenchError(f"{path} has no column {', '.join(missing)}")
-    return waves
-
-
-# Netlists and headers
-
-class Setup:
-    """Models, netlists and conditions of one run of the bench."""
-
-    def __init__(self, corner, folder):
-        self.corner = corner
-        self.folder = folder
-        process, vdd, temp = CORNERS.get(corner, (corner, 1.8, 27))
-        self.process = os.environ.get("SIGNOFF_PROCESS") or process
-        self.vdd = float(os.environ.get("SIGNOFF_VDD") or vdd)
-        self.temp = float(os.environ.get("SIGNOFF_TEMP") or temp)
-        header = os.environ.get("SIGNOFF_HEADER") or str(ROOT / f"build/header/{corner}.spice")
-        self.header_path = Path(header)
-        if os.environ.get("SIGNOFF_NETLIST"):
-            self.includes = [Path(os.environ["SIGNOFF_NETLIST"])]
-        else:
-            self.includes = [ROOT / f"build/xschem/{cell}.spice" for cell in CELLS]
-        self.includes.append(ROOT / "spice/divider.spice")
-        for path in [self.header_path] + self.includes + [SPICEINIT]:
-            if not path.is_file():
-                raise BenchError(f"missing {path}")
-        self.header_text = self.header_path.read_text()
-        self.headers = {}
-
-    def header(self, temp, vdd):
-        """A copy of the model header at one temperature and supply, written into the run folder."""
-        key = (temp, vdd)
-        if key not in self.headers:
-            lines = [line for line in self.header_text.splitlines()
-                     if not re.match(r"^\s*\.temp\b", line, re.I) and not re.match(r"^\s*\.param\s+vdd\s*=", line, re.I)]
-            lines += [f".temp {temp:g}", f".param vdd={vdd:g}"]
-            name = f"header_{temp:g}C_{vdd:g}V.spice".replace("-", "m")
-            path = self.folder / name
-            path.write_text("\n".join(lines) + "\n")
-            self.headers[key] = path
-        return self.headers[key]
-
-    def preamble(self, title, temp, vdd):
-        lines = [title, f'.include "{self.header(temp, vdd)}"']
-        lines += [f'.include "{path}"' for path in self.includes]
-        lines += [f"vdd vdd 0 {vdd:g}", "vss vss 0 0"]
-        return lines
-
-
-def core_lines():
-    """Instance and wire lines of the analog top, keyed by element name, continuations joined."""
-    path = ROOT / "spice/soncorepll_core.spice"
-    if not path.is_file():
-        raise BenchError(f"missing {path}")
-    elements, inside = {}, False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and words[1] == "soncorepll_core":
-            inside = True
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0] == "+" and elements:
-            last = next(reversed(elements))
-            elements[last] += words[1:]
-        elif inside and words[0][0].lower() in "xc":
-            elements[words[0]] = words[1:]
-    return elements
-
-
-def instance(name, rename=None, suffix=""):
-    """One instance of the analog top with its nets renamed, so the bench follows the top's port order."""
-    elements = core_lines()
-    if name not in elements:
-        raise BenchError(f"the analog top has no instance {name}")
-    words = elements[name]
-    rename = rename or {}
-    nets = [rename.get(net, net) for net in words[:-1]]
-    return f"{name}{suffix} " + " ".join(nets + [words[-1]])
-
-
-def wires(nets, rename=None):
-    """The analog top's wire estimates on the given nets."""
-    rename = rename or {}
-    lines = []
-    for name, words in core_lines().items():
-        if name.lower().startswith("c") and words[0] in nets:
-            lines.append(f"{name} {rename.get(words[0], words[0])} 0 {words[2]}")
-    return lines
-
-
-def static_level(name, bit, vdd):
-    """A control held at a rail through 1 kohm."""
-    return [f"v{name} {name}_source 0 {vdd if bit else 0:g}", f"r{name} {name}_source {name} 1k"]
-
-
-def pulse_level(name, points):
-    """A control through 1 kohm that follows (time, volts) pairs."""
-    body = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    return [f"v{name} {name}_source 0 pwl({body})", f"r{name} {name}_source {name} 1k"]
-
-
-def run_ngspice(deck, folder, name):
-    """Run one deck in its own folder, one thread, and return its log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPICEINIT, folder / ".spiceinit")
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    started = time.time()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}), see {name}.log")
-    for marker in ("aborted", "Timestep too small", "Error on line", "could not find a valid modelname",
-                   "Unknown subckt", "unknown subckt", "singular matrix", "no such vector", "Error:"):
-        if marker in text:
-            raise BenchError(f"ngspice stopped on {path}: {marker}, see {name}.log")
-    log(f"{name} done in {time.time() - started:.1f} s")
-    return text
-
-
-# Ring curves
-
-def ring_deck(setup, band, temp, vdd, points):
-    lines = setup.preamble(f"soncorepll ring band {band} at {temp:g} C, {vdd:g} V", temp, vdd)
-
-    # Hold every control at its level, with N = 20 and sync low
-    lines += static_level("enable", 1, vdd)
-    for bit in (2, 1, 0):
-        lines += static_level(f"band{bit}", (band >> bit) & 1, vdd)
-    for bit in (4, 3, 2, 1, 0):
-        lines += static_level(f"n{bit}", (20 >> bit) & 1, vdd)
-    lines += static_level("sync", 0, vdd) + static_level("ref_clk", 0, vdd) + static_level("out_enable", 0, vdd)
-
-    # Drive vctrl through a source resistance and the filter's C2
-    lines += [f"vcontrol control 0 {points[0]:g}", "rcontrol control vctrl 1k", "ccontrol vctrl 0 1.52p"]
-
-    # Place the bias, the ring and its loads
-    lines += [instance(name) for name in ("xbias", "xvco", "xclock", "xdivider")]
-    lines += wires({"vco_out", "div_in", "div_clk", "ibias", "iref", "vlow", "vmid", "vhigh"})
-    lines += ["rload_iref iref 0 60k", "cload_clk_out clk_out 0 150f"]
-
-    # Start every run from the operating point at its vctrl, with the ring kicked off its balanced state.
-    # A staircase read 1 to 2 % off at low vctrl, because the mirrors settle slowly there. The ring's own
-    # supply node still moves for about 15 ns after the start, so the count begins after that.
-    lines += [
-        ".ic v(xvco.ring1)=0",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option method=trap klu",
-        "op",
-        "let vlow_v = v(vlow)",
-        "let vmid_v = v(vmid)",
-        "let vhigh_v = v(vhigh)",
-        "print vlow_v vmid_v vhigh_v",
-        "save v(div_in) v(vctrl)",
-    ]
-    for index, level in enumerate(points):
-        lines += [f"alter vcontrol dc = {level:g}",
-                  f"tran 10p {POINT_TIME[band]:.4e} 0 {MAX_STEP:.3e}",
-                  f"wrdata ring_band{band}_{index}.txt v(div_in) v(vctrl)"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def ring_curve(setup, band, temp, vdd, folder, points=VCTRL):
-    """Frequency of one band at each vctrl point, with the bias taps of its operating point."""
-    text = run_ngspice(ring_deck(setup, band, temp, vdd, points), folder, f"ring_band{band}")
-    taps = read_values(text, ["vlow_v", "vmid_v", "vhigh_v"])
-    measured = {}
-    for index, level in enumerate(points):
-        waves = read_table(folder / f"ring_band{band}_{index}.txt", ["time", "v(div_in)", "v(vctrl)"])
-        if abs(float(waves["v(vctrl)"][-1]) - level) > 5e-3:
-            raise BenchError(f"band {band}: vctrl is {waves['v(vctrl)'][-1]:.4f} V, not {level} V")
-        try:
-            measured[level] = point_frequency(waves["time"], waves["v(div_in)"], vdd / 2, SETTLE_TIME,
-                                              POINT_TIME[band])
-        except (BenchError, measure.MeasurementError) as error:
-            raise BenchError(f"band {band} at {level} V: {error}") from error
-    return {"band": band, "vctrl": list(points), "freq_hz": [measured[level][0] for level in points],
-            "drift_pct": max(measured[level][1] for level in points),
-            "taps": {"vlow": taps["vlow_v"], "vmid": taps["vmid_v"], "vhigh": taps["vhigh_v"]}}
 
 
 # Pump, taps and filter
@@ -680,7 +428,7 @@ def main(argv=None):
         log(f"corner {setup.corner} ({setup.process}, {setup.vdd:g} V, {setup.temp:g} C), run folder {folder}")
 
         # Simulate the bands, the pump and the filter
-        tasks = [(ring_curve, (setup, band, setup.temp, setup.vdd, folder)) for band in BANDS]
+        tasks = [(ring_curve, (setup, band, setup.temp, setup.vdd, folder, VCTRL)) for band in BANDS]
         tasks.append((pump_and_filter, (setup, folder)))
         results = run_parallel(args.jobs, tasks)
         bands, (taps, pump, filter_values) = results[:-1], results[-1]

@@ -2,13 +2,11 @@
 """soncorepll closed-loop testbench"""
 
 import argparse
+import concurrent.futures
 import json
 import math
 import os
-import re
 import resource
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -19,56 +17,41 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from soncorepll import measure  # noqa: E402
+from simulate import (CELLS, KIT_CELLS, BenchError, Setup, log, read_values, ring_curve,  # noqa: E402
+                      run_ngspice, statistics)
 
-# Cell netlists: schematic and behavioural stand-in
-CELLS = {
-    "ref_buffer": ("build/xschem/ref_buffer.spice", "benches/behavioural/ref_buffer.spice"),
-    "pfd": ("build/xschem/pfd.spice", "benches/behavioural/pfd.spice"),
-    "charge_pump": ("build/xschem/charge_pump.spice", "benches/behavioural/charge_pump.spice"),
-    "loop_filter": ("build/xschem/loop_filter.spice", "benches/behavioural/loop_filter.spice"),
-    "ring_vco": ("build/xschem/ring_vco.spice", "benches/behavioural/ring_vco.spice"),
-    "clock_buffer": ("build/xschem/clock_buffer.spice", "benches/behavioural/clock_buffer.spice"),
-    "div23_cell": ("build/xschem/div23_cell.spice", "benches/behavioural/divider.spice"),
-    "divider_control": ("build/xschem/divider_control.spice", "benches/behavioural/divider.spice"),
-    "bias": ("build/xschem/bias.spice", "benches/behavioural/bias.spice"),
-}
-DIVIDER_CELLS = {"div23_cell", "divider_control"}
-COMMON_STAND_IN = "benches/behavioural/common.spice"
-DIVIDER = "spice/divider.spice"
 CORE = "spice/soncorepll_core.spice"
-SPICEINIT = ROOT / "benches/blocks/.spiceinit"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+STAND_INS = {"clock_buffer": "benches/behavioural/clock_buffer.spice",
+             "divider": "benches/behavioural/divider.spice"}
+SETTLING_STAND_INS = {"ring_vco", "clock_buffer", "div23_cell", "divider_control"}
 
-CORNERS = {"tt": (1.8, 27), "ss": (1.71, 125), "ff": (1.89, -40)}
 F_REF = 50e6
 T_REF = 1 / F_REF
 N = 20
 
-# Sequence, in seconds
-# The close waits 400 ns longer than the sequence needs, because the pump's bias lines take up to 374 ns
-# after the supply ramp to come within 10 mV of their final values.
-T_RAMP = 20e-9
-T_SYNC = 500e-9
-T_RELEASE = 545e-9
-T_RESTART = 550e-9
-T_SPLIT = 552e-9
-T_CLOSE = 555e-9
-T_FIRST = 570e-9
-RING_WINDOW = (T_RELEASE - 60e-9, T_RELEASE)
+# Reference edges at 10 ns + k x 20 ns, and pll_ctrl's sequence on them
+# pll_ctrl's registers change on ref_clk, which reaches the detector 0.70 to 0.80 ns after the source edge, so
+# they change 1.1 ns after it. At 0.3 ns the detector caught the edge on which hold falls.
+FIRST_EDGE = 10e-9
+CLOCK_TO_OUT = 1.1e-9
 EDGE = 0.2e-9
-BOOST_CYCLES = 20
-PHASE_ERROR = 2e-9
-LOCK_CYCLES = 20
-CYCLES = 125
-FIRST_CHECK = 28
-CHUNK_CYCLES = 4
-LONG_CHUNK_CYCLES = 8
-SETTLED_WANDER = 15e-12
+SYNC_EDGE = 2
+RELEASE_EDGE = 4
+RESTART_EDGE = 5
+BOOST_EDGES = 64
 
-# Time steps: 50 a VCO cycle while settling and judging, 200 over the optional fine stretch
+# Settling run
+SETTLING_CYCLES = 130
+LOCK_CYCLES = 20
 STEP_SETTLE = 20e-12
+
+# Transistor run: ten cycles from the lock voltage, the first compared error 50 ps late
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_ERROR = 50e-12
+DECIDED_EXCESS = 5e-12
 STEP_FINE = 5e-12
-STEP_RING = 12e-12
+T_OPEN = 135e-9
+RING_WINDOW = (30e-9, 88e-9)
 
 # Pulsed pump: one pulse or pair every 20 ns, single pulses 400 ps wide, boosted pairs led by each lead
 PULSE_START = 5e-9
@@ -76,143 +59,63 @@ PULSE_SPACING = 20e-9
 PULSE_WIDTH = 400e-12
 PULSE_EDGE = 50e-12
 PULSE_LEADS = [1e-9, 2e-9]
-
-# Ring runs: each control voltage is held for one level and counted after it settles
-RING_START = 16e-9
-RING_SETTLE = 8e-9
-RING_COUNT = 16e-9
 PUMP_VCTRL = [0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15]
 TAPS = {"low": "vlow", "mid": "vmid", "high": "vhigh"}
 
 
-class BenchError(Exception):
-    """A simulation or a measurement of the bench failed."""
+def edge_time(index):
+    return FIRST_EDGE + index * T_REF
 
 
-def log(message):
-    print(f"loop: {message}", flush=True)
+T_FIRST = edge_time(RESTART_EDGE)
 
 
-# Netlist sources
+# Netlists
 
-def sources(corner, behavioural=()):
-    """Model header and netlist includes, each cell from its schematic unless a stand-in is named."""
-    header = os.environ.get("SIGNOFF_HEADER") or str(ROOT / f"build/header/{corner}.spice")
-    behavioural = set(behavioural)
-    if "divider" in behavioural:
-        behavioural |= DIVIDER_CELLS
+def cell_includes():
+    """Each cell's netlist, from the sign-off listing or from its schematic."""
     listing = os.environ.get("SIGNOFF_NETLIST")
+    if not listing:
+        return {cell: ROOT / f"build/xschem/{cell}.spice" for cell in CELLS}
+    found = {}
+    for line in Path(listing).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1].strip('"'))
+            cell = path.name.split(".")[0]
+            if cell in CELLS:
+                found[cell] = path
+    missing = sorted(set(CELLS) - set(found))
+    if missing:
+        raise BenchError(f"the netlist listing {listing} names no {', '.join(missing)}")
+    return found
 
-    includes = [str(ROOT / COMMON_STAND_IN)] if behavioural else []
-    if listing and not behavioural:
-        includes.append(listing)
-    else:
-        for cell, (schematic, stand_in) in CELLS.items():
-            chosen = stand_in if cell in behavioural or (cell in DIVIDER_CELLS and behavioural & DIVIDER_CELLS) \
-                else schematic
-            if str(ROOT / chosen) not in includes:
-                includes.append(str(ROOT / chosen))
-    if not behavioural & DIVIDER_CELLS:
-        includes.append(str(ROOT / DIVIDER))
-    includes.append(str(ROOT / CORE))
 
-    for path in [header] + includes:
+def transistor_includes():
+    includes = list(cell_includes().values()) + [ROOT / "spice/divider.spice", ROOT / CORE]
+    return check_files(includes)
+
+
+def settling_includes(ring_stand_in):
+    """Every cell on transistors except the ring, clock buffer and divider, which are fitted stand-ins."""
+    cells = cell_includes()
+    includes = [path for cell, path in cells.items() if cell not in SETTLING_STAND_INS]
+    includes += [ring_stand_in, ROOT / STAND_INS["clock_buffer"], ROOT / STAND_INS["divider"], ROOT / CORE]
+    return check_files(includes)
+
+
+def check_files(paths):
+    for path in paths:
         if not Path(path).is_file():
             raise BenchError(f"missing netlist {path}")
-    return header, includes
-
-
-def snapshot(includes, folder):
-    """Copy the netlists, and the files that they include, so that every run of the bench reads the same ones."""
-    target = folder / "netlists"
-    target.mkdir(parents=True, exist_ok=True)
-    copies = {}
-
-    def copy(path):
-        path = Path(path).resolve()
-        if path not in copies:
-            copies[path] = target / f"{len(copies):02d}_{path.name}"
-            lines = []
-            for line in path.read_text().splitlines():
-                match = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?\s*$", line, re.I)
-                if match and not Path(match.group(1)).is_absolute():
-                    match = None
-                lines.append(f'.include "{copy(match.group(1))}"' if match else line)
-            copies[path].write_text("\n".join(lines) + "\n")
-        return copies[path]
-
-    return [str(copy(path)) for path in includes]
+    return [str(path) for path in paths]
 
 
 def drawn(cells):
     """True when every named cell comes from an extracted layout rather than its schematic."""
-    listing = os.environ.get("SIGNOFF_NETLIST")
-    if not listing:
+    if not os.environ.get("SIGNOFF_NETLIST"):
         return False
-    text = Path(listing).read_text()
-    for cell in cells:
-        lines = [line for line in text.splitlines() if line.startswith(".include") and f"/{cell}." in line]
-        if not lines or any("/build/xschem/" in line for line in lines):
-            return False
-    return True
-
-
-# Simulation runs
-
-def run_ngspice(deck, folder, name):
-    """Run one deck in its own folder and return its log and ngspice's statistics."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPICEINIT, folder / ".spiceinit")
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}), see {name}.log")
-    for marker in ("aborted", "Timestep too small", "Error on line", "could not find a valid modelname",
-                   "Unknown subckt", "unknown subckt", "singular matrix", "simulation(s) aborted",
-                   "IC on non-existent node"):
-        if marker in text:
-            raise BenchError(f"ngspice stopped on {path}: {marker}, see {name}.log")
-
-    # Report where the time went
-    stats = statistics(text)
-    stats["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    log(f"{name}: {stats['cpu_s']:.1f} s CPU, {stats.get('points', 0):.0f} time points, "
-        f"{stats.get('iterations', 0):.0f} iterations, {stats.get('load_s', 0):.1f} s in device load")
-    return text, stats
-
-
-def statistics(text):
-    """Pick the transient figures that 'rusage all' prints."""
-    names = {"points": "Transient timepoints", "iterations": "Transient iterations",
-             "rejected": "Rejected timepoints", "analysis_s": "Transient analysis time",
-             "load_s": "Transient load time", "equations": "Circuit Equations"}
-    stats = {}
-    for key, label in names.items():
-        match = re.search(rf"^{label}\s*=\s*(\S+)", text, re.M)
-        if match:
-            stats[key] = float(match.group(1))
-    return stats
-
-
-def read_values(text, names):
-    """Pick 'name = value' lines that a deck printed."""
-    values = {}
-    for line in text.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in names:
-            try:
-                values[parts[0].strip()] = float(parts[1].split()[0])
-            except (ValueError, IndexError):
-                continue
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"no value for {', '.join(missing)}")
-    return values
+    return all("/build/xschem/" not in str(path) for cell, path in cell_includes().items() if cell in cells)
 
 
 # Deck pieces
@@ -250,19 +153,23 @@ def bits(value, width):
     return [tie((value >> bit) & 1) for bit in reversed(range(width))]
 
 
-def reference_points(vdd, shift, stop):
-    """50 MHz reference with 1 ns edges, moved by shift from the first compared edge on."""
+def reference_points(vdd, rises, stop):
+    """Reference with 1 ns edges rising at the given times and high for half a period."""
     points = [(0.0, 0.0)]
-    edge = 10e-9
-    while edge < stop:
-        rise = edge + (shift if edge >= T_FIRST - 1e-12 else 0.0)
+    for rise in rises:
         points += [(rise, 0.0), (rise + 1e-9, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + 1e-9, 0.0)]
-        edge += T_REF
+    points.append((max(stop, points[-1][0] + 1e-9), 0.0))
     return points
 
 
-def reference_pwl(vdd, shift, stop, start=0.0):
-    return pwl(reference_points(vdd, shift, stop), start)
+def register(vdd, rises=(), falls=(), initial=0):
+    """A pll_ctrl output that changes CLOCK_TO_OUT after the given reference edges."""
+    level = vdd if initial else 0.0
+    points = [(0.0, level)]
+    changes = sorted([(edge_time(index), vdd) for index in rises] + [(edge_time(index), 0.0) for index in falls])
+    for when, value in changes:
+        points += [(when + CLOCK_TO_OUT, points[-1][1]), (when + CLOCK_TO_OUT + EDGE, value)]
+    return points
 
 
 def spine_load():
@@ -318,7 +225,7 @@ def taps_deck(header, includes, vdd):
 
 
 def measure_taps(header, includes, vdd, folder):
-    text, _ = run_ngspice(taps_deck(header, includes, vdd), folder / "taps", "taps")
+    text = run_ngspice(taps_deck(header, includes, vdd), folder / "taps", "taps")
     values = read_values(text, ["vlow_v", "vmid_v", "vhigh_v", "r1_ohm", "c1_f", "c2_f", "r1b_ohm"])
     taps = {"vlow": values["vlow_v"], "vmid": values["vmid_v"], "vhigh": values["vhigh_v"]}
     passives = {"r1": values["r1_ohm"], "c1": values["c1_f"], "c2": values["c2_f"], "r1b": values["r1b_ohm"]}
@@ -471,86 +378,15 @@ def measure_delivered(header, includes, vdd, trim, pump, vmid, folder):
     return {key: float(value) for key, value in delivered.items()}
 
 
-# Ring
-
-def ring_schedule(levels):
-    """vctrl points, the counting window of each level, and the end of the run."""
-    points, windows = [(0.0, levels[0])], [(RING_START, RING_START + RING_COUNT)]
-    for index, level in enumerate(levels[1:]):
-        begin = RING_START + RING_COUNT + index * (RING_SETTLE + RING_COUNT)
-        points += [(begin, levels[index]), (begin + EDGE, level)]
-        windows.append((begin + RING_SETTLE, begin + RING_SETTLE + RING_COUNT))
-    return points, windows, windows[-1][1] + 1e-9
-
-
-def ring_deck(header, includes, vdd, band, levels):
-    """The ring at one band, loaded by the clock buffer and the divider, with vctrl held at each level."""
-    points, _, stop = ring_schedule(levels)
-    lines = preamble(f"soncorepll ring at band {band}", header, includes)
-    lines += [f"vdd vdd 0 {vdd}", f"vbench vbench 0 {vdd}"] + ties()
-    lines += [
-        "xbias vdd 0 tie_high ibias iref vlow vmid vhigh bias",
-        "rload_iref iref 0 60k",
-
-        # vctrl from the bench through 1 kohm and the filter's C2
-        f"vctrl_src ctrl_src 0 {pwl(points)}",
-        "rctrl ctrl_src vctrl 1k",
-        "cctrl vctrl 0 1.52p",
-        f"xvco vdd 0 vctrl ibias {' '.join(bits(band, 3))} tie_high vco_out ring_vco",
-        "xclock vdd 0 vco_out tie_high tie_high clk_out div_in clock_buffer",
-        f"xdivider vdd 0 div_in {' '.join(bits(N, 5))} tie_low ref_clk div_clk divider",
-        f"vref ref_src 0 {reference_pwl(vdd, 0.0, stop + T_REF)}",
-        "xref_clk ref_src 0 0 vbench vbench ref_clk sky130_fd_sc_hd__buf_2",
-        "cw_vco_out vco_out 0 3f",
-        "cw_div_in div_in 0 5f",
-        "cw_div_clk div_clk 0 15f",
-        "cw_ibias ibias 0 10f",
-    ] + spine_load()
-    lines += [
-        ".ic v(xvco.ring1)=0",
-        ".control",
-        "option method=trap klu",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-        "save v(div_in) v(div_clk)",
-        f"tran {STEP_RING:g} {stop:.6e} 0 {STEP_RING:g}",
-        "wrdata ring.txt v(div_in) v(div_clk)",
-        "rusage all",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def ring_frequencies(waves, vdd, windows):
-    """Ring frequency in each window, and whether the divider was seen to divide by N."""
-    time_ = waves["time"]
-    ring = measure.edges(time_, waves["v(div_in)"], vdd / 2)
-    divided = measure.edges(time_, waves["v(div_clk)"], vdd / 2)
-
-    # Check the division after the divider's first edge, which comes from its start-up state
-    clean = divided[1:]
-    checked = max(0, clean.size - 1)
-    if checked:
-        between = np.count_nonzero((ring > clean[0]) & (ring <= clean[-1]))
-        if between != N * (clean.size - 1):
-            raise BenchError(f"{between} ring edges in {clean.size - 1} divided periods, N = {N}")
-    frequencies = []
-    for start, stop in windows:
-        inside = ring[(ring >= start) & (ring <= stop)]
-        if inside.size < 5:
-            raise BenchError(f"{inside.size} ring edges between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return frequencies, checked
-
+# Ring and calibration
 
 class RingCounts:
-    """Divided-edge counts of the calibration, backed by ring runs that are each made once."""
+    """Divided-edge counts of the calibration, from ring runs that each start at their operating point."""
 
-    def __init__(self, run, taps):
-        self.run = run
+    def __init__(self, setup, taps, folder):
+        self.setup = setup
         self.taps = taps
+        self.folder = folder
         self.frequency = {}
         self.curves = {}
 
@@ -558,16 +394,25 @@ class RingCounts:
         low, mid, high = (self.taps[name] for name in ("vlow", "vmid", "vhigh"))
         return [low, (low + mid) / 2, mid, (mid + high) / 2, high]
 
+    def run(self, band, levels, name):
+        try:
+            result = ring_curve(self.setup, band, self.setup.temp, self.setup.vdd, self.folder / name, levels)
+        except measure.MeasurementError as error:
+            raise BenchError(str(error)) from error
+        log(f"band {band}: " + ", ".join(f"{frequency / 1e6:.1f} MHz at {level:.3f} V"
+                                         for level, frequency in zip(levels, result["freq_hz"])))
+        return result["freq_hz"]
+
     def __call__(self, band, tap, cycles):
         if tap not in TAPS:
             raise BenchError(f"unknown tap {tap!r}")
         if (band, tap) not in self.frequency:
             if tap == "mid":
-                self.frequency[band, tap] = self.run(band, [self.taps["vmid"]])[0]
+                self.frequency[band, tap] = self.run(band, [self.taps["vmid"]], f"ring_band{band}_mid")[0]
             else:
                 # Run the whole curve once, since the trim asks for both ends and the model for the points between
                 levels = self.levels()
-                frequencies = self.run(band, levels)
+                frequencies = self.run(band, levels, f"ring_band{band}_curve")
                 self.curves[band] = (levels, frequencies)
                 self.frequency[band, "low"] = frequencies[0]
                 self.frequency[band, "high"] = frequencies[-1]
@@ -583,23 +428,10 @@ def load_model():
     return model
 
 
-def calibrate(header, includes, vdd, taps, folder):
+def calibrate(setup, taps, folder):
     """Band and trim from the calibration rule, counted on the bench's own ring runs."""
     model = load_model()
-
-    def run(band, levels):
-        name = f"ring_band{band}_" + ("mid" if len(levels) == 1 else "curve")
-        text, _ = run_ngspice(ring_deck(header, includes, vdd, band, levels), folder / name, "ring")
-        _, windows, _ = ring_schedule(levels)
-        frequencies, checked = ring_frequencies(measure.read_waveforms(folder / name / "ring.txt"), vdd, windows)
-        log(f"band {band}: " + ", ".join(f"{frequency / 1e6:.1f} MHz at {level:.3f} V"
-                                          for level, frequency in zip(levels, frequencies))
-            + f", division by {N} seen over {checked} periods")
-        if len(levels) > 1 and not checked:
-            raise BenchError(f"no whole divided period in the curve run of band {band}")
-        return frequencies
-
-    counts = RingCounts(run, taps)
+    counts = RingCounts(setup, taps, folder)
     result = model.calibrate(counts, N)
     for band, tap, cycles, count in result.steps:
         log(f"count band {band} at {tap}, {cycles} cycles: {count}")
@@ -610,60 +442,66 @@ def calibrate(header, includes, vdd, taps, folder):
     return result, counts
 
 
+def ring_stand_in(curve, band, corner, path):
+    """The band's curve as a table of the ring's excess frequency, fine enough to follow the model's curve."""
+    grid = np.arange(0.0, 1.8001, 0.01)
+    excess = (np.maximum(curve(grid), 1e6) - N * F_REF) / 1e6
+    points = [f"{level:.2f}, {value:.6f}" for level, value in zip(grid, excess)]
+    lines = [f"* ring_vco stand-in, band {band} at {corner}, written by benches/loop.py from its ring runs",
+             f"* Its output is the excess frequency over {N} x 50 MHz in MHz, which the divider stand-in integrates.",
+             ".subckt ring_vco vdd vss vctrl ibias band2 band1 band0 enable out",
+             "rbias ibias vss 30k",
+             "bfrequency out vss v = pwl(v(vctrl),"]
+    lines += [f"+ {point}," for point in points[:-1]] + [f"+ {points[-1]})", ".ends"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 # Closed loop
 
-def loop_deck(header, includes, vdd, setup, shift, start, stop, step, closed, state=None, save_state=False):
-    """The whole core from start to stop, either from the supply ramp or from a saved state."""
-    lines = preamble(f"soncorepll closed loop at N = {N}", header, includes)
-    t_boost_off = T_CLOSE + setup['boost_cycles'] * T_REF
-    supply = [(0.0, 0.0), (T_RAMP, vdd)]
-    lines += [f"vdd vdd 0 {pwl(supply, start)}", f"vbench vbench 0 {pwl(supply, start)}"] + ties()
+def core_deck(title, header, includes, vdd, controls, rises, setup, stop, step, start=0.0, initial=None,
+              state=None, params=None, save_state=False, saves=()):
+    """The analog top with its loads, from its operating point or from a saved state, until stop."""
+    lines = preamble(title, header, includes)
+    for name, value in (params or {}).items():
+        lines.append(f".param {name}={value:.6g}")
+    lines += [f"vdd vdd 0 {vdd}", f"vbench vbench 0 {vdd}"] + ties()
 
     # Reference through 50 ohm and a pad estimate
-    lines += [f"vref ref_src 0 {reference_pwl(vdd, shift, stop + T_REF, start)}",
+    lines += [f"vref ref_src 0 {pwl(reference_points(vdd, rises, stop + T_REF), start)}",
               "rref ref_src ref_in 50",
               "cpad ref_in 0 200f"]
 
     # Sequenced controls through kit buffers
-    high = [(0.0, vdd)]
-    sequence = {
-        "preset_mid": high + [(T_RELEASE, vdd), (T_RELEASE + EDGE, 0.0)],
-        # Let the divider run before the restart, so that it stops in a known state
-        "sync": [(0.0, 0.0), (T_SYNC, 0.0), (T_SYNC + EDGE, vdd), (T_RELEASE, vdd), (T_RELEASE + EDGE, 0.0)],
-        "hold": high + [(T_CLOSE, vdd), (T_CLOSE + EDGE, 0.0)] if closed else high,
-        "boost": high + [(t_boost_off, vdd), (t_boost_off + EDGE, 0.0)],
-    }
-    for name, points in sequence.items():
+    for name, points in controls.items():
         lines += [f"v{name} {name}_src 0 {pwl(points, start)}",
                   f"x{name} {name}_src 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2"]
 
     # Core and its loads
-    controls = bits(N, 5) + bits(setup["band"], 3) + bits(setup["trim"], 5)
+    static = bits(N, 5) + bits(setup["band"], 3) + bits(setup["trim"], 5)
     lines += [
-        "xcore vdd 0 ref_in clk_out ref_clk div_clk late " + " ".join(controls),
+        "xcore vdd 0 ref_in clk_out ref_clk div_clk late " + " ".join(static),
         "+ boost tie_low preset_mid tie_low hold sync tie_high tie_high soncorepll_core",
         "cref_clk ref_clk 0 20f",
         "clate late 0 5f",
     ] + spine_load()
 
+    # Start from the operating point with the named nodes held, or from every node of a saved state
     if state is None:
-        # Start from a supply ramp, since the operating point of the whole loop does not converge at ff
-        lines.append(f".ic v(xcore.vctrl)={setup['vmid']:.4f} v(xcore.xfilter.plate)={setup['vmid']:.4f} "
-                     "v(xcore.xvco.ring1)=0")
-        mode = " uic"
+        lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in initial.items()))
     else:
-        # Hold every node at its saved voltage for the operating point, which then solves the device nodes
         lines.append(f'.include "{state}"')
-        mode = ""
+    vectors = " ".join(["v(xcore.ref_pfd)", "v(div_clk)", "v(clk_out)", "v(xcore.vctrl)",
+                        "v(xcore.xfilter.plate)", "i(vdd)"] + list(saves))
     lines += [
         ".control",
         "set numdgt=15",
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap klu",
-        "save v(xcore.ref_pfd) v(div_clk) v(clk_out) v(xcore.vctrl) i(vdd)",
-        f"tran {step:g} {stop - start:.9e} 0 {step:g}{mode}",
-        "wrdata wave.txt v(xcore.ref_pfd) v(div_clk) v(clk_out) v(xcore.vctrl) i(vdd)",
+        f"save {vectors}",
+        f"tran {step:g} {stop - start:.9e} 0 {step:g}",
+        f"wrdata wave.txt {vectors}",
     ]
     if save_state:
         lines.append("wrnodev state.ic")
@@ -671,164 +509,176 @@ def loop_deck(header, includes, vdd, setup, shift, start, stop, step, closed, st
     return "\n".join(lines) + "\n"
 
 
-def join_waves(parts):
-    """One record from runs that each continue the last, given as (start, waves)."""
-    joined = {}
-    last = -math.inf
-    for start, waves in parts:
-        time_ = waves["time"] + start
-        keep = time_ > last + 1e-16
-        for name, values in waves.items():
-            values = time_ if name == "time" else values
-            joined.setdefault(name, []).append(values[keep])
-        last = time_[keep][-1]
-    return {name: np.concatenate(values) for name, values in joined.items()}
+def settling_controls(vdd):
+    """pll_ctrl's restart: sync for two periods, hold and preset_mid falling with it, then boost."""
+    return {
+        "preset_mid": register(vdd, falls=[RELEASE_EDGE], initial=1),
+        "sync": register(vdd, rises=[SYNC_EDGE], falls=[RELEASE_EDGE]),
+        "hold": register(vdd, falls=[RELEASE_EDGE], initial=1),
+        "boost": register(vdd, rises=[SYNC_EDGE], falls=[SYNC_EDGE + BOOST_EDGES]),
+    }
+
+
+def transistor_controls(vdd, release=None):
+    """The same restart with the filter left at its start, and hold falling at release when given."""
+    hold = [(0.0, vdd)]
+    if release is not None:
+        hold += [(release, vdd), (release + EDGE, 0.0)]
+    return {
+        "preset_mid": [(0.0, 0.0)],
+        "sync": register(vdd, rises=[SYNC_EDGE], falls=[RELEASE_EDGE]),
+        "hold": hold,
+        "boost": [(0.0, 0.0)],
+    }
+
+
+def edges_of(waves, vdd):
+    time_ = waves["time"]
+    return (measure.edges(time_, waves["v(xcore.ref_pfd)"], vdd / 2),
+            measure.edges(time_, waves["v(div_clk)"], vdd / 2),
+            measure.edges(time_, waves["v(clk_out)"], vdd / 2))
+
+
+def reference_at(ref, when):
+    """The detector's reference edge that belongs to the source edge at when."""
+    if ref.size == 0:
+        raise BenchError("no reference edge reached the detector")
+    edge = ref[np.argmin(np.abs(ref - when - 0.5e-9))]
+    if abs(edge - when) > 2e-9:
+        raise BenchError(f"no reference edge at {when * 1e9:.0f} ns")
+    return float(edge)
+
+
+def first_error(ref, fb):
+    """Divided edge minus reference edge for the restart's reference edge."""
+    restart = reference_at(ref, T_FIRST)
+    after = fb[(fb > restart - T_REF / 2) & (fb < restart + T_REF / 2)]
+    if after.size == 0:
+        raise BenchError("no divided edge within half a period of the restart edge")
+    return float(after[np.argmin(np.abs(after - restart))] - restart)
+
+
+def open_run(setup, header, includes, v_lock, folder):
+    """Transistors from the lock voltage with hold high: the ring's own rate, and the divider's restart."""
+    vdd = setup["vdd"]
+    deck = core_deck(f"soncorepll at N = {N}, held at the lock voltage", header, includes, vdd,
+                     transistor_controls(vdd), [edge_time(k) for k in range(RESTART_EDGE + 1)], setup, T_OPEN,
+                     STEP_SETTLE, initial={"xcore.vctrl": v_lock, "xcore.xfilter.plate": v_lock,
+                                           "xcore.xvco.ring1": 0.0}, save_state=True)
+    text = run_ngspice(deck, folder, "loop")
+    waves = measure.read_waveforms(folder / "wave.txt")
+    ref, fb, out = edges_of(waves, vdd)
+
+    # Rate of the held ring
+    start, stop = RING_WINDOW
+    inside = out[(out >= start) & (out <= stop)]
+    if inside.size < 10:
+        raise BenchError(f"{inside.size} clk_out edges between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
+    rate = (inside.size - 1) / (inside[-1] - inside[0])
+
+    # The restart's divided edge, the next one, and the one after that at the ring's rate
+    lag = first_error(ref, fb)
+    restart_edge = reference_at(ref, T_FIRST) + lag
+    second = fb[(fb > restart_edge + T_REF / 2) & (fb < T_OPEN)]
+    if second.size != 1:
+        raise BenchError(f"{second.size} divided edges between the restart's and {T_OPEN * 1e9:.0f} ns, 1 expected")
+    since = out[out > restart_edge]
+    if since.size < N // 2:
+        raise BenchError(f"{since.size} clk_out edges after the restart, {N // 2} needed")
+    following = float(second[0]) + N * float(np.mean(np.diff(since)))
+
+    # The reference path's own delay, from the source edge to the detector
+    delay = reference_at(ref, T_FIRST) - T_FIRST
+    return {"rate": rate, "lag": lag, "restart_edge": restart_edge, "next_edge": following, "ref_delay": delay,
+            "stats": statistics(text)}
+
+
+def settling_run(setup, header, includes, vdd, restart_edge, cycles, folder):
+    """The sequence from the preset on the fitted stand-ins, the last 20 of the compared cycles at the fine step."""
+    split = T_FIRST + (cycles - LOCK_CYCLES - 0.5) * T_REF
+    stop = T_FIRST + (cycles + 0.5) * T_REF
+    rises = [edge_time(k) for k in range(int((stop - FIRST_EDGE) / T_REF) + 2)]
+    params = {"divider_n": N, "divider_restart": restart_edge, "f_ref": F_REF}
+    parts, stats = [], []
+    for name, start, end, step in (("settling", 0.0, split, STEP_SETTLE), ("judged", split, stop, STEP_FINE)):
+        deck = core_deck(f"soncorepll {name} at N = {N}, fitted ring and divider stand-ins", header, includes, vdd,
+                         settling_controls(vdd), rises, setup, end, step, start=start,
+                         initial={"xcore.vctrl": setup["vmid"], "xcore.xfilter.plate": setup["vmid"],
+                                  "xcore.xdivider.phase": 0.0},
+                         state=folder / "settling/state.ic" if start else None, params={**params, "run_start": start},
+                         save_state=not start, saves=["v(xcore.xdivider.phase)"])
+        text = run_ngspice(deck, folder / name, "loop")
+        waves = measure.read_waveforms(folder / name / "wave.txt")
+        waves["time"] = waves["time"] + start
+        parts.append(waves)
+        stats.append(statistics(text))
+    waves = join_waves(parts)
+    write_waves(folder / "settling.txt", waves)
+    return waves, ring_edges(waves, restart_edge), stats
 
 
 def write_waves(path, waves):
     names = list(waves)
     table = np.column_stack([waves[name] for name in names])
-    lines = [" ".join(f"{name:<22}" for name in names)]
+    lines = [" ".join(f"{name:<24}" for name in names)]
     lines += [" ".join(f"{value: .15e}" for value in row) for row in table]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def initial_error(waves, vdd):
-    """Phase error of the first compared edge pair."""
+def join_waves(parts):
+    """One record from runs that each continue the last."""
+    joined = {}
+    last = -math.inf
+    for waves in parts:
+        keep = waves["time"] > last + 1e-16
+        for name, values in waves.items():
+            joined.setdefault(name, []).append(values[keep])
+        last = waves["time"][keep][-1]
+    return {name: np.concatenate(values) for name, values in joined.items()}
+
+
+def ring_edges(waves, restart_edge):
+    """The stand-in ring's edges, where N times the divided clock's phase since the restart crosses a whole cycle."""
     time_ = waves["time"]
-    ref = measure.edges(time_, waves["v(xcore.ref_pfd)"], vdd / 2)
-    fb = measure.edges(time_, waves["v(div_clk)"], vdd / 2)
-    fb_first = fb[fb > T_CLOSE]
-    if fb_first.size == 0:
-        raise BenchError("no divided edge after the loop closes")
-    nearest = ref[abs(ref - fb_first[0]).argmin()]
-    if abs(nearest - (T_FIRST + 0.5e-9)) > T_REF / 2:
-        raise BenchError(f"first divided edge at {fb_first[0] * 1e9:.2f} ns is not near the reference edge "
-                         f"at {T_FIRST * 1e9:.0f} ns")
-    return fb_first[0] - nearest
+    after = time_ > restart_edge
+    times = np.concatenate([[restart_edge], time_[after]])
+    cycles = N * (F_REF * (times - restart_edge)
+                  + np.concatenate([[0.0], waves["v(xcore.xdivider.phase)"][after]]))
+    if cycles.size < 2 or np.any(np.diff(cycles) <= 0):
+        raise BenchError("the stand-in ring's phase does not advance at every time step")
+    return np.interp(np.arange(0, math.floor(cycles[-1]) + 1), cycles, times)
 
 
-def reference_shift(natural):
-    """Reference move that keeps the restart's own error, or raises it to PHASE_ERROR with the same sign."""
-    if abs(natural) >= PHASE_ERROR:
-        return 0.0
-    return natural - math.copysign(PHASE_ERROR, natural if natural != 0 else 1.0)
+def transistor_run(setup, header, includes, vdd, opened, target_error, folder):
+    """Ten reference cycles on transistors from the open run's state, the first at the target error."""
+    first = opened["next_edge"] - target_error - opened["ref_delay"]
+    rises = [edge_time(k) for k in range(RESTART_EDGE + 1)]
+    rises += [first + k * T_REF for k in range(TRANSISTOR_CYCLES + 2)]
+    stop = first + TRANSISTOR_CYCLES * T_REF + 3e-9
+    deck = core_deck(f"soncorepll at N = {N}, {TRANSISTOR_CYCLES} cycles on transistors", header, includes, vdd,
+                     transistor_controls(vdd, release=T_OPEN + 0.5e-9), rises, setup, stop, STEP_FINE,
+                     start=T_OPEN, state=opened["state"])
+    text = run_ngspice(deck, folder, "loop")
+    waves = measure.read_waveforms(folder / "wave.txt")
+    waves["time"] = waves["time"] + T_OPEN
+    return waves, first, statistics(text)
 
 
-def lock_run(header, includes, vdd, setup, max_cycles, fine_cycles, folder):
-    """Supply ramp to just before the loop closes, the open restart, settling, and the optional fine stretch."""
-    stats = []
+# Figures
 
-    # Ramp, bias settling, preset and restart, saved before hold falls
-    _, run = run_ngspice(loop_deck(header, includes, vdd, setup, 0.0, 0.0, T_SPLIT, STEP_SETTLE, True,
-                                   save_state=True), folder / "start", "loop")
-    stats.append(run)
-    start_state = folder / "start/state.ic"
-    parts = [(0.0, measure.read_waveforms(folder / "start/wave.txt"))]
-    held_rate = held_ring(parts[0][1], vdd)
-
-    # Measure the restart's own first error with the loop held open
-    _, run = run_ngspice(loop_deck(header, includes, vdd, setup, 0.0, T_SPLIT, T_FIRST + 10e-9, STEP_SETTLE,
-                                   False, state=start_state), folder / "open", "loop")
-    stats.append(run)
-    natural = initial_error(join_waves(parts + [(T_SPLIT, measure.read_waveforms(folder / "open/wave.txt"))]),
-                            vdd)
-    shift = reference_shift(natural)
-    log(f"restart's own first error {natural * 1e12:.0f} ps, reference moved by {shift * 1e12:.0f} ps")
-
-    # Close the loop in boost and settle, a chunk at a time, until the last 20 cycles pass the lock test
-    cycles = min(max_cycles, setup["boost_cycles"] + FIRST_CHECK)
-    state, begin, chunk = start_state, T_SPLIT, 0
-    while True:
-        settled_stop = T_FIRST + (cycles - 1) * T_REF + shift + 5e-9
-        name = f"settle{chunk}"
-        _, run = run_ngspice(loop_deck(header, includes, vdd, setup, shift, begin, settled_stop, STEP_SETTLE,
-                                       True, state=state, save_state=True), folder / name, "loop")
-        stats.append(run)
-        parts.append((begin, measure.read_waveforms(folder / name / "wave.txt")))
-        settled, drift, state_text = settle_check(join_waves(parts), vdd)
-        log(f"{cycles} cycles at 20 ps: {state_text}")
-        if settled or cycles >= max_cycles:
-            break
-        state, begin, chunk = folder / name / "state.ic", settled_stop, chunk + 1
-
-        # Take longer chunks while the error is still far from settled
-        step = LONG_CHUNK_CYCLES if drift > 2 * SETTLED_WANDER else CHUNK_CYCLES
-        cycles = min(max_cycles, cycles + step)
-
-    # Optionally settle again at the finer step and measure the last cycles there
-    fine_from = None
-    if fine_cycles:
-        fine_from = settled_stop
-        stop = fine_from + fine_cycles * T_REF
-        _, run = run_ngspice(loop_deck(header, includes, vdd, setup, shift, fine_from, stop, STEP_FINE, True,
-                                       state=folder / name / "state.ic"), folder / "fine", "loop")
-        stats.append(run)
-        parts.append((fine_from, measure.read_waveforms(folder / "fine/wave.txt")))
-
-    waves = join_waves(parts)
-    write_waves(folder / "loop.txt", waves)
-    return waves, natural, shift, settled_stop, fine_from, cycles, held_rate, stats
-
-
-def held_ring(waves, vdd):
-    """Ring frequency on clk_out and the mean vctrl over the last 60 ns that the preset holds vctrl."""
+def settled_figures(waves, out, vdd):
+    """Lock, phase error, TIE, spur and lock voltage over the settling run's last 20 cycles."""
     time_ = waves["time"]
-    start, stop = RING_WINDOW
-    out = measure.edges(time_, waves["v(clk_out)"], vdd / 2)
-    inside = out[(out >= start) & (out <= stop)]
-    if inside.size < 5:
-        raise BenchError(f"{inside.size} clk_out edges between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
-    frequency = (inside.size - 1) / (inside[-1] - inside[0])
-    window = (time_ >= inside[0]) & (time_ <= inside[-1])
-    span = time_[window][-1] - time_[window][0]
-    vctrl = float(np.trapezoid(waves["v(xcore.vctrl)"][window], time_[window]) / span)
-    return frequency, vctrl
-
-
-def ring_scale(counts, band, frequency, vctrl):
-    """Held ring frequency over the band curve's at the same vctrl."""
-    levels, frequencies = counts.curves[band]
-    return frequency / float(np.interp(vctrl, levels, frequencies))
-
-
-def settle_check(waves, vdd):
-    """Lock test over the last 20 reference cycles, with a tighter drift limit than the judged one."""
-    time_ = waves["time"]
-    ref = measure.edges(time_, waves["v(xcore.ref_pfd)"], vdd / 2)
-    fb = measure.edges(time_, waves["v(div_clk)"], vdd / 2)
-    ref = ref[ref < time_[-1] - 1e-9]
-    try:
-        state = measure.lock_state(ref, fb, cycles=LOCK_CYCLES, wander=SETTLED_WANDER)
-    except measure.MeasurementError as error:
-        return False, math.inf, str(error)
-    text = (f"{state['count']} divided edges, worst {state['worst'] * 1e12:.0f} ps, "
-            f"drift {state['drift'] * 1e12:.1f} ps")
-    return state["locked"], state["drift"], text
-
-
-def steps_per_cycle(time_, period, start, stop):
-    """Least number of time steps in one VCO period between start and stop."""
-    inside = time_[(time_ >= start) & (time_ <= stop)]
-    return period / np.max(np.diff(inside))
-
-
-def loop_figures(waves, vdd, judged_stop):
-    """Lock, phase error, TIE, spur and power over the last 20 reference cycles before judged_stop."""
-    time_ = waves["time"]
-    ref = measure.edges(time_, waves["v(xcore.ref_pfd)"], vdd / 2)
-    fb = measure.edges(time_, waves["v(div_clk)"], vdd / 2)
-    out = measure.edges(time_, waves["v(clk_out)"], vdd / 2)
+    ref, fb, _ = edges_of(waves, vdd)
     period = T_REF / N
-
-    # Judge the last 20 cycles
-    ref = ref[ref < judged_stop - 1e-9]
+    ref = ref[ref < time_[-1] - 1e-9]
     state = measure.lock_state(ref, fb, cycles=LOCK_CYCLES)
     start, stop = ref[-LOCK_CYCLES - 1], ref[-1]
     judged_out = out[(out >= start) & (out < stop)]
     error = measure.static_phase_error(ref, fb[fb < stop + T_REF / 2], LOCK_CYCLES)
+    window = (time_ >= start) & (time_ <= stop)
     return {
-        "locked": int(state["locked"]),
+        "settled": int(state["locked"]),
         "lock_count": state["count"],
         "lock_worst_ps": state["worst"] * 1e12,
         "lock_drift_ps": state["drift"] * 1e12,
@@ -836,46 +686,102 @@ def loop_figures(waves, vdd, judged_stop):
         "spe_signed_ps": error * 1e12,
         "tie_pp_ps": measure.tie_peak_to_peak(judged_out, period) * 1e12,
         "spur_dbc": measure.spur_dbc(judged_out, period, F_REF),
-        "power_mw": measure.supply_power(time_, waves["i(vdd)"], vdd, start, stop) * 1e3,
-        "out_edges": judged_out.size,
-        "judged_steps_per_cycle": steps_per_cycle(time_, period, start, stop),
+        "lock_vctrl_v": float(np.mean(waves["v(xcore.vctrl)"][window])),
+        "settling_steps_per_cycle": period / float(np.max(np.diff(time_[window]))),
     }
 
 
-def transistor_errors(waves, vdd):
-    """Phase error of every reference cycle from the first compared edge on."""
+def transistor_figures(waves, vdd, first, settled_error):
+    """Count, ring edges and correction of the ten transistor cycles, and the supply power over them."""
     time_ = waves["time"]
-    ref = measure.edges(time_, waves["v(xcore.ref_pfd)"], vdd / 2)
-    fb = measure.edges(time_, waves["v(div_clk)"], vdd / 2)
+    ref, fb, out = edges_of(waves, vdd)
+    ref = ref[ref > first - 1e-9][:TRANSISTOR_CYCLES + 1]
+    if ref.size < TRANSISTOR_CYCLES + 1:
+        raise BenchError(f"{ref.size} reference edges in the transistor run, {TRANSISTOR_CYCLES + 1} needed")
+    state = measure.lock_state(ref, fb, cycles=TRANSISTOR_CYCLES, wander=1.0)
+
+    # Each compared cycle
+    errors = []
+    for edge in ref[:TRANSISTOR_CYCLES]:
+        near = fb[np.abs(fb - edge) < T_REF / 2]
+        if near.size != 1:
+            raise BenchError(f"{near.size} divided edges within half a period of the reference edge at "
+                             f"{edge * 1e9:.2f} ns")
+        errors.append(float(near[0] - edge))
+    errors = np.array(errors)
+    divided = fb[(fb > ref[0] - T_REF / 2) & (fb < ref[TRANSISTOR_CYCLES - 1] + T_REF / 2)]
+    if divided.size < 2:
+        raise BenchError(f"{divided.size} divided edges in the transistor run")
+    ring = np.diff(np.searchsorted(out, divided))
+
+    # The mean excess over the settled error must pump C1's plate its own way
+    # The ring's own offset from the fitted curve moves the error over the ten cycles, and the pump must follow.
+    plate = np.interp([ref[0], ref[-1]], time_, waves["v(xcore.xfilter.plate)"])
+    rise = float(plate[1] - plate[0])
+    excess = float(np.mean(errors - settled_error))
+    if abs(excess) < DECIDED_EXCESS:
+        raise BenchError(f"the mean excess error of {excess * 1e12:.1f} ps is too small to judge the correction")
+    corrected = rise * excess > 0
+    window = (time_ >= ref[0]) & (time_ <= ref[-1])
+    return {
+        "transistor_count": state["count"],
+        "transistor_ring_edges_min": int(ring.min()),
+        "transistor_ring_edges_max": int(ring.max()),
+        "transistor_first_error_ps": errors[0] * 1e12,
+        "transistor_last_error_ps": errors[-1] * 1e12,
+        "transistor_worst_ps": float(np.max(np.abs(errors))) * 1e12,
+        "transistor_plate_rise_mv": rise * 1e3,
+        "transistor_mean_excess_ps": excess * 1e12,
+        "transistor_corrected": int(corrected),
+        "power_mw": measure.supply_power(time_, waves["i(vdd)"], vdd, ref[0], ref[-1]) * 1e3,
+        "transistor_steps_per_cycle": (T_REF / N) / float(np.max(np.diff(time_[window]))),
+    }, errors
+
+
+def transistor_agreement(model, corner, band, trim, waves, vdd, first, errors, settled_error, v_lock):
+    """The model from the transistor run's own start, with the ring's rate over its first compared cycle."""
+    time_ = waves["time"]
+    ref, _, out = edges_of(waves, vdd)
+    ref = ref[ref > first - 1e-9]
+    start, stop = ref[0], ref[1]
+    inside = out[(out >= start) & (out < stop)]
+    if inside.size < N // 2:
+        raise BenchError(f"{inside.size} clk_out edges in the first compared cycle of the transistor run")
+    window = (time_ >= start) & (time_ < stop)
+    fitted = float(corner.curves[band](float(np.mean(waves["v(xcore.vctrl)"][window]))))
+    scale = (inside.size - 1) / (inside[-1] - inside[0]) / fitted
+
+    # Run the model with the settled error as an offset, since the model has no static phase error
+    modelled = np.asarray(model.acquisition(corner, band, trim, n=N, phase_error_s=errors[0] - settled_error,
+                                            vctrl0=v_lock, boost_cycles=0, cycles=errors.size, ring_scale=scale),
+                          dtype=float) + settled_error
+    return {"transistor_ring_scale": scale,
+            "transistor_step_error_pct": measure.step_error_pct(modelled, errors)}, modelled
+
+
+def compared_errors(waves, vdd, cycles):
+    """Phase error of each reference cycle from the restart edge on."""
+    ref, fb, _ = edges_of(waves, vdd)
     indices, errors = measure.paired_errors(ref, fb)
-    first = int(np.argmin(np.abs(ref - T_FIRST - 1e-9)))
-    wanted = np.arange(first, ref.size)
+    first = int(np.flatnonzero(ref == reference_at(ref, T_FIRST))[0])
+    if first + cycles > ref.size:
+        raise BenchError(f"{ref.size - first} reference edges after the restart, {cycles} needed")
     found = dict(zip(indices.tolist(), errors.tolist()))
-    missing = [int(index) for index in wanted if index not in found]
+    wanted = range(first, first + cycles)
+    missing = [index for index in wanted if index not in found]
     if missing:
-        raise BenchError(f"{len(missing)} reference edges after the close have no divided edge")
-    return np.array([found[int(index)] for index in wanted])
+        raise BenchError(f"{len(missing)} reference edges after the restart have no divided edge")
+    return np.array([found[index] for index in wanted])
 
 
 # Model agreement
 
-def model_corner(model, corner, vdd, temp, taps, passives, pump, counts, band, restart_lag):
+def model_corner(model, setup, taps, passives, pump, counts, band, restart_lag):
     """The model's corner from the bench's own figures, holding the one band that the loop runs in."""
     levels, frequencies = counts.curves[band]
-    return model.Corner(corner, vdd, taps, {band: (levels, frequencies)}, pump, passives,
-                        restart_lag_s=restart_lag, process=os.environ.get("SIGNOFF_PROCESS", corner), temp=temp,
-                        generated_by=f"python3 benches/loop.py --corner {corner}")
-
-
-def model_errors(model, corner, setup, vctrl0, phase0, cycles, scale=1.0):
-    """Phase error of the model for each reference cycle of the same sequence."""
-    errors = model.acquisition(corner, setup["band"], setup["trim"], n=N, phase_error_s=phase0, vctrl0=vctrl0,
-                               boost_cycles=setup["boost_cycles"], cycles=cycles, ring_scale=scale)
-    return np.asarray(errors, dtype=float)
-
-
-def vctrl_at(waves, when):
-    return float(np.interp(when, waves["time"], waves["v(xcore.vctrl)"]))
+    return model.Corner(setup["corner"], setup["vdd"], taps, {band: (levels, frequencies)}, pump, passives,
+                        restart_lag_s=restart_lag, process=setup["process"], temp=setup["temp"],
+                        generated_by=f"python3 benches/loop.py --corner {setup['corner']}")
 
 
 def cpu_seconds():
@@ -884,48 +790,41 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def print_figures(figures, digits=6):
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="soncorepll closed loop at N = 20")
+    parser = argparse.ArgumentParser(description="soncorepll closed loop at N = 20, in the two-run form")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--behavioural", default="", help="comma-separated cells to replace by stand-ins")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--cycles", type=int, default=CYCLES, help="most compared reference cycles after the close")
-    parser.add_argument("--boost-cycles", type=int, default=BOOST_CYCLES, help="boosted cycles after the close")
-    parser.add_argument("--fine-cycles", type=int, default=0,
-                        help=f"cycles at 5 ps after settling, the last {LOCK_CYCLES} of them judged")
+    parser.add_argument("--cycles", type=int, default=SETTLING_CYCLES,
+                        help="compared reference cycles of the settling run")
     args = parser.parse_args()
-    behavioural = [cell for cell in args.behavioural.split(",") if cell]
-    unknown = set(behavioural) - set(CELLS) - {"divider"}
-    if unknown:
-        raise SystemExit(f"loop: unknown cells {', '.join(sorted(unknown))}")
-    if args.cycles < args.boost_cycles + LOCK_CYCLES or 0 < args.fine_cycles < LOCK_CYCLES:
-        raise SystemExit(f"loop: --cycles must cover the boosted and {LOCK_CYCLES} judged cycles, "
-                         f"and --fine-cycles be 0 or at least {LOCK_CYCLES}")
+    if args.cycles < BOOST_EDGES + LOCK_CYCLES:
+        raise SystemExit(f"loop: --cycles must cover the boosted and {LOCK_CYCLES} judged cycles")
 
     folder = Path(args.dir or ROOT / f"build/loop/{args.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd_nominal, temp_nominal = CORNERS.get(args.corner, CORNERS["tt"])
-    vdd = float(os.environ.get("SIGNOFF_VDD") or vdd_nominal)
-    temp = float(os.environ.get("SIGNOFF_TEMP") or temp_nominal)
     cpu_start = cpu_seconds()
     wall_start = time.time()
 
     try:
-        header, includes = sources(args.corner, behavioural)
-
-        # Copy the netlists first, because a run that continues another must see the same nodes
-        includes = snapshot(includes, folder)
-        log(f"corner {args.corner}, vdd {vdd} V, {temp:g} C, stand-ins: {', '.join(behavioural) or 'none'}")
+        setup = Setup(args.corner, folder)
+        vdd, temp = setup.vdd, setup.temp
+        header = setup.header(temp, vdd)
+        log(f"corner {args.corner} ({setup.process}, {vdd:g} V, {temp:g} C), run folder {folder}")
 
         # Measure the taps and the filter, calibrate on the ring, then measure the pump at the trim
-        taps, passives = measure_taps(header, includes, vdd, folder)
-        result, counts = calibrate(header, includes, vdd, taps, folder)
-        pump = measure_pump(header, includes, vdd, result.trim, folder)
-        pump["delivered"] = measure_delivered(header, includes, vdd, result.trim, pump, taps["vmid"], folder)
-        setup = {"band": result.band, "trim": result.trim, "vmid": taps["vmid"], "boost_cycles": args.boost_cycles}
+        cells = check_files([*cell_includes().values(), ROOT / "spice/divider.spice"])
+        taps, passives = measure_taps(header, cells, vdd, folder)
+        result, counts = calibrate(setup, taps, folder)
+        pump = measure_pump(header, cells, vdd, result.trim, folder)
+        pump["delivered"] = measure_delivered(header, cells, vdd, result.trim, pump, taps["vmid"], folder)
         levels, frequencies = counts.curves[result.band]
         gain = (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0])
-        figures = {
+        print_figures({
             "band": result.band, "trim": result.trim, "count_low": result.c1, "count_high": result.c2,
             "ring_gain_mhz_v": gain / 1e6,
             "f_vlow_mhz": frequencies[0] / 1e6, "f_vmid_mhz": frequencies[2] / 1e6,
@@ -935,54 +834,77 @@ def main():
             "boost_up_ua": float(np.interp(taps["vmid"], pump["vctrl"], pump["boost_up_a"][0])) * 1e6,
             "boost_dn_ua": float(np.interp(taps["vmid"], pump["vctrl"], pump["boost_dn_a"][0])) * 1e6,
             "r1_kohm": passives["r1"] / 1e3, "c1_pf": passives["c1"] * 1e12, "c2_pf": passives["c2"] * 1e12,
-            "r1b_kohm": passives["r1b"] / 1e3,
-            "vmid_v": taps["vmid"],
-        }
-        figures.update({f"delivered_{key}": value for key, value in pump["delivered"].items()})
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+            "r1b_kohm": passives["r1b"] / 1e3, "vmid_v": taps["vmid"],
+            **{f"delivered_{key}": value for key, value in pump["delivered"].items()},
+        })
 
-        # Run the sequence on transistors
-        lock_start = cpu_seconds()
-        waves, natural, shift, settled_stop, fine_from, cycles, (held_frequency, held_vctrl), stats = lock_run(
-            header, includes, vdd, setup, args.cycles, args.fine_cycles, folder)
-        lock_cpu = cpu_seconds() - lock_start
-        scale = ring_scale(counts, result.band, held_frequency, held_vctrl)
-        print(f"held_ring_mhz = {held_frequency / 1e6:.6g}")
-        print(f"held_vctrl_v = {held_vctrl:.6g}")
-        print(f"ring_scale = {scale:.6g}")
-        initial = initial_error(waves, vdd)
-        print(f"restart_error_ps = {natural * 1e12:.1f}")
-        print(f"initial_error_ps = {initial * 1e12:.1f}")
-        print(f"cycles = {cycles}")
-        figures = loop_figures(waves, vdd, waves["time"][-1] if fine_from else settled_stop)
-        log(f"lock, phase error, TIE, spur and power are judged over the last {LOCK_CYCLES} cycles, "
-            f"run at {figures['judged_steps_per_cycle']:.0f} time steps a VCO cycle")
+        # The model's corner, whose ring curve the settling run's stand-in follows
+        model = load_model()
+        loop_setup = {"band": result.band, "trim": result.trim, "vmid": taps["vmid"], "vdd": vdd, "temp": temp,
+                      "corner": args.corner, "process": setup.process}
+        corner = model_corner(model, loop_setup, taps, passives, pump, counts, result.band, 0.0)
+        curve = corner.curves[result.band]
+        v_lock = curve.voltage(N * F_REF)
+        if v_lock is None:
+            raise BenchError(f"band {result.band} does not reach {N * F_REF / 1e6:.0f} MHz inside its curve")
+        print_figures({"fitted_lock_vctrl_v": v_lock})
 
-        # The spur row is judged with the drawn PFD and pump only
-        schematic_spur = figures.pop("spur_dbc")
-        print(f"spur_schematic_dbc = {schematic_spur:.4g}")
+        # Open run on transistors: the ring's own rate at the lock voltage, and the divider's restart
+        transistors = transistor_includes()
+        opened = open_run(loop_setup, header, transistors, v_lock, folder / "open")
+        opened["state"] = folder / "open/state.ic"
+        print_figures({"held_ring_mhz": opened["rate"] / 1e6,
+                       "ring_fit_error_pct": 100 * (opened["rate"] / (N * F_REF) - 1),
+                       "restart_lag_ps": opened["lag"] * 1e12}, 5)
+
+        # The settling run on the fitted stand-ins, restarted as late as the transistor divider, and beside it
+        # ten cycles on transistors from the open run, started in lock with the first error at the step
+        stand_in = ring_stand_in(curve, result.band, args.corner, folder / "ring_stand_in.spice")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            settling_job = pool.submit(settling_run, loop_setup, header, settling_includes(stand_in), vdd,
+                                       opened["restart_edge"], args.cycles, folder)
+            transistor_job = pool.submit(transistor_run, loop_setup, header, transistors, vdd, opened,
+                                         TRANSISTOR_ERROR, folder / "transistors")
+            settling, ring, settling_stats = settling_job.result()
+            waves, first, transistor_stats = transistor_job.result()
+
+        settled = settled_figures(settling, ring, vdd)
+        errors = compared_errors(settling, vdd, args.cycles)
+        natural = float(errors[0])
+        print_figures({"restart_error_ps": natural * 1e12, "settling_cycles": args.cycles}, 5)
+        checked, transistor_errors = transistor_figures(waves, vdd, first, settled["spe_signed_ps"] * 1e-12)
+        agreement, transistor_model = transistor_agreement(model, corner, result.band, result.trim, waves, vdd,
+                                                           first, transistor_errors,
+                                                           settled["spe_signed_ps"] * 1e-12, v_lock)
+        checked.update(agreement)
+        np.savetxt(folder / "transistor_errors.txt", np.column_stack([transistor_errors, transistor_model]),
+                   header="transistors_s model_s, fb minus ref")
+
+        # Lock: the settling run settles, and the transistors count right and correct the step
+        locked = (settled["settled"] and checked["transistor_count"] == TRANSISTOR_CYCLES
+                  and checked["transistor_ring_edges_min"] == N and checked["transistor_ring_edges_max"] == N
+                  and checked["transistor_corrected"])
+        schematic_spur = settled.pop("spur_dbc")
+        figures = {"locked": int(locked), **settled, "spur_schematic_dbc": schematic_spur, **checked}
         if drawn(["pfd", "charge_pump"]):
             figures["spur_dbc"] = schematic_spur
         else:
             log("no spur_dbc: the pfd and charge_pump netlists are schematics, not extracted layouts")
-        for name, value in figures.items():
-            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
-        print(f"lock_cpu_min = {lock_cpu / 60:.2f}", flush=True)
-        points = sum(run.get("points", 0) for run in stats)
-        log(f"lock run: {points:.0f} time points, {sum(run['cpu_s'] for run in stats) / 60:.2f} min of ngspice")
+        print_figures(figures, 5)
+        print_figures({
+            "settling_cpu_min": sum(run.get("analysis_s", 0.0) for run in settling_stats) / 60,
+            "transistor_cpu_min": transistor_stats.get("analysis_s", 0.0) / 60,
+            "open_cpu_min": opened["stats"].get("analysis_s", 0.0) / 60}, 4)
 
-        # Compare the model's response to the same sequence
-        tran = transistor_errors(waves, vdd)
-        model = load_model()
-        corner = model_corner(model, args.corner, vdd, temp, taps, passives, pump, counts, result.band, natural)
+        # Compare the model's response to the same restart
+        corner = model_corner(model, loop_setup, taps, passives, pump, counts, result.band, natural)
         (folder / "corner.json").write_text(json.dumps(corner.to_dict(), indent=1) + "\n")
-        vctrl0 = vctrl_at(waves, T_FIRST - 1e-9)
-        modelled = model_errors(model, corner, setup, vctrl0, initial, tran.size, scale)
-        np.savetxt(folder / "step_response.txt", np.column_stack([tran, modelled]), header="tran_s model_s")
-        log(f"model from vctrl {vctrl0:.4f} V and a first error of {initial * 1e12:.0f} ps over {tran.size} cycles")
-        agreement = measure.step_error_pct(modelled, tran)
-        print(f"step_error_pct = {agreement:.4g}", flush=True)
+        modelled = np.asarray(model.acquisition(corner, result.band, result.trim, n=N, phase_error_s=natural,
+                                                vctrl0=taps["vmid"],
+                                                boost_cycles=SYNC_EDGE + BOOST_EDGES - RESTART_EDGE,
+                                                cycles=errors.size), dtype=float)
+        np.savetxt(folder / "step_response.txt", np.column_stack([errors, modelled]), header="settling_s model_s")
+        print(f"step_error_pct = {measure.step_error_pct(modelled, errors):.4g}", flush=True)
     except (BenchError, measure.MeasurementError, OSError) as error:
         print(f"loop: FAILED: {error}", flush=True)
         return 1

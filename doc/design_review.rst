@@ -149,7 +149,7 @@ Third review
 
 The calibration and verification sections of the plan were revised after the first transistor loop locked. A
 reviewer who had only the specification, the revised plan and the measured block figures worked the calibration
-through its limits and mode changes by arithmetic. Cases 1 to 5 below are its findings. Cases 6 to 16 were found in
+through its limits and mode changes by arithmetic. Cases 1 to 5 below are its findings. Cases 6 to 24 were found in
 the first transistor runs and on reading the benches against the specification.
 
 .. list-table::
@@ -205,20 +205,20 @@ the first transistor runs and on reading the benches against the specification.
      - The loop bench's lock run took 18.8 to 25.5 CPU minutes here, and a machine of the same kind 1.6 times
        slower timed it out at tt and ff against its 45-minute limit.
      - Sign-off fails on a slower machine
-     - The lock run continues from saved node voltages in short runs, stops settling once the lock criterion
-       holds, boosts for 20 cycles, and drives the static controls through two shared kit buffers. It closes
-       555 ns after the supply ramp, once the pump's bias has settled, which the model agreement needs.
-     - CPU minutes of every corner in the README (16.5, 22.5 and 17.0 at tt, ss and ff, still over the
-       15-minute third of the limit, listed as ``loop_bench_time``)
+     - The bench uses the specification's two-run form. A settling run with the ring, clock buffer and divider as
+       stand-ins fitted to the bench's own ring runs settles the loop, and ten reference cycles with every cell on
+       transistors show the count and the correction. The two run side by side.
+     - CPU and wall minutes of every corner in the README (10.7, 11.0 and 11.2 CPU minutes, 7.2 to 7.7 of wall
+       time), ``doc/notes/loop-two-run-form.md``
    * - 7
      - The 5 ps stretch of the loop bench never ran at 5 ps, because its pulse source added no time points, so
        every earlier loop figure came from 20 ps steps. At a true 5 ps step the ring runs 0.03 to 0.06 % faster
        and the loop pulls again for several of its time constants.
      - Figures taken at another step than stated
-     - The bench judges over its last 20 settled cycles at the step at which it settled, and says so. A 5 ps
-       stretch long enough to settle again would add over 20 CPU minutes, so it is an option (``--fine-cycles``),
-       and the plan's 200 steps a cycle are listed as ``loop_judged_step``
-     - ``doc/notes/loop-fine-step-source.md``, ``doc/notes/loop-fine-step-frequency.md``
+     - The settling run's ring is a table of its fitted curve, whose rate does not depend on the step, so its last
+       20 cycles run at 5 ps without settling again. The transistor run runs at 5 ps throughout.
+     - Loop bench ``settling_steps_per_cycle`` and ``transistor_steps_per_cycle`` (200 at every corner),
+       ``doc/notes/loop-fine-step-frequency.md``
    * - 8
      - In the ss lock run the pump added charge while DN was the wider boosted pulse, so the boosted DN leg
        added nothing. The boost sources took their gates through pass switches from the normal bias lines, and
@@ -307,7 +307,35 @@ the first transistor runs and on reading the benches against the specification.
        so for four cycles the pump delivered a few percent of its charge and the phase error grew to 7 ns. The
        model, which pumps at once, disagreed with the transistors by 68 to 84 %.
      - Model agreement row missed
-     - The bench closes at 555 ns, measures the ring's offset from its curve while vctrl is held and the charge
-       that a pulse really delivers, and gives both to the model. The model keeps the divided edge that comes
-       before the close when DN leads.
-     - Loop bench step_error_pct at tt, ss and ff, ``tests/test_model.py``
+     - The settling run starts from the operating point, with the bias settled, and the bench measures the charge
+       that a pulse really delivers and gives it to the model. The model keeps the divided edge that comes before
+       the close when DN leads.
+     - Loop bench step_error_pct at tt, ss and ff (8.2, 18.6 and 5.3 %), ``tests/test_model.py``
+   * - 21
+     - The loop bench read each band's curve from one run that stepped vctrl through five levels. At ss the level
+       at vmid read 1041 MHz where a run from its own operating point reads 1064 MHz, so the closed loop ran 1.9
+       to 3.1 % off the curve and the model needed a fitted ratio.
+     - Wrong trim, model agreement fitted rather than met
+     - Each level is its own run from its operating point, in one function that the loop and blocks benches
+       share. The held transistor ring now runs 0.05 to 0.32 % from the fitted curve.
+     - Loop bench ring_fit_error_pct, ``doc/notes/loop-ring-staircase.md``; pending (``loop_fit_offset``)
+   * - 22
+     - The bench changed pll_ctrl's outputs 0.3 ns after the reference source edge, before the edge reached the
+       PFD 0.70 to 0.80 ns later, so the detector compared the edge on which hold falls. At ff the model missed
+       by 140.6 %.
+     - Model agreement row missed
+     - The controls change 1.1 ns after the source edge.
+     - Loop bench step_error_pct, ``tests/test_loop_bench.py``, ``doc/notes/loop-hold-race.md``
+   * - 23
+     - The locked loop settles 99.7 ps early at ss against 120 ps, while the pump alone gives 10.8 ps. The pump's
+       dump switches return charge onto its bias lines at every lock pulse.
+     - Static phase error row near its limit
+     - Separate dump bias lines cut it to 28 ps in a trial but took the pump's own offset past its stretch goal
+       at ff, so they were not adopted. The row is met.
+     - Loop bench spe_ps, ``doc/notes/loop-phase-error-ss.md``; pending (``loop_phase_error_ss``)
+   * - 24
+     - Over the ten transistor cycles the loop corrects a small error more slowly than the model, which differs
+       by 22 to 25 %.
+     - Model trusted near lock where it is optimistic
+     - None yet. The cause is under study.
+     - Loop bench transistor_step_error_pct; pending (``loop_transistor_agreement``)

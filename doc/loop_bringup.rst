@@ -74,12 +74,16 @@ design. The power of the first rows excludes the cells still on stand-ins.
 Running the loop bench
 ======================
 
-``python3 benches/loop.py --corner CORNER`` calibrates the ring, measures the parts that the model comparison needs,
-and then runs the whole transistor loop at N = 20 with every leaf cell from its schematic. It runs one ngspice
-process at a time in its run folder (``build/loop/CORNER``, or the folder that you give with ``--dir``). Under
-``signoff sim`` it takes the models and netlists that signoff supplies. The netlists are copied into ``netlists/``
-of the run folder before the first run, so that every run of one bench reads the same nodes even while the
-schematics are netlisted again.
+``python3 benches/loop.py --corner CORNER`` measures the parts that the model needs, calibrates the ring through
+``soncorepll.model.calibrate``, and then closes the loop at N = 20 in the two-run form of the specification. A lock
+run with every cell on transistors, settled and then judged at 200 steps a VCO cycle, took 14 to 21 CPU minutes
+at 50 steps a cycle alone, so it would not fit a third of the bench's 45-minute limit on a machine 1.6 times
+slower. The settling run therefore replaces the ring, the clock buffer and the divider with stand-ins fitted to
+the bench's own ring runs, and ten reference cycles on transistors alone show the count and the correction. Every
+figure names the run that gives it.
+
+The bench writes into ``build/loop/CORNER``, or into the folder given with ``--dir``. Under ``signoff sim`` and
+``signoff run`` it takes the models from ``$SIGNOFF_HEADER`` and the netlists from ``$SIGNOFF_NETLIST``.
 
 Runs of one bench
 -----------------
@@ -95,126 +99,91 @@ Runs of one bench
        admittance at 1 MHz and 100 MHz with boost off and on
      - none
    * - ``ring_bandB_mid``, ``ring_bandB_curve``
-     - The ring in band B from an operating point, loaded by the clock buffer, the divider and the spine, with
-       vctrl driven through 1 kohm and 1.52 pF. vctrl is held at vmid, or at five levels from vlow to vhigh, and
-       each level is counted over 16 ns after it has settled
+     - The ring in band B with the real bias cell, loaded by the clock buffer and the divider, vctrl held at vmid
+       or at five levels from vlow to vhigh. Each level starts from its operating point and is counted after it
+       has settled
      - 12 ps
    * - ``pump``
-     - UP and DN current at the chosen trim for vctrl from 0.55 V to 1.15 V, normal and boosted, each pump with its
-       own bias cell
+     - UP and DN current at the chosen trim for vctrl from 0.55 V to 1.15 V, normal and boosted
      - none
    * - ``pulses``
-     - A normal and a boosted pump at the chosen trim, each with its own bias cell and loop filter, driven
-       through kit buffers. The normal pump takes one 400 ps UP pulse and one 400 ps DN pulse. The boosted pump
-       takes pairs with UP leading by 1 ns and 2 ns, then DN leading by as much, the lagging pulse 400 ps wide
+     - The delivered fraction of single 400 ps pulses and of boosted pairs led by 1 ns and 2 ns
      - 10 ps
-   * - ``start``
-     - Supply ramp, the pump's bias settling with preset_mid asserted, and the divider's sync, up to 552 ns, just
-       before hold falls
-     - 20 ps
    * - ``open``
-     - From ``start`` with hold kept high, up to the first divided edge after the restart
+     - Every cell on transistors from the operating point at the fitted lock voltage, with hold high. It gives
+       the ring's own rate between 30 and 88 ns, the divider's restart edge and the next divided edge, and it
+       saves its state at 135 ns
      - 20 ps
-   * - ``settle0``, ``settle1``, ...
-     - From ``start``, hold falls with boost and the loop settles, each run continuing the last
-     - 20 ps
-   * - ``fine``
-     - Only with ``--fine-cycles``, that many reference cycles after the last settling run
+   * - ``settling``, ``judged``
+     - The settling run. The reference buffer, PFD, charge pump, loop filter and bias cell are on transistors.
+       The ring is a table of its fitted band curve (``ring_stand_in.spice``, written by the bench), and the
+       clock buffer and divider are the phase-domain stand-ins in ``benches/behavioural``. The run starts from
+       the operating point at vmid, follows the sequence below, and ends with the 20 judged cycles at the fine
+       step in ``judged``, which continues from the state that ``settling`` saves
+     - 20 ps, then 5 ps
+   * - ``transistors``
+     - Ten reference cycles with every cell on transistors, continued from the ``open`` state. hold falls at
+       135.5 ns, and the reference edges are placed so that the first compared divided edge comes about 40 to
+       50 ps late
      - 5 ps
 
-Band and trim come from ``soncorepll.model.calibrate``, the rule that the logic implements. Its count for a band
-and tap is ``floor(f x cycles x 20 ns / 20)``, where f is the frequency of the bench's ring run. Every band and tap
-is simulated once in a bench run. A request for vlow or vhigh runs the band's whole curve, which the model
-comparison uses as well.
+The settling run and the transistor run start together on two threads, one ngspice process each, after the
+``open`` run.
 
-A run continues another from the node voltages that ``wrnodev`` writes at its end. The next run includes them as
-``.ic`` lines without ``uic``, so its operating point only solves the device-internal nodes.
+Sequence of the settling run
+----------------------------
 
-Sequence
---------
+The controls change 1.1 ns after the reference edge that clocks them in pll_ctrl, because the reference reaches
+the PFD 0.70 to 0.80 ns after the source edge.
 
 .. list-table::
    :header-rows: 1
 
-   * - Time
+   * - Reference edge (time)
      - Event
-   * - 0 to 20 ns
-     - Supply ramp, with preset_mid, boost and hold asserted
-   * - 485 to 545 ns
-     - clk_out and vctrl are measured for the ring's rate in the loop
-   * - 500 ns
-     - sync rises
-   * - 545 ns
-     - sync falls and preset_mid is released
-   * - 550 ns
-     - The divider restarts on this reference edge
-   * - 555 ns
-     - hold falls, so the loop closes in boost
-   * - 570 ns
-     - First compared reference edge (cycle 0)
-   * - Cycle 20
-     - boost falls
+   * - 0 (10 ns)
+     - vctrl and C1's plate start at vmid, with preset_mid and hold asserted
+   * - 2 (50 ns)
+     - sync and boost rise
+   * - 4 (90 ns)
+     - sync, hold and preset_mid fall
+   * - 5 (110 ns)
+     - The divider restarts, its first edge as late as the transistor divider's in the ``open`` run
+   * - 66 (1330 ns)
+     - boost falls, after 64 boosted edges
+   * - 115 to 135
+     - The 20 judged cycles at 5 ps
 
-The loop closes 535 ns after the supply ramp because the pump's bias lines (pbias, nbias, pbias_boost) need up to
-374 ns to come within 10 mV of their final values, as the note "Model against transistors on the boosted
-acquisition" records. The product never pulses the pump this early, because pll_ctrl holds 64 reference cycles in
-its bias state and then calibrates. The whole stretch before the close runs at 20 ps. A run of its first 480 ns at
-a 100 ps largest step saved 30 s of CPU time at tt but moved the restart's own first error from 2132 ps to 2863 ps,
-because the ring's phase at the restart sets where its first divided edge falls within one VCO period.
+The phase error at the close is the restart's own (1558 to 1819 ps). Lock is judged on the last 20 reference
+cycles: exactly 20 divided edges, each within 200 ps of its reference edge, and a phase error that moves by less
+than 20 ps. The static phase error, the TIE and the spur are taken over the same cycles. The stand-in ring's edges
+are where N times the divided clock's phase since the restart crosses a whole cycle.
 
-The first phase error is the restart's own, which the ``open`` run measures. When it is smaller than 2 ns, the
-reference edges from cycle 0 on are moved so that it becomes 2 ns with the same sign.
-
-The loop settles in chunks. The first run stops after 48 compared cycles. The bench then applies the lock test to
-the last 20 reference cycles with a drift limit of 15 ps, and runs 8 more cycles while the drift is above 30 ps and
-4 more otherwise, until the test passes or 125 cycles have run (``--cycles``). The tighter drift limit keeps the
-judged window clear of the limit, because the TIE of a settling loop follows its drift.
-
-Lock is judged over the same 20 cycles: exactly 20 divided edges, each within 200 ps of its reference edge, and a
-phase error that moves by less than 20 ps. Every divided edge is paired with the reference edge whose period,
-centred on that edge, contains it. This keeps the count at 20 when the error changes sign inside the window. The
-static phase error, the TIE, the spur and the power are taken over the same cycles. They run at the settling step
-of 20 ps, which is 50 steps a VCO cycle rather than 200, and the bench prints a line that says so.
-``judged_steps_per_cycle`` gives the least number of time steps in one 1 ns VCO period over these cycles.
-
-If you pass ``--fine-cycles F`` (at least 20), the bench continues for F cycles at 5 ps after the loop has settled,
-and every judged figure is taken over the last 20 of them instead. The loop must settle again first, because the
-ring runs faster at the finer step. This stretch is off by default, because it does not fit the time budget, as the
-note "Ring runs faster at the fine step" records.
-
-Note that the calibration sequence of the logic keeps boost for 64 cycles, while the bench keeps it for 20, to hold
-the lock run near its time budget. In runs with 64 boosted cycles (``--boost-cycles 64 --cycles 110 --fine-cycles
-3``, schematic netlists of 01:45 UTC) the boosted loop was within 15 ps of its boosted offset by cycle 24 at tt
-and ff, and within 40 ps by cycle 32 at ss. After boost fell the loop needed 22 to 39 more cycles before a
-20-cycle window passed the lock test, because the boosted and the normal loop settle to offsets 60 to 130 ps
-apart. Their settling runs alone took 18.4, 20.3 and 23.3 minutes of CPU time at ss, tt and ff.
+The loop is reported locked when the settling run settles, the transistor run counts exactly 10 divided edges
+in its 10 cycles with exactly 20 ring edges in each divided period, and the mean excess of its phase error over
+the settled one moves C1's plate the way that corrects it. A mean excess under 5 ps cannot be judged and stops the
+bench with an error. The supply power is taken over the ten transistor cycles.
 
 Model agreement
 ---------------
 
-The bench builds the model's corner from its own figures: the taps, the band's five-point curve, the pump table at
-the trim (normal and boosted), the delivered fractions of the ``pulses`` run, R1, C1, C2 and R1b, and the
-restart's own error. ``soncorepll.model.acquisition`` then runs the same sequence from the vctrl and the first
-phase error of the transistor run, with the same number of boosted cycles and the measured ring_scale.
-``step_error_pct`` is 100 times the largest difference between the model's and the transistors' phase error over
-the cycles from the close to the end of the run, divided by the largest transistor phase error. Both phase errors
-are taken at the reference edges. ``step_response.txt`` in the run folder holds both.
+``step_error_pct`` compares ``soncorepll.model.acquisition`` with the settling run over all 130 compared cycles,
+from the close through the boosted cycles to the end. The model's corner is built from the bench's own figures
+(taps, band curve, pump table at the trim, delivered fractions, R1, C1, C2 and R1b, and the restart lag), and it
+runs the same sequence from vmid with the restart's phase error. The figure is 100 times the largest difference
+between the two phase errors over the largest phase error of the settling run. ``step_response.txt`` holds both.
+Because the ring and divider of the settling run are fitted stand-ins, this figure tests the model's pump, PFD and
+filter against transistors, and the ring only through its fitted curve.
 
-The delivered fraction of a single pulse is its charge into the filter over the static current at vmid times
-400 ps. For a boosted pair it is the net charge over the boosted current of the leading leg times the lead, and the
-bench takes the mean of the 1 ns and 2 ns leads. Each charge is taken from 1 ns before the pulse to 17 ns after it,
-less the leakage seen just before. ring_scale is the rate of clk_out between 485 and 545 ns over the band curve's
-rate at the mean vctrl of the same window. The bench prints both (``delivered_up``, ``delivered_dn``,
-``delivered_boost_up``, ``delivered_boost_dn``, ``held_ring_mhz``, ``held_vctrl_v`` and ``ring_scale``).
+``transistor_step_error_pct`` compares the model with the ten transistor cycles in the same way, with the ring's
+rate over its fitted curve taken in the first compared cycle (``transistor_ring_scale``) and the settled phase
+error added as an offset. ``transistor_errors.txt`` holds both.
 
 Results
 -------
 
-The figures below come from ``python3 benches/loop.py --corner CORNER --dir DIR`` started at 04:30 UTC on the
-schematic netlists of that time, the three corners side by side with other simulations on the machine (load average
-up to 7.5 on 8 cores). Every corner locked. The judged figures are taken over the last 20 cycles at the settling
-step, and the spur is the schematic figure. The ss run stopped before the model comparison, as the note "Loop closed
-before the pump's bias settled" records, so its whole-bench CPU time is the one that ``/usr/bin/time`` gave.
+The figures below come from ``python3 benches/loop.py --corner CORNER --dir DIR`` started at 14:11 UTC on the
+schematic netlists of that time, the three corners side by side (six ngspice processes on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -224,67 +193,76 @@ before the pump's bias settled" records, so its whole-bench CPU time is the one 
      - ss
      - ff
    * - Band, trim (counts c1, c2)
-     - 5, 12 (93, 143)
-     - 7, 12 (110, 158)
-     - 3, 10 (96, 153)
+     - 5, 12 (93, 144)
+     - 7, 11 (110, 160)
+     - 3, 10 (96, 154)
    * - Ring gain between vlow and vhigh
-     - 819 MHz/V
-     - 833 MHz/V
-     - 892 MHz/V
-   * - Delivered fraction up, dn, boost_up, boost_dn
-     - 0.696, 0.783, 0.855, 0.816
-     - 0.703, 0.771, 0.830, 0.800
-     - 0.711, 0.764, 0.874, 0.816
-   * - ring_scale
-     - 1.0188
-     - 1.0306
-     - 1.0109
-   * - Restart's own first error, first error used
-     - 2132 ps, 2133 ps
-     - -86 ps, -1999 ps
-     - 1057 ps, 2001 ps
-   * - Compared cycles run
-     - 60
-     - 104
-     - 48
-   * - Locked, worst error, drift over the last 20 cycles
-     - yes, 23.5 ps, 11.1 ps
-     - yes, 121.7 ps, 12.0 ps
-     - yes, 20.5 ps, 12.2 ps
+     - 836 MHz/V
+     - 862 MHz/V
+     - 901 MHz/V
+   * - Fitted lock voltage
+     - 0.914 V
+     - 0.726 V
+     - 0.895 V
+   * - Held ring in the ``open`` run, and its offset from the fit
+     - 1001.1 MHz, 0.11 %
+     - 1003.2 MHz, 0.32 %
+     - 1000.5 MHz, 0.05 %
+   * - Restart lag
+     - 1665 ps
+     - 1822 ps
+     - 1560 ps
+   * - Settled, worst error and drift over the judged cycles
+     - yes, 16.8 ps, 3.2 ps
+     - yes, 105.3 ps, 8.6 ps
+     - yes, 2.7 ps, 5.0 ps
    * - Static phase error
-     - -20.7 ps
-     - -114.8 ps
-     - -15.6 ps
+     - -14.3 ps
+     - -99.7 ps
+     - +1.2 ps
    * - TIE peak to peak
-     - 12.0 ps
-     - 13.3 ps
-     - 12.3 ps
+     - 4.3 ps
+     - 11.2 ps
+     - 5.8 ps
    * - Spur, schematic
-     - -63.7 dBc
-     - -67.0 dBc
-     - -65.0 dBc
-   * - Power
+     - -59.5 dBc
+     - -59.6 dBc
+     - -63.6 dBc
+   * - step_error_pct
+     - 8.2
+     - 18.6
+     - 5.3
+   * - Transistor run: count, ring edges per divided period
+     - 10, 20
+     - 10, 20
+     - 10, 20
+   * - Transistor run: first and last error, plate move
+     - 38 ps, -235 ps, -0.64 mV
+     - 34 ps, -703 ps, -0.91 mV
+     - 41 ps, -106 ps, -0.37 mV
+   * - transistor_ring_scale, transistor_step_error_pct
+     - 1.0021, 24.9
+     - 1.0050, 23.6
+     - 1.0011, 22.4
+   * - Power over the transistor cycles
      - 2.88 mW
      - 2.43 mW
      - 3.30 mW
-   * - step_error_pct
-     - 11.4
-     - 11.6 (see below)
-     - 6.7
-   * - Time points of the lock run
-     - 93088
-     - 134953
-     - 85766
-   * - CPU time of the lock run, of the whole bench
-     - 14.4 min, 16.5 min
-     - 20.8 min, 22.5 min
-     - 15.0 min, 17.0 min
+   * - CPU time of the ``open``, ``settling`` and ``transistors`` runs
+     - 0.8, 5.2, 3.5 min
+     - 0.7, 5.7, 3.6 min
+     - 1.0, 5.4, 3.5 min
+   * - CPU time and wall time of the whole bench
+     - 10.7 min, 7.2 min
+     - 11.0 min, 7.4 min
+     - 11.2 min, 7.7 min
 
-The ss run stopped before it printed step_error_pct, because the divided edge led the reference at the close
-(-1999 ps) and the model gave no edge for the first cycle. The model now keeps that edge. The bench's own
-comparison (``transistor_errors``, ``model_errors`` and ``measure.step_error_pct``), rerun on the stored waveforms
-of that run with the mended model, gives 11.6 %.
+In the transistor run the ring runs 0.11 to 0.50 % faster than the fitted curve, so its phase error ramps
+negative and the loop pulls C1's plate down. The ring runs faster there than in the ``open`` run because the
+``open`` run steps at 20 ps and the transistor run at 5 ps, as the note "Ring runs faster at the fine step"
+records, and because the ring's rate was still rising slowly at the end of the ``open`` run. The transistors
+correct this ramp more slowly than the model does, so ``transistor_step_error_pct`` stands above 20 % at every
+corner. It stands in ``signoff/pending``.
 
-Before the close was moved to 555 ns the bench closed 135 ns after its supply ramp, while the pump's bias lines
-were still rising. The transistor error then grew for four cycles while the model corrected it at once, and the
-agreement was 68 to 84 % (``doc/notes/model-acquisition-agreement.md``).
+The transistor figures of the ten cycles (transistor_ring_scale, transistor_step_error_pct) were computed by the
+bench's ``transistor_agreement`` on the stored waveforms of these runs, since the function was added after them.

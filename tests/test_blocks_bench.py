@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import blocks  # noqa: E402
+import simulate  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 VCTRL = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
@@ -100,7 +101,7 @@ def test_n_on_a_band_edge_is_reached():
 def test_frequency_counts_whole_periods_after_the_settling_time():
     time = np.linspace(0, 20e-9, 20001)
     edges = np.concatenate((np.arange(0.5e-9, 7e-9, 1.2e-9), 7.3e-9 + np.arange(12) * 1e-9))
-    frequency, drift = blocks.point_frequency(time, square(time, edges), 0.9, 7e-9, 20e-9)
+    frequency, drift = simulate.point_frequency(time, square(time, edges), 0.9, 7e-9, 20e-9)
     assert frequency == pytest.approx(1e9, rel=1e-3)
     assert drift == pytest.approx(0, abs=0.5)
 
@@ -108,7 +109,7 @@ def test_frequency_counts_whole_periods_after_the_settling_time():
 def test_frequency_fails_with_too_few_edges():
     time = np.linspace(0, 20e-9, 20001)
     with pytest.raises(blocks.BenchError):
-        blocks.point_frequency(time, square(time, [8e-9, 14e-9]), 0.9, 7e-9, 20e-9)
+        simulate.point_frequency(time, square(time, [8e-9, 14e-9]), 0.9, 7e-9, 20e-9)
 
 
 def test_restart_lag_is_feedback_minus_the_next_reference_edge():
@@ -127,37 +128,37 @@ def test_restart_lag_fails_without_a_divided_edge():
 
 def test_values_are_read_from_printed_lines():
     text = "Circuit: x\nvlow_v = 6.574399e-01\nvmid_v = 8.367417e-01\n"
-    assert blocks.read_values(text, ["vlow_v", "vmid_v"]) == {"vlow_v": 0.6574399, "vmid_v": 0.8367417}
+    assert simulate.read_values(text, ["vlow_v", "vmid_v"]) == {"vlow_v": 0.6574399, "vmid_v": 0.8367417}
 
 
 def test_a_missing_value_fails():
     with pytest.raises(blocks.BenchError):
-        blocks.read_values("vlow_v = 6.5e-01\n", ["vlow_v", "vhigh_v"])
+        simulate.read_values("vlow_v = 6.5e-01\n", ["vlow_v", "vhigh_v"])
 
 
 def test_a_garbled_value_fails():
     with pytest.raises(blocks.BenchError):
-        blocks.read_values("r1_ohm = 1.4O00e+04\n", ["r1_ohm"])
+        simulate.read_values("r1_ohm = 1.4O00e+04\n", ["r1_ohm"])
 
 
 def test_a_nan_value_fails():
     with pytest.raises(blocks.BenchError):
-        blocks.read_values("c1_f = nan\n", ["c1_f"])
+        simulate.read_values("c1_f = nan\n", ["c1_f"])
 
 
 def test_a_garbled_waveform_file_fails():
     with pytest.raises(blocks.BenchError):
-        blocks.read_table(CASES / "wrdata_text.txt", ["time", "v(ref)"])
+        simulate.read_table(CASES / "wrdata_text.txt", ["time", "v(ref)"])
 
 
 def test_a_missing_waveform_file_fails(tmp_path):
     with pytest.raises(blocks.BenchError):
-        blocks.read_table(tmp_path / "ring_band0_0.txt", ["time", "v(div_in)"])
+        simulate.read_table(tmp_path / "ring_band0_0.txt", ["time", "v(div_in)"])
 
 
 def test_a_waveform_file_without_the_column_fails():
     with pytest.raises(blocks.BenchError):
-        blocks.read_table(CASES / "wrdata_good.txt", ["time", "v(div_in)"])
+        simulate.read_table(CASES / "wrdata_good.txt", ["time", "v(div_in)"])
 
 
 # Hold

@@ -1,6 +1,7 @@
 """Loop bench helpers"""
 
 import math
+import subprocess
 import sys
 import types
 from pathlib import Path
@@ -8,25 +9,45 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 from soncorepll import measure  # noqa: E402
+from soncorepll.model_corner import Curve  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 
-
-def reference_edges(pwl):
-    values = [float(word) for word in pwl[len("pwl("):-1].split()]
-    times, levels = np.array(values[0::2]), np.array(values[1::2])
-    rising = np.flatnonzero((levels[:-1] == 0) & (levels[1:] > 0))
-    return times[rising]
+VDD = 1.8
+BUFFER_DELAY = 0.4e-9
 
 
-def square(time, edges, width=5e-9):
-    high = np.zeros(time.size, dtype=bool)
+def ramps(time, edges, width=5e-9, rise=100e-12):
+    """Pulses with linear edges, so that their crossings fall between samples."""
+    value = np.zeros(time.size)
     for edge in edges:
-        high |= (time >= edge) & (time < edge + width)
-    return np.where(high, 1.8, 0.0)
+        value += np.clip((time - edge) / rise, 0, 1) - np.clip((time - edge - width) / rise, 0, 1)
+    return VDD * value
+
+
+def changes(points):
+    """Start time and new level of each move of a control's points."""
+    moves = []
+    for (start, before), (_, after) in zip(points, points[1:]):
+        if after != before:
+            moves.append((pytest.approx(start, abs=1e-15), after))
+    return moves
+
+
+def pwl_points(text):
+    values = [float(word) for word in text[len("pwl("):-1].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def write_table(path, waves):
+    names = list(waves)
+    rows = np.column_stack([waves[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.15e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
 
 
 # Stand-in for soncorepll.model with the shared interface
@@ -49,91 +70,125 @@ def stub_calibrate(count, n):
     return Calibration(band=band, trim=16, c1=c1, c2=c2, retried=False, fail=None, steps=steps)
 
 
-class StubAcquisition:
-    calls = []
-
-    def __call__(self, corner, band, trim, n=20, phase_error_s=2e-9, vctrl0=None, boost_cycles=64, cycles=125,
-                 ring_scale=1.0):
-        self.calls.append({"corner": corner, "band": band, "trim": trim, "n": n, "phase": phase_error_s,
-                           "vctrl0": vctrl0, "boost_cycles": boost_cycles, "cycles": cycles,
-                           "ring_scale": ring_scale})
-        return phase_error_s * 0.5 ** np.arange(cycles)
-
-
 def stub_model():
     return types.SimpleNamespace(
-        calibrate=stub_calibrate, acquisition=StubAcquisition(),
+        calibrate=stub_calibrate,
         Corner=lambda *args, **fields: types.SimpleNamespace(args=args, **fields))
 
 
-# Netlist sources
+TAPS = {"vlow": 0.6, "vmid": 0.8, "vhigh": 1.0}
+
+
+def ring_setup():
+    return types.SimpleNamespace(temp=27.0, vdd=VDD)
+
+
+def fake_ring_curve(frequency, runs):
+    """ring_curve from a frequency law, noting each run's band, level count and folder."""
+    def ring_curve(setup, band, temp, vdd, folder, points):
+        runs.append((band, len(points), folder.name))
+        return {"band": band, "vctrl": list(points), "freq_hz": [frequency(band, level) for level in points]}
+    return ring_curve
+
+
+# Netlists
 
 @pytest.fixture
 def tree(tmp_path, monkeypatch):
-    """A project tree with every netlist that sources() may name."""
+    """A project tree with every netlist that the two runs may name."""
     monkeypatch.setattr(loop, "ROOT", tmp_path)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    paths = [loop.COMMON_STAND_IN, loop.DIVIDER, loop.CORE, "build/header/tt.spice"]
-    paths += [path for pair in loop.CELLS.values() for path in pair]
+    paths = [f"build/xschem/{cell}.spice" for cell in loop.CELLS]
+    paths += ["spice/divider.spice", loop.CORE, *loop.STAND_INS.values()]
     for path in paths:
         (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / path).write_text("* netlist\n")
     return tmp_path
 
 
-def test_sources_take_every_cell_from_its_schematic(tree):
-    header, includes = loop.sources("tt")
-    print(f"includes: {includes}")
-    assert header == str(tree / "build/header/tt.spice")
-    expected = [str(tree / schematic) for schematic, _ in loop.CELLS.values()]
-    assert includes == expected + [str(tree / loop.DIVIDER), str(tree / loop.CORE)]
+def write_listing(folder, cells, root="/p/build/extracted"):
+    listing = folder / "cells.spice"
+    lines = ["* cells", '.include "/p/build/header/tt.spice"']
+    lines += [f'.include "{root}/{cell}.spice"' for cell in cells]
+    listing.write_text("\n".join(lines) + "\n")
+    return listing
 
 
-def test_sources_swap_named_cells_for_stand_ins(tree):
-    _, includes = loop.sources("tt", ["ring_vco"])
-    assert includes[0] == str(tree / loop.COMMON_STAND_IN)
-    assert str(tree / "benches/behavioural/ring_vco.spice") in includes
-    assert str(tree / "build/xschem/ring_vco.spice") not in includes
-    assert str(tree / "build/xschem/pfd.spice") in includes
-    assert includes[-2:] == [str(tree / loop.DIVIDER), str(tree / loop.CORE)]
+def test_cell_includes_take_every_schematic_without_a_listing(tree):
+    cells = loop.cell_includes()
+    print(f"cells: {sorted(cells)}")
+    assert cells == {cell: tree / f"build/xschem/{cell}.spice" for cell in loop.CELLS}
 
 
-def test_sources_swap_the_whole_divider_chain(tree):
-    _, includes = loop.sources("tt", ["divider"])
-    assert includes.count(str(tree / "benches/behavioural/divider.spice")) == 1
-    assert str(tree / loop.DIVIDER) not in includes
-    assert not any("div23_cell" in path or "divider_control" in path for path in includes)
-
-
-def test_sources_use_the_signoff_listing(tree, monkeypatch):
-    listing = tree / "cells.spice"
-    listing.write_text("* cells\n")
+def test_cell_includes_take_the_listing_paths(tree, monkeypatch):
+    listing = write_listing(tree, loop.CELLS)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(listing))
-    _, includes = loop.sources("tt")
-    assert includes == [str(listing), str(tree / loop.DIVIDER), str(tree / loop.CORE)]
+    cells = loop.cell_includes()
+    print(f"cells: {cells}")
+    assert cells == {cell: Path(f"/p/build/extracted/{cell}.spice") for cell in loop.CELLS}
 
 
-def test_sources_fail_on_a_missing_netlist(tree):
-    (tree / "build/xschem/bias.spice").unlink()
+def test_cell_includes_fail_on_a_listing_without_a_cell(tree, monkeypatch):
+    listing = write_listing(tree, [cell for cell in loop.CELLS if cell != "pfd"])
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(listing))
+    with pytest.raises(loop.BenchError, match="pfd"):
+        loop.cell_includes()
+
+
+def test_settling_includes_swap_ring_buffer_and_divider_for_stand_ins(tree):
+    stand_in = tree / "run/ring_stand_in.spice"
+    stand_in.parent.mkdir()
+    stand_in.write_text("* ring\n")
+    includes = loop.settling_includes(stand_in)
+    print(f"includes: {includes}")
+    kept = [cell for cell in loop.CELLS if cell not in loop.SETTLING_STAND_INS]
+    assert includes[:len(kept)] == [str(tree / f"build/xschem/{cell}.spice") for cell in kept]
+    assert includes[len(kept):] == [str(stand_in), str(tree / loop.STAND_INS["clock_buffer"]),
+                                    str(tree / loop.STAND_INS["divider"]), str(tree / loop.CORE)]
+    for cell in ("ring_vco", "clock_buffer", "div23_cell", "divider_control"):
+        assert str(tree / f"build/xschem/{cell}.spice") not in includes
+    assert str(tree / "spice/divider.spice") not in includes
+
+
+def test_settling_includes_fail_without_the_ring_table(tree):
     with pytest.raises(loop.BenchError):
-        loop.sources("tt")
+        loop.settling_includes(tree / "run/ring_stand_in.spice")
+
+
+def test_transistor_includes_take_every_cell_then_divider_and_core(tree):
+    includes = loop.transistor_includes()
+    expected = [str(tree / f"build/xschem/{cell}.spice") for cell in loop.CELLS]
+    assert includes == expected + [str(tree / "spice/divider.spice"), str(tree / loop.CORE)]
+
+
+@pytest.mark.parametrize("missing", ["build/xschem/ring_vco.spice", "spice/divider.spice", loop.CORE])
+def test_transistor_includes_fail_on_a_missing_file(tree, missing):
+    (tree / missing).unlink()
+    with pytest.raises(loop.BenchError, match="missing netlist"):
+        loop.transistor_includes()
 
 
 def test_spur_is_given_only_for_extracted_pfd_and_pump(tmp_path, monkeypatch):
-    listing = tmp_path / "cells.spice"
-    listing.write_text('.include "/p/build/xschem/pfd.spice"\n.include "/p/build/xschem/charge_pump.spice"\n')
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(listing))
+    others = [cell for cell in loop.CELLS if cell not in ("pfd", "charge_pump")]
+    lines = [f'.include "/p/build/xschem/{cell}.spice"' for cell in others]
+
+    def listing(pfd, pump):
+        path = tmp_path / "cells.spice"
+        path.write_text("\n".join(lines + [f'.include "/p/build/{pfd}/pfd.spice"',
+                                           f'.include "/p/build/{pump}/charge_pump.spice"']) + "\n")
+        return str(path)
+
+    monkeypatch.setenv("SIGNOFF_NETLIST", listing("xschem", "xschem"))
     assert not loop.drawn(["pfd", "charge_pump"])
-    listing.write_text('.include "/p/build/extracted/pfd.spice"\n.include "/p/build/xschem/charge_pump.spice"\n')
+    monkeypatch.setenv("SIGNOFF_NETLIST", listing("extracted", "xschem"))
     assert not loop.drawn(["pfd", "charge_pump"])
-    listing.write_text('.include "/p/build/extracted/pfd.spice"\n.include "/p/build/extracted/charge_pump.spice"\n')
+    monkeypatch.setenv("SIGNOFF_NETLIST", listing("extracted", "extracted"))
     assert loop.drawn(["pfd", "charge_pump"])
     monkeypatch.delenv("SIGNOFF_NETLIST")
     assert not loop.drawn(["pfd", "charge_pump"])
 
 
-# Sources and runs that continue one another
+# Sources
 
 def test_pwl_starts_from_the_value_at_its_start():
     text = loop.pwl([(0.0, 0.0), (10e-9, 1.0), (20e-9, 1.0), (30e-9, 0.0)], start=5e-9)
@@ -143,39 +198,74 @@ def test_pwl_starts_from_the_value_at_its_start():
     assert loop.pwl([(0.0, 0.0), (1e-9, 1.8)], start=2e-9) == "dc 1.8"
 
 
-def test_reference_keeps_its_period_and_moves_after_the_first_compared_edge():
-    edges = reference_edges(loop.reference_pwl(1.8, 2e-9, 800e-9))
-    assert np.allclose(np.diff(edges[:6]), loop.T_REF)
-    moved = edges[edges > loop.T_FIRST - 1e-9]
-    assert moved[0] == pytest.approx(loop.T_FIRST + 2e-9)
-    assert np.allclose(np.diff(moved), loop.T_REF)
+def test_register_changes_its_delay_after_the_reference_edge():
+    points = loop.register(VDD, rises=[3], falls=[7])
+    print(f"register points: {points}")
+    assert changes(points) == [(loop.edge_time(3) + loop.CLOCK_TO_OUT, VDD), (loop.edge_time(7) + loop.CLOCK_TO_OUT, 0.0)]
+    assert loop.edge_time(3) == pytest.approx(70e-9)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    assert loop.register(VDD, falls=[2], initial=1)[0] == (0.0, VDD)
 
 
-def test_reference_moves_the_other_way_for_a_negative_shift():
-    edges = reference_edges(loop.reference_pwl(1.8, -3e-9, 800e-9))
-    assert edges[edges > loop.T_CLOSE][0] == pytest.approx(loop.T_FIRST - 3e-9)
+def test_settling_controls_follow_the_restart_sequence():
+    controls = loop.settling_controls(VDD)
+    sync_edge, release_edge, boost_end = loop.edge_time(2), loop.edge_time(4), loop.edge_time(66)
+    print(f"sync {sync_edge * 1e9:.0f} ns, release {release_edge * 1e9:.0f} ns, boost off {boost_end * 1e9:.0f} ns")
+    assert changes(controls["sync"]) == [(sync_edge + loop.CLOCK_TO_OUT, VDD), (release_edge + loop.CLOCK_TO_OUT, 0.0)]
+    for name in ("hold", "preset_mid"):
+        assert controls[name][0] == (0.0, VDD)
+        assert changes(controls[name]) == [(release_edge + loop.CLOCK_TO_OUT, 0.0)]
+    assert controls["boost"][0] == (0.0, 0.0)
+    assert changes(controls["boost"]) == [(sync_edge + loop.CLOCK_TO_OUT, VDD), (boost_end + loop.CLOCK_TO_OUT, 0.0)]
+
+
+def test_transistor_controls_keep_the_filter_and_release_hold_when_told():
+    release = loop.T_OPEN + 0.5e-9
+    held, released = loop.transistor_controls(VDD), loop.transistor_controls(VDD, release=release)
+    for controls in (held, released):
+        assert changes(controls["preset_mid"]) == [] and controls["preset_mid"][0] == (0.0, 0.0)
+        assert changes(controls["boost"]) == [] and controls["boost"][0] == (0.0, 0.0)
+        assert controls["sync"] == loop.settling_controls(VDD)["sync"]
+    assert held["hold"][0] == (0.0, VDD) and changes(held["hold"]) == []
+    assert released["hold"][0] == (0.0, VDD)
+    assert changes(released["hold"]) == [(release, 0.0)]
+    print(f"hold from the state: {loop.pwl(released['hold'], loop.T_OPEN)}")
+    assert pwl_points(loop.pwl(released["hold"], loop.T_OPEN))[0] == (0.0, VDD)
+
+
+def test_reference_points_rise_in_1_ns_and_stay_high_half_a_period():
+    rises = [loop.edge_time(k) for k in range(6)] + [150.45e-9 + k * loop.T_REF for k in range(12)]
+    points = loop.reference_points(VDD, rises, 400e-9)
+    times = np.array([time for time, _ in points])
+    levels = np.array([level for _, level in points])
+    assert np.all(np.diff(times) >= 0)
+    up = measure.edges(times, levels, VDD / 2)
+    down = measure.edges(times, levels, VDD / 2, direction="fall")
+    print(f"first rising crossings in ns: {np.round(up[:8] * 1e9, 3).tolist()}")
+    assert np.allclose(up, np.array(rises) + 0.5e-9, atol=1e-15)
+    assert np.allclose(down - up, loop.T_REF / 2, atol=1e-15)
+    for rise in rises:
+        assert (rise, 0.0) in points and (rise + 1e-9, VDD) in points
+    assert times[-1] >= 400e-9 and levels[-1] == 0.0
 
 
 def test_reference_from_a_later_start_keeps_its_edges():
-    whole = reference_edges(loop.reference_pwl(1.8, -1e-9, 800e-9))
-    later = reference_edges(loop.reference_pwl(1.8, -1e-9, 800e-9, start=loop.T_SPLIT)) + loop.T_SPLIT
-    assert later.size > 5
-    assert np.allclose(later, whole[whole > loop.T_SPLIT])
-
-
-def test_sequence_keeps_its_order_and_closes_after_the_bias_settles():
-    sequence = [loop.T_RAMP, loop.T_SYNC, loop.T_RELEASE, loop.T_RESTART, loop.T_SPLIT,
-                loop.T_CLOSE, loop.T_FIRST]
-    print(f"sequence in ns: {[round(t * 1e9) for t in sequence]}")
-    assert sequence == sorted(sequence)
-    assert loop.T_CLOSE - loop.T_RAMP >= 500e-9
-    assert loop.T_RAMP < loop.RING_WINDOW[0] < loop.RING_WINDOW[1] <= loop.T_RELEASE
+    rises = [loop.edge_time(k) for k in range(6)] + [150.45e-9 + k * loop.T_REF for k in range(12)]
+    points = loop.reference_points(VDD, rises, 400e-9)
+    whole = measure.edges(*map(np.array, zip(*points)), VDD / 2)
+    later = pwl_points(loop.pwl(points, loop.T_OPEN))
+    times = np.array([time for time, _ in later]) + loop.T_OPEN
+    moved = measure.edges(times, np.array([level for _, level in later]), VDD / 2)
+    print(f"{moved.size} edges after {loop.T_OPEN * 1e9:.0f} ns")
+    assert moved.size == 12
+    assert np.allclose(moved, whole[whole > loop.T_OPEN], atol=1e-15)
 
 
 def test_joined_runs_drop_the_shared_point():
     first = {"time": np.array([0.0, 1e-9, 2e-9]), "v(a)": np.array([0.0, 1.0, 2.0])}
-    second = {"time": np.array([0.0, 1e-9]), "v(a)": np.array([2.0, 3.0])}
-    joined = loop.join_waves([(0.0, first), (2e-9, second)])
+    second = {"time": np.array([2e-9, 3e-9]), "v(a)": np.array([2.0, 3.0])}
+    joined = loop.join_waves([first, second])
     assert np.allclose(joined["time"], [0.0, 1e-9, 2e-9, 3e-9])
     assert np.allclose(joined["v(a)"], [0.0, 1.0, 2.0, 3.0])
 
@@ -186,71 +276,242 @@ def test_statistics_are_read_from_the_log():
     assert stats == {"points": 23748, "iterations": 102737, "load_s": 151.3}
 
 
-# Initial phase error
+# Ring stand-in
 
-def test_first_error_is_feedback_minus_reference():
-    time = np.linspace(loop.T_FIRST - 170e-9, loop.T_FIRST + 80e-9, 250001)
-    ref = [loop.T_FIRST - 20e-9 * k for k in range(8, 0, -1)] + [loop.T_FIRST, loop.T_FIRST + 20e-9]
-    late = [loop.T_RESTART + 2e-9, loop.T_FIRST + 2.3e-9, loop.T_FIRST + 22.3e-9]
-    waves = {"time": time, "v(xcore.ref_pfd)": square(time, ref), "v(div_clk)": square(time, late)}
-    assert loop.initial_error(waves, 1.8) == pytest.approx(2.3e-9, abs=2e-12)
-    early = [loop.T_RESTART + 2e-9, loop.T_FIRST - 1.6e-9, loop.T_FIRST + 18.4e-9]
-    waves["v(div_clk)"] = square(time, early)
-    assert loop.initial_error(waves, 1.8) == pytest.approx(-1.6e-9, abs=2e-12)
+def test_ring_stand_in_tabulates_the_excess_frequency(tmp_path):
+    levels = [0.6, 0.7, 0.8, 0.9, 1.0]
+    curve = Curve(levels, [300e6, 600e6, 850e6, 990e6, 1100e6])
+    path = loop.ring_stand_in(curve, 5, "tt", tmp_path / "ring_stand_in.spice")
+    lines = path.read_text().splitlines()
+    print(lines[0])
+    assert lines[0].startswith("* ") and "benches/loop.py" in lines[0]
+    assert ".subckt ring_vco vdd vss vctrl ibias band2 band1 band0 enable out" in lines
+    table = np.array([[float(word) for word in line[1:].rstrip(",)").split(",")]
+                      for line in lines if line.startswith("+ ")])
+    assert np.allclose(table[:, 0], np.arange(181) * 0.01)
+    expected = (np.maximum(curve(table[:, 0]), 1e6) - 20 * 50e6) / 1e6
+    assert np.allclose(table[:, 1], expected, atol=1e-6)
+
+    # Check the known points and the floor of a stopped ring
+    known = {0.6: -700.0, 0.7: -400.0, 0.8: -150.0, 0.9: -10.0, 1.0: 100.0}
+    for level, excess in known.items():
+        assert table[round(level * 100), 1] == pytest.approx(excess, abs=1e-6)
+    assert table[0, 1] == pytest.approx(-999.0)
+
+
+# Ring edges of the stand-in
+
+def divided_phase(time, restart, excess):
+    """The divider stand-in's excess phase for a ring excess frequency in Hz from the restart on."""
+    return np.where(time >= restart, excess / loop.N * (time - restart), 0.0)
+
+
+def test_ring_edges_fall_n_to_each_divided_period():
+    restart = 110.47e-9
+    excess = 5e6
+    time = np.arange(0, 400e-9, 20e-12)
+    waves = {"time": time, "v(xcore.xdivider.phase)": divided_phase(time, restart, excess)}
+    edges = loop.ring_edges(waves, restart)
+    ring = loop.N * loop.F_REF + excess
+    print(f"{edges.size} ring edges, first at {edges[0] * 1e9:.4f} ns")
+
+    # Expect the first ring edge at the restart itself
+    assert np.allclose(edges, restart + np.arange(edges.size) / ring, atol=1e-15)
+    assert edges[-1] == pytest.approx(restart + math.floor((time[-1] - restart) * ring) / ring)
+
+    # Count the ring edges in each divided period
+    divided = restart + np.arange(1, 11) / (ring / loop.N)
+    counts = np.diff(np.searchsorted(edges, divided - 1e-13))
+    print(f"ring edges per divided period: {counts.tolist()}")
+    assert counts.tolist() == [loop.N] * 9
+
+
+def test_ring_edges_fail_when_the_phase_stops():
+    restart = 110.47e-9
+    time = np.arange(0, 400e-9, 20e-12)
+    phase = divided_phase(time, restart, 5e6)
+    stall = time > 250e-9
+    phase[stall] = phase[np.flatnonzero(stall)[0]] - loop.F_REF * (time[stall] - time[stall][0])
+    with pytest.raises(loop.BenchError):
+        loop.ring_edges({"time": time, "v(xcore.xdivider.phase)": phase}, restart)
+
+
+# Settled figures
+
+def settled_record(offset, drift=0.0, cycles=30, step=10e-12):
+    """A settling record locked offset late, with clean ring edges, and fb drifting over the last 20 cycles."""
+    ref = loop.FIRST_EDGE + BUFFER_DELAY + loop.T_REF * np.arange(cycles)
+    time = np.arange(0, ref[-1] + 9e-9, step)
+    fb = ref + offset + drift * np.clip((ref - ref[-20]) / (ref[-1] - ref[-20]), 0, 1)
+    out = fb[0] + 0.25e-9 + 1e-9 * np.arange(int((time[-1] - fb[0]) / 1e-9))
+    waves = {"time": time, "v(xcore.ref_pfd)": ramps(time, ref), "v(div_clk)": ramps(time, fb),
+             "v(clk_out)": np.zeros(time.size), "v(xcore.vctrl)": np.full(time.size, 0.85)}
+    return waves, out
+
+
+def test_settled_figures_of_a_locked_record():
+    waves, out = settled_record(-40e-12)
+    figures = loop.settled_figures(waves, out, VDD)
+    print(f"settled figures: {figures}")
+    assert figures["settled"] == 1 and figures["lock_count"] == 20
+    assert figures["spe_signed_ps"] == pytest.approx(-40, abs=0.01)
+    assert figures["spe_ps"] == pytest.approx(40, abs=0.01)
+    assert figures["lock_drift_ps"] < 0.01
+    assert figures["tie_pp_ps"] < 0.01
+    assert figures["lock_vctrl_v"] == pytest.approx(0.85)
+    assert figures["settling_steps_per_cycle"] == pytest.approx(100, rel=1e-6)
+
+
+def test_settled_figures_of_a_drifting_record():
+    waves, out = settled_record(-40e-12, drift=30e-12)
+    figures = loop.settled_figures(waves, out, VDD)
+    print(f"drifting record: settled {figures['settled']}, drift {figures['lock_drift_ps']:.2f} ps")
+    assert figures["settled"] == 0
+    assert figures["lock_drift_ps"] == pytest.approx(30, abs=0.01)
+
+
+# Transistor figures
+
+FIRST = 150.45e-9
+SETTLED_ERROR = 10e-12
+
+
+def transistor_record(plate_slope=1e4, drop_divided=None, drop_ring=None, excess=40e-12):
+    """Ten reference cycles on transistors: the divided edge 50 ps late at first, decaying to 10 ps."""
+    ref = FIRST + BUFFER_DELAY + loop.T_REF * np.arange(loop.TRANSISTOR_CYCLES + 1)
+    errors = SETTLED_ERROR + excess * 0.6 ** np.arange(ref.size)
+    fb = ref + errors
+    time = np.arange(loop.T_OPEN, FIRST + loop.TRANSISTOR_CYCLES * loop.T_REF + 3e-9, 5e-12)
+
+    # Place N ring edges in each divided period, and some at 1 GHz on either side
+    out = [fb[0] - (np.arange(12)[::-1] + 0.75) * 1e-9]
+    for start, end in zip(fb[:-1], fb[1:]):
+        out.append(start + (np.arange(loop.N) + 0.25) * (end - start) / loop.N)
+    out.append(fb[-1] + (np.arange(2) + 0.25) * 1e-9)
+    out = np.concatenate(out)
+    if drop_ring is not None:
+        out = np.delete(out, np.searchsorted(out, fb[drop_ring]) + 5)
+    if drop_divided is not None:
+        fb = np.delete(fb, drop_divided)
+
+    waves = {"time": time, "v(xcore.ref_pfd)": ramps(time, ref), "v(div_clk)": ramps(time, fb),
+             "v(clk_out)": ramps(time, out, width=0.45e-9, rise=50e-12),
+             "v(xcore.xfilter.plate)": 0.85 + plate_slope * (time - time[0]),
+             "i(vdd)": np.full(time.size, -2e-3)}
+    return waves, errors
+
+
+def test_transistor_figures_count_and_correct():
+    waves, errors = transistor_record()
+    figures, measured = loop.transistor_figures(waves, VDD, FIRST, SETTLED_ERROR)
+    print(f"transistor figures: {figures}")
+    assert figures["transistor_count"] == 10
+    assert figures["transistor_ring_edges_min"] == 20 and figures["transistor_ring_edges_max"] == 20
+    assert figures["transistor_corrected"] == 1
+    assert figures["transistor_plate_rise_mv"] > 0
+    assert figures["transistor_first_error_ps"] == pytest.approx(50, abs=0.01)
+    assert np.allclose(measured, errors[:10], atol=0.01e-12)
+    assert figures["power_mw"] == pytest.approx(3.6)
+    assert figures["transistor_steps_per_cycle"] == pytest.approx(200, rel=1e-6)
+
+
+def test_transistor_figures_see_a_plate_moving_the_wrong_way():
+    waves, _ = transistor_record(plate_slope=-1e4)
+    figures, _ = loop.transistor_figures(waves, VDD, FIRST, SETTLED_ERROR)
+    print(f"plate {figures['transistor_plate_rise_mv']:.2f} mV, corrected {figures['transistor_corrected']}")
+    assert figures["transistor_corrected"] == 0
+    assert figures["transistor_count"] == 10
+
+
+def test_transistor_figures_refuse_to_judge_a_small_excess():
+    # A mean excess of about 2.5 ps over the settled error is below what the run can decide
+    waves, _ = transistor_record(excess=10e-12)
+    with pytest.raises(loop.BenchError, match="too small to judge"):
+        loop.transistor_figures(waves, VDD, FIRST, SETTLED_ERROR)
+
+
+def test_transistor_figures_fail_on_a_missing_divided_edge():
+    waves, _ = transistor_record(drop_divided=4)
+    with pytest.raises(loop.BenchError, match="0 divided edges"):
+        loop.transistor_figures(waves, VDD, FIRST, SETTLED_ERROR)
+
+
+def test_transistor_figures_show_a_short_divided_period():
+    waves, _ = transistor_record(drop_ring=3)
+    figures, _ = loop.transistor_figures(waves, VDD, FIRST, SETTLED_ERROR)
+    print(f"ring edges {figures['transistor_ring_edges_min']} to {figures['transistor_ring_edges_max']}")
+    assert figures["transistor_ring_edges_min"] == 19
+    assert figures["transistor_ring_edges_max"] == 20
+
+
+# Restart and compared errors
+
+def restart_record(drop=None, cycles=30):
+    """Reference edges from the start, divided edges from the restart on with a decaying error."""
+    ref = loop.FIRST_EDGE + BUFFER_DELAY + loop.T_REF * np.arange(cycles)
+    after = np.arange(loop.RESTART_EDGE, cycles)
+    errors = 0.5e-9 * 0.8 ** (after - loop.RESTART_EDGE) + 20e-12
+    fb = ref[after] + errors
+    if drop is not None:
+        fb = np.delete(fb, drop)
+    time = np.arange(0, ref[-1] + 9e-9, 10e-12)
+    waves = {"time": time, "v(xcore.ref_pfd)": ramps(time, ref), "v(div_clk)": ramps(time, fb),
+             "v(clk_out)": np.zeros(time.size)}
+    return waves, errors
+
+
+def test_compared_errors_start_at_the_restart_edge():
+    waves, errors = restart_record()
+    compared = loop.compared_errors(waves, VDD, 20)
+    print(f"compared errors in ps: {np.round(compared[:5] * 1e12, 2).tolist()} ...")
+    assert compared.size == 20
+    assert np.allclose(compared, errors[:20], atol=0.01e-12)
+
+
+def test_compared_errors_fail_on_an_unpaired_edge():
+    waves, _ = restart_record(drop=4)
+    with pytest.raises(loop.BenchError):
+        loop.compared_errors(waves, VDD, 20)
+
+
+def test_first_error_is_the_restart_pair():
+    ref = loop.FIRST_EDGE + 0.45e-9 + loop.T_REF * np.arange(8)
+    restart = ref[loop.RESTART_EDGE]
+    assert loop.reference_at(ref, loop.T_FIRST) == pytest.approx(restart)
+    for lag in (0.6e-9, -0.3e-9):
+        fb = restart + lag + loop.T_REF * np.arange(3)
+        print(f"lag {lag * 1e9:.1f} ns: first error {loop.first_error(ref, fb) * 1e9:.3f} ns")
+        assert loop.first_error(ref, fb) == pytest.approx(lag)
+
+
+def test_first_error_fails_without_the_restart_reference_edge():
+    ref = np.delete(loop.FIRST_EDGE + 0.45e-9 + loop.T_REF * np.arange(8), loop.RESTART_EDGE)
+    fb = loop.T_FIRST + 1e-9 + loop.T_REF * np.arange(3)
+    with pytest.raises(loop.BenchError, match="no reference edge"):
+        loop.reference_at(ref, loop.T_FIRST)
+    with pytest.raises(loop.BenchError, match="no reference edge"):
+        loop.first_error(ref, fb)
 
 
 def test_first_error_fails_without_a_divided_edge():
-    time = np.linspace(0, 200e-9, 2001)
-    waves = {"time": time, "v(xcore.ref_pfd)": np.where(time % 20e-9 < 10e-9, 1.8, 0.0),
-             "v(div_clk)": np.where(time < 100e-9, 1.8 * (time % 20e-9 < 10e-9), 0.0)}
-    with pytest.raises(loop.BenchError):
-        loop.initial_error(waves, 1.8)
-
-
-@pytest.mark.parametrize("natural, error", [(0.5e-9, 2e-9), (-0.5e-9, -2e-9), (0.0, 2e-9),
-                                            (3e-9, 3e-9), (-2.5e-9, -2.5e-9)])
-def test_initial_error_is_at_least_the_restart_own_and_2_ns(natural, error):
-    assert natural - loop.reference_shift(natural) == pytest.approx(error)
+    ref = loop.FIRST_EDGE + 0.45e-9 + loop.T_REF * np.arange(8)
+    fb = loop.T_FIRST + 15e-9 + loop.T_REF * np.arange(3)
+    with pytest.raises(loop.BenchError, match="no divided edge"):
+        loop.first_error(ref, fb)
 
 
 # Ring runs and calibration
 
-def test_ring_levels_are_counted_after_they_settle():
-    points, windows, stop = loop.ring_schedule([0.6, 0.8, 1.0])
-    assert windows[0] == (loop.RING_START, loop.RING_START + loop.RING_COUNT)
-    for index, (start, end) in enumerate(windows[1:], start=1):
-        changes = [time for time, level in points if level == [0.6, 0.8, 1.0][index]]
-        assert start - min(changes) == pytest.approx(loop.RING_SETTLE - loop.EDGE)
-        assert end - start == pytest.approx(loop.RING_COUNT)
-    assert stop > windows[-1][1]
-
-
-def test_ring_frequency_and_division():
-    time = np.arange(0, 100e-9, 5e-12)
-    ring = np.arange(0.3e-9, 100e-9, 1e-9)
-    waves = {"time": time, "v(div_in)": 0.9 - 0.9 * np.cos(2 * np.pi * 1e9 * (time - 0.05e-9)),
-             "v(div_clk)": square(time, ring[::20], 10e-9)}
-    frequencies, checked = loop.ring_frequencies(waves, 1.8, [(20e-9, 40e-9), (60e-9, 80e-9)])
-    assert frequencies == [pytest.approx(1e9, rel=1e-6), pytest.approx(1e9, rel=1e-6)]
-    assert checked >= 2
-    waves["v(div_clk)"] = square(time, ring[::19], 9e-9)
-    with pytest.raises(loop.BenchError):
-        loop.ring_frequencies(waves, 1.8, [(20e-9, 40e-9)])
-
-
-def test_counts_run_each_band_and_tap_once():
+def test_counts_run_each_band_and_tap_once(monkeypatch, tmp_path):
     runs = []
-
-    def run(band, levels):
-        runs.append((band, len(levels)))
-        return [1.0e9 + 0.1e9 * (level - 0.8) for level in levels]
-
-    counts = loop.RingCounts(run, {"vlow": 0.6, "vmid": 0.8, "vhigh": 1.0})
+    monkeypatch.setattr(loop, "ring_curve", fake_ring_curve(lambda band, level: 1e9 + 0.1e9 * (level - 0.8), runs))
+    counts = loop.RingCounts(ring_setup(), TAPS, tmp_path)
     assert counts(5, "mid", 32) == 32
     assert counts(5, "mid", 32) == 32
     assert counts(5, "low", 128) == math.floor(0.98e9 * 128 * 20e-9 / 20)
     assert counts(5, "high", 128) == math.floor(1.02e9 * 128 * 20e-9 / 20)
-    assert runs == [(5, 1), (5, 5)]
+    print(f"runs: {runs}")
+    assert runs == [(5, 1, "ring_band5_mid"), (5, 5, "ring_band5_curve")]
     assert counts.curves[5][0] == pytest.approx([0.6, 0.7, 0.8, 0.9, 1.0])
     with pytest.raises(loop.BenchError):
         counts(5, "top", 32)
@@ -258,13 +519,11 @@ def test_counts_run_each_band_and_tap_once():
 
 def test_calibration_takes_band_and_trim_from_the_model(monkeypatch, tmp_path):
     centres = {band: 0.8e9 + 0.06e9 * band for band in range(8)}
+    runs = []
     monkeypatch.setattr(loop, "load_model", stub_model)
-
-    def fake_run(band, levels):
-        return [centres[band] * (1 + 0.5 * (level - 0.8)) for level in levels]
-
-    monkeypatch.setattr(loop, "RingCounts", lambda run, taps, real=loop.RingCounts: real(fake_run, taps))
-    result, counts = loop.calibrate("header", [], 1.8, {"vlow": 0.6, "vmid": 0.8, "vhigh": 1.0}, tmp_path)
+    monkeypatch.setattr(loop, "ring_curve",
+                        fake_ring_curve(lambda band, level: centres[band] * (1 + 0.5 * (level - 0.8)), runs))
+    result, counts = loop.calibrate(ring_setup(), TAPS, tmp_path)
     print(f"band {result.band}, steps {result.steps}")
     assert result.band == 3
     assert result.band in counts.curves
@@ -277,7 +536,7 @@ def test_calibration_fails_on_a_model_failure(monkeypatch, tmp_path):
                                                    steps=[])
     monkeypatch.setattr(loop, "load_model", lambda: model)
     with pytest.raises(loop.BenchError, match="no_band"):
-        loop.calibrate("header", [], 1.8, {"vlow": 0.6, "vmid": 0.8, "vhigh": 1.0}, tmp_path)
+        loop.calibrate(ring_setup(), TAPS, tmp_path)
 
 
 def test_missing_model_fails(monkeypatch):
@@ -288,148 +547,25 @@ def test_missing_model_fails(monkeypatch):
         loop.load_model()
 
 
-# Model agreement
-
-def test_model_runs_the_same_sequence():
-    model = stub_model()
-    setup = {"band": 5, "trim": 14, "boost_cycles": 64}
-    errors = loop.model_errors(model, "corner", setup, 0.8, 2e-9, 70, 1.02)
-    assert errors[:3] == pytest.approx([2e-9, 1e-9, 0.5e-9])
-    assert errors.size == 70
-    assert model.acquisition.calls[-1] == {"corner": "corner", "band": 5, "trim": 14, "n": 20, "phase": 2e-9,
-                                           "vctrl0": 0.8, "boost_cycles": 64, "cycles": 70, "ring_scale": 1.02}
-
-
-def test_transistor_errors_start_at_the_first_compared_edge():
-    time = np.arange(0, loop.T_FIRST + 130e-9, 10e-12)
-    ref = np.arange(10e-9, loop.T_FIRST + 120e-9, 20e-9)
-    fb = np.concatenate([ref[ref < loop.T_CLOSE], ref[ref > loop.T_CLOSE] + 1e-9])
-    waves = {"time": time, "v(xcore.ref_pfd)": square(time, ref), "v(div_clk)": square(time, fb)}
-    errors = loop.transistor_errors(waves, 1.8)
-    assert errors.size == np.count_nonzero(ref >= loop.T_FIRST)
-    assert np.allclose(errors, 1e-9, atol=20e-12)
-    waves["v(div_clk)"] = square(time, np.delete(fb, -3))
-    with pytest.raises(loop.BenchError):
-        loop.transistor_errors(waves, 1.8)
-
-
-def test_model_corner_holds_the_measured_band():
-    counts = loop.RingCounts(lambda band, levels: [1e9 + level * 1e8 for level in levels],
-                             {"vlow": 0.6, "vmid": 0.8, "vhigh": 1.0})
+def test_model_corner_holds_the_measured_band(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "ring_curve", fake_ring_curve(lambda band, level: 1e9 + level * 1e8, []))
+    counts = loop.RingCounts(ring_setup(), TAPS, tmp_path)
     counts(4, "mid", 32)
     counts(5, "low", 128)
     pump = {"vctrl": [0.8, 0.9], "trim": [14], "up_a": [[28e-6] * 2], "dn_a": [[28e-6] * 2],
             "boost_up_a": [[84e-6] * 2], "boost_dn_a": [[84e-6] * 2]}
     passives = {"r1": 14e3, "c1": 22.8e-12, "c2": 1.52e-12, "r1b": 14e3}
-    corner = loop.model_corner(stub_model(), "tt", 1.8, 27, counts.taps, passives, pump, counts, 5, 0.4e-9)
+    setup = {"corner": "tt", "vdd": 1.8, "process": "tt", "temp": 27}
+    corner = loop.model_corner(stub_model(), setup, TAPS, passives, pump, counts, 5, 0.4e-9)
     name, vdd, taps, bands, pump_table, filter_values = corner.args
-    assert (name, vdd, filter_values) == ("tt", 1.8, passives)
+    assert (name, vdd, taps, filter_values) == ("tt", 1.8, TAPS, passives)
     assert list(bands) == [5]
     assert bands[5][0] == pytest.approx([0.6, 0.7, 0.8, 0.9, 1.0])
     assert corner.restart_lag_s == 0.4e-9
+    assert corner.generated_by == "python3 benches/loop.py --corner tt"
 
 
-def test_snapshot_copies_netlists_and_their_includes(tmp_path):
-    cell = tmp_path / "cell.spice"
-    cell.write_text(".subckt cell a\n.ends\n")
-    listing = tmp_path / "cells.spice"
-    listing.write_text(f'.include "{cell}"\n* note\n')
-    copies = loop.snapshot([listing, cell], tmp_path / "run")
-    print(f"copies: {copies}")
-    assert len(copies) == 2 and all(str(tmp_path / "run/netlists") in path for path in copies)
-    assert Path(copies[0]).read_text() == f'.include "{copies[1]}"\n* note\n'
-    cell.write_text(".subckt cell a b\n.ends\n")
-    assert Path(copies[1]).read_text() == ".subckt cell a\n.ends\n"
-
-
-def ramps(time, edges, width=5e-9, rise=100e-12):
-    """Pulses with linear edges, so that their crossings fall between samples."""
-    value = np.zeros(time.size)
-    for edge in edges:
-        value += np.clip((time - edge) / rise, 0, 1) - np.clip((time - edge - width) / rise, 0, 1)
-    return 1.8 * value
-
-
-@pytest.mark.parametrize("offset, wander, settled", [(50e-12, 0.0, True), (50e-12, 10e-12, True),
-                                                     (50e-12, 18e-12, False), (-5e-12, 12e-12, True),
-                                                     (250e-12, 0.0, False)])
-def test_settle_check_is_tighter_than_the_lock_test(offset, wander, settled):
-    time = np.arange(0, 1.2e-6, 20e-12)
-    ref = 10e-9 + 20e-9 * np.arange(59)
-    fb = ref + offset + wander * np.clip((ref - 0.79e-6) / 0.38e-6, 0, 1)
-    waves = {"time": time, "v(xcore.ref_pfd)": ramps(time, ref), "v(div_clk)": ramps(time, fb)}
-    result, drift, text = loop.settle_check(waves, 1.8)
-    print(f"wander {wander * 1e12:.0f} ps: {text}")
-    assert result == settled
-    assert drift == pytest.approx(wander, abs=0.5e-12)
-
-
-def test_settle_check_fails_on_a_short_record():
-    time = np.arange(0, 100e-9, 20e-12)
-    waves = {"time": time, "v(xcore.ref_pfd)": ramps(time, [10e-9, 30e-9]), "v(div_clk)": ramps(time, [10e-9])}
-    result, drift, _ = loop.settle_check(waves, 1.8)
-    assert result is False and drift == math.inf
-
-
-def locked_record(settled_cycles, fine_cycles=0):
-    """A record of a loop locked 30 ps late, with clk_out at N times the reference."""
-    step = 10e-12
-    stop = 10e-9 + (settled_cycles + fine_cycles) * 20e-9 + 5e-9
-    time = np.arange(0, stop, step)
-    ref = np.arange(10e-9, stop - 2e-9, 20e-9)
-    out = np.arange(10e-9 + 30e-12, stop - 1e-9, 1e-9)
-    waves = {"time": time, "v(xcore.ref_pfd)": ramps(time, ref), "v(div_clk)": ramps(time, ref + 30e-12),
-             "v(clk_out)": ramps(time, out, width=0.5e-9, rise=50e-12), "i(vdd)": np.full(time.size, -1e-3)}
-    return waves, 10e-9 + (settled_cycles - 1) * 20e-9 + 5e-9
-
-
-def test_figures_are_taken_over_the_last_20_settled_cycles():
-    waves, settled_stop = locked_record(40)
-    figures = loop.loop_figures(waves, 1.8, settled_stop)
-    print(f"figures: {figures}")
-    assert figures["locked"] == 1 and figures["lock_count"] == 20
-    assert figures["spe_ps"] == pytest.approx(30, abs=0.5)
-    assert figures["tie_pp_ps"] < 1
-    assert figures["out_edges"] == 20 * loop.N
-    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-6)
-    assert figures["judged_steps_per_cycle"] == pytest.approx(100)
-
-
-def test_figures_stop_at_the_judged_end():
-    waves, settled_stop = locked_record(40, fine_cycles=10)
-    waves["v(div_clk)"] = np.where(waves["time"] > settled_stop + 1e-9, 0.0, waves["v(div_clk)"])
-    print(f"settled at {settled_stop * 1e9:.1f} ns, record ends at {waves['time'][-1] * 1e9:.1f} ns")
-    assert loop.loop_figures(waves, 1.8, settled_stop)["locked"] == 1
-    assert loop.loop_figures(waves, 1.8, waves["time"][-1])["locked"] == 0
-
-
-# Held ring and pump pulses
-
-def test_held_ring_counts_clk_out_and_averages_vctrl():
-    time = np.arange(loop.T_RELEASE - 80e-9, loop.T_SPLIT, 5e-12)
-    period = 1 / 0.95e9
-    out = np.arange(loop.T_RELEASE - 79.9e-9, loop.T_SPLIT - 1e-9, period)
-    waves = {"time": time, "v(clk_out)": ramps(time, out, width=period / 2, rise=50e-12),
-             "v(xcore.vctrl)": np.full(time.size, 0.84)}
-    frequency, vctrl = loop.held_ring(waves, 1.8)
-    print(f"held ring {frequency / 1e6:.2f} MHz at {vctrl:.3f} V")
-    assert frequency == pytest.approx(0.95e9, rel=1e-4)
-    assert vctrl == pytest.approx(0.84)
-
-
-def test_held_ring_fails_without_edges():
-    time = np.arange(loop.T_RELEASE - 80e-9, loop.T_SPLIT, 5e-12)
-    waves = {"time": time, "v(clk_out)": np.zeros(time.size), "v(xcore.vctrl)": np.full(time.size, 0.84)}
-    with pytest.raises(loop.BenchError):
-        loop.held_ring(waves, 1.8)
-
-
-def test_ring_scale_is_held_over_curve_frequency():
-    counts = loop.RingCounts(lambda band, levels: [1e9 + (level - 0.8) * 1e9 for level in levels],
-                             {"vlow": 0.6, "vmid": 0.8, "vhigh": 1.0})
-    counts(5, "low", 128)
-    assert loop.ring_scale(counts, 5, 1.02 * 0.95e9, 0.75) == pytest.approx(1.02)
-
+# Pump pulses
 
 def test_pulse_schedule_pairs_each_lead_both_ways():
     normal, boosted, slots, stop = loop.pulse_schedule()
@@ -445,11 +581,14 @@ def test_pulse_schedule_pairs_each_lead_both_ways():
 
 def test_pulse_points_rise_in_time_and_keep_the_width_at_half_swing():
     _, boosted, _, stop = loop.pulse_schedule()
-    points = loop.pulse_points(1.8, boosted["up"], stop)
+    points = loop.pulse_points(VDD, boosted["up"], stop)
     times = [time for time, _ in points]
     assert times == sorted(times)
-    edges = measure.edges(np.array(times), np.array([value for _, value in points]), 0.9)
-    assert edges[0] == pytest.approx(loop.PULSE_START)
+    levels = np.array([value for _, value in points])
+    up = measure.edges(np.array(times), levels, VDD / 2)
+    down = measure.edges(np.array(times), levels, VDD / 2, direction="fall")
+    assert up[0] == pytest.approx(loop.PULSE_START)
+    assert np.allclose(down - up, [width for _, width in sorted(boosted["up"])])
 
 
 def test_delivered_fractions_come_from_the_pulse_charges(monkeypatch, tmp_path):
@@ -472,10 +611,52 @@ def test_delivered_fractions_come_from_the_pulse_charges(monkeypatch, tmp_path):
                     current += sign * fraction[key] * amps * ((time >= start) & (time < start + width))
             currents[f"i(vmeter_{label})"] = current
         folder.mkdir(parents=True, exist_ok=True)
-        loop.write_waves(folder / "pulses.txt", dict(time=time, **currents))
-        return "", {}
+        write_table(folder / "pulses.txt", dict(time=time, **currents))
+        return ""
 
     monkeypatch.setattr(loop, "run_ngspice", fake_run)
-    delivered = loop.measure_delivered("header", [], 1.8, 12, pump, 0.8, tmp_path)
+    delivered = loop.measure_delivered("header", [], VDD, 12, pump, 0.8, tmp_path)
     print(f"delivered: {delivered}")
     assert delivered == pytest.approx(fraction, rel=0.02)
+
+
+# Command line
+
+def test_too_few_cycles_exit_non_zero(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/loop.py"), "--cycles", "83", "--dir", str(tmp_path)],
+                            capture_output=True, text=True, timeout=120)
+    print(f"exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert "--cycles" in result.stderr
+    assert not any(tmp_path.iterdir())
+
+
+# Model on the transistor run
+
+def test_transistor_agreement_takes_the_ring_scale_and_matches_its_own_model():
+    from soncorepll import model
+    corner = model.Corner.load(ROOT / "tests/cases/corner_straight.json")
+    band, trim = 5, 16
+    v_lock = corner.curve(band).voltage(1e9)
+    scale = 1.002
+
+    # Run the model itself as the transistor record, ring edges at the scaled rate over the first cycle
+    errors = np.asarray(model.acquisition(corner, band, trim, n=loop.N, phase_error_s=40e-12 - SETTLED_ERROR,
+                                          vctrl0=v_lock, boost_cycles=0, cycles=loop.TRANSISTOR_CYCLES,
+                                          ring_scale=scale)) + SETTLED_ERROR
+    waves, _ = transistor_record()
+    ref = FIRST + BUFFER_DELAY + loop.T_REF * np.arange(3)
+    out = ref[0] + np.arange(60) / (scale * 1e9) + 0.1e-9
+    waves["v(clk_out)"] = ramps(waves["time"], out, width=0.45e-9, rise=50e-12)
+    waves["v(xcore.vctrl)"] = np.full(waves["time"].size, v_lock)
+    figures, modelled = loop.transistor_agreement(model, corner, band, trim, waves, VDD, FIRST, errors,
+                                                  SETTLED_ERROR, v_lock)
+    print(f"transistor agreement: {figures}")
+    assert figures["transistor_ring_scale"] == pytest.approx(scale, abs=2e-5)
+    assert figures["transistor_step_error_pct"] < 2
+
+    # Flag a record that strays 60 % further from its settled error by the tenth cycle
+    slow = SETTLED_ERROR + (errors - SETTLED_ERROR) * np.linspace(1, 1.6, errors.size)
+    figures, _ = loop.transistor_agreement(model, corner, band, trim, waves, VDD, FIRST, slow, SETTLED_ERROR, v_lock)
+    print(f"slower loop: {figures['transistor_step_error_pct']:.1f} %")
+    assert figures["transistor_step_error_pct"] > 20

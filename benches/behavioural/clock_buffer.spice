@@ -1,7 +1,7 @@
-* clock_buffer stand-in
+* clock_buffer stand-in for the settling run
+* The ring stand-in's output is its excess frequency, which passes to the divider, so clk_out is held low.
 .subckt clock_buffer vdd vss in out_enable enable clk_out div_in
-aadc [in out_enable enable] [in_d out_enable_d enable_d] bh_adc
-agate [in_d out_enable_d enable_d] gated bh_and
-adac [gated in_d] [clk_out div_in] bh_dac
+bdivider div_in vss v = v(in)
+bspine clk_out vss v = 0
 cin in vss 5f
 .ends

@@ -1,11 +1,12 @@
-* divider stand-in, ratio from the divider_n parameter
+* divider stand-in for the settling run
+* The input is the ring's excess frequency over divider_n x f_ref, in MHz. The divided clock's excess phase is
+* its integral from the restart, and the first divided edge comes at divider_restart, the restart edge that the
+* transistor divider gave in the open run.
+* A run that continues another counts its time from run_start.
 .subckt divider vdd vss in n4 n3 n2 n1 n0 sync ref out
-aadc [in sync ref] [in_d sync_d ref_d] bh_adc
-azero zero bh_zero
-ainv sync_d run_next bh_inv
-arun run_next ref_d zero zero run runb bh_dff
-agate [in_d run] gated bh_and
-acount gated out_d counter
-.model counter d_fdiv(div_factor={divider_n} high_cycles={int(divider_n/2)} i_count=0 rise_delay=30p fall_delay=30p)
-adac [out_d] [out] bh_dac
+bphase vss phase i = {1e-3 / divider_n} * v(in) * (time + {run_start} > {divider_restart} ? 1 : 0)
+cphase phase vss 1n
+rphase phase vss 1e15
+bout out vss v = {vdd / 2} * (1 + tanh(60 * sin(2 * pi * ({f_ref} * (time + {run_start} - {divider_restart}) + v(phase)))))
++ * (time + {run_start} > {divider_restart} - 5n ? 1 : 0)
 .ends

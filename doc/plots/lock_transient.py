@@ -16,7 +16,7 @@ from soncorepll import measure  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="vctrl and phase error of one loop run")
-    parser.add_argument("waveform", help="loop.txt written by benches/loop.py")
+    parser.add_argument("waveform", help="settling.txt written by benches/loop.py")
     parser.add_argument("output")
     parser.add_argument("--title", required=True, help="the run that made the waveform")
     parser.add_argument("--vdd", type=float, default=1.8)

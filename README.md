@@ -42,48 +42,50 @@ closed around the model.
 The last row but one is the project's own: the loop is calibrated at -40 C and 1.89 V and moved to 125 C and
 1.71 V, and the reverse. At ss it holds with only 0.3 mV to spare.
 
-The loop figures come from `python3 benches/loop.py --corner C`, the loop bench that `signoff run` calls, with every
-leaf cell on transistors at N = 20. The three corners were started side by side at 04:31 UTC on a copy of the tree
-with this bench and these netlists. Each run picks its band and trim with `soncorepll.model.calibrate` from its own
-ring runs (after the bias has settled, with the clock buffer and divider as load), holds vctrl at vmid until
-555 ns, restarts the divider and closes the loop in boost with a phase error of at least 2 ns and at least the
-restart's own, boosts for 20 cycles, and settles until the lock criterion holds. Lock, phase error, TIE, spur and
-power are taken over the last 20 reference cycles, at 50 time steps a VCO cycle. The model agreement compares the
-model's run of the same sequence, from the figures that the bench measures, with the transistors' phase error at
-every cycle. At ss the run stopped before printing it, because the model left the first cycle empty when the
-divided edge led at the close. That was mended in the model, and the ss figure below is the bench's own comparison
-rerun on that run's stored waveforms.
+The loop figures come from `python3 benches/loop.py --corner C`, the loop bench that `signoff run` calls, at
+N = 20. The three corners were started side by side at 14:11 UTC on the tree of this commit's parent with the
+bench as committed here, less the model comparison on the transistor cycles (`transistor_agreement`), which was
+run afterwards on the stored waveforms of the same runs. Each run picks its band and trim with
+`soncorepll.model.calibrate` from its own ring runs (after the bias has settled, with the clock buffer and divider
+as load), and then closes the loop in the specification's two-run form. The settling run keeps the reference
+buffer, PFD, pump, filter and bias on transistors, with the ring, clock buffer and divider fitted to the bench's
+ring runs. It runs pll_ctrl's restart from the vmid preset with the restart's own phase error, boosts for 64
+edges, and settles for 130 reference cycles, the last 20 at 200 time steps a VCO period. The transistor run holds
+every cell on transistors for ten reference cycles, started at the fitted lock voltage with the first divided
+edge about 40 ps late. `doc/loop_bringup.rst` gives both runs in full.
 
-| Row of the specification | Limit | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
-| --- | --- | --- | --- | --- |
-| Lock on transistors | locked | locked | locked | locked |
-| Static phase error, locked loop | at most 120 ps | 20.7 ps | 114.8 ps | 15.6 ps |
-| Deterministic TIE, peak to peak | at most 25 ps | 12.0 ps | 13.3 ps | 12.3 ps |
-| Power with the output load | at most 14 mW at tt | 2.88 mW | 2.43 mW | 3.30 mW |
-| Model agreement on the acquisition | at most 20 % | 11.4 % | 11.6 % | 6.7 % |
-| Reference spur | at most -32 dBc at ss, extracted PFD and pump | -63.7 dBc (schematic) | -67.0 dBc (schematic) | -65.0 dBc (schematic) |
+| Row of the specification | Limit | Run | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
+| --- | --- | --- | --- | --- | --- |
+| Lock on transistors | locked | settling and transistor runs | locked | locked | locked |
+| Static phase error, locked loop | at most 120 ps | settling | 14.3 ps | 99.7 ps | 1.2 ps |
+| Deterministic TIE, peak to peak | at most 25 ps | settling | 4.3 ps | 11.2 ps | 5.8 ps |
+| Power with the output load | at most 14 mW at tt | transistor | 2.88 mW | 2.43 mW | 3.30 mW |
+| Model agreement on the acquisition | at most 20 % | settling | 8.2 % | 18.6 % | 5.3 % |
+| Reference spur | at most -32 dBc at ss, extracted PFD and pump | settling | -59.5 dBc (schematic) | -59.6 dBc (schematic) | -63.6 dBc (schematic) |
 
 | Loop bench run | tt | ss | ff |
 | --- | --- | --- | --- |
-| Band and trim chosen | 5, 12 | 7, 12 | 3, 10 |
-| Pump current up and down at that trim | 23.9, 24.0 uA | 19.0, 19.0 uA | 25.1, 25.3 uA |
-| Ring offset from its curve while vctrl is held | 1.019 | 1.031 | 1.011 |
-| Phase error at the close | 2132 ps | -1999 ps | 2001 ps |
-| Cycles run after the close | 60 | 104 | 48 |
-| Worst edge error and drift, last 20 cycles | 23.5 ps, 11.1 ps | 121.7 ps, 12.0 ps | 20.5 ps, 12.2 ps |
-| CPU time of the whole loop bench | 16.5 min | 22.5 min | 17.0 min |
+| Band and trim chosen | 5, 12 | 7, 11 | 3, 10 |
+| Pump current up and down at that trim | 23.9, 24.0 uA | 17.3, 17.4 uA | 25.1, 25.2 uA |
+| Held ring at the fitted lock voltage, offset from the fit | 1001.1 MHz, 0.11 % | 1003.2 MHz, 0.32 % | 1000.5 MHz, 0.05 % |
+| Phase error at the close (the restart's own) | 1663 ps | 1819 ps | 1558 ps |
+| Worst edge error and drift, 20 judged cycles | 16.8 ps, 3.2 ps | 105.3 ps, 8.6 ps | 2.7 ps, 5.0 ps |
+| Transistor run: divided edges, ring edges each, plate move | 10, 20, -0.64 mV | 10, 20, -0.91 mV | 10, 20, -0.37 mV |
+| Model against the transistor run (`transistor_step_error_pct`) | 24.9 % | 23.6 % | 22.4 % |
+| CPU time of the open, settling and transistor runs | 0.8, 5.2, 3.5 min | 0.7, 5.7, 3.6 min | 1.0, 5.4, 3.5 min |
+| CPU time of the whole loop bench | 10.7 min | 11.0 min | 11.2 min |
+| Wall time of the whole loop bench | 7.2 min | 7.4 min | 7.7 min |
 
-`.ci/run` on a fresh clone of commit 2022b4f with an empty HOME (8 cores) took 32 minutes of wall time: 221 unit
-tests passed, every configuration ended `SIGNOFF OPEN` with only pending items failing, both planted faults were
-caught, and its loop figures equal the table above to the last printed digit. In that run the loop bench took 17.8
-(tt), 24.2 (ss) and 18.5 (ff) CPU minutes and the blocks bench 11.4, 8.7 and 13.3, with the corners side by side.
+The settling and transistor runs go on two threads, so the bench's wall time is below its CPU time. A machine
+1.6 times slower would take about 12.3 minutes of wall time, under a third of the bench's 45-minute limit.
 
-The static phase error at ss sits 5 ps under its limit, and its cause is not isolated yet. The loop bench is over
-a third of its 45-minute limit at every corner. Both stand in `signoff/pending`. The spur figures are from the
-schematics and are not sign-off figures, because the spur row is judged only with the PFD and pump extracted from
-their layout.
+The static phase error at ss is 99.7 ps against 120 ps. Its cause is charge that the pump's dump switches return
+onto its bias lines, which the note on the pump's static phase error at ss describes. The transistors correct a
+small step more slowly than the model, by 22 to 25 % over the ten transistor cycles. Both stand in
+`signoff/pending`. The spur figures are from the schematics and are not sign-off figures, because the spur row is
+judged only with the PFD and pump extracted from their layout.
 
-The logic bench (`python3 tb/logic_bench.py`, 320 cases around the model at the tt, ss and ff corner files, and
+The logic bench (`python3 tb/logic_bench.py`, 324 cases around the model at the tt, ss and ff corner files, and
 the Icarus reset test) gives failures = 0, false_locks = 0 and reset_unknowns = 0 in about 0.4 CPU minutes. The
 planted logic fault (`tests/faults/logic_bin_scale.patch`) gives 39 failures, and the planted circuit fault
 (`tests/faults/circuit_trim_bit3_weight.patch`, a trim DAC bit of half its weight) brings the least bandwidth over N
@@ -99,7 +101,9 @@ design failure in a note in `doc/notes`.
 
 ![Ring tuning curves at the typical corner](doc/img/tuning_tt.png)
 
-The plots are made by `make plots` (`doc/plots/*.py`) from a loop run and a ring sweep.
+The plots are made by `make plots` (`doc/plots/*.py`) from a loop run and a ring sweep. The lock transient is the
+settling run of `python3 benches/loop.py --corner tt` started at 14:11 UTC (the table above). Its phase error sits
+near 60 ps while boosted, and settles to -14 ps after boost falls at 1.33 us.
 
 ## Sign-off
 
@@ -124,7 +128,7 @@ under `$PDK_ROOT`.
 | `make table` | Writes the trim table into `soncorepll/cal_table.py` and `rtl/pll_ctrl_table.svh` from the corner files |
 | `python3 tb/logic_bench.py` | The logic bench: pll_ctrl closed around the model at each corner, and the Icarus reset test |
 | `python3 -m soncorepll.model soncorepll/corners/tt.json` | Band, trim, crossover and phase margin for N = 12 to 20 |
-| `python3 benches/loop.py --corner tt` | The whole transistor loop at N = 20 (about 16 CPU minutes) |
+| `python3 benches/loop.py --corner tt` | The loop at N = 20 in the two-run form (about 11 CPU minutes, 7 of wall time) |
 | `make plots` | The plots in `doc/img` from a loop run and a ring sweep |
 
 After a change to a leaf cell, run `make corners` and then `make table`, because the logic bench and the trim

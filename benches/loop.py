@@ -59,6 +59,12 @@ PULSE_SPACING = 20e-9
 PULSE_WIDTH = 400e-12
 PULSE_EDGE = 50e-12
 PULSE_LEADS = [1e-9, 2e-9]
+
+# Normal pairs near lock, after aligned pairs that let the pump's bias lines settle as they do in the loop
+# The fraction is the charge between two leads over Icp times their difference, since in the loop both legs fire
+# every cycle and the aligned part's charge belongs to the static phase error, not to the gain.
+NEAR_LEADS = [100e-12, 300e-12]
+WARM_PAIRS = 6
 PUMP_VCTRL = [0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15]
 TAPS = {"low": "vlow", "mid": "vmid", "high": "vhigh"}
 
@@ -294,9 +300,21 @@ def pulse_points(vdd, pulses, stop):
 
 def pulse_schedule():
     """UP and DN pulses of the normal and the boosted pump, and the slots that each charge is taken over."""
-    slots = [PULSE_START + index * PULSE_SPACING for index in range(2 * len(PULSE_LEADS))]
-    normal = {"up": [(slots[0], PULSE_WIDTH)], "dn": [(slots[1], PULSE_WIDTH)]}
+    count = max(WARM_PAIRS + 2 * len(NEAR_LEADS), 2 * len(PULSE_LEADS))
+    slots = [PULSE_START + index * PULSE_SPACING for index in range(count)]
+    normal = {"up": [], "dn": []}
     boosted = {"up": [], "dn": []}
+
+    # Settle the normal pump on aligned pairs, then lead with each leg in turn
+    for slot in slots[:WARM_PAIRS]:
+        normal["up"].append((slot, PULSE_WIDTH))
+        normal["dn"].append((slot, PULSE_WIDTH))
+    near = slots[WARM_PAIRS:]
+    for index, lead in enumerate(NEAR_LEADS):
+        for leading, lagging, slot in (("up", "dn", near[index]), ("dn", "up", near[len(NEAR_LEADS) + index])):
+            normal[leading].append((slot, lead + PULSE_WIDTH))
+            normal[lagging].append((slot + lead, PULSE_WIDTH))
+
     for index, lead in enumerate(PULSE_LEADS):
         for leading, lagging, slot in (("up", "dn", slots[index]), ("dn", "up", slots[len(PULSE_LEADS) + index])):
             boosted[leading].append((slot, lead + PULSE_WIDTH))
@@ -368,8 +386,13 @@ def measure_delivered(header, includes, vdd, trim, pump, vmid, folder):
     boosted_up = static["up"] + static["boost_up"]
     boosted_dn = static["dn"] + static["boost_dn"]
 
-    delivered = {"up": charge("normal", slots[0]) / (static["up"] * PULSE_WIDTH),
-                 "dn": -charge("normal", slots[1]) / (static["dn"] * PULSE_WIDTH)}
+    # Take the normal fractions from the charge between the shortest and the longest lead
+    near = slots[WARM_PAIRS:]
+    pairs = len(NEAR_LEADS)
+    span = NEAR_LEADS[-1] - NEAR_LEADS[0]
+    up_gain = charge("normal", near[pairs - 1]) - charge("normal", near[0])
+    dn_gain = charge("normal", near[pairs]) - charge("normal", near[2 * pairs - 1])
+    delivered = {"up": up_gain / (static["up"] * span), "dn": dn_gain / (static["dn"] * span)}
     count = len(PULSE_LEADS)
     delivered["boost_up"] = float(np.mean([charge("boosted", slots[index]) / (boosted_up * lead)
                                            for index, lead in enumerate(PULSE_LEADS)]))

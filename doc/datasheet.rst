@@ -255,7 +255,7 @@ Figures
 
 Every figure below comes from the schematic netlists (no layout is drawn yet) or from the phase-domain model, as
 the source column says. The blocks bench figures are from ``python3 benches/blocks.py --corner C`` run at 04:30 UTC
-on commit eea64b5. The loop rows are from ``python3 benches/loop.py --corner C`` started at 14:11 UTC on the tree
+on commit eea64b5. The loop rows are from ``python3 benches/loop.py --corner C`` started at 15:24 UTC on the tree
 of this datasheet's commit (the README gives the run in full). The logic figures are from ``python3 tb/logic_bench.py`` on the same commit, and the
 PFD and pump rows from ``signoff sim signoff/pfd.toml pfd`` and ``signoff sim signoff/charge_pump.toml pump`` at
 each corner.
@@ -344,7 +344,7 @@ each corner.
    * - Model agreement on the acquisition
      - at most 20 %
      - model against the settling run
-     - 8.2 %
+     - 8.1 %
      - 18.6 %
      - 5.3 %
    * - Static phase error of the PFD alone
@@ -362,7 +362,7 @@ each corner.
 
 The logic bench (324 cases at the tt, ss and ff corner files) reports no failure, no false lock and no unknown
 output after reset. The model compared with the ten transistor cycles (``transistor_step_error_pct``) differs by
-24.9 % at tt, 23.6 % at ss and 22.4 % at ff, because the transistors correct a small error more slowly than the
-model. That figure is not a row of the specification, and it stands in ``signoff/pending``. The jitter estimate, the reference spur with the extracted PFD and pump, and the static phase
+16.9 % at tt, 14.5 % at ss and 15.3 % at ff. The normal pump fractions that the model takes are the charge per
+unit of lead near lock (see the loop bench), because both legs fire every cycle there. The jitter estimate, the reference spur with the extracted PFD and pump, and the static phase
 error under mismatch are not built yet. The spur that the loop bench measures on the schematics is not a
 sign-off figure.

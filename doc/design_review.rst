@@ -310,7 +310,7 @@ the first transistor runs and on reading the benches against the specification.
      - The settling run starts from the operating point, with the bias settled, and the bench measures the charge
        that a pulse really delivers and gives it to the model. The model keeps the divided edge that comes before
        the close when DN leads.
-     - Loop bench step_error_pct at tt, ss and ff (8.2, 18.6 and 5.3 %), ``tests/test_model.py``
+     - Loop bench step_error_pct at tt, ss and ff (8.1, 18.6 and 5.3 %), ``tests/test_model.py``
    * - 21
      - The loop bench read each band's curve from one run that stepped vctrl through five levels. At ss the level
        at vmid read 1041 MHz where a run from its own operating point reads 1064 MHz, so the closed loop ran 1.9
@@ -334,8 +334,12 @@ the first transistor runs and on reading the benches against the specification.
        at ff, so they were not adopted. The row is met.
      - Loop bench spe_ps, ``doc/notes/loop-phase-error-ss.md``; pending (``loop_phase_error_ss``)
    * - 24
-     - Over the ten transistor cycles the loop corrects a small error more slowly than the model, which differs
-       by 22 to 25 %.
-     - Model trusted near lock where it is optimistic
-     - None yet. The cause is under study.
-     - Loop bench transistor_step_error_pct; pending (``loop_transistor_agreement``)
+     - Over the ten transistor cycles the loop corrected a small error more slowly than the model, which differed
+       by 22 to 25 %. The model took its pump fractions from single 400 ps pulses, while near lock both legs fire
+       every cycle and the pump's bias lines move, so UP delivers 0.76 to 0.81 and DN 0.60 to 0.69 of Icp per
+       unit of lead. The transistor ring also speeds up during the run.
+     - Model optimistic near lock
+     - The bench takes the normal fractions from pairs led by 100 ps and 300 ps after six aligned pairs. The
+       model now differs by 14.5 to 16.9 %. The ring's creep is not modelled.
+     - Loop bench transistor_step_error_pct, ``doc/notes/loop-near-lock-pump-gain.md``; pending
+       (``loop_fit_offset``)

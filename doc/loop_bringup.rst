@@ -107,7 +107,8 @@ Runs of one bench
      - UP and DN current at the chosen trim for vctrl from 0.55 V to 1.15 V, normal and boosted
      - none
    * - ``pulses``
-     - The delivered fraction of single 400 ps pulses and of boosted pairs led by 1 ns and 2 ns
+     - The delivered fraction of the normal pump near lock, from pairs led by 100 ps and 300 ps after six aligned
+       pairs, and of the boosted pump, from pairs led by 1 ns and 2 ns
      - 10 ps
    * - ``open``
      - Every cell on transistors from the operating point at the fitted lock voltage, with hold high. It gives
@@ -182,7 +183,7 @@ error added as an offset. ``transistor_errors.txt`` holds both.
 Results
 -------
 
-The figures below come from ``python3 benches/loop.py --corner CORNER --dir DIR`` started at 14:11 UTC on the
+The figures below come from ``python3 benches/loop.py --corner CORNER --dir DIR`` started at 15:24 UTC on the
 schematic netlists of that time, the three corners side by side (six ngspice processes on 8 cores).
 
 .. list-table::
@@ -229,7 +230,7 @@ schematic netlists of that time, the three corners side by side (six ngspice pro
      - -59.6 dBc
      - -63.6 dBc
    * - step_error_pct
-     - 8.2
+     - 8.1
      - 18.6
      - 5.3
    * - Transistor run: count, ring edges per divided period
@@ -240,29 +241,29 @@ schematic netlists of that time, the three corners side by side (six ngspice pro
      - 38 ps, -235 ps, -0.64 mV
      - 34 ps, -703 ps, -0.91 mV
      - 41 ps, -106 ps, -0.37 mV
+   * - Delivered fraction up, dn near lock
+     - 0.806, 0.670
+     - 0.780, 0.600
+     - 0.815, 0.676
    * - transistor_ring_scale, transistor_step_error_pct
-     - 1.0021, 24.9
-     - 1.0050, 23.6
-     - 1.0011, 22.4
+     - 1.0021, 16.9
+     - 1.0050, 14.5
+     - 1.0011, 15.3
    * - Power over the transistor cycles
      - 2.88 mW
      - 2.43 mW
      - 3.30 mW
    * - CPU time of the ``open``, ``settling`` and ``transistors`` runs
-     - 0.8, 5.2, 3.5 min
-     - 0.7, 5.7, 3.6 min
-     - 1.0, 5.4, 3.5 min
+     - 0.7, 5.5, 3.9 min
+     - 0.6, 6.1, 3.8 min
+     - 0.9, 5.7, 4.0 min
    * - CPU time and wall time of the whole bench
-     - 10.7 min, 7.2 min
-     - 11.0 min, 7.4 min
-     - 11.2 min, 7.7 min
+     - 11.6 min, 7.7 min
+     - 11.9 min, 8.0 min
+     - 12.2 min, 8.1 min
 
 In the transistor run the ring runs 0.11 to 0.50 % faster than the fitted curve, so its phase error ramps
 negative and the loop pulls C1's plate down. The ring runs faster there than in the ``open`` run because the
 ``open`` run steps at 20 ps and the transistor run at 5 ps, as the note "Ring runs faster at the fine step"
-records, and because the ring's rate was still rising slowly at the end of the ``open`` run. The transistors
-correct this ramp more slowly than the model does, so ``transistor_step_error_pct`` stands above 20 % at every
-corner. It stands in ``signoff/pending``.
-
-The transistor figures of the ten cycles (transistor_ring_scale, transistor_step_error_pct) were computed by the
-bench's ``transistor_agreement`` on the stored waveforms of these runs, since the function was added after them.
+records, and because the ring's rate was still rising slowly at the end of the ``open`` run. It keeps rising by
+0.2 to 1.3 MHz over the ten cycles, which the model does not follow, as the note "Pump gain near lock" records.

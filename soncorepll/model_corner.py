@@ -263,7 +263,7 @@ class Corner:
         return self.curves[band]
 
     def pulse_current(self, trim, vctrl, boost=False):
-        """UP and DN currents during a pulse, the static currents scaled by the charge that a pulse delivers."""
+        """UP and DN currents during a pulse: the static currents scaled by the charge delivered per unit of lead."""
         up, dn = self.pump_current(trim, vctrl, boost)
         prefix = "boost_" if boost else ""
         return up * self.delivered[prefix + "up"], dn * self.delivered[prefix + "dn"]

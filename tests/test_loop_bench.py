@@ -569,7 +569,17 @@ def test_model_corner_holds_the_measured_band(monkeypatch, tmp_path):
 
 def test_pulse_schedule_pairs_each_lead_both_ways():
     normal, boosted, slots, stop = loop.pulse_schedule()
-    assert normal == {"up": [(slots[0], loop.PULSE_WIDTH)], "dn": [(slots[1], loop.PULSE_WIDTH)]}
+    warm = [(slot, loop.PULSE_WIDTH) for slot in slots[:loop.WARM_PAIRS]]
+    assert normal["up"][:loop.WARM_PAIRS] == warm
+    assert normal["dn"][:loop.WARM_PAIRS] == warm
+    near = slots[loop.WARM_PAIRS:]
+    pairs = len(loop.NEAR_LEADS)
+    for index, lead in enumerate(loop.NEAR_LEADS):
+        assert (near[index], lead + loop.PULSE_WIDTH) in normal["up"]
+        assert (near[index] + lead, loop.PULSE_WIDTH) in normal["dn"]
+        assert (near[pairs + index], lead + loop.PULSE_WIDTH) in normal["dn"]
+        assert (near[pairs + index] + lead, loop.PULSE_WIDTH) in normal["up"]
+    assert stop > max(start + width for start, width in normal["up"] + normal["dn"])
     count = len(loop.PULSE_LEADS)
     for index, lead in enumerate(loop.PULSE_LEADS):
         assert (slots[index], lead + loop.PULSE_WIDTH) in boosted["up"]
@@ -597,18 +607,21 @@ def test_delivered_fractions_come_from_the_pulse_charges(monkeypatch, tmp_path):
             "boost_up_a": [[60e-6] * 2], "boost_dn_a": [[55e-6] * 2]}
     fraction = {"up": 0.7, "dn": 0.8, "boost_up": 0.85, "boost_dn": 0.9}
 
-    # Deliver each single pulse, or the lead of each pair, at its fraction over a 1 nA leak
+    # Deliver the lead of each pair at its fraction over a 1 nA leak, and 0.5 fC more in each normal pair
+    # A 1 ps grid keeps the 100 ps leads within the tolerance.
     def fake_run(deck, folder, name):
-        time = np.arange(0, stop + 5e-12, 5e-12)
+        time = np.arange(0, stop + 1e-12, 1e-12)
         currents = {}
         for label, pulses, scale in (("normal", normal, (20e-6, 25e-6, "up", "dn")),
                                      ("boosted", boosted, (80e-6, 80e-6, "boost_up", "boost_dn"))):
             current = np.full(time.size, 1e-9)
             for leg, sign, amps, key in (("up", 1, scale[0], scale[2]), ("dn", -1, scale[1], scale[3])):
                 for start, width in pulses[leg]:
-                    if label == "boosted":
-                        width -= loop.PULSE_WIDTH
-                    current += sign * fraction[key] * amps * ((time >= start) & (time < start + width))
+                    lead = width - loop.PULSE_WIDTH
+                    current += sign * fraction[key] * amps * ((time >= start) & (time < start + lead))
+            if label == "normal":
+                for start, _ in pulses["up"]:
+                    current += 0.5e-15 / 100e-12 * ((time >= start) & (time < start + 100e-12))
             currents[f"i(vmeter_{label})"] = current
         folder.mkdir(parents=True, exist_ok=True)
         write_table(folder / "pulses.txt", dict(time=time, **currents))

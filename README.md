@@ -43,9 +43,7 @@ The last row but one is the project's own: the loop is calibrated at -40 C and 1
 1.71 V, and the reverse. At ss it holds with only 0.3 mV to spare.
 
 The loop figures come from `python3 benches/loop.py --corner C`, the loop bench that `signoff run` calls, at
-N = 20. The three corners were started side by side at 14:11 UTC on the tree of this commit's parent with the
-bench as committed here, less the model comparison on the transistor cycles (`transistor_agreement`), which was
-run afterwards on the stored waveforms of the same runs. Each run picks its band and trim with
+N = 20. The three corners were started side by side at 15:24 UTC on the tree of this commit. Each run picks its band and trim with
 `soncorepll.model.calibrate` from its own ring runs (after the bias has settled, with the clock buffer and divider
 as load), and then closes the loop in the specification's two-run form. The settling run keeps the reference
 buffer, PFD, pump, filter and bias on transistors, with the ring, clock buffer and divider fitted to the bench's
@@ -60,7 +58,7 @@ edge about 40 ps late. `doc/loop_bringup.rst` gives both runs in full.
 | Static phase error, locked loop | at most 120 ps | settling | 14.3 ps | 99.7 ps | 1.2 ps |
 | Deterministic TIE, peak to peak | at most 25 ps | settling | 4.3 ps | 11.2 ps | 5.8 ps |
 | Power with the output load | at most 14 mW at tt | transistor | 2.88 mW | 2.43 mW | 3.30 mW |
-| Model agreement on the acquisition | at most 20 % | settling | 8.2 % | 18.6 % | 5.3 % |
+| Model agreement on the acquisition | at most 20 % | settling | 8.1 % | 18.6 % | 5.3 % |
 | Reference spur | at most -32 dBc at ss, extracted PFD and pump | settling | -59.5 dBc (schematic) | -59.6 dBc (schematic) | -63.6 dBc (schematic) |
 
 | Loop bench run | tt | ss | ff |
@@ -71,17 +69,17 @@ edge about 40 ps late. `doc/loop_bringup.rst` gives both runs in full.
 | Phase error at the close (the restart's own) | 1663 ps | 1819 ps | 1558 ps |
 | Worst edge error and drift, 20 judged cycles | 16.8 ps, 3.2 ps | 105.3 ps, 8.6 ps | 2.7 ps, 5.0 ps |
 | Transistor run: divided edges, ring edges each, plate move | 10, 20, -0.64 mV | 10, 20, -0.91 mV | 10, 20, -0.37 mV |
-| Model against the transistor run (`transistor_step_error_pct`) | 24.9 % | 23.6 % | 22.4 % |
-| CPU time of the open, settling and transistor runs | 0.8, 5.2, 3.5 min | 0.7, 5.7, 3.6 min | 1.0, 5.4, 3.5 min |
-| CPU time of the whole loop bench | 10.7 min | 11.0 min | 11.2 min |
-| Wall time of the whole loop bench | 7.2 min | 7.4 min | 7.7 min |
+| Model against the transistor run (`transistor_step_error_pct`) | 16.9 % | 14.5 % | 15.3 % |
+| CPU time of the open, settling and transistor runs | 0.7, 5.5, 3.9 min | 0.6, 6.1, 3.8 min | 0.9, 5.7, 4.0 min |
+| CPU time of the whole loop bench | 11.6 min | 11.9 min | 12.2 min |
+| Wall time of the whole loop bench | 7.7 min | 8.0 min | 8.1 min |
 
 The settling and transistor runs go on two threads, so the bench's wall time is below its CPU time. A machine
-1.6 times slower would take about 12.3 minutes of wall time, under a third of the bench's 45-minute limit.
+1.6 times slower would take about 13 minutes of wall time, under a third of the bench's 45-minute limit.
 
 The static phase error at ss is 99.7 ps against 120 ps. Its cause is charge that the pump's dump switches return
-onto its bias lines, which the note on the pump's static phase error at ss describes. The transistors correct a
-small step more slowly than the model, by 22 to 25 % over the ten transistor cycles. Both stand in
+onto its bias lines, which the note on the pump's static phase error at ss describes. The transistor ring
+also speeds up by 0.2 to 1.3 MHz over the ten transistor cycles, which the model does not follow. Both stand in
 `signoff/pending`. The spur figures are from the schematics and are not sign-off figures, because the spur row is
 judged only with the PFD and pump extracted from their layout.
 
@@ -102,7 +100,7 @@ design failure in a note in `doc/notes`.
 ![Ring tuning curves at the typical corner](doc/img/tuning_tt.png)
 
 The plots are made by `make plots` (`doc/plots/*.py`) from a loop run and a ring sweep. The lock transient is the
-settling run of `python3 benches/loop.py --corner tt` started at 14:11 UTC (the table above). Its phase error sits
+settling run of `python3 benches/loop.py --corner tt` started at 15:24 UTC (the table above). Its phase error sits
 near 60 ps while boosted, and settles to -14 ps after boost falls at 1.33 us.
 
 ## Sign-off

@@ -10,4 +10,4 @@ schematic netlists, with the bench as it is now but for this delay).
 ## Fix
 
 The controls now change 1.1 ns after the source edge, after the detector has seen the edge. In the runs of
-14:11 UTC step_error_pct is 8.2 % (tt), 18.6 % (ss) and 5.3 % (ff).
+15:24 UTC step_error_pct is 8.1 % (tt), 18.6 % (ss) and 5.3 % (ff).

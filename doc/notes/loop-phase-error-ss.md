@@ -2,7 +2,7 @@
 
 The locked loop settles with the divided edge 99.7 ps early at ss, against the 120 ps limit, while the pump alone
 gives 10.8 ps and the PFD alone 0.1 ps there (`signoff sim signoff/charge_pump.toml pump`,
-`signoff sim signoff/pfd.toml pfd`). The settling run of 14:11 UTC gives -14.3 ps at tt and +1.2 ps at ff.
+`signoff sim signoff/pfd.toml pfd`). The settling run of 15:24 UTC gives -14.3 ps at tt and +1.2 ps at ff.
 
 ## Cause
 

@@ -11,6 +11,6 @@ as an input.
 ## Fix
 
 Every level is now its own ngspice run from its operating point (``simulate.ring_curve``, shared by the loop and
-blocks benches), counted after it has settled, with the clock buffer and divider as load. In the runs of 14:11 UTC
+blocks benches), counted after it has settled, with the clock buffer and divider as load. In the runs of 15:24 UTC
 the ring held at the fitted lock voltage ran 0.05 to 0.32 % from the fitted curve (ring_fit_error_pct), and the
 model takes no ring_scale in the settling comparison.

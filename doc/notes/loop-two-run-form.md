@@ -31,7 +31,7 @@ shows the count and the sign of the correction. The two runs go on two threads.
 
 ## Results
 
-`python3 benches/loop.py --corner CORNER --dir DIR` started at 14:11 UTC, the three corners side by side on the
-schematic netlists, took 10.7 (tt), 11.0 (ss) and 11.2 (ff) CPU minutes and 7.2, 7.4 and 7.7 minutes of wall time.
-The settling run takes 5.2 to 5.7 CPU minutes for 130 cycles with the last 20 at 5 ps, and the transistor run 3.5
-to 3.6.
+`python3 benches/loop.py --corner CORNER --dir DIR` started at 15:24 UTC, the three corners side by side on the
+schematic netlists, took 11.6 (tt), 11.9 (ss) and 12.2 (ff) CPU minutes and 7.7, 8.0 and 8.1 minutes of wall time.
+The settling run takes 5.5 to 6.1 CPU minutes for 130 cycles with the last 20 at 5 ps, and the transistor run 3.8
+to 4.0.

@@ -77,6 +77,12 @@ edge about 40 ps late. `doc/loop_bringup.rst` gives both runs in full.
 The settling and transistor runs go on two threads, so the bench's wall time is below its CPU time. A machine
 1.6 times slower would take about 13 minutes of wall time, under a third of the bench's 45-minute limit.
 
+`.ci/run` on a fresh clone of commit 8c21a50 with an empty HOME (8 cores, started at 15:36 UTC) took 16 minutes of
+wall time: 220 unit tests passed, every configuration ended `SIGNOFF OPEN` with only pending items failing, both
+planted faults were caught, and its loop figures equal the table above to the last printed digit. In that run the
+loop bench took 12.6 (tt), 12.6 (ss) and 12.7 (ff) CPU minutes and 9.5, 9.7 and 9.7 minutes of wall time, and the
+blocks bench 9.1, 6.2 and 10.2 CPU minutes, with the corners side by side.
+
 The static phase error at ss is 99.7 ps against 120 ps. Its cause is charge that the pump's dump switches return
 onto its bias lines, which the note on the pump's static phase error at ss describes. The transistor ring
 also speeds up by 0.2 to 1.3 MHz over the ten transistor cycles, which the model does not follow. Both stand in

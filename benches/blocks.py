@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from soncorepll import measure  # noqa: E402
-from simulate import (MAX_STEP, BenchError, Setup, instance, log, pulse_level, read_table,  # noqa: E402
-                      read_values, ring_curve, run_ngspice, static_level, wires)
+from simulate import (MAX_STEP, BenchError, Setup, instance, load_model, log, pulse_level, read_table,  # noqa: E402
+                      read_values, ring_curve, run_ngspice, static_level, wires, word_levels)
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -86,8 +86,7 @@ def static_deck(setup):
     lines += static_level("boost", 0, vdd)
     for name in ("up", "upb", "dn", "dnb"):
         lines += static_level(name, name.endswith("b"), vdd)
-    for bit in (4, 3, 2, 1, 0):
-        lines += static_level(f"trim{bit}", (TRIM_NOMINAL >> bit) & 1, vdd)
+    lines += word_levels("trim", TRIM_NOMINAL, 5, vdd)
     lines += static_level("on", 1, vdd) + static_level("off", 0, vdd)
     low, high = PUMP_VCTRL[0], PUMP_VCTRL[-1]
     step = round(PUMP_VCTRL[1] - PUMP_VCTRL[0], 6)
@@ -196,11 +195,7 @@ def restart_deck(setup, band, vctrl, n=20):
     lines = setup.preamble(f"soncorepll divider restart at N = {n}, band {band}", temp, vdd)
 
     # Run the ring from the operating point and raise sync after 35 input periods
-    lines += static_level("enable", 1, vdd)
-    for bit in (2, 1, 0):
-        lines += static_level(f"band{bit}", (band >> bit) & 1, vdd)
-    for bit in (4, 3, 2, 1, 0):
-        lines += static_level(f"n{bit}", (n >> bit) & 1, vdd)
+    lines += static_level("enable", 1, vdd) + word_levels("band", band, 3, vdd) + word_levels("n", n, 5, vdd)
     lines += pulse_level("sync", [(0, 0), (T_SYNC, 0), (T_SYNC + T_EDGE, vdd), (T_RELEASE, vdd),
                                   (T_RELEASE + T_EDGE, 0)])
     lines += static_level("out_enable", 0, vdd) + static_level("hold", 1, vdd)
@@ -287,14 +282,6 @@ def nearest_band(bands, taps, target):
 
 
 # Model rows
-
-def load_model():
-    try:
-        from soncorepll import model
-    except Exception as error:  # noqa: BLE001
-        raise BenchError(f"the model does not load: {error}") from error
-    return model
-
 
 def calibrations(model, corner):
     results = {}

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from soncorepll import measure  # noqa: E402
-from simulate import (CELLS, KIT_CELLS, BenchError, Setup, log, read_values, ring_curve,  # noqa: E402
+from simulate import (CELLS, KIT_CELLS, BenchError, Setup, load_model, log, read_values, ring_curve,  # noqa: E402
                       run_ngspice, statistics)
 
 CORE = "spice/soncorepll_core.spice"
@@ -441,14 +441,6 @@ class RingCounts:
                 self.frequency[band, "high"] = frequencies[-1]
                 self.frequency.setdefault((band, "mid"), frequencies[2])
         return int(math.floor(self.frequency[band, tap] * cycles * T_REF / N + 1e-9))
-
-
-def load_model():
-    try:
-        from soncorepll import model
-    except ImportError as error:
-        raise BenchError(f"soncorepll.model is not available: {error}") from error
-    return model
 
 
 def calibrate(setup, taps, folder):

@@ -182,6 +182,14 @@ def static_level(name, bit, vdd):
     return [f"v{name} {name}_source 0 {vdd if bit else 0:g}", f"r{name} {name}_source {name} 1k"]
 
 
+def word_levels(name, value, width, vdd):
+    """Static levels of a control word's bits, name4 to name0 for a width of 5."""
+    lines = []
+    for bit in reversed(range(width)):
+        lines += static_level(f"{name}{bit}", (value >> bit) & 1, vdd)
+    return lines
+
+
 def pulse_level(name, points):
     """A control through 1 kohm that follows (time, volts) pairs."""
     body = " ".join(f"{t:.6e} {v:g}" for t, v in points)
@@ -223,17 +231,21 @@ def statistics(text):
     return stats
 
 
+def load_model():
+    try:
+        from soncorepll import model
+    except Exception as error:  # noqa: BLE001
+        raise BenchError(f"the model does not load: {error}") from error
+    return model
+
+
 # Ring curves
 
 def ring_deck(setup, band, temp, vdd, points):
     lines = setup.preamble(f"soncorepll ring band {band} at {temp:g} C, {vdd:g} V", temp, vdd)
 
     # Hold every control at its level, with N = 20 and sync low
-    lines += static_level("enable", 1, vdd)
-    for bit in (2, 1, 0):
-        lines += static_level(f"band{bit}", (band >> bit) & 1, vdd)
-    for bit in (4, 3, 2, 1, 0):
-        lines += static_level(f"n{bit}", (N_RING >> bit) & 1, vdd)
+    lines += static_level("enable", 1, vdd) + word_levels("band", band, 3, vdd) + word_levels("n", N_RING, 5, vdd)
     lines += static_level("sync", 0, vdd) + static_level("ref_clk", 0, vdd) + static_level("out_enable", 0, vdd)
 
     # Drive vctrl through a source resistance and the filter's C2

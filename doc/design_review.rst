@@ -300,8 +300,10 @@ the first transistor runs and on reading the benches against the specification.
      - Every leaf schematic is a grid of devices joined only by net labels, which a reviewer cannot read as a
        circuit.
      - Schematics cannot be reviewed
-     - None yet. The sheets are to be redrawn with wires before the layout of the PFD and pump.
-     - Pending (``schematic_wiring``)
+     - Every sheet is redrawn with its devices placed by function and joined by wires, with labels only on
+       ports, supplies and control or bias lines that reach devices far apart.
+     - netgen against the netlists before the redraw (circuits match uniquely, and every device line is equal),
+       ``doc/notes/schematics-unwired.md``
    * - 20
      - The loop bench closed the loop 135 ns after its supply ramp, while the pump's bias lines were still rising,
        so for four cycles the pump delivered a few percent of its charge and the phase error grew to 7 ns. The

@@ -4,395 +4,430 @@ K {}
 V {}
 S {}
 E {}
-T {Bias with beta multiplier, iref and preset taps} 0 -300 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -160 0 0 {name=p3 lab=enable}
-C {devices/opin.sym} -400 -140 0 0 {name=p4 lab=ibias}
-C {devices/opin.sym} -400 -120 0 0 {name=p5 lab=iref}
-C {devices/opin.sym} -400 -100 0 0 {name=p6 lab=vlow}
-C {devices/opin.sym} -400 -80 0 0 {name=p7 lab=vmid}
-C {devices/opin.sym} -400 -60 0 0 {name=p8 lab=vhigh}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 0 0 0 {name=Menable_b_n L=0.15 W=1 body=vss nf=1 mult=1
+T {Bias with beta multiplier, iref and preset taps} 0 -550 0 0 0.4 0.4 {}
+T {Enable} 40 -505 0 0 0.3 0.3 {}
+T {Start-up} 440 -505 0 0 0.3 0.3 {}
+T {Beta multiplier} 1040 -505 0 0 0.3 0.3 {}
+T {ibias output} 2040 -505 0 0 0.3 0.3 {}
+T {Preset ladder} 100 200 0 0 0.3 0.3 {}
+T {iref amplifier} 1060 200 0 0 0.3 0.3 {}
+T {Reference and iref output} 1640 200 0 0 0.3 0.3 {}
+C {devices/iopin.sym} 0 -460 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 0 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 0 -300 0 0 {name=p3 lab=enable}
+C {devices/opin.sym} 2200 -160 0 0 {name=p4 lab=ibias}
+C {devices/opin.sym} 2600 690 0 0 {name=p5 lab=iref}
+C {devices/opin.sym} 850 380 0 0 {name=p6 lab=vlow}
+C {devices/opin.sym} 620 910 0 0 {name=p7 lab=vmid}
+C {devices/opin.sym} 620 590 0 0 {name=p8 lab=vhigh}
+C {sky130_fd_pr/pfet3_01v8.sym} 120 -380 2 1 {name=Menable_b_p L=0.15 W=2 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2x nmos for a mid-rail threshold} 150 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 120 -220 0 0 {name=Menable_b_n L=0.15 W=1 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=enable_b}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=enable}
-T {static control, edge speed unimportant} 50 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 400 0 0 0 {name=Menable_b_p L=0.15 W=2 body=vdd nf=1 mult=1
+T {static control, edge speed unimportant} 150 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 480 -380 2 1 {name=Mstart_pull L=8 W=0.42 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l4 lab=enable_b}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=enable}
-T {2x nmos for a mid-rail threshold} 450 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 0 0 0 {name=Mdiode L=2 W=4 body=vss nf=1 mult=1
+T {about 1 uA while running, L=20 fails the ss model bin} 510 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 480 -220 0 0 {name=Mstart_sense L=1 W=2 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l7 lab=ngate}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l8 lab=vss}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l9 lab=ngate}
-T {10 uA branch, long for matching} 850 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1200 0 0 0 {name=Mdegenerated L=2 W=16 body=vss nf=4 mult=1
+T {overpowers Mstart_pull once running} 510 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 720 -220 0 0 {name=Mstart_off L=0.15 W=0.42 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l10 lab=pgate}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l11 lab=source}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l12 lab=ngate}
-T {4x Mdiode sets the multiplier} 1250 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=Rsource W=1.41 L=37.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 -30 0 0 {name=l13 lab=source}
-C {devices/lab_pin.sym} 1600 30 0 0 {name=l14 lab=vss}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l15 lab=vss}
-T {8.9 kohm sets about 10 uA per branch} 1650 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2000 0 0 0 {name=Mmirror_diode L=2 W=4 body=vdd nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l16 lab=pgate}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=pgate}
-T {10 uA unit, long for output resistance} 2050 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2400 0 0 0 {name=Mmirror L=2 W=4 body=vdd nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l19 lab=ngate}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l20 lab=vdd}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l21 lab=pgate}
-T {matches Mmirror_diode} 2450 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2800 0 0 0 {name=Mstart_pull L=8 W=0.42 body=vdd nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -30 0 0 {name=l22 lab=start}
-C {devices/lab_pin.sym} 2820 30 0 0 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l24 lab=enable_b}
-T {about 1 uA while running, L=20 fails the ss model bin} 2850 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 300 0 0 {name=Mstart_sense L=1 W=2 body=vss nf=1 mult=1
+T {holds the kick off while disabled} 750 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 900 -220 0 0 {name=Mstart_kick L=0.5 W=1 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l25 lab=start}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l26 lab=vss}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l27 lab=ngate}
-T {overpowers Mstart_pull once running} 50 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 300 0 0 {name=Mstart_kick L=0.5 W=1 body=vss nf=1 mult=1
+T {pulls pgate down until ngate rises} 930 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1060 -380 2 1 {name=Moff_pgate L=0.15 W=1 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {shutdown switch, no dc current} 1090 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1380 -380 2 0 {name=Mmirror_diode L=2 W=4 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10 uA unit, long for output resistance} 1370 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1380 -220 0 1 {name=Mdegenerated L=2 W=16 body=vss nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 270 0 0 {name=l28 lab=pgate}
-C {devices/lab_pin.sym} 420 330 0 0 {name=l29 lab=vss}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l30 lab=start}
-T {pulls pgate down until ngate rises} 450 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 300 0 0 {name=Mstart_off L=0.15 W=0.42 body=vss nf=1 mult=1
+T {4x Mdiode sets the multiplier} 1350 -185 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1360 -110 0 0 {name=Rsource W=1.41 L=37.4 model=res_high_po spiceprefix=X mult=1}
+T {8.9 kohm sets about 10 uA per branch} 1330 -116 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1600 -380 2 1 {name=Mmirror L=2 W=4 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {matches Mmirror_diode} 1630 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1600 -220 0 0 {name=Mdiode L=2 W=4 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 270 0 0 {name=l31 lab=start}
-C {devices/lab_pin.sym} 820 330 0 0 {name=l32 lab=vss}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l33 lab=enable_b}
-T {holds the kick off while disabled} 850 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1200 300 0 0 {name=Moff_pgate L=0.15 W=1 body=vdd nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 270 0 0 {name=l34 lab=pgate}
-C {devices/lab_pin.sym} 1220 330 0 0 {name=l35 lab=vdd}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l36 lab=enable}
-T {shutdown switch, no dc current} 1250 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1600 300 0 0 {name=Moff_ngate L=0.15 W=1 body=vss nf=1 mult=1
+T {10 uA branch, long for matching} 1630 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1840 -220 0 1 {name=Moff_ngate L=0.15 W=1 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 270 0 0 {name=l37 lab=ngate}
-C {devices/lab_pin.sym} 1620 330 0 0 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l39 lab=enable_b}
-T {shutdown switch, no dc current} 1650 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2000 300 0 0 {name=Moff_amplifier L=0.15 W=1 body=vdd nf=1 mult=1
+T {shutdown switch, no dc current} 1830 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2100 -380 2 1 {name=Mibias L=2 W=8 body=vdd nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 270 0 0 {name=l40 lab=amplifier}
-C {devices/lab_pin.sym} 2020 330 0 0 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 1980 300 0 0 {name=l42 lab=enable}
-T {turns iref off while disabled} 2050 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2400 300 0 0 {name=Mibias L=2 W=8 body=vdd nf=2 mult=1
+T {2x Mmirror for 20 uA} 2130 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2100 -240 2 1 {name=Mibias_cascode L=0.5 W=8 body=vdd nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 270 0 0 {name=l43 lab=ibias_source}
-C {devices/lab_pin.sym} 2420 330 0 0 {name=l44 lab=vdd}
-C {devices/lab_pin.sym} 2380 300 0 0 {name=l45 lab=pgate}
-T {2x Mmirror for 20 uA} 2450 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2800 300 0 0 {name=Mibias_cascode L=0.5 W=8 body=vdd nf=2 mult=1
+T {gate at vss, saturated up to about 0.9 V out} 2130 -205 0 0 0.2 0.2 {}
+N 0 -460 2120 -460 {lab=vdd}
+N 0 0 1820 0 {lab=vss}
+N 140 -460 140 -410 {lab=vdd}
+N 140 -350 140 -300 {lab=enable_b}
+N 140 -300 140 -250 {lab=enable_b}
+N 140 -190 140 0 {lab=vss}
+N 80 -380 100 -380 {lab=enable}
+N 80 -380 80 -300 {lab=enable}
+N 80 -300 80 -220 {lab=enable}
+N 80 -220 100 -220 {lab=enable}
+N 0 -300 80 -300 {lab=enable}
+N 140 -300 220 -300 {lab=enable_b}
+C {devices/lab_pin.sym} 220 -300 0 1 {name=l1 lab=enable_b}
+N 500 -460 500 -410 {lab=vdd}
+N 500 -350 500 -300 {lab=start}
+N 500 -300 500 -250 {lab=start}
+N 500 -190 500 0 {lab=vss}
+N 740 -190 740 0 {lab=vss}
+N 920 -190 920 0 {lab=vss}
+N 500 -300 740 -300 {lab=start}
+N 740 -300 740 -250 {lab=start}
+N 740 -300 860 -300 {lab=start}
+N 860 -300 860 -220 {lab=start}
+N 860 -220 880 -220 {lab=start}
+C {devices/lab_pin.sym} 460 -380 0 0 {name=l2 lab=enable_b}
+C {devices/lab_pin.sym} 460 -220 0 0 {name=l3 lab=ngate}
+C {devices/lab_pin.sym} 700 -220 0 0 {name=l4 lab=enable_b}
+N 920 -250 920 -300 {lab=pgate}
+N 920 -300 1080 -300 {lab=pgate}
+N 1080 -350 1080 -300 {lab=pgate}
+N 1080 -460 1080 -410 {lab=vdd}
+N 1080 -300 1360 -300 {lab=pgate}
+C {devices/lab_pin.sym} 1040 -380 0 0 {name=l5 lab=enable}
+C {devices/lab_wire.sym} 1010 -300 0 0 {name=l6 lab=pgate}
+N 1360 -460 1360 -410 {lab=vdd}
+N 1360 -350 1360 -300 {lab=pgate}
+N 1360 -300 1360 -280 {lab=pgate}
+N 1360 -280 1360 -250 {lab=pgate}
+N 1360 -190 1360 -140 {lab=source}
+N 1360 -80 1360 0 {lab=vss}
+N 1340 -110 1340 0 {lab=vss}
+N 1400 -380 1480 -380 {lab=pgate}
+N 1480 -380 1580 -380 {lab=pgate}
+N 1480 -380 1480 -280 {lab=pgate}
+N 1480 -280 1360 -280 {lab=pgate}
+N 1400 -220 1520 -220 {lab=ngate}
+N 1520 -220 1580 -220 {lab=ngate}
+N 1520 -220 1520 -300 {lab=ngate}
+N 1520 -300 1620 -300 {lab=ngate}
+N 1620 -460 1620 -410 {lab=vdd}
+N 1620 -350 1620 -300 {lab=ngate}
+N 1620 -300 1620 -280 {lab=ngate}
+N 1620 -280 1620 -250 {lab=ngate}
+N 1620 -190 1620 0 {lab=vss}
+N 1620 -280 1820 -280 {lab=ngate}
+N 1820 -280 1820 -250 {lab=ngate}
+N 1820 -280 1900 -280 {lab=ngate}
+N 1820 -190 1820 0 {lab=vss}
+C {devices/lab_pin.sym} 1900 -280 0 1 {name=l7 lab=ngate}
+C {devices/lab_pin.sym} 1860 -220 0 1 {name=l8 lab=enable_b}
+N 2120 -460 2120 -410 {lab=vdd}
+N 2120 -350 2120 -270 {lab=ibias_source}
+N 2120 -210 2120 -160 {lab=ibias}
+N 2120 -160 2200 -160 {lab=ibias}
+C {devices/lab_pin.sym} 2080 -240 0 0 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 2080 -380 0 0 {name=l9 lab=pgate}
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 560 2 1 {name=Mtail L=2 W=4 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 270 0 0 {name=l46 lab=ibias}
-C {devices/lab_pin.sym} 2820 330 0 0 {name=l47 lab=ibias_source}
-C {devices/lab_pin.sym} 2780 300 0 0 {name=l48 lab=vss}
-T {gate at vss, saturated up to about 0.9 V out} 2850 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 600 0 0 {name=Mtail L=2 W=4 body=vdd nf=1 mult=1
+T {10 uA tail} 1310 592 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1160 670 2 1 {name=Mtap L=1 W=8 body=vdd nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l49 lab=tail}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l50 lab=vdd}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l51 lab=pgate}
-T {10 uA tail} 50 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 400 600 0 0 {name=Mfeedback L=1 W=8 body=vdd nf=2 mult=1
+T {matches Mfeedback} 1190 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1440 670 2 0 {name=Mfeedback L=1 W=8 body=vdd nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 570 0 0 {name=l52 lab=amplifier_diode}
-C {devices/lab_pin.sym} 420 630 0 0 {name=l53 lab=tail}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=reference}
-T {pmos pair works at 0.42 V inputs} 450 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 800 600 0 0 {name=Mtap L=1 W=8 body=vdd nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 570 0 0 {name=l55 lab=amplifier}
-C {devices/lab_pin.sym} 820 630 0 0 {name=l56 lab=tail}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l57 lab=tap}
-T {matches Mfeedback} 850 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1200 600 0 0 {name=Mload_diode L=2 W=2 body=vss nf=1 mult=1
+T {pmos pair works at 0.42 V inputs} 1430 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1200 820 0 1 {name=Mload L=2 W=2 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 570 0 0 {name=l58 lab=amplifier_diode}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l60 lab=amplifier_diode}
-T {long load for gain} 1250 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1600 600 0 0 {name=Mload L=2 W=2 body=vss nf=1 mult=1
+T {matches Mload_diode} 1190 855 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1400 820 0 0 {name=Mload_diode L=2 W=2 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 570 0 0 {name=l61 lab=amplifier}
-C {devices/lab_pin.sym} 1620 630 0 0 {name=l62 lab=vss}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l63 lab=amplifier_diode}
-T {matches Mload_diode} 1650 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=Ccompensation model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 570 0 0 {name=l64 lab=vdd}
-C {devices/lab_pin.sym} 2000 630 0 0 {name=l65 lab=amplifier}
-T {0.4 pF, dominant pole of the iref loop} 2050 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2400 600 0 0 {name=Mreference L=2 W=4 body=vdd nf=1 mult=1
+T {long load for gain} 1430 855 0 0 0.2 0.2 {}
+N 1300 280 1300 530 {lab=vdd}
+N 1300 590 1300 615 {lab=tail}
+N 1180 615 1300 615 {lab=tail}
+N 1300 615 1420 615 {lab=tail}
+N 1180 615 1180 640 {lab=tail}
+N 1420 615 1420 640 {lab=tail}
+C {devices/lab_pin.sym} 1260 560 0 0 {name=l11 lab=pgate}
+N 1180 700 1180 750 {lab=amplifier}
+N 1180 750 1180 790 {lab=amplifier}
+N 1420 700 1420 750 {lab=amplifier_diode}
+N 1420 750 1420 790 {lab=amplifier_diode}
+N 1220 820 1270 820 {lab=amplifier_diode}
+N 1270 820 1380 820 {lab=amplifier_diode}
+N 1270 820 1270 750 {lab=amplifier_diode}
+N 1270 750 1420 750 {lab=amplifier_diode}
+N 1180 850 1180 880 {lab=vss}
+N 1420 850 1420 880 {lab=vss}
+N 1180 880 1420 880 {lab=vss}
+N 1180 880 1120 880 {lab=vss}
+C {devices/lab_pin.sym} 1120 880 0 0 {name=l12 lab=vss}
+N 1180 750 1070 750 {lab=amplifier}
+N 1070 750 1070 990 {lab=amplifier}
+N 1070 990 1820 990 {lab=amplifier}
+N 1820 990 1820 520 {lab=amplifier}
+C {sky130_fd_pr/pfet3_01v8.sym} 1720 520 2 0 {name=Mreference L=2 W=4 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 570 0 0 {name=l66 lab=reference_source}
-C {devices/lab_pin.sym} 2420 630 0 0 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l68 lab=amplifier}
-T {10 uA into Rreference} 2450 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2800 600 0 0 {name=Mreference_cascode L=0.5 W=4 body=vdd nf=1 mult=1
+T {10 uA into Rreference} 1690 560 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1680 620 2 1 {name=Mreference_cascode L=0.5 W=4 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 570 0 0 {name=l69 lab=reference}
-C {devices/lab_pin.sym} 2820 630 0 0 {name=l70 lab=reference_source}
-C {devices/lab_pin.sym} 2780 600 0 0 {name=l71 lab=vss}
-T {matches Miref_cascode} 2850 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 900 0 0 {name=Miref L=2 W=4 body=vdd nf=1 mult=1
+T {matches Miref_cascode} 1710 652 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 720 0 0 {name=Rreference_0 W=1.41 L=59.58 model=res_high_po spiceprefix=X mult=1}
+T {1 of 3 copies of R1} 1660 714 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 800 0 0 {name=Rreference_1 W=1.41 L=59.58 model=res_high_po spiceprefix=X mult=1}
+T {1 of 3 copies of R1} 1660 794 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 880 0 0 {name=Rreference_2 W=1.41 L=59.58 model=res_high_po spiceprefix=X mult=1}
+T {1 of 3 copies of R1} 1660 874 0 1 0.2 0.2 {}
+N 1700 280 1700 490 {lab=vdd}
+N 1700 550 1700 590 {lab=reference_source}
+C {devices/lab_pin.sym} 1660 620 0 0 {name=l13 lab=vss}
+N 1700 650 1700 670 {lab=reference}
+N 1700 670 1700 690 {lab=reference}
+N 1460 670 1700 670 {lab=reference}
+N 1700 750 1700 770 {lab=reference_1}
+N 1700 830 1700 850 {lab=reference_2}
+N 1700 910 1700 940 {lab=vss}
+N 1680 720 1680 800 {lab=vss}
+N 1680 800 1680 880 {lab=vss}
+N 1680 880 1680 940 {lab=vss}
+N 1680 940 1700 940 {lab=vss}
+N 1700 940 1740 940 {lab=vss}
+C {devices/lab_pin.sym} 1740 940 0 1 {name=l14 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 430 0 0 {name=Ccompensation model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {0.4 pF, dominant pole of the iref loop} 1870 475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2060 430 2 1 {name=Moff_amplifier L=0.15 W=1 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 870 0 0 {name=l72 lab=iref_source}
-C {devices/lab_pin.sym} 20 930 0 0 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=amplifier}
-T {matches Mreference, 10 uA out} 50 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 400 900 0 0 {name=Miref_cascode L=0.5 W=4 body=vdd nf=1 mult=1
+T {turns iref off while disabled} 2090 465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2280 520 2 1 {name=Miref L=2 W=4 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 870 0 0 {name=l75 lab=iref}
-C {devices/lab_pin.sym} 420 930 0 0 {name=l76 lab=iref_source}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l77 lab=vss}
-T {gate at vss, holds Miref drain at Mreference drain} 450 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=Rreference_0 W=1.41 L=59.58 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 870 0 0 {name=l78 lab=reference}
-C {devices/lab_pin.sym} 800 930 0 0 {name=l79 lab=reference_1}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l80 lab=vss}
-T {1 of 3 copies of R1} 850 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=Rreference_1 W=1.41 L=59.58 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 870 0 0 {name=l81 lab=reference_1}
-C {devices/lab_pin.sym} 1200 930 0 0 {name=l82 lab=reference_2}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l83 lab=vss}
-T {1 of 3 copies of R1} 1250 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=Rreference_2 W=1.41 L=59.58 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 870 0 0 {name=l84 lab=reference_2}
-C {devices/lab_pin.sym} 1600 930 0 0 {name=l85 lab=vss}
-C {devices/lab_pin.sym} 1580 900 0 0 {name=l86 lab=vss}
-T {1 of 3 copies of R1} 1650 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 2000 900 0 0 {name=Mladder L=0.15 W=120 body=vdd nf=20 mult=1
+T {matches Mreference, 10 uA out} 2310 555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2280 620 2 1 {name=Miref_cascode L=0.5 W=4 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 870 0 0 {name=l87 lab=ladder_30}
-C {devices/lab_pin.sym} 2020 930 0 0 {name=l88 lab=vdd}
-C {devices/lab_pin.sym} 1980 900 0 0 {name=l89 lab=enable_b}
-T {about 30 ohm, 0.4 % of the ladder} 2050 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 900 0 0 {name=Rladder_0 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 870 0 0 {name=l90 lab=ladder_1}
-C {devices/lab_pin.sym} 2400 930 0 0 {name=l91 lab=vss}
-C {devices/lab_pin.sym} 2380 900 0 0 {name=l92 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 2450 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 900 0 0 {name=Rladder_1 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 870 0 0 {name=l93 lab=ladder_2}
-C {devices/lab_pin.sym} 2800 930 0 0 {name=l94 lab=ladder_1}
-C {devices/lab_pin.sym} 2780 900 0 0 {name=l95 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 2850 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=Rladder_2 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l96 lab=ladder_3}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l97 lab=ladder_2}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 50 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=Rladder_3 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l99 lab=ladder_4}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l100 lab=ladder_3}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l101 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 450 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=Rladder_4 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l102 lab=ladder_5}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l103 lab=ladder_4}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l104 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 850 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=Rladder_5 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1170 0 0 {name=l105 lab=ladder_6}
-C {devices/lab_pin.sym} 1200 1230 0 0 {name=l106 lab=ladder_5}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l107 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 1250 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=Rladder_6 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1170 0 0 {name=l108 lab=tap}
-C {devices/lab_pin.sym} 1600 1230 0 0 {name=l109 lab=ladder_6}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l110 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 1650 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=Rladder_7 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 1170 0 0 {name=l111 lab=ladder_8}
-C {devices/lab_pin.sym} 2000 1230 0 0 {name=l112 lab=tap}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l113 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 2050 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 1200 0 0 {name=Rladder_8 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 1170 0 0 {name=l114 lab=ladder_9}
-C {devices/lab_pin.sym} 2400 1230 0 0 {name=l115 lab=ladder_8}
-C {devices/lab_pin.sym} 2380 1200 0 0 {name=l116 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 2450 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 1200 0 0 {name=Rladder_9 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 1170 0 0 {name=l117 lab=vlow}
-C {devices/lab_pin.sym} 2800 1230 0 0 {name=l118 lab=ladder_9}
-C {devices/lab_pin.sym} 2780 1200 0 0 {name=l119 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 2850 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=Rladder_10 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l120 lab=ladder_11}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=l121 lab=vlow}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 50 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=Rladder_11 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1470 0 0 {name=l123 lab=ladder_12}
-C {devices/lab_pin.sym} 400 1530 0 0 {name=l124 lab=ladder_11}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l125 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 450 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1500 0 0 {name=Rladder_12 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1470 0 0 {name=l126 lab=ladder_13}
-C {devices/lab_pin.sym} 800 1530 0 0 {name=l127 lab=ladder_12}
-C {devices/lab_pin.sym} 780 1500 0 0 {name=l128 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 850 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=Rladder_13 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1470 0 0 {name=l129 lab=vmid}
-C {devices/lab_pin.sym} 1200 1530 0 0 {name=l130 lab=ladder_13}
-C {devices/lab_pin.sym} 1180 1500 0 0 {name=l131 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 1250 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1500 0 0 {name=Rladder_14 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1470 0 0 {name=l132 lab=ladder_15}
-C {devices/lab_pin.sym} 1600 1530 0 0 {name=l133 lab=vmid}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l134 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 1650 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1500 0 0 {name=Rladder_15 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 1470 0 0 {name=l135 lab=ladder_16}
-C {devices/lab_pin.sym} 2000 1530 0 0 {name=l136 lab=ladder_15}
-C {devices/lab_pin.sym} 1980 1500 0 0 {name=l137 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 2050 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 1500 0 0 {name=Rladder_16 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 1470 0 0 {name=l138 lab=ladder_17}
-C {devices/lab_pin.sym} 2400 1530 0 0 {name=l139 lab=ladder_16}
-C {devices/lab_pin.sym} 2380 1500 0 0 {name=l140 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 2450 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 1500 0 0 {name=Rladder_17 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 1470 0 0 {name=l141 lab=vhigh}
-C {devices/lab_pin.sym} 2800 1530 0 0 {name=l142 lab=ladder_17}
-C {devices/lab_pin.sym} 2780 1500 0 0 {name=l143 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 2850 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=Rladder_18 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1770 0 0 {name=l144 lab=ladder_19}
-C {devices/lab_pin.sym} 0 1830 0 0 {name=l145 lab=vhigh}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 50 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1800 0 0 {name=Rladder_19 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1770 0 0 {name=l147 lab=ladder_20}
-C {devices/lab_pin.sym} 400 1830 0 0 {name=l148 lab=ladder_19}
-C {devices/lab_pin.sym} 380 1800 0 0 {name=l149 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 450 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1800 0 0 {name=Rladder_20 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1770 0 0 {name=l150 lab=ladder_21}
-C {devices/lab_pin.sym} 800 1830 0 0 {name=l151 lab=ladder_20}
-C {devices/lab_pin.sym} 780 1800 0 0 {name=l152 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 850 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=Rladder_21 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1770 0 0 {name=l153 lab=ladder_22}
-C {devices/lab_pin.sym} 1200 1830 0 0 {name=l154 lab=ladder_21}
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=l155 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 1250 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1800 0 0 {name=Rladder_22 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1770 0 0 {name=l156 lab=ladder_23}
-C {devices/lab_pin.sym} 1600 1830 0 0 {name=l157 lab=ladder_22}
-C {devices/lab_pin.sym} 1580 1800 0 0 {name=l158 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 1650 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1800 0 0 {name=Rladder_23 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 1770 0 0 {name=l159 lab=ladder_24}
-C {devices/lab_pin.sym} 2000 1830 0 0 {name=l160 lab=ladder_23}
-C {devices/lab_pin.sym} 1980 1800 0 0 {name=l161 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 2050 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 1800 0 0 {name=Rladder_24 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 1770 0 0 {name=l162 lab=ladder_25}
-C {devices/lab_pin.sym} 2400 1830 0 0 {name=l163 lab=ladder_24}
-C {devices/lab_pin.sym} 2380 1800 0 0 {name=l164 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 2450 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 1800 0 0 {name=Rladder_25 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 1770 0 0 {name=l165 lab=ladder_26}
-C {devices/lab_pin.sym} 2800 1830 0 0 {name=l166 lab=ladder_25}
-C {devices/lab_pin.sym} 2780 1800 0 0 {name=l167 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 2850 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2100 0 0 {name=Rladder_26 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2070 0 0 {name=l168 lab=ladder_27}
-C {devices/lab_pin.sym} 0 2130 0 0 {name=l169 lab=ladder_26}
-C {devices/lab_pin.sym} -20 2100 0 0 {name=l170 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 50 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2100 0 0 {name=Rladder_27 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 2070 0 0 {name=l171 lab=ladder_28}
-C {devices/lab_pin.sym} 400 2130 0 0 {name=l172 lab=ladder_27}
-C {devices/lab_pin.sym} 380 2100 0 0 {name=l173 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 450 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 2100 0 0 {name=Rladder_28 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 2070 0 0 {name=l174 lab=ladder_29}
-C {devices/lab_pin.sym} 800 2130 0 0 {name=l175 lab=ladder_28}
-C {devices/lab_pin.sym} 780 2100 0 0 {name=l176 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 850 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2100 0 0 {name=Rladder_29 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 2070 0 0 {name=l177 lab=ladder_30}
-C {devices/lab_pin.sym} 1200 2130 0 0 {name=l178 lab=ladder_29}
-C {devices/lab_pin.sym} 1180 2100 0 0 {name=l179 lab=vss}
-T {267 ohm unit, 8 kohm ladder} 1250 2140 0 0 0.2 0.2 {}
-T {Wire estimates} 3120 -280 0 0 0.3 0.3 {}
-C {devices/capa.sym} 3120 -200 0 0 {name=Cwire_pgate value=10f}
-C {devices/lab_pin.sym} 3120 -230 0 0 {name=lwire_pgate_a lab=pgate}
-C {devices/lab_pin.sym} 3120 -170 0 0 {name=lwire_pgate_b lab=vss}
-T {wire estimate, mirror gate line to the iref and ibias outputs, about 100 um} 3150 -210 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3120 -80 0 0 {name=Cwire_ngate value=5f}
-C {devices/lab_pin.sym} 3120 -110 0 0 {name=lwire_ngate_a lab=ngate}
-C {devices/lab_pin.sym} 3120 -50 0 0 {name=lwire_ngate_b lab=vss}
-T {wire estimate, about 50 um} 3150 -90 0 0 0.2 0.2 {}
+T {gate at vss, holds Miref drain at Mreference drain} 2310 655 0 0 0.2 0.2 {}
+N 1740 520 1820 520 {lab=amplifier}
+N 1820 520 1860 520 {lab=amplifier}
+N 1860 520 2080 520 {lab=amplifier}
+N 2080 520 2260 520 {lab=amplifier}
+N 1860 280 1860 400 {lab=vdd}
+N 1860 460 1860 520 {lab=amplifier}
+N 2080 280 2080 400 {lab=vdd}
+N 2080 460 2080 520 {lab=amplifier}
+C {devices/lab_pin.sym} 2040 430 0 0 {name=l15 lab=enable}
+N 2300 280 2300 490 {lab=vdd}
+N 2300 550 2300 590 {lab=iref_source}
+C {devices/lab_pin.sym} 2260 620 0 0 {name=l16 lab=vss}
+N 2300 650 2300 690 {lab=iref}
+N 2300 690 2600 690 {lab=iref}
+N 100 280 2300 280 {lab=vdd}
+C {devices/lab_pin.sym} 100 280 0 0 {name=l17 lab=vdd}
+N 100 1300 920 1300 {lab=vss}
+C {devices/lab_pin.sym} 100 1300 0 0 {name=l18 lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 180 350 2 1 {name=Mladder L=0.15 W=120 body=vdd nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {about 30 ohm, 0.4 % of the ladder} 210 385 0 0 0.2 0.2 {}
+N 200 280 200 320 {lab=vdd}
+C {devices/lab_pin.sym} 160 350 0 0 {name=l19 lab=enable_b}
+N 200 380 200 410 {lab=ladder_30}
+N 200 410 200 440 {lab=ladder_30}
+N 200 410 140 410 {lab=ladder_30}
+C {devices/lab_pin.sym} 140 410 0 0 {name=l20 lab=ladder_30}
+C {sky130_fd_pr/res_high_po.sym} 200 470 0 0 {name=Rladder_29 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 170 464 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 550 0 0 {name=Rladder_28 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 170 544 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 630 0 0 {name=Rladder_27 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 170 624 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 710 0 0 {name=Rladder_26 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 170 704 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 790 0 0 {name=Rladder_25 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 170 784 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 870 0 0 {name=Rladder_24 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 170 864 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 950 0 0 {name=Rladder_23 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 170 944 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1030 0 0 {name=Rladder_22 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 170 1024 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1110 0 0 {name=Rladder_21 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 170 1104 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1190 0 0 {name=Rladder_20 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 170 1184 0 1 0.2 0.2 {}
+N 200 500 200 520 {lab=ladder_29}
+N 200 580 200 600 {lab=ladder_28}
+N 200 660 200 680 {lab=ladder_27}
+N 200 740 200 760 {lab=ladder_26}
+N 200 820 200 840 {lab=ladder_25}
+N 200 900 200 920 {lab=ladder_24}
+N 200 980 200 1000 {lab=ladder_23}
+N 200 1060 200 1080 {lab=ladder_22}
+N 200 1140 200 1160 {lab=ladder_21}
+N 180 470 180 550 {lab=vss}
+N 180 550 180 630 {lab=vss}
+N 180 630 180 710 {lab=vss}
+N 180 710 180 790 {lab=vss}
+N 180 790 180 870 {lab=vss}
+N 180 870 180 950 {lab=vss}
+N 180 950 180 1030 {lab=vss}
+N 180 1030 180 1110 {lab=vss}
+N 180 1110 180 1190 {lab=vss}
+N 180 1190 180 1300 {lab=vss}
+N 200 1220 200 1240 {lab=ladder_20}
+N 200 1240 350 1240 {lab=ladder_20}
+N 350 1240 350 420 {lab=ladder_20}
+N 350 420 560 420 {lab=ladder_20}
+N 560 420 560 440 {lab=ladder_20}
+C {sky130_fd_pr/res_high_po.sym} 560 470 0 0 {name=Rladder_19 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 530 464 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 550 0 0 {name=Rladder_18 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 530 544 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 630 0 0 {name=Rladder_17 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 530 624 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 710 0 0 {name=Rladder_16 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 530 704 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 790 0 0 {name=Rladder_15 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 530 784 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 870 0 0 {name=Rladder_14 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 530 864 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 950 0 0 {name=Rladder_13 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 530 944 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 1030 0 0 {name=Rladder_12 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 530 1024 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 1110 0 0 {name=Rladder_11 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 530 1104 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 1190 0 0 {name=Rladder_10 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 530 1184 0 1 0.2 0.2 {}
+N 560 500 560 520 {lab=ladder_19}
+N 560 580 560 590 {lab=vhigh}
+N 560 590 560 600 {lab=vhigh}
+N 560 590 620 590 {lab=vhigh}
+N 560 660 560 680 {lab=ladder_17}
+N 560 740 560 760 {lab=ladder_16}
+N 560 820 560 840 {lab=ladder_15}
+N 560 900 560 910 {lab=vmid}
+N 560 910 560 920 {lab=vmid}
+N 560 910 620 910 {lab=vmid}
+N 560 980 560 1000 {lab=ladder_13}
+N 560 1060 560 1080 {lab=ladder_12}
+N 560 1140 560 1160 {lab=ladder_11}
+N 540 470 540 550 {lab=vss}
+N 540 550 540 630 {lab=vss}
+N 540 630 540 710 {lab=vss}
+N 540 710 540 790 {lab=vss}
+N 540 790 540 870 {lab=vss}
+N 540 870 540 950 {lab=vss}
+N 540 950 540 1030 {lab=vss}
+N 540 1030 540 1110 {lab=vss}
+N 540 1110 540 1190 {lab=vss}
+N 540 1190 540 1300 {lab=vss}
+N 560 1220 560 1240 {lab=vlow}
+N 560 1240 710 1240 {lab=vlow}
+N 710 1240 710 420 {lab=vlow}
+N 710 420 810 420 {lab=vlow}
+N 810 420 920 420 {lab=vlow}
+N 810 420 810 380 {lab=vlow}
+N 810 380 850 380 {lab=vlow}
+N 920 420 920 440 {lab=vlow}
+C {sky130_fd_pr/res_high_po.sym} 920 470 0 0 {name=Rladder_9 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 890 464 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 550 0 0 {name=Rladder_8 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 890 544 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 630 0 0 {name=Rladder_7 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 890 624 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 710 0 0 {name=Rladder_6 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 890 704 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 790 0 0 {name=Rladder_5 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 890 784 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 870 0 0 {name=Rladder_4 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 890 864 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 950 0 0 {name=Rladder_3 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 890 944 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 1030 0 0 {name=Rladder_2 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 890 1024 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 1110 0 0 {name=Rladder_1 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 890 1104 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 920 1190 0 0 {name=Rladder_0 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 890 1184 0 1 0.2 0.2 {}
+N 920 500 920 520 {lab=ladder_9}
+N 920 580 920 600 {lab=ladder_8}
+N 920 660 920 670 {lab=tap}
+N 920 670 920 680 {lab=tap}
+N 920 670 1140 670 {lab=tap}
+C {devices/lab_wire.sym} 1060 670 0 0 {name=l21 lab=tap}
+N 920 740 920 760 {lab=ladder_6}
+N 920 820 920 840 {lab=ladder_5}
+N 920 900 920 920 {lab=ladder_4}
+N 920 980 920 1000 {lab=ladder_3}
+N 920 1060 920 1080 {lab=ladder_2}
+N 920 1140 920 1160 {lab=ladder_1}
+N 900 470 900 550 {lab=vss}
+N 900 550 900 630 {lab=vss}
+N 900 630 900 710 {lab=vss}
+N 900 710 900 790 {lab=vss}
+N 900 790 900 870 {lab=vss}
+N 900 870 900 950 {lab=vss}
+N 900 950 900 1030 {lab=vss}
+N 900 1030 900 1110 {lab=vss}
+N 900 1110 900 1190 {lab=vss}
+N 900 1190 900 1300 {lab=vss}
+N 920 1220 920 1300 {lab=vss}
+T {Wire estimates} 1960 780 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1980 880 0 0 {name=Cwire_pgate value=10f}
+C {devices/lab_pin.sym} 1980 850 0 0 {name=l22 lab=pgate}
+C {devices/lab_pin.sym} 1980 910 0 0 {name=l23 lab=vss}
+T {wire estimate, mirror gate line to the iref and ibias outputs, about 100 um} 2080 870 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1980 1040 0 0 {name=Cwire_ngate value=5f}
+C {devices/lab_pin.sym} 1980 1010 0 0 {name=l24 lab=ngate}
+C {devices/lab_pin.sym} 1980 1070 0 0 {name=l25 lab=vss}
+T {wire estimate, about 50 um} 2080 1030 0 0 0.2 0.2 {}

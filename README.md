@@ -74,14 +74,15 @@ edge about 40 ps late. `doc/loop_bringup.rst` gives both runs in full.
 | CPU time of the whole loop bench | 11.6 min | 11.9 min | 12.2 min |
 | Wall time of the whole loop bench | 7.7 min | 8.0 min | 8.1 min |
 
-The settling and transistor runs go on two threads, so the bench's wall time is below its CPU time. A machine
-1.6 times slower would take about 13 minutes of wall time, under a third of the bench's 45-minute limit.
+The settling and transistor runs go on two threads, so the bench's wall time is below its CPU time.
 
-`.ci/run` on a fresh clone of commit 8c21a50 with an empty HOME (8 cores, started at 15:36 UTC) took 16 minutes of
+`.ci/run` on a fresh clone of commit 91f352a with an empty HOME (8 cores, started at 16:51 UTC) took 17 minutes of
 wall time: 220 unit tests passed, every configuration ended `SIGNOFF OPEN` with only pending items failing, both
-planted faults were caught, and its loop figures equal the table above to the last printed digit. In that run the
-loop bench took 12.6 (tt), 12.6 (ss) and 12.7 (ff) CPU minutes and 9.5, 9.7 and 9.7 minutes of wall time, and the
-blocks bench 9.1, 6.2 and 10.2 CPU minutes, with the corners side by side.
+planted faults were caught, and its loop figures equal the table above to the last digit shown. In that run the
+loop bench took 14.2 CPU minutes at each corner and 10.5 (tt), 10.8 (ss) and 10.8 (ff) minutes of wall time, and
+the blocks bench 10.9, 7.7 and 12.3 CPU minutes, with the corners and both benches side by side. Scaled by 1.6 for a
+slower machine of this kind, the loop bench's wall time in CI would be about 17 minutes, under its 45-minute limit
+but above a third of it.
 
 The static phase error at ss is 99.7 ps against 120 ps. Its cause is charge that the pump's dump switches return
 onto its bias lines, which the note on the pump's static phase error at ss describes. The transistor ring

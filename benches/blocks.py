@@ -25,8 +25,12 @@ N_VALUES = range(12, 21)
 BANDS = range(8)
 VCTRL = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
 PUMP_VCTRL = VCTRL
-TRIMS = (8, 16, 31)
+TRIMS = range(1, 32)
 TRIM_NOMINAL = 16
+
+# Near-lock delivery of each sign, and of boosted pairs, as fractions of the static current
+NEAR_LOCK_BOUNDS = (0.95, 1.05)
+BOOSTED_LEAST = 0.90
 
 # Hold row extremes as (temperature, supply), and their vctrl points
 EXTREMES = {"cold": (-40.0, 1.89), "hot": (125.0, 1.71)}
@@ -176,6 +180,28 @@ def pump_and_filter(setup, folder):
             pump[f"{side}_a"].append(normal.tolist())
             pump[f"boost_{side}_a"].append(extra.tolist())
     return taps, pump, filter_values
+
+
+def near_lock(setup, codes, pump, vmid, folder, jobs):
+    """Delivered fractions at each code, from pulses every cycle with leads of 100 and 300 ps on each side."""
+    import loop
+    header = setup.header(setup.temp, setup.vdd)
+    includes = [str(path) for path in setup.includes]
+    tasks = []
+    for code in codes:
+        row = list(pump["trim"]).index(code)
+        static = {"vctrl": pump["vctrl"], **{key: [pump[key][row]] for key in
+                                            ("up_a", "dn_a", "boost_up_a", "boost_dn_a")}}
+        tasks.append((loop.measure_delivered, (header, includes, setup.vdd, code, static, vmid,
+                                               folder / f"near_code{code}")))
+    results = run_parallel(jobs, tasks)
+    delivered = {}
+    for code, fractions in zip(codes, results):
+        if sorted(fractions) != ["boost_dn", "boost_up", "dn", "up"]:
+            raise BenchError(f"the pulse run at code {code} gave {sorted(fractions)}")
+        delivered[str(code)] = fractions
+        log(f"trim {code}: delivers " + ", ".join(f"{key} {100 * value:.1f} %" for key, value in fractions.items()))
+    return delivered
 
 
 # Divider restart
@@ -350,19 +376,57 @@ def hold_margins(model, extremes):
         corner_start = model.Corner.from_dict(start["data"])
         for n in N_VALUES:
             calibration = model.calibrate(model.curve_count(corner_start, n), n)
-            if calibration.band is None:
-                raise BenchError(f"hold: N = {n} finds no band at the {first} extreme ({calibration.fail})")
             if calibration.fail is not None:
-                log(f"hold: N = {n} fails to calibrate at the {first} extreme ({calibration.fail}), "
-                    f"so its band {calibration.band} is held")
+                raise BenchError(f"hold: N = {n} fails to calibrate at the {first} extreme ({calibration.fail})")
             entry = end["data"]["bands"][calibration.band]
             vlock = lock_voltage(entry["vctrl"], entry["freq_hz"], n * F_REF)
             taps = end["data"]["taps"]
             margin = min(vlock - taps["vlow"], taps["vhigh"] - vlock)
-            exact = calibration.band in end["simulated"] and calibration.band in start["simulated"]
+            if calibration.band not in end["simulated"] or calibration.band not in start["simulated"]:
+                raise BenchError(f"hold: N = {n} picks band {calibration.band} at the {first} extreme, "
+                                 "which was not simulated at both extremes")
             results.append({"n": n, "from": first, "to": second, "band": calibration.band, "trim": calibration.trim,
-                            "vlock": vlock, "margin_v": margin, "exact": exact})
+                            "vlock": vlock, "margin_v": margin})
     return results
+
+
+def held_bands(model, setup, document, chosen, folder, jobs):
+    """Curves at both extremes, simulating until every band that a calibration there picks is simulated."""
+    wanted = {calibration.band for calibration in chosen.values()}
+    simulated = {name: {} for name in EXTREMES}
+    extremes = {}
+    for _ in BANDS:
+        tasks, keys = [], []
+        for name, (temp, vdd) in EXTREMES.items():
+            (folder / name).mkdir(exist_ok=True)
+            for band in sorted(wanted - set(simulated[name])):
+                tasks.append((ring_curve, (setup, band, temp, vdd, folder / name, EXTREME_VCTRL)))
+                keys.append((name, band))
+        log(f"simulating bands {', '.join(f'{band} ({name})' for name, band in keys)} at the extremes")
+        for (name, band), result in zip(keys, run_parallel(jobs, tasks)):
+            simulated[name][band] = result
+            log(f"{name}, band {band}: " + ", ".join(f"{v:.2f} V {f / 1e6:.1f}" for v, f in
+                                                      zip(result["vctrl"], result["freq_hz"])) + " MHz")
+
+        # Calibrate at each extreme on its curves, others scaled from the nearest simulated band
+        picked = set()
+        for name, (temp, vdd) in EXTREMES.items():
+            first = simulated[name][min(simulated[name])]
+            data = dict(document, corner=f"{setup.corner}_{name}", vdd=vdd, temp=temp, taps=first["taps"],
+                        bands=scaled_bands(document["bands"], simulated[name]))
+            extremes[name] = {"data": data, "simulated": simulated[name]}
+            corner = model.Corner.from_dict(data)
+            for n in N_VALUES:
+                calibration = model.calibrate(model.curve_count(corner, n), n)
+                if calibration.fail is not None:
+                    raise BenchError(f"hold: N = {n} fails to calibrate at the {name} extreme ({calibration.fail})")
+                picked.add(calibration.band)
+        if picked <= wanted:
+            for name, entry in extremes.items():
+                (folder / f"corner_{name}.json").write_text(corner_text(entry["data"]))
+            return extremes
+        wanted |= picked
+    raise BenchError("hold: the bands picked at the extremes did not settle")
 
 
 # Main
@@ -447,8 +511,23 @@ def main(argv=None):
         if figures["unreachable"]:
             log("unreachable N: " + ", ".join(str(n) for n in figures["unreachable"]))
 
-        # Write the corner figures
+        # Calibrate every N on the ring, then simulate the pump near lock at each chosen code
+        model = load_model()
         document = corner_document(setup, command, taps, bands, pump, filter_values, lag)
+        chosen = calibrations(model, model.Corner.from_dict(document))
+        codes = sorted({calibration.trim for calibration in chosen.values()})
+        log(f"chosen trim codes {', '.join(map(str, codes))}")
+        pump["delivered"] = near_lock(setup, codes, pump, taps["vmid"], folder, args.jobs)
+        near = [(code, leg, fractions[leg]) for code, fractions in pump["delivered"].items() for leg in ("up", "dn")]
+        boosted = [(code, leg, fractions[leg]) for code, fractions in pump["delivered"].items()
+                   for leg in ("boost_up", "boost_dn")]
+        least, most = min(near, key=lambda item: item[2]), max(near, key=lambda item: item[2])
+        print(f"pump_near_min_pct = {100 * least[2]:.2f}")
+        print(f"pump_near_max_pct = {100 * most[2]:.2f}")
+        print(f"pump_boost_min_pct = {100 * min(item[2] for item in boosted):.2f}")
+        log(f"near lock the least delivery is {least[1]} at trim {least[0]}, the most {most[1]} at trim {most[0]}")
+
+        # Write the corner figures
         target = Path(args.write) if args.write else folder / "corner.json"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(corner_text(document))
@@ -456,11 +535,7 @@ def main(argv=None):
         if args.write:
             print(f"bench_cpu_min = {cpu_minutes():.2f}")
             return 0
-
-        # Calibrate every N on the model
-        model = load_model()
         corner = model.Corner.load(target)
-        chosen = calibrations(model, corner)
         for n, calibration in chosen.items():
             try:
                 loop = model.loop_figures(corner, n, calibration)
@@ -478,36 +553,15 @@ def main(argv=None):
         times = cold_starts(model, corner)
         print(f"lock_time_us = {max(times.values()) * 1e6:.3f}")
 
-        # Simulate the slowest and fastest chosen bands at both extremes
-        # Bands between them take the drift of the nearer simulated band, which keeps the run time down.
-        used = sorted({calibration.band for calibration in chosen.values()})
-        simulated_bands = sorted({used[0], used[-1]})
-        log(f"bands {', '.join(map(str, simulated_bands))} at the extremes of temperature and supply")
-        tasks, keys = [], []
-        for name, (temp, vdd) in EXTREMES.items():
-            (folder / name).mkdir(exist_ok=True)
-            for band in simulated_bands:
-                tasks.append((ring_curve, (setup, band, temp, vdd, folder / name, EXTREME_VCTRL)))
-                keys.append((name, band))
-        results = run_parallel(args.jobs, tasks)
-        extremes = {}
-        for name, (temp, vdd) in EXTREMES.items():
-            simulated = {band: result for (key, band), result in zip(keys, results) if key == name}
-            for band, result in simulated.items():
-                log(f"{name}, band {band}: " + ", ".join(f"{v:.2f} V {f / 1e6:.1f}" for v, f in
-                                                          zip(result["vctrl"], result["freq_hz"])) + " MHz")
-            data = dict(document, corner=f"{setup.corner}_{name}", vdd=vdd, temp=temp,
-                        taps=simulated[simulated_bands[0]]["taps"], bands=scaled_bands(document["bands"], simulated))
-            extremes[name] = {"data": data, "simulated": simulated}
-            (folder / f"corner_{name}.json").write_text(corner_text(data))
+        # Simulate every band that a calibration at either extreme picks
+        extremes = held_bands(model, setup, document, chosen, folder, args.jobs)
 
         # Hold lock from one extreme to the other
         holds = hold_margins(model, extremes)
         worst = min(holds, key=lambda item: item["margin_v"])
         for item in holds:
-            log(f"hold N = {item['n']}, {item['from']} to {item['to']}: band {item['band']}, "
-                f"lock at {item['vlock']:.3f} V, margin {item['margin_v'] * 1e3:.0f} mV"
-                + ("" if item["exact"] else " (neighbour's drift)"))
+            log(f"hold N = {item['n']}, {item['from']} to {item['to']}: band {item['band']}, trim {item['trim']}, "
+                f"lock at {item['vlock']:.4f} V, margin {item['margin_v'] * 1e3:.1f} mV")
         print(f"hold_margin_mv = {worst['margin_v'] * 1e3:.1f}")
         print(f"hold_worst_n = {worst['n']}")
         for first, second in (("cold", "hot"), ("hot", "cold")):

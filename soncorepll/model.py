@@ -127,7 +127,7 @@ def loop_figures(corner, n, calibration, ring_scale=1.0):
         raise ModelError(f"N = {n}: band {calibration.band} does not reach {target / 1e6:.1f} MHz "
                          f"on its curve at corner {corner.name}")
     slope = ring_scale * float(curve.slope(vlock))
-    up, dn = corner.pump_current(calibration.trim, vlock)
+    up, dn = corner.near_lock_current(calibration.trim, vlock)
     icp = 0.5 * (up + dn)
     values = corner.filter
     gain = LoopGain(icp, 2 * np.pi * slope, values["r1"], values["c1"], values["c2"], n)

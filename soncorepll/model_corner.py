@@ -23,8 +23,8 @@ PUMP_WINDOW = (0.55, 1.15)
 # Step of the resampled ring curves
 GRID_STEP = 1e-3
 
-# Pulse charge over current times width, for pulses that deliver their whole charge
-DELIVERED_FULL = {"up": 1.0, "dn": 1.0, "boost_up": 1.0, "boost_dn": 1.0}
+# Legs of a delivered-charge figure
+DELIVERED_LEGS = ("up", "dn", "boost_up", "boost_dn")
 
 
 class CornerError(ValueError):
@@ -131,9 +131,8 @@ class Corner:
         self.taps = dict(taps)
         self.curves = {band: Curve(vctrl, freq) for band, (vctrl, freq) in bands.items()}
         pump = dict(pump)
-        self.delivered = dict(DELIVERED_FULL, **pump.pop("delivered", {}))
+        self.delivered = {int(code): dict(legs) for code, legs in pump.pop("delivered", {}).items()}
         self.pump = {key: np.asarray(value, dtype=float) for key, value in pump.items()}
-        self._per_code = {}
         self.filter = dict(filter_values)
         self.restart_lag_s = restart_lag_s
         self.process = process
@@ -196,19 +195,23 @@ class Corner:
                 raise CornerError(f"pump.{key} must hold one row per trim ({trims.size})")
             pump[key] = np.array([_vector(f"pump.{key}[{i}]", row, vctrl.size) for i, row in enumerate(rows)])
 
-        # Read the delivered charge of a pulse, whole when the file gives none
+        # Read the delivered charge near lock, one entry per simulated code
         delivered = pump_data.get("delivered", {})
         if not isinstance(delivered, dict):
             raise CornerError("pump.delivered is not an object")
-        unknown = sorted(set(delivered) - set(DELIVERED_FULL))
-        if unknown:
-            raise CornerError(f"pump.delivered has unknown keys {unknown}, expected {sorted(DELIVERED_FULL)}")
         pump["delivered"] = {}
-        for key, value in delivered.items():
-            fraction = _number(f"pump.delivered.{key}", value, positive=True)
-            if fraction > 1.2:
-                raise CornerError(f"pump.delivered.{key} must lie between 0 and 1.2, got {fraction}")
-            pump["delivered"][key] = fraction
+        for code, legs in delivered.items():
+            where = f"pump.delivered[{code!r}]"
+            if not (isinstance(code, str) and code.isdigit() and int(code) in trims):
+                raise CornerError(f"{where}: the key must be a trim code of pump.trim")
+            if not isinstance(legs, dict) or sorted(legs) != sorted(DELIVERED_LEGS):
+                raise CornerError(f"{where} must hold exactly {', '.join(DELIVERED_LEGS)}")
+            pump["delivered"][int(code)] = {}
+            for leg, value in legs.items():
+                fraction = _number(f"{where}.{leg}", value, positive=True)
+                if fraction > 1.2:
+                    raise CornerError(f"{where}.{leg} must lie between 0 and 1.2, got {fraction}")
+                pump["delivered"][int(code)][leg] = fraction
 
         # Read the filter and the divider's restart lag
         filter_data = _field(data, "filter", "corner")
@@ -224,12 +227,13 @@ class Corner:
     @classmethod
     def from_figures(cls, taps, vctrl, freq_hz, up_a, dn_a, boost_up_a=None, boost_dn_a=None, r1=14.0e3,
                      c1=22.8e-12, c2=1.52e-12, r1b=None, band=0, trim=16, vdd=NOMINAL_VDD,
-                     restart_lag_s=0.0, name="figures", pump_window=None):
+                     restart_lag_s=0.0, name="figures", pump_window=None, delivered=None):
         """Build a corner from the few figures that the loop bench measures.
 
         taps is a dict of vlow, vmid and vhigh. The pump currents are single values at the given trim. They are
         held flat over pump_window (by default the pump's matched range scaled with vdd) and fall to zero
-        towards the rails outside it. The boost legs default to three times the normal ones.
+        towards the rails outside it. The boost legs default to three times the normal ones. delivered gives the
+        fractions of DELIVERED_LEGS at that trim, and the pump delivers its whole current when it is None.
         """
         scale = vdd / NOMINAL_VDD
         if pump_window is None:
@@ -241,7 +245,8 @@ class Corner:
             "bands": [{"band": b, "vctrl": list(vctrl), "freq_hz": list(freq_hz)} for b in range(BANDS)],
             "pump": {"vctrl": list(pump_window), "trim": [trim],
                      "up_a": [[up_a] * 2], "dn_a": [[dn_a] * 2],
-                     "boost_up_a": [[boost_up_a] * 2], "boost_dn_a": [[boost_dn_a] * 2]},
+                     "boost_up_a": [[boost_up_a] * 2], "boost_dn_a": [[boost_dn_a] * 2],
+                     "delivered": {str(trim): delivered or dict.fromkeys(DELIVERED_LEGS, 1.0)}},
             "filter": {"r1": r1, "c1": c1, "c2": c2, "r1b": r1 if r1b is None else r1b},
             "restart_lag_s": restart_lag_s,
         }
@@ -262,18 +267,42 @@ class Corner:
             raise CornerError(f"corner {self.name} has no curve for band {band}")
         return self.curves[band]
 
+    def delivered_at(self, trim):
+        """Fractions of the static current that the pump delivers near lock at one code, never from another."""
+        if trim not in self.delivered:
+            measured = ", ".join(map(str, sorted(self.delivered))) or "none"
+            raise CornerError(f"corner {self.name} has no delivered pump figure at trim code {trim} "
+                              f"(measured codes: {measured})")
+        return self.delivered[trim]
+
+    def near_lock_current(self, trim, vctrl):
+        """UP and DN charge delivered near lock per second of lead, at the code's own figures."""
+        fractions = self.delivered_at(trim)
+        up, dn = self.pump_current(trim, vctrl)
+        return up * fractions["up"], dn * fractions["dn"]
+
     def pulse_current(self, trim, vctrl, boost=False):
-        """UP and DN currents during a pulse: the static currents scaled by the charge delivered per unit of lead."""
+        """UP and DN currents during a pulse: the static currents scaled by the charge delivered per unit of lead.
+
+        A code with no figure of its own takes the mean fractions of the measured codes. Only the time-domain
+        loop does that, for codes that a perturbed ring makes the logic pick, and near_lock_current never does.
+        """
+        if not self.delivered:
+            raise CornerError(f"corner {self.name} holds no delivered pump figures")
+        if trim in self.delivered:
+            fractions = self.delivered[trim]
+        else:
+            fractions = {leg: float(np.mean([legs[leg] for legs in self.delivered.values()]))
+                         for leg in DELIVERED_LEGS}
         up, dn = self.pump_current(trim, vctrl, boost)
         prefix = "boost_" if boost else ""
-        return up * self.delivered[prefix + "up"], dn * self.delivered[prefix + "dn"]
+        return up * fractions[prefix + "up"], dn * fractions[prefix + "dn"]
 
     def pump_current(self, trim, vctrl, boost=False):
-        """UP and DN currents in amps at a trim code and vctrl, boost legs added when boost is set.
+        """UP and DN static currents in amps at a simulated trim code and vctrl, boost legs added when boost is set.
 
-        Each measured trim is scaled to a current per code, which is interpolated over the code. Past the
-        measured vctrl range, UP falls linearly to zero at vdd and DN to zero at 0 V, and each holds its end
-        value on the other side.
+        Past the measured vctrl range, UP falls linearly to zero at vdd and DN to zero at 0 V, and each holds its
+        end value on the other side.
         """
         up = self._leg("up_a", trim, vctrl)
         dn = self._leg("dn_a", trim, vctrl)
@@ -283,15 +312,14 @@ class Corner:
         return up, dn
 
     def _leg(self, key, trim, vctrl):
-        per_code = self._per_code.get((key, trim))
-        if per_code is None:
-            table = self.pump[key] / self.pump["trim"][:, None]
-            trims = self.pump["trim"]
-            per_code = np.array([np.interp(trim, trims, table[:, i]) for i in range(table.shape[1])])
-            self._per_code[key, trim] = per_code
+        rows = np.flatnonzero(self.pump["trim"] == trim)
+        if rows.size != 1:
+            raise CornerError(f"corner {self.name} has no pump figure at trim code {trim} "
+                              f"(simulated codes: {', '.join(str(int(code)) for code in self.pump['trim'])})")
+        per_code = self.pump[key][rows[0]]
         points = self.pump["vctrl"]
         vctrl = np.asarray(vctrl, dtype=float)
-        current = trim * np.interp(vctrl, points, per_code)
+        current = np.interp(vctrl, points, per_code)
 
         # Taper to the rail on the side where the leg runs out of headroom
         if key.endswith("up_a"):
@@ -311,7 +339,8 @@ class Corner:
             "taps": self.taps,
             "bands": [{"band": b, "vctrl": c.vctrl.tolist(), "freq_hz": c.freq_hz.tolist()}
                       for b, c in sorted(self.curves.items())],
-            "pump": dict({key: value.tolist() for key, value in self.pump.items()}, delivered=self.delivered),
+            "pump": dict({key: value.tolist() for key, value in self.pump.items()},
+                         delivered={str(code): legs for code, legs in sorted(self.delivered.items())}),
             "filter": self.filter,
             "restart_lag_s": self.restart_lag_s,
         }

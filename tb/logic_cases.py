@@ -30,7 +30,7 @@ def band_curve(band, speed, vmid):
 def corner(name, shift):
     scale = shift["vdd"] / 1.8
     taps = {"vlow": round(0.60 * scale, 4), "vmid": round(0.78 * scale, 4), "vhigh": round(1.10 * scale, 4)}
-    trims = [8, 16, 31]
+    trims = list(range(1, 32))
     unit = 2e-6 * shift["pump"]
     legs = [[trim * unit, trim * unit] for trim in trims]
     boost = [[3 * trim * unit, 3 * trim * unit] for trim in trims]
@@ -41,7 +41,8 @@ def corner(name, shift):
         "bands": [{"band": band, "vctrl": VCTRL, "freq_hz": band_curve(band, shift["speed"], taps["vmid"])}
                   for band in range(8)],
         "pump": {"vctrl": [0.4, 1.3], "trim": trims, "up_a": legs, "dn_a": legs,
-                 "boost_up_a": boost, "boost_dn_a": boost},
+                 "boost_up_a": boost, "boost_dn_a": boost,
+                 "delivered": {str(trim): dict.fromkeys(("up", "dn", "boost_up", "boost_dn"), 1.0) for trim in trims}},
         "filter": {"r1": 14.0e3 * shift["r1"], "c1": 22.8e-12 * shift["c1"], "c2": 1.52e-12 * shift["c1"],
                    "r1b": 14.0e3 * shift["r1"]},
         "restart_lag_s": 0.5e-9,

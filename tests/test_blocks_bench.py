@@ -1,5 +1,6 @@
 """Blocks bench figures"""
 
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -195,3 +196,58 @@ def test_circuit_fault_says_what_it_is_and_applies_to_the_present_sheet():
     result = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(path)],
                             cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+# Hold row
+
+def straight_document():
+    data = json.loads((CASES / "corner_straight.json").read_text())
+    data["bands"] = [{"band": entry["band"], "vctrl": VCTRL,
+                      "freq_hz": np.interp(VCTRL, entry["vctrl"], entry["freq_hz"]).tolist()}
+                     for entry in data["bands"]]
+    return data
+
+
+def fake_ring(speed):
+    """A ring_curve stand-in that runs the straight corner's band at speed times its rate, per extreme."""
+    calls = []
+    document = straight_document()
+
+    def ring_curve(setup, band, temp, vdd, folder, points):
+        calls.append((temp, band))
+        freq = speed[temp] * np.interp(points, VCTRL, document["bands"][band]["freq_hz"])
+        return {"band": band, "vctrl": list(points), "freq_hz": freq.tolist(), "drift_pct": 0.0,
+                "taps": dict(document["taps"])}
+    return ring_curve, calls
+
+
+class FakeSetup:
+    corner = "straight"
+
+
+def test_every_band_picked_at_an_extreme_is_simulated_there_and_at_the_other(monkeypatch, tmp_path):
+    model = simulate.load_model()
+    document = straight_document()
+    chosen = {n: model.calibrate(model.curve_count(model.Corner.from_dict(document), n), n) for n in blocks.N_VALUES}
+    ring_curve, calls = fake_ring({-40.0: 1.06, 125.0: 0.95})
+    monkeypatch.setattr(blocks, "ring_curve", ring_curve)
+    extremes = blocks.held_bands(model, FakeSetup(), document, chosen, tmp_path, 1)
+    holds = blocks.hold_margins(model, extremes)
+    picked = {item["band"] for item in holds}
+    print(f"corner bands {sorted({c.band for c in chosen.values()})}, picked at the extremes {sorted(picked)}, "
+          f"simulated {sorted(calls)}")
+    for name in blocks.EXTREMES:
+        assert picked <= set(extremes[name]["simulated"])
+    assert len(calls) == len(set(calls))
+
+
+def test_hold_fails_when_a_calibration_at_an_extreme_fails(monkeypatch, tmp_path):
+    model = simulate.load_model()
+    document = straight_document()
+    chosen = {n: model.calibrate(model.curve_count(model.Corner.from_dict(document), n), n) for n in blocks.N_VALUES}
+    ring_curve, _ = fake_ring({-40.0: 1.0, 125.0: 0.5})
+    monkeypatch.setattr(blocks, "ring_curve", ring_curve)
+    with pytest.raises(simulate.BenchError) as caught:
+        blocks.held_bands(model, FakeSetup(), document, chosen, tmp_path, 1)
+    print(caught.value)
+    assert "fails to calibrate at the hot extreme" in str(caught.value)

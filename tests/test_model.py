@@ -140,16 +140,20 @@ def edit_text_value(data):
 
 
 def edit_delivered_too_large(data):
-    data["pump"]["delivered"] = {"boost_up": 1.5}
+    data["pump"]["delivered"]["16"]["boost_up"] = 1.5
 
 
 def edit_delivered_unknown_leg(data):
-    data["pump"]["delivered"] = {"boost": 0.8}
+    data["pump"]["delivered"]["16"] = {"boost": 0.8, "up": 1.0, "dn": 1.0, "boost_dn": 1.0}
+
+
+def edit_delivered_code_not_simulated(data):
+    data["pump"]["delivered"]["32"] = data["pump"]["delivered"]["16"]
 
 
 @pytest.mark.parametrize("edit", [edit_missing_key, edit_missing_top, edit_falling_vctrl, edit_negative_current,
                                   edit_seven_bands, edit_text_value, edit_delivered_too_large,
-                                  edit_delivered_unknown_leg])
+                                  edit_delivered_unknown_leg, edit_delivered_code_not_simulated])
 def test_broken_corner_figures_are_refused(tmp_path, edit):
     data = json.loads(STRAIGHT.read_text())
     edit(data)
@@ -293,10 +297,10 @@ def test_pump_compliance_slows_the_charge_near_the_rail(straight):
     assert 0.6 < rises[1] / rises[0] < 0.8
 
 
-def test_pulses_deliver_whole_charge_unless_the_corner_gives_a_fraction(straight):
-    assert straight.delivered == {"up": 1.0, "dn": 1.0, "boost_up": 1.0, "boost_dn": 1.0}
+def test_pulses_deliver_the_fraction_that_the_corner_gives_at_the_code(straight):
+    assert straight.delivered[16] == {"up": 1.0, "dn": 1.0, "boost_up": 1.0, "boost_dn": 1.0}
     data = json.loads(STRAIGHT.read_text())
-    data["pump"]["delivered"] = {"boost_up": 0.8, "up": 0.75}
+    data["pump"]["delivered"]["16"].update(boost_up=0.8, up=0.75)
     partial = Corner.from_dict(data)
     assert Corner.from_dict(partial.to_dict()).delivered == partial.delivered
     assert partial.pump_current(16, 0.85, boost=True) == straight.pump_current(16, 0.85, boost=True)
@@ -311,6 +315,58 @@ def test_pulses_deliver_whole_charge_unless_the_corner_gives_a_fraction(straight
         print(f"fraction {fraction}: {charge * 1e15:.2f} fC over {cycle.pumped_s / PS:.0f} ps, "
               f"{expected * 1e15:.2f} fC expected")
         assert charge == pytest.approx(expected, rel=1e-6)
+
+
+def test_bandwidth_follows_the_delivered_charge_and_not_the_static_current(straight):
+    calibration = model.calibrate(model.curve_count(straight, 20), 20)
+    whole = model.loop_figures(straight, 20, calibration)
+    data = json.loads(STRAIGHT.read_text())
+    data["pump"]["delivered"][str(calibration.trim)].update(up=0.75, dn=0.75)
+    short = model.loop_figures(Corner.from_dict(data), 20, calibration)
+    print(f"trim {calibration.trim}: {whole['bw_mhz']:.3f} MHz delivering all, {short['bw_mhz']:.3f} MHz at 0.75")
+    assert short["icp_ua"] == pytest.approx(0.75 * whole["icp_ua"], rel=1e-9)
+    assert short["bw_mhz"] < 0.85 * whole["bw_mhz"]
+
+
+def test_a_code_with_no_pump_figure_is_refused(straight):
+    calibration = model.calibrate(model.curve_count(straight, 20), 20)
+    data = json.loads(STRAIGHT.read_text())
+    del data["pump"]["delivered"][str(calibration.trim)]
+    with pytest.raises(CornerError) as caught:
+        model.loop_figures(Corner.from_dict(data), 20, calibration)
+    print(caught.value)
+
+    # Drop the code's static currents too, so no other code may stand in
+    data = json.loads(STRAIGHT.read_text())
+    keep = [index for index, code in enumerate(data["pump"]["trim"]) if code != calibration.trim]
+    for key in ("trim", "up_a", "dn_a", "boost_up_a", "boost_dn_a"):
+        data["pump"][key] = [data["pump"][key][index] for index in keep]
+    del data["pump"]["delivered"][str(calibration.trim)]
+    with pytest.raises(CornerError) as caught:
+        model.loop_figures(Corner.from_dict(data), 20, calibration)
+    print(caught.value)
+
+
+def test_an_open_bit_2_leg_moves_the_bandwidth_at_a_code_with_bit_2(straight):
+    # Lose the bit-2 leg's current in every code that holds it
+    data = json.loads(STRAIGHT.read_text())
+    codes = data["pump"]["trim"]
+    for key in ("up_a", "dn_a", "boost_up_a", "boost_dn_a"):
+        data["pump"][key] = [[value * (1 - (code & 4) / code) for value in row]
+                             for code, row in zip(codes, data["pump"][key])]
+    broken = Corner.from_dict(data)
+
+    moved = []
+    for n in range(12, 21):
+        calibration = model.calibrate(model.curve_count(straight, n), n)
+        good = model.loop_figures(straight, n, calibration)["bw_mhz"]
+        bad = model.loop_figures(broken, n, calibration)["bw_mhz"]
+        print(f"N = {n}, trim {calibration.trim}: {good:.3f} MHz, {bad:.3f} MHz with bit 2 open")
+        if calibration.trim & 4:
+            moved.append(bad / good)
+        else:
+            assert bad == pytest.approx(good)
+    assert moved and max(moved) < 0.9
 
 
 def test_ring_scale_matches_a_curve_scaled_by_the_same_factor(straight):

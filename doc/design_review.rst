@@ -345,3 +345,101 @@ the first transistor runs and on reading the benches against the specification.
        model now differs by 14.5 to 16.9 %. The ring's creep is not modelled.
      - Loop bench transistor_step_error_pct, ``doc/notes/loop-near-lock-pump-gain.md``; pending
        (``loop_fit_offset``)
+
+Fourth review
+-------------
+
+The calibrated loop was reviewed from its netlists, the logs and waveforms of a fresh-clone CI run at tt, ss and
+ff, and a few short runs at ss. One reviewer read the circuits, one the benches and one the logic, and a linear
+loop written apart from the project was run against the settling runs. The plan's fixes were then read once more
+by a reviewer who worked them by arithmetic and with a small time-step model of the ideal loop, which amended
+cases 6, 7, 8 and 10 below before any work started. The logic's findings of that review are not covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Near lock the pump delivered 0.60 (DN) to 0.78 (UP) of its static current times its lead at ss, and 0.67
+       to 0.82 elsewhere. Each dump device parked the released source node on the mirror's gate line, and the
+       large sources coupled every step onto lines decoupled by about 1.8 pF.
+     - Misses bandwidth once judged on delivered charge
+     - No released node is parked on a gate line, and each gate line moves by under 2.5 % of its sources'
+       overdrive during a pulse.
+     - ``benches/blocks/charge_pump.sp`` (pulses every cycle, leads of 100 and 300 ps, gate-line excursions),
+       blocks bench rows pump_near_lock_least and pump_near_lock_most
+   * - 2
+     - The bandwidth row used the static current, so with the measured fractions ss crossed at 1.36 to 1.46 MHz
+       while the row showed 1.90 to 2.17 MHz.
+     - Misses bandwidth, hidden
+     - The model's Icp is the delivered near-lock charge per unit of lead at the chosen code.
+     - Blocks bench bw_mhz and pm_deg at every corner and N, ``doc/notes/model-static-pump-bandwidth.md``
+   * - 3
+     - The pump was simulated at codes 8, 16 and 31 and interpolated, while calibrations pick 8 to 14, so an
+       open leg of bit 0, 1 or 2 reached no row.
+     - Fault hidden from a row
+     - The static currents are simulated at every code and the delivered charge at every code that a
+       calibration picks, with no interpolation between codes.
+     - ``tests/test_model.py`` (an open bit-2 leg moves bw_mhz at a code with bit 2, a missing code is refused)
+   * - 4
+     - The dump kicks gave 99.7 ps of static phase error at ss, and the first boosted UP pulse after boost rose
+       gave 6.7 fC against about 37 fC.
+     - Erodes two margins
+     - As case 1, and the boost legs stay biased while enable is high.
+     - Loop bench spe_ps at every corner, ``benches/blocks/charge_pump.sp`` first boosted pair
+   * - 5
+     - The ten-cycle transistor run started at the fitted lock voltage while the held transistor ring ran 0.32 %
+       fast, so at ss it ended 703 ps early and was still judged locked. Ring edges were counted in 9 of 10
+       periods and the sign test had no minimum.
+     - Lock proof does not show lock
+     - The run starts where the held ring runs at N x 50 MHz, and the stepped run must keep every edge in the
+       200 ps window with 20 ring edges in each of its ten periods.
+     - Loop bench transistor runs at tt, ss and ff, ``tests/test_loop_bench.py``
+   * - 6
+     - The judged model agreement compared the model with the settling run, whose oscillator is the model's own
+       curve, and the all-transistor comparison fitted its ring scale on the cycles it was compared with.
+     - Row judges the model against itself
+     - step_error_pct comes from the transistor runs, with the ring's rate and gain from the open run. The
+       settling run's comparison is printed apart as settling_step_error_pct.
+     - Loop bench step_error_pct, ``tests/test_loop_bench.py`` (a factor of 2 in bandwidth fails it)
+   * - 7
+     - The ring's band capacitors floated when their switch was off. After a band change from 0 to 7 at ss the
+       ring ran 1093.8 MHz at 80 ns and 1102.0 MHz at 1.1 us, about 15 mV of vctrl, while the hold margin at ss
+       was 0.3 mV.
+     - Erodes the hold margin and the counts
+     - Every off plate has a DC level near mid-supply through a high impedance, and the ring settles within
+       0.1 % in 1 us after a band change.
+     - Ring bench band change 0 to 7 at ss, every band's range at tt, ss and ff
+   * - 8
+     - A 100 ps step moves C1's plate by only about 0.42 mV over ten cycles, so a start 50 ps off, a rising ring
+       or a rate change between time steps is as large as the step itself.
+     - Agreement and lock rows judged on the start, not the step
+     - The transistor run is made twice from one state, with and without the step, and sign, plate move and
+       step_error_pct are judged on the difference. The open run uses the transistor run's time step and sets
+       vctrl within 0.02 % of N x 50 MHz.
+     - Loop bench at tt, ss and ff
+   * - 9
+     - Holding an off bank plate at a rail keeps its capacitor in circuit, since either rail is an AC ground, so
+       every band would run as band 0.
+     - Range and reachability lost
+     - The off plate's level is near mid-supply and its impedance is many times the capacitor's reactance.
+     - Ring bench, every band's range
+   * - 10
+     - The hold row logged a failed calibration at an extreme and went on, and estimated every band but the
+       slowest and fastest at each extreme by scaling.
+     - Row can pass on a part that never locks
+     - A failed calibration at either extreme fails the bench, and every band that a calibration at either
+       extreme picks is simulated there and at the other extreme.
+     - Blocks bench hold_margin_mv at every corner, ``tests/test_blocks_bench.py``
+   * - 11
+     - The loop table and the static phase error budget assumed 32 uA at code 16, while the calibrated Icp is 16
+       to 28 uA, where each femtocoulomb costs 36 to 62 ps.
+     - Budget does not add up
+     - The unit current is sized so that the calibration lands between codes 12 and 24, and the budget is 50 ps
+       at the lowest Icp with one charge limit of 0.5 fC a locked cycle.
+     - Loop bench spe_ps at every corner, ``benches/blocks/charge_pump.sp`` locked_net_fc

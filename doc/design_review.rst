@@ -352,8 +352,8 @@ Fourth review
 The calibrated loop was reviewed from its netlists, the logs and waveforms of a fresh-clone CI run at tt, ss and
 ff, and a few short runs at ss. One reviewer read the circuits, one the benches and one the logic, and a linear
 loop written apart from the project was run against the settling runs. The plan's fixes were then read once more
-by a reviewer who worked them by arithmetic and with a small time-step model of the ideal loop, which amended
-cases 6, 7, 8 and 10 below before any work started. The logic's findings of that review are not covered here.
+by a reviewer who worked them by arithmetic and with a small time-step model of the ideal loop, which added
+cases 8, 9 and 11 below and amended case 1 before any work started. The logic's findings of that review are not covered here.
 
 .. list-table::
    :header-rows: 1

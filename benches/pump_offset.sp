@@ -4,7 +4,7 @@ Charge pump phase offset from aligned pulse pairs
 * Supply
 vsupply vdd 0 {vdd}
 
-* iref through five kit resistors of R1's size from the supply, about 10 uA
+* iref through five kit resistors of R1's size from the supply, about 10 uA, so code 16 gives about 20 uA
 xriref_0 vdd iref_1 0 sky130_fd_pr__res_high_po W=1.41 L=59.58 mult=1
 xriref_1 iref_1 iref_2 0 sky130_fd_pr__res_high_po W=1.41 L=59.58 mult=1
 xriref_2 iref_2 iref_3 0 sky130_fd_pr__res_high_po W=1.41 L=59.58 mult=1
@@ -42,7 +42,8 @@ xfilter vdd 0 vctrl boost 0 0 0 0 0 0 loop_filter
 vforce force 0 0.85
 rforce force vctrl 1e6
 
-.options method=trap
+* Gear, because trap rings on the switching edges and moves the integrated charge by tenths of a fC
+.options method=gear
 .control
 set num_threads=1
 set failed = 0

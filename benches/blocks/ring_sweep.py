@@ -257,16 +257,125 @@ def drift(band, vctrl, jobs, bias):
     print(f"cpu_min = {(used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime) / 60:.1f}")
 
 
+def band_change_deck(first, second, vctrl, change, windows, periods):
+    """The sweep's deck with the band code stepped from first to second at time change."""
+    deck = deck_text(first, vctrl, False)
+    for b in (2, 1, 0):
+        before, after = (first >> b) & 1, (second >> b) & 1
+        line = (f"vband{b} band{b}_source 0 pwl(0 '{before}*vbit' {change:.4g} '{before}*vbit' "
+                f"{change + 100e-12:.4g} '{after}*vbit')")
+        deck, count = re.subn(rf"^vband{b} .*$", line, deck, count=1, flags=re.M)
+        if count != 1:
+            fail(f"no band{b} source line in the deck")
+
+    # count a fixed number of periods from each window start
+    t_end = change + windows[-1] + periods / 300e6
+    measures = []
+    for index, offset in enumerate(windows):
+        start = change + offset
+        measures.append(f"meas tran start{index} when v(out)=vhalf rise=1 td={start:.6g}")
+        measures.append(f"meas tran stop{index} when v(out)=vhalf rise={periods + 1} td={start:.6g}")
+        measures.append(f"let freq{index} = {periods} * 1e-6 / (stop{index} - start{index})")
+    control = "\n".join([
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {t_end:.6g} 0 10p",
+        "let vhalf = 0.5 * v(vdd)[0]",
+        "echo final measures",
+        *measures,
+        "print " + " ".join(f"freq{index}" for index in range(len(windows))),
+        ".endc",
+    ])
+    deck, count = re.subn(r"^\.control$.*^\.endc$", control, deck, count=1, flags=re.M | re.S)
+    if count != 1:
+        fail("no control section in the deck")
+    return deck
+
+
+def band_change(corner, first, second, vctrl, jobs):
+    """Step the band code once and follow the frequency for 3 us after the step."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    header = header_text(corner)
+    vdd = header_vdd(header)
+    if vctrl is None:
+        vctrl = TAP_FRACTIONS["vmid"] * vdd
+    change = 300e-9
+    windows = [-180e-9, 80e-9, 0.5e-6, 1e-6, 2e-6, 3e-6]
+    periods = 64
+    cases = [(first, second), (second, first)]
+    print(f"{corner}: vdd {vdd} V, vctrl {vctrl:.3f} V, band step at {change * 1e9:.0f} ns, "
+          f"{periods} periods counted from each window start, netlist {NETLIST}", flush=True)
+
+    def run(case):
+        before, after = case
+        folder = os.path.join(ROOT, "build", "ring_vco", f"band_change_{corner}_{before}_{after}_vctrl{vctrl:.3f}")
+        os.makedirs(folder, exist_ok=True)
+        shutil.copyfile(SPICEINIT, os.path.join(folder, ".spiceinit"))
+        with open(os.path.join(folder, "header.spice"), "w") as handle:
+            handle.write(header)
+        with open(os.path.join(folder, "ring_vco.sp"), "w") as handle:
+            handle.write(band_change_deck(before, after, vctrl, change, windows, periods))
+        print(f"{corner} band {before} to {after}: running in {folder}", flush=True)
+        result = subprocess.run(["ngspice", "-b", "ring_vco.sp"], cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        with open(os.path.join(folder, "ngspice.log"), "w") as handle:
+            handle.write(log)
+        if result.returncode != 0 or "final measures" not in log:
+            fail(f"failed simulation in {folder}")
+        final = log.split("final measures", 1)[1]
+        if re.search(r"failed", final):
+            fail(f"failed measure in {folder}")
+        freqs = []
+        for index in range(len(windows)):
+            match = re.search(rf"^freq{index}\s*=\s*(\S+)", final, flags=re.M)
+            if not match:
+                fail(f"no freq{index} in {folder}")
+            freqs.append(float(match.group(1)))
+            if not math.isfinite(freqs[-1]) or freqs[-1] <= 0:
+                fail(f"bad freq{index} = {freqs[-1]} in {folder}")
+        return freqs
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(run, cases))
+
+    # judge each step against the frequency 3 us after it
+    missed = 0
+    for (before, after), freqs in zip(cases, results):
+        final = freqs[-1]
+        name = f"band_change_{before}_{after}"
+        print(f"{name}: before {freqs[0]:.2f} MHz, after the step "
+              + ", ".join(f"{offset * 1e9:.0f} ns {freq:.2f}" for offset, freq in zip(windows[1:], freqs[1:])) + " MHz")
+        error_1us = 100 * (freqs[3] / final - 1)
+        error_2us = 100 * (freqs[4] / final - 1)
+
+        # A ring still moving between 2 and 3 us has no settled frequency to judge against
+        settled = abs(error_2us) <= 0.02
+        met = settled and abs(error_1us) <= 0.1
+        missed += not met
+        print(f"{name}_settled_mhz = {final:.2f}" + ("" if settled else " (still moving, not settled)"))
+        print(f"{name}_error_1us_pct = {error_1us:+.3f} ({'met' if met else 'missed'}, limit 0.1)")
+        print(f"{name}_error_2us_pct = {error_2us:+.3f} (limit 0.02 for a settled ring)")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime) / 60:.1f}")
+    return missed
+
+
 def main():
+    global NETLIST
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", choices=CORNERS)
     parser.add_argument("--drift", nargs=2, metavar=("BAND", "VCTRL"),
                         help="run one band and control voltage over temperature and supply at tt instead")
+    parser.add_argument("--band-change", nargs=2, type=int, metavar=("FIRST", "SECOND"),
+                        help="step the band from FIRST to SECOND and back, at the corner's vmid tap or --vctrl")
+    parser.add_argument("--vctrl", type=float, help="control voltage of the band change")
+    parser.add_argument("--netlist", default=NETLIST, help="ring_vco netlist to simulate")
     parser.add_argument("--bias", action="store_true", help="feed ibias from the bias cell instead of the ideal source")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
     parser.add_argument("--taps", nargs=3, type=int, metavar=("LOW", "MID", "HIGH"),
                         help="ladder units of 30 under vlow, vmid and vhigh, instead of 10, 14 and 18")
     args = parser.parse_args()
+    NETLIST = os.path.abspath(args.netlist)
     fractions = TAP_FRACTIONS
     if args.taps:
         if not 0 < args.taps[0] < args.taps[1] < args.taps[2] < 30:
@@ -277,7 +386,12 @@ def main():
             fail(f"missing {path}, run make netlists")
     if args.jobs < 1:
         fail("--jobs must be at least 1")
-    if args.drift:
+    if args.band_change:
+        if not all(0 <= band <= 7 for band in args.band_change) or args.band_change[0] == args.band_change[1]:
+            fail("--band-change needs two different bands from 0 to 7")
+        if band_change(args.corner, *args.band_change, args.vctrl, args.jobs):
+            sys.exit(1)
+    elif args.drift:
         drift(int(args.drift[0]), float(args.drift[1]), args.jobs, args.bias)
     else:
         sweep(args.corner, args.jobs, args.bias, fractions)

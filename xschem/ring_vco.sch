@@ -13,11 +13,11 @@ C {devices/ipin.sym} 1280 140 0 0 {name=p5 lab=band2}
 C {devices/ipin.sym} 880 140 0 0 {name=p6 lab=band1}
 C {devices/ipin.sym} 480 140 0 0 {name=p7 lab=band0}
 C {devices/ipin.sym} 80 140 0 0 {name=p8 lab=enable}
-C {devices/opin.sym} 7340 1140 0 0 {name=p9 lab=out}
+C {devices/opin.sym} 7580 1140 0 0 {name=p9 lab=out}
 T {Enable and band inverters} 80 -100 0 0 0.3 0.3 {}
 T {Current bias and ring supply} 1740 -100 0 0 0.3 0.3 {}
 T {Ring stages and band banks} 160 880 0 0 0.3 0.3 {}
-T {Output buffer and enable gate} 5580 880 0 0 0.3 0.3 {}
+T {Output buffer and enable gate} 5820 880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 80 0 0 {name=M1 L=0.15 W=1 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -334,7 +334,7 @@ T {12.5 fF unit, sets the band step} 4960 1870 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 1200 1000 0 0 {name=l38 lab=ring_supply}
 C {devices/lab_wire.sym} 1800 1140 0 0 {name=l39 lab=ring1}
 C {devices/lab_wire.sym} 3540 1140 0 0 {name=l40 lab=ring2}
-C {devices/lab_wire.sym} 2700 2100 0 0 {name=l41 lab=ring3}
+C {devices/lab_wire.sym} 2700 2200 0 0 {name=l41 lab=ring3}
 C {devices/lab_pin.sym} 240 1300 0 0 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 600 1200 0 0 {name=l9 lab=enable_n}
 C {devices/lab_pin.sym} 1700 1490 0 0 {name=l10 lab=band0_n}
@@ -359,7 +359,7 @@ C {devices/lab_pin.sym} 5220 1750 0 0 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 5180 1890 0 0 {name=l29 lab=band2_n}
 C {devices/lab_pin.sym} 5220 1950 0 0 {name=l30 lab=vss}
 N 320 1000 1200 1000 {lab=ring_supply}
-N 1200 1000 5660 1000 {lab=ring_supply}
+N 1200 1000 5900 1000 {lab=ring_supply}
 N 320 1050 320 1000 {lab=ring_supply}
 N 320 1110 320 1170 {lab=ring1}
 N 280 1080 240 1080 {lab=ring3}
@@ -464,128 +464,128 @@ N 4660 1860 4840 1860 {lab=switch3_2}
 N 4840 1860 5020 1860 {lab=switch3_2}
 N 5020 1860 5220 1860 {lab=switch3_2}
 N 5220 1920 5220 1950 {lab=vss}
-N 5440 1140 5580 1140 {lab=ring3}
-N 5440 1140 5440 2100 {lab=ring3}
-N 5440 2100 2700 2100 {lab=ring3}
-N 2700 2100 160 2100 {lab=ring3}
-N 160 2100 160 1140 {lab=ring3}
+N 5440 1140 5820 1140 {lab=ring3}
+N 5820 1200 5820 2200 {lab=ring3}
+N 5820 2200 2700 2200 {lab=ring3}
+N 2700 2200 160 2200 {lab=ring3}
+N 160 2200 160 1140 {lab=ring3}
 N 160 1140 240 1140 {lab=ring3}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5640 1080 0 0 {name=M35 L=0.35 W=1 body=vdd nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 5880 1080 0 0 {name=M35 L=0.35 W=1 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {small, light load on ring3} 5670 1012 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5640 1200 0 0 {name=M36 L=0.15 W=0.5 body=vss nf=1 mult=1
+T {small, light load on ring3} 5910 1012 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5880 1200 0 0 {name=M36 L=0.15 W=0.5 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {small, light load on ring3} 5670 1262 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5840 1140 3 0 {name=C24 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-T {34 fF, passes the edges into the vdd domain} 5790 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 6180 1080 0 0 {name=M37 L=0.15 W=2 body=vdd nf=1 mult=1
+T {small, light load on ring3} 5910 1262 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6080 1140 3 0 {name=C24 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {34 fF, passes the edges into the vdd domain} 6030 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 6420 1080 0 0 {name=M37 L=0.15 W=2 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {self-biased at its own threshold} 6210 1012 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 6180 1200 0 0 {name=M38 L=0.15 W=1 body=vss nf=1 mult=1
+T {self-biased at its own threshold} 6450 1012 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 6420 1200 0 0 {name=M38 L=0.15 W=1 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {self-biased at its own threshold} 6210 1242 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 6180 1320 0 0 {name=M39 L=0.15 W=2 body=vss nf=1 mult=1
+T {self-biased at its own threshold} 6450 1242 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 6420 1320 0 0 {name=M39 L=0.15 W=2 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {cuts the bias current while off} 6210 1362 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 6460 1080 0 0 {name=M40 L=0.15 W=0.42 body=vdd nf=1 mult=1
+T {cuts the bias current while off} 6450 1362 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 6700 1080 0 0 {name=M40 L=0.15 W=0.42 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {minimum, holds restored high while off} 6490 1012 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6240 1540 1 1 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-T {100 kohm, 3 ns with the coupling capacitor} 6255 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 6700 1080 0 0 {name=M41 L=0.15 W=2 body=vdd nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {nand with enable} 6730 1012 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 6940 1080 0 0 {name=M42 L=0.15 W=2 body=vdd nf=1 mult=1
+T {minimum, holds restored high while off} 6730 1012 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6480 1540 1 1 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+T {100 kohm, 3 ns with the coupling capacitor} 6495 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 6940 1080 0 0 {name=M41 L=0.15 W=2 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {nand with enable} 6970 1012 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 6700 1200 0 0 {name=M43 L=0.15 W=2 body=vss nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {nand with enable} 6730 1242 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 6700 1320 0 0 {name=M44 L=0.15 W=2 body=vss nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {nand with enable} 6730 1362 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 7200 1080 0 0 {name=M45 L=0.15 W=2 body=vdd nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 7180 1080 0 0 {name=M42 L=0.15 W=2 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {drives 3 um of gate and 5 fF} 7230 1012 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 7200 1200 0 0 {name=M46 L=0.15 W=1 body=vss nf=1 mult=1
+T {nand with enable} 7210 1012 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 6940 1200 0 0 {name=M43 L=0.15 W=2 body=vss nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {drives 3 um of gate and 5 fF} 7230 1262 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 6120 1000 0 0 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 5620 1620 0 0 {name=l32 lab=vss}
-C {devices/lab_pin.sym} 6160 1320 0 0 {name=l33 lab=enable}
-C {devices/lab_pin.sym} 6200 1380 0 0 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 6440 1080 0 0 {name=l35 lab=enable}
-C {devices/lab_pin.sym} 6920 1080 0 0 {name=l36 lab=enable}
-C {devices/lab_pin.sym} 6680 1320 0 0 {name=l37 lab=enable}
-N 5660 1050 5660 1000 {lab=ring_supply}
-N 5660 1110 5660 1170 {lab=buffer}
-N 5620 1080 5580 1080 {lab=ring3}
-N 5580 1080 5580 1200 {lab=ring3}
-N 5580 1200 5620 1200 {lab=ring3}
-N 5660 1230 5660 1620 {lab=vss}
-N 5660 1140 5810 1140 {lab=buffer}
-N 5870 1140 6040 1140 {lab=coupled}
-N 6160 1080 6040 1080 {lab=coupled}
-N 6040 1080 6040 1200 {lab=coupled}
-N 6040 1200 6160 1200 {lab=coupled}
-N 6040 1200 6040 1540 {lab=coupled}
-N 6040 1540 6210 1540 {lab=coupled}
-N 6120 1000 7220 1000 {lab=vdd}
-N 5620 1620 7220 1620 {lab=vss}
-N 6200 1050 6200 1000 {lab=vdd}
-N 6200 1110 6200 1170 {lab=restored}
-N 6200 1230 6200 1290 {lab=sense_foot}
-N 6200 1350 6200 1380 {lab=vss}
-N 6270 1540 6360 1540 {lab=restored}
-N 6360 1540 6360 1140 {lab=restored}
-N 6240 1560 6240 1620 {lab=vss}
-N 6200 1140 6360 1140 {lab=restored}
-N 6360 1140 6480 1140 {lab=restored}
-N 6480 1050 6480 1000 {lab=vdd}
-N 6480 1110 6480 1140 {lab=restored}
-N 6480 1140 6600 1140 {lab=restored}
-N 6680 1080 6600 1080 {lab=restored}
-N 6600 1080 6600 1200 {lab=restored}
-N 6600 1200 6680 1200 {lab=restored}
+T {nand with enable} 6970 1242 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 6940 1320 0 0 {name=M44 L=0.15 W=2 body=vss nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {nand with enable} 6970 1362 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 7440 1080 0 0 {name=M45 L=0.15 W=2 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drives 3 um of gate and 5 fF} 7470 1012 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 7440 1200 0 0 {name=M46 L=0.15 W=1 body=vss nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {drives 3 um of gate and 5 fF} 7470 1262 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 6360 1000 0 0 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 5860 1620 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 6400 1320 0 0 {name=l33 lab=enable}
+C {devices/lab_pin.sym} 6440 1380 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 6680 1080 0 0 {name=l35 lab=enable}
+C {devices/lab_pin.sym} 7160 1080 0 0 {name=l36 lab=enable}
+C {devices/lab_pin.sym} 6920 1320 0 0 {name=l37 lab=enable}
+N 5900 1050 5900 1000 {lab=ring_supply}
+N 5900 1110 5900 1170 {lab=buffer}
+N 5860 1080 5820 1080 {lab=ring3}
+N 5820 1080 5820 1200 {lab=ring3}
+N 5820 1200 5860 1200 {lab=ring3}
+N 5900 1230 5900 1620 {lab=vss}
+N 5900 1140 6050 1140 {lab=buffer}
+N 6110 1140 6280 1140 {lab=coupled}
+N 6400 1080 6280 1080 {lab=coupled}
+N 6280 1080 6280 1200 {lab=coupled}
+N 6280 1200 6400 1200 {lab=coupled}
+N 6280 1200 6280 1540 {lab=coupled}
+N 6280 1540 6450 1540 {lab=coupled}
+N 6360 1000 7460 1000 {lab=vdd}
+N 5860 1620 7460 1620 {lab=vss}
+N 6440 1050 6440 1000 {lab=vdd}
+N 6440 1110 6440 1170 {lab=restored}
+N 6440 1230 6440 1290 {lab=sense_foot}
+N 6440 1350 6440 1380 {lab=vss}
+N 6510 1540 6600 1540 {lab=restored}
+N 6600 1540 6600 1140 {lab=restored}
+N 6480 1560 6480 1620 {lab=vss}
+N 6440 1140 6600 1140 {lab=restored}
+N 6600 1140 6720 1140 {lab=restored}
 N 6720 1050 6720 1000 {lab=vdd}
+N 6720 1110 6720 1140 {lab=restored}
+N 6720 1140 6840 1140 {lab=restored}
+N 6920 1080 6840 1080 {lab=restored}
+N 6840 1080 6840 1200 {lab=restored}
+N 6840 1200 6920 1200 {lab=restored}
 N 6960 1050 6960 1000 {lab=vdd}
-N 6720 1110 6720 1170 {lab=gated}
-N 6720 1140 6960 1140 {lab=gated}
-N 6960 1110 6960 1140 {lab=gated}
-N 6960 1140 7140 1140 {lab=gated}
-N 6720 1230 6720 1290 {lab=nand_mid}
-N 6720 1350 6720 1620 {lab=vss}
-N 7180 1080 7140 1080 {lab=gated}
-N 7140 1080 7140 1200 {lab=gated}
-N 7140 1200 7180 1200 {lab=gated}
-N 7220 1050 7220 1000 {lab=vdd}
-N 7220 1110 7220 1170 {lab=out}
-N 7220 1230 7220 1620 {lab=vss}
-N 7220 1140 7340 1140 {lab=out}
+N 7200 1050 7200 1000 {lab=vdd}
+N 6960 1110 6960 1170 {lab=gated}
+N 6960 1140 7200 1140 {lab=gated}
+N 7200 1110 7200 1140 {lab=gated}
+N 7200 1140 7380 1140 {lab=gated}
+N 6960 1230 6960 1290 {lab=nand_mid}
+N 6960 1350 6960 1620 {lab=vss}
+N 7420 1080 7380 1080 {lab=gated}
+N 7380 1080 7380 1200 {lab=gated}
+N 7380 1200 7420 1200 {lab=gated}
+N 7460 1050 7460 1000 {lab=vdd}
+N 7460 1110 7460 1170 {lab=out}
+N 7460 1230 7460 1620 {lab=vss}
+N 7460 1140 7580 1140 {lab=out}
 C {devices/capa.sym} 3400 200 0 0 {name=Cwire_pbias value=5f}
 T {wire estimate, source bias to the ring supply source, about 50 um} 3410 250 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4280 200 0 0 {name=Cwire_ring_supply value=5f}
@@ -596,3 +596,206 @@ C {devices/capa.sym} 2540 1200 0 0 {name=Cwire_ring2 value=3f}
 T {wire estimate, stage wire, about 30 um} 2390 1310 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4280 1200 0 0 {name=Cwire_ring3 value=3f}
 T {wire estimate, stage wire, about 30 um} 4130 1310 0 0 0.2 0.2 {}
+T {Plate bias of the off band capacitors} 1780 1320 0 0 0.3 0.3 {}
+N 1740 1460 1760 1460 {lab=switch1_0}
+C {sky130_fd_pr/res_xhigh_po.sym} 1790 1460 1 0 {name=R4 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1790 1440 0 0 {name=l42 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1850 1460 1 0 {name=R5 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1850 1440 0 0 {name=l43 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1910 1460 1 0 {name=R6 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1910 1440 0 0 {name=l44 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1970 1460 1 0 {name=R7 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1970 1440 0 0 {name=l45 lab=vss}
+T {4 x 55 um, 1.4 to 1.9 Mohm, four devices} 1765 1360 0 0 0.2 0.2 {}
+T {so the poly capacitance is spread} 1765 1374 0 0 0.2 0.2 {}
+N 2000 1460 2030 1460 {lab=plate_bias1_0}
+C {sky130_fd_pr/pfet3_01v8.sym} 2060 1440 1 0 {name=M47 L=0.15 W=0.42 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 1420 0 0 {name=l46 lab=band0_n}
+T {minimum, on while} 2040 1374 0 0 0.2 0.2 {}
+T {the switch is off} 2040 1388 0 0 0.2 0.2 {}
+N 2090 1460 2120 1460 {lab=mid_supply}
+N 1740 1660 1760 1660 {lab=switch1_1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1790 1660 1 0 {name=R8 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1790 1640 0 0 {name=l47 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1850 1660 1 0 {name=R9 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1850 1640 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1910 1660 1 0 {name=R10 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1910 1640 0 0 {name=l49 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1970 1660 1 0 {name=R11 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1970 1640 0 0 {name=l50 lab=vss}
+T {4 x 55 um, 1.4 to 1.9 Mohm, four devices} 1765 1560 0 0 0.2 0.2 {}
+T {so the poly capacitance is spread} 1765 1574 0 0 0.2 0.2 {}
+N 2000 1660 2030 1660 {lab=plate_bias1_1}
+C {sky130_fd_pr/pfet3_01v8.sym} 2060 1640 1 0 {name=M48 L=0.15 W=0.42 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 1620 0 0 {name=l51 lab=band1_n}
+T {minimum, on while} 2040 1574 0 0 0.2 0.2 {}
+T {the switch is off} 2040 1588 0 0 0.2 0.2 {}
+N 2090 1660 2120 1660 {lab=mid_supply}
+N 1740 1860 1760 1860 {lab=switch1_2}
+C {sky130_fd_pr/res_xhigh_po.sym} 1790 1860 1 0 {name=R12 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1790 1840 0 0 {name=l52 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1850 1860 1 0 {name=R13 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1850 1840 0 0 {name=l53 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1910 1860 1 0 {name=R14 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1910 1840 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1970 1860 1 0 {name=R15 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1970 1840 0 0 {name=l55 lab=vss}
+T {4 x 55 um, 1.4 to 1.9 Mohm, four devices} 1765 1760 0 0 0.2 0.2 {}
+T {so the poly capacitance is spread} 1765 1774 0 0 0.2 0.2 {}
+N 2000 1860 2030 1860 {lab=plate_bias1_2}
+C {sky130_fd_pr/pfet3_01v8.sym} 2060 1840 1 0 {name=M49 L=0.15 W=0.42 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 1820 0 0 {name=l56 lab=band2_n}
+T {minimum, on while} 2040 1774 0 0 0.2 0.2 {}
+T {the switch is off} 2040 1788 0 0 0.2 0.2 {}
+N 2090 1860 2120 1860 {lab=mid_supply}
+N 2120 1460 2120 1660 {lab=mid_supply}
+N 2120 1660 2120 1860 {lab=mid_supply}
+N 2120 1860 2120 2040 {lab=mid_supply}
+N 3480 1460 3500 1460 {lab=switch2_0}
+C {sky130_fd_pr/res_xhigh_po.sym} 3530 1460 1 0 {name=R16 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3530 1440 0 0 {name=l57 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 3590 1460 1 0 {name=R17 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3590 1440 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 3650 1460 1 0 {name=R18 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3650 1440 0 0 {name=l59 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 3710 1460 1 0 {name=R19 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3710 1440 0 0 {name=l60 lab=vss}
+T {4 x 55 um, 1.4 to 1.9 Mohm, four devices} 3505 1360 0 0 0.2 0.2 {}
+T {so the poly capacitance is spread} 3505 1374 0 0 0.2 0.2 {}
+N 3740 1460 3770 1460 {lab=plate_bias2_0}
+C {sky130_fd_pr/pfet3_01v8.sym} 3800 1440 1 0 {name=M50 L=0.15 W=0.42 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 1420 0 0 {name=l61 lab=band0_n}
+T {minimum, on while} 3780 1374 0 0 0.2 0.2 {}
+T {the switch is off} 3780 1388 0 0 0.2 0.2 {}
+N 3830 1460 3860 1460 {lab=mid_supply}
+N 3480 1660 3500 1660 {lab=switch2_1}
+C {sky130_fd_pr/res_xhigh_po.sym} 3530 1660 1 0 {name=R20 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3530 1640 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 3590 1660 1 0 {name=R21 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3590 1640 0 0 {name=l63 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 3650 1660 1 0 {name=R22 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3650 1640 0 0 {name=l64 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 3710 1660 1 0 {name=R23 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3710 1640 0 0 {name=l65 lab=vss}
+T {4 x 55 um, 1.4 to 1.9 Mohm, four devices} 3505 1560 0 0 0.2 0.2 {}
+T {so the poly capacitance is spread} 3505 1574 0 0 0.2 0.2 {}
+N 3740 1660 3770 1660 {lab=plate_bias2_1}
+C {sky130_fd_pr/pfet3_01v8.sym} 3800 1640 1 0 {name=M51 L=0.15 W=0.42 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 1620 0 0 {name=l66 lab=band1_n}
+T {minimum, on while} 3780 1574 0 0 0.2 0.2 {}
+T {the switch is off} 3780 1588 0 0 0.2 0.2 {}
+N 3830 1660 3860 1660 {lab=mid_supply}
+N 3480 1860 3500 1860 {lab=switch2_2}
+C {sky130_fd_pr/res_xhigh_po.sym} 3530 1860 1 0 {name=R24 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3530 1840 0 0 {name=l67 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 3590 1860 1 0 {name=R25 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3590 1840 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 3650 1860 1 0 {name=R26 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3650 1840 0 0 {name=l69 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 3710 1860 1 0 {name=R27 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3710 1840 0 0 {name=l70 lab=vss}
+T {4 x 55 um, 1.4 to 1.9 Mohm, four devices} 3505 1760 0 0 0.2 0.2 {}
+T {so the poly capacitance is spread} 3505 1774 0 0 0.2 0.2 {}
+N 3740 1860 3770 1860 {lab=plate_bias2_2}
+C {sky130_fd_pr/pfet3_01v8.sym} 3800 1840 1 0 {name=M52 L=0.15 W=0.42 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 1820 0 0 {name=l71 lab=band2_n}
+T {minimum, on while} 3780 1774 0 0 0.2 0.2 {}
+T {the switch is off} 3780 1788 0 0 0.2 0.2 {}
+N 3830 1860 3860 1860 {lab=mid_supply}
+N 3860 1460 3860 1660 {lab=mid_supply}
+N 3860 1660 3860 1860 {lab=mid_supply}
+N 3860 1860 3860 2040 {lab=mid_supply}
+N 5220 1460 5240 1460 {lab=switch3_0}
+C {sky130_fd_pr/res_xhigh_po.sym} 5270 1460 1 0 {name=R28 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5270 1440 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 5330 1460 1 0 {name=R29 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5330 1440 0 0 {name=l73 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 5390 1460 1 0 {name=R30 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5390 1440 0 0 {name=l74 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 5450 1460 1 0 {name=R31 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5450 1440 0 0 {name=l75 lab=vss}
+T {4 x 55 um, 1.4 to 1.9 Mohm, four devices} 5245 1360 0 0 0.2 0.2 {}
+T {so the poly capacitance is spread} 5245 1374 0 0 0.2 0.2 {}
+N 5480 1460 5510 1460 {lab=plate_bias3_0}
+C {sky130_fd_pr/pfet3_01v8.sym} 5540 1440 1 0 {name=M53 L=0.15 W=0.42 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5540 1420 0 0 {name=l76 lab=band0_n}
+T {minimum, on while} 5520 1374 0 0 0.2 0.2 {}
+T {the switch is off} 5520 1388 0 0 0.2 0.2 {}
+N 5570 1460 5600 1460 {lab=mid_supply}
+N 5220 1660 5240 1660 {lab=switch3_1}
+C {sky130_fd_pr/res_xhigh_po.sym} 5270 1660 1 0 {name=R32 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5270 1640 0 0 {name=l77 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 5330 1660 1 0 {name=R33 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5330 1640 0 0 {name=l78 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 5390 1660 1 0 {name=R34 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5390 1640 0 0 {name=l79 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 5450 1660 1 0 {name=R35 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5450 1640 0 0 {name=l80 lab=vss}
+T {4 x 55 um, 1.4 to 1.9 Mohm, four devices} 5245 1560 0 0 0.2 0.2 {}
+T {so the poly capacitance is spread} 5245 1574 0 0 0.2 0.2 {}
+N 5480 1660 5510 1660 {lab=plate_bias3_1}
+C {sky130_fd_pr/pfet3_01v8.sym} 5540 1640 1 0 {name=M54 L=0.15 W=0.42 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5540 1620 0 0 {name=l81 lab=band1_n}
+T {minimum, on while} 5520 1574 0 0 0.2 0.2 {}
+T {the switch is off} 5520 1588 0 0 0.2 0.2 {}
+N 5570 1660 5600 1660 {lab=mid_supply}
+N 5220 1860 5240 1860 {lab=switch3_2}
+C {sky130_fd_pr/res_xhigh_po.sym} 5270 1860 1 0 {name=R36 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5270 1840 0 0 {name=l82 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 5330 1860 1 0 {name=R37 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5330 1840 0 0 {name=l83 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 5390 1860 1 0 {name=R38 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5390 1840 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 5450 1860 1 0 {name=R39 W=0.35 L=55 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5450 1840 0 0 {name=l85 lab=vss}
+T {4 x 55 um, 1.4 to 1.9 Mohm, four devices} 5245 1760 0 0 0.2 0.2 {}
+T {so the poly capacitance is spread} 5245 1774 0 0 0.2 0.2 {}
+N 5480 1860 5510 1860 {lab=plate_bias3_2}
+C {sky130_fd_pr/pfet3_01v8.sym} 5540 1840 1 0 {name=M55 L=0.15 W=0.42 body=vdd nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5540 1820 0 0 {name=l86 lab=band2_n}
+T {minimum, on while} 5520 1774 0 0 0.2 0.2 {}
+T {the switch is off} 5520 1788 0 0 0.2 0.2 {}
+N 5570 1860 5600 1860 {lab=mid_supply}
+N 5600 1460 5600 1660 {lab=mid_supply}
+N 5600 1660 5600 1860 {lab=mid_supply}
+N 5600 1860 5600 2040 {lab=mid_supply}
+N 2120 2040 2400 2040 {lab=mid_supply}
+N 2400 2040 3860 2040 {lab=mid_supply}
+N 3860 2040 5600 2040 {lab=mid_supply}
+C {sky130_fd_pr/res_xhigh_po.sym} 2400 1970 0 0 {name=R40 W=0.35 L=90 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 1940 0 0 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} 2380 1970 0 0 {name=l88 lab=vss}
+T {0.56 to 0.76 Mohm, 1.1 to 1.7 uA} 2430 1950 0 0 0.2 0.2 {}
+N 2400 2000 2400 2040 {lab=mid_supply}
+N 2400 2040 2400 2070 {lab=mid_supply}
+C {sky130_fd_pr/res_xhigh_po.sym} 2400 2100 0 0 {name=R41 W=0.35 L=90 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2380 2100 0 0 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 2400 2130 0 0 {name=l90 lab=vss}
+T {recharges the plates well within 1 us} 2430 2080 0 0 0.2 0.2 {}

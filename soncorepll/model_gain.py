@@ -9,7 +9,7 @@ from scipy import optimize, signal
 from .model_corner import NOMINAL_FILTER, NOMINAL_TAPS, T_REF
 
 # Nominal loop
-UNIT_CURRENT = 2e-6
+UNIT_CURRENT = 1.25e-6
 TRIM_NOMINAL = 16
 BANDWIDTH_TARGET = 2e6
 BOOST_FACTOR = 4
@@ -83,7 +83,7 @@ class LoopGain:
         }
 
 
-def nominal_gain(n=20, kvco_hz=600e6, trim=TRIM_NOMINAL):
+def nominal_gain(n=20, kvco_hz=960e6, trim=TRIM_NOMINAL):
     values = NOMINAL_FILTER
     return LoopGain(trim * UNIT_CURRENT, 2 * np.pi * kvco_hz, values["r1"], values["c1"], values["c2"], n)
 

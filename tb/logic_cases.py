@@ -31,7 +31,7 @@ def corner(name, shift):
     scale = shift["vdd"] / 1.8
     taps = {"vlow": round(0.60 * scale, 4), "vmid": round(0.78 * scale, 4), "vhigh": round(1.10 * scale, 4)}
     trims = list(range(1, 32))
-    unit = 2e-6 * shift["pump"]
+    unit = 1.25e-6 * shift["pump"]
     legs = [[trim * unit, trim * unit] for trim in trims]
     boost = [[3 * trim * unit, 3 * trim * unit] for trim in trims]
     return {

@@ -14,6 +14,10 @@ CASES = Path(__file__).parent / "cases"
 STRAIGHT = CASES / "corner_straight.json"
 PS = 1e-12
 
+# Code of the straight corner's pump (trim x 1.25 uA) that crosses near 2 MHz on its 600 MHz/V curves
+TRIM = 26
+ICP = TRIM * 1.25e-6
+
 
 @pytest.fixture(scope="module")
 def straight():
@@ -40,7 +44,7 @@ def close_to_plan(figures):
 # Open-loop gain
 
 def test_plan_values_give_two_megahertz_and_62_degrees():
-    figures = model.nominal_gain(n=20, kvco_hz=600e6).figures()
+    figures = model.nominal_gain(n=20, kvco_hz=960e6).figures()
     print(f"nominal loop: {figures}")
     assert figures["bw_mhz"] == pytest.approx(2.0, abs=0.02)
     assert figures["pm_deg"] == pytest.approx(61.9, abs=0.1)
@@ -51,7 +55,7 @@ def test_plan_values_give_two_megahertz_and_62_degrees():
 
 @pytest.mark.parametrize("fault", ["icp_doubled", "kvco_doubled", "c1_c2_swapped", "kvco_halved"])
 def test_a_wrong_parameter_moves_the_figures_past_the_tolerance(fault):
-    gain = model.nominal_gain(n=20, kvco_hz=600e6)
+    gain = model.nominal_gain(n=20, kvco_hz=960e6)
     if fault == "icp_doubled":
         gain.icp *= 2
     elif fault == "kvco_doubled":
@@ -88,22 +92,22 @@ def test_phase_step_of_the_linear_loop_settles_and_frequency_step_returns_to_zer
 def test_straight_corner_loads(straight):
     assert straight.vdd == 1.8 and straight.tap("mid") == 0.85
     assert float(straight.curve(5)(0.85)) == pytest.approx(1010e6)
-    up, dn = straight.pump_current(16, 0.85)
-    assert up == pytest.approx(32e-6) and dn == pytest.approx(32e-6)
-    up, dn = straight.pump_current(16, 0.85, boost=True)
-    assert up == pytest.approx(128e-6)
+    up, dn = straight.pump_current(TRIM, 0.85)
+    assert up == pytest.approx(ICP) and dn == pytest.approx(ICP)
+    up, dn = straight.pump_current(TRIM, 0.85, boost=True)
+    assert up == pytest.approx(4 * ICP)
 
 
 def test_pump_falls_to_zero_past_the_measured_range(straight):
-    up_edge, _ = straight.pump_current(16, 1.3)
-    up_past, _ = straight.pump_current(16, 1.55)
-    up_rail, _ = straight.pump_current(16, 1.8)
-    _, dn_rail = straight.pump_current(16, 0.0)
-    _, dn_past = straight.pump_current(16, 0.2)
-    assert up_edge == pytest.approx(32e-6)
-    assert up_past == pytest.approx(16e-6)
+    up_edge, _ = straight.pump_current(TRIM, 1.3)
+    up_past, _ = straight.pump_current(TRIM, 1.55)
+    up_rail, _ = straight.pump_current(TRIM, 1.8)
+    _, dn_rail = straight.pump_current(TRIM, 0.0)
+    _, dn_past = straight.pump_current(TRIM, 0.2)
+    assert up_edge == pytest.approx(ICP)
+    assert up_past == pytest.approx(ICP / 2)
     assert up_rail == 0.0 and dn_rail == 0.0
-    assert dn_past == pytest.approx(16e-6)
+    assert dn_past == pytest.approx(ICP / 2)
 
 
 @pytest.mark.parametrize("name", ["corner_missing.json", "corner_garbled.json", "corner_nan.json"])
@@ -166,17 +170,18 @@ def test_broken_corner_figures_are_refused(tmp_path, edit):
 
 # Calibration
 
-def test_calibration_on_straight_curves_picks_the_centre_band_and_trim_16(straight, straight_table):
+def test_calibration_on_straight_curves_picks_the_centre_band_and_its_trim(straight, straight_table):
     result = model.calibrate(model.curve_count(straight, 20), 20, straight_table)
     print(result)
     assert result.fail is None
-    assert (result.band, result.trim, result.c1, result.c2) == (5, 16, 110, 148)
+    assert (result.band, result.trim, result.c1, result.c2) == (5, TRIM, 110, 148)
     assert [step[:3] for step in result.steps] == [
         (4, "mid", 32), (6, "mid", 32), (5, "mid", 32), (5, "mid", 32), (6, "mid", 32),
         (5, "low", 128), (5, "high", 128)]
+    # Allow for the code's step, 25.6 rounding to 26
     figures = model.loop_figures(straight, 20, result)
-    assert figures["bw_mhz"] == pytest.approx(2.0, abs=0.02)
-    assert figures["pm_deg"] == pytest.approx(61.9, abs=0.1)
+    assert figures["bw_mhz"] == pytest.approx(2.0 * TRIM / 25.6, rel=0.005)
+    assert figures["pm_deg"] == pytest.approx(61.9, abs=0.15)
 
 
 def test_calibration_with_the_generated_table_keeps_the_band(straight):
@@ -239,7 +244,7 @@ def test_calibrated_figures_stay_near_target_on_every_n(straight, straight_table
 # Time step
 
 def test_loop_locks_from_a_two_nanosecond_error(straight):
-    errors = model.acquisition(straight, 5, 16, n=20, phase_error_s=2e-9, cycles=200)
+    errors = model.acquisition(straight, 5, TRIM, n=20, phase_error_s=2e-9, cycles=200)
     print(f"first errors {np.round(errors[:4] / PS)} ps, last {errors[-1] / PS:.3f} ps")
     assert errors[0] > 1.5e-9
     assert np.all(np.isfinite(errors))
@@ -247,7 +252,7 @@ def test_loop_locks_from_a_two_nanosecond_error(straight):
 
 
 def test_loop_locks_when_the_divided_edge_leads_at_the_close(straight):
-    errors = model.acquisition(straight, 5, 16, n=20, phase_error_s=-2e-9, cycles=200)
+    errors = model.acquisition(straight, 5, TRIM, n=20, phase_error_s=-2e-9, cycles=200)
     print(f"first errors {np.round(errors[:4] / PS)} ps, last {errors[-1] / PS:.3f} ps")
     assert errors[0] == pytest.approx(-2e-9, abs=1 * PS)
     assert np.all(np.isfinite(errors))
@@ -258,7 +263,7 @@ def test_loop_runs_a_thousand_cycles_in_well_under_a_second(straight):
     loop = Loop(straight, n=20, phase0_s=2e-9)
     started = time.process_time()
     for k in range(1000):
-        loop.step(Controls(hold=False, boost=k < 64, band=5, trim=16))
+        loop.step(Controls(hold=False, boost=k < 64, band=5, trim=TRIM))
     elapsed = time.process_time() - started
     print(f"1000 cycles in {elapsed:.3f} s of CPU")
     assert elapsed < 0.5
@@ -267,7 +272,7 @@ def test_loop_runs_a_thousand_cycles_in_well_under_a_second(straight):
 def test_hold_keeps_the_phase_and_vctrl_still(straight):
     vlock = straight.curve(5).voltage(1e9)
     loop = Loop(straight, n=20, vctrl0=vlock, phase0_s=1e-9)
-    cycles = [loop.step(Controls(hold=True, band=5, trim=16)) for _ in range(50)]
+    cycles = [loop.step(Controls(hold=True, band=5, trim=TRIM)) for _ in range(50)]
     edges = np.array([cycle.div_edges[0] for cycle in cycles])
     assert all(len(cycle.div_edges) == 1 and cycle.phase_error_s is None for cycle in cycles)
     assert np.ptp(edges) < 0.1 * PS and edges[0] == pytest.approx(1e-9, abs=1 * PS)
@@ -292,26 +297,26 @@ def test_pump_compliance_slows_the_charge_near_the_rail(straight):
     rises = []
     for corner in (straight, narrow):
         loop = Loop(corner, n=20, vctrl0=1.2, phase0_s=5e-9)
-        rises.append(loop.step(Controls(hold=False, boost=True, band=5, trim=16)).vctrl - 1.2)
+        rises.append(loop.step(Controls(hold=False, boost=True, band=5, trim=TRIM)).vctrl - 1.2)
     print(f"vctrl rise {rises[0] * 1e3:.1f} mV with the full pump, {rises[1] * 1e3:.1f} mV near compliance")
     assert 0.6 < rises[1] / rises[0] < 0.8
 
 
 def test_pulses_deliver_the_fraction_that_the_corner_gives_at_the_code(straight):
-    assert straight.delivered[16] == {"up": 1.0, "dn": 1.0, "boost_up": 1.0, "boost_dn": 1.0}
+    assert straight.delivered[TRIM] == {"up": 1.0, "dn": 1.0, "boost_up": 1.0, "boost_dn": 1.0}
     data = json.loads(STRAIGHT.read_text())
-    data["pump"]["delivered"]["16"].update(boost_up=0.8, up=0.75)
+    data["pump"]["delivered"][str(TRIM)].update(boost_up=0.8, up=0.75)
     partial = Corner.from_dict(data)
     assert Corner.from_dict(partial.to_dict()).delivered == partial.delivered
-    assert partial.pump_current(16, 0.85, boost=True) == straight.pump_current(16, 0.85, boost=True)
+    assert partial.pump_current(TRIM, 0.85, boost=True) == straight.pump_current(TRIM, 0.85, boost=True)
 
     # Compare the charge of one boosted UP pulse with the fraction times current times width
     vlock = straight.curve(5).voltage(1e9)
     for corner, fraction in ((straight, 1.0), (partial, 0.8)):
         loop = Loop(corner, n=20, vctrl0=vlock, phase0_s=2e-9)
-        cycle = loop.step(Controls(hold=False, boost=True, band=5, trim=16))
+        cycle = loop.step(Controls(hold=False, boost=True, band=5, trim=TRIM))
         charge = loop.c1 * (loop.vp - vlock) + loop.c2 * (loop.vc - vlock)
-        expected = fraction * 128e-6 * cycle.pumped_s
+        expected = fraction * 4 * ICP * cycle.pumped_s
         print(f"fraction {fraction}: {charge * 1e15:.2f} fC over {cycle.pumped_s / PS:.0f} ps, "
               f"{expected * 1e15:.2f} fC expected")
         assert charge == pytest.approx(expected, rel=1e-6)
@@ -374,8 +379,8 @@ def test_ring_scale_matches_a_curve_scaled_by_the_same_factor(straight):
     for entry in data["bands"]:
         entry["freq_hz"] = [1.02 * value for value in entry["freq_hz"]]
     faster = Corner.from_dict(data)
-    scaled = model.acquisition(straight, 5, 16, phase_error_s=2e-9, boost_cycles=20, cycles=60, ring_scale=1.02)
-    redrawn = model.acquisition(faster, 5, 16, phase_error_s=2e-9, boost_cycles=20, cycles=60)
+    scaled = model.acquisition(straight, 5, TRIM, phase_error_s=2e-9, boost_cycles=20, cycles=60, ring_scale=1.02)
+    redrawn = model.acquisition(faster, 5, TRIM, phase_error_s=2e-9, boost_cycles=20, cycles=60)
     print(f"largest difference {np.max(np.abs(scaled - redrawn)) / PS:.2e} ps over {scaled.size} cycles")
     assert np.allclose(scaled, redrawn, rtol=0, atol=0.01 * PS)
 
@@ -478,9 +483,10 @@ def test_presets_force_vctrl_and_enable_low_stops_the_ring(straight):
 
 def test_time_step_follows_the_linear_phase_step(straight):
     vlock = straight.curve(5).voltage(1e9)
-    errors = model.acquisition(straight, 5, 16, n=20, phase_error_s=0.2e-9, vctrl0=vlock, boost_cycles=0,
+    errors = model.acquisition(straight, 5, TRIM, n=20, phase_error_s=0.2e-9, vctrl0=vlock, boost_cycles=0,
                                cycles=150)
-    _, linear = model.step_response(model.nominal_gain(), "phase", 0.2e-9, np.arange(150) * model.T_REF)
+    gain = model.nominal_gain(kvco_hz=600e6, trim=TRIM)
+    _, linear = model.step_response(gain, "phase", 0.2e-9, np.arange(150) * model.T_REF)
     worst = 100 * np.max(np.abs(errors - linear)) / np.max(np.abs(linear))
     print(f"time step against the linear loop: {worst:.1f} %")
     assert worst < 15
@@ -490,12 +496,13 @@ def test_time_step_follows_the_linear_phase_step(straight):
 def test_time_step_follows_the_linear_frequency_step(straight, boost):
     vlock = straight.curve(5).voltage(1e9)
     loop = Loop(straight, n=20, vctrl0=vlock)
-    loop.step(Controls(hold=False, boost=boost, band=5))
+    loop.step(Controls(hold=False, boost=boost, band=5, trim=TRIM))
 
     # Speed the ring up by 0.1 %, which moves the divided edges early
     loop.ring_scale = 1.001
-    errors = np.array([loop.step(Controls(hold=False, boost=boost, band=5)).phase_error_s for _ in range(200)])
-    gain = model.nominal_gain().boosted(14.0e3) if boost else model.nominal_gain()
+    errors = np.array([loop.step(Controls(hold=False, boost=boost, band=5, trim=TRIM)).phase_error_s for _ in range(200)])
+    gain = model.nominal_gain(kvco_hz=600e6, trim=TRIM)
+    gain = gain.boosted(14.0e3) if boost else gain
     _, linear = model.step_response(gain, "frequency", 1e-3, np.arange(200) * model.T_REF)
     worst = 100 * np.max(np.abs(errors + linear)) / np.max(np.abs(linear))
     print(f"frequency step, boost {boost}: time step against the linear loop {worst:.1f} %")

@@ -6,6 +6,7 @@ import concurrent.futures
 import json
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from soncorepll import measure  # noqa: E402
+from soncorepll.model_corner import Curve  # noqa: E402
 from simulate import (CELLS, KIT_CELLS, BenchError, Setup, load_model, log, read_values, ring_curve,  # noqa: E402
                       run_ngspice, statistics)
 
@@ -45,13 +47,29 @@ SETTLING_CYCLES = 130
 LOCK_CYCLES = 20
 STEP_SETTLE = 20e-12
 
-# Transistor run: ten cycles from the lock voltage, the first compared error 50 ps late
-TRANSISTOR_CYCLES = 10
-TRANSISTOR_ERROR = 50e-12
-DECIDED_EXCESS = 5e-12
+# Open run: a lead-in at the settling step through the divider's restart, then tries at the fine step, each
+# holding vctrl and C1's plate at one level for ten reference cycles
 STEP_FINE = 5e-12
-T_OPEN = 135e-9
+T_LEAD = 115e-9
 RING_WINDOW = (30e-9, 88e-9)
+OPEN_SETTLE = 10e-9
+OPEN_CYCLES = 10
+OPEN_TOLERANCE = 2e-4
+OPEN_TRIES = 5
+
+# The first pair of tries is placed around the lead-in's rate, corrected for the ring's usual speed-up at the fine
+# step and over the later window. A wrong guess costs a secant try, never the result.
+OPEN_SPEED_UP = 5e-4
+OPEN_SPREAD = 2e-4
+
+# Transistor runs: ten cycles from the open run, stepped by 100 ps at the third reference edge and not stepped
+TRANSISTOR_CYCLES = 10
+STEP_SIZE = 100e-12
+STEP_EDGE = 2
+LOCK_WINDOW = 200e-12
+PLATE_FRACTION = 0.5
+HOLD_MARGIN = 2.5e-9
+OFFSET_CYCLES = 10
 
 # Pulsed pump: one pulse or pair every 20 ns, single pulses 400 ps wide, boosted pairs led by each lead
 PULSE_START = 5e-9
@@ -573,63 +591,148 @@ def first_error(ref, fb):
     return float(after[np.argmin(np.abs(after - restart))] - restart)
 
 
-def open_run(setup, header, includes, v_lock, folder):
-    """Transistors from the lock voltage with hold high: the ring's own rate, and the divider's restart."""
+def open_lead(setup, header, includes, v_lock, folder):
+    """Transistors from the lock voltage with hold high, through the divider's restart, at the settling step."""
     vdd = setup["vdd"]
     deck = core_deck(f"soncorepll at N = {N}, held at the lock voltage", header, includes, vdd,
-                     transistor_controls(vdd), [edge_time(k) for k in range(RESTART_EDGE + 1)], setup, T_OPEN,
+                     transistor_controls(vdd), [edge_time(k) for k in range(RESTART_EDGE + 1)], setup, T_LEAD,
                      STEP_SETTLE, initial={"xcore.vctrl": v_lock, "xcore.xfilter.plate": v_lock,
                                            "xcore.xvco.ring1": 0.0}, save_state=True)
     text = run_ngspice(deck, folder, "loop")
     waves = measure.read_waveforms(folder / "wave.txt")
     ref, fb, out = edges_of(waves, vdd)
 
-    # Rate of the held ring
+    # Rate of the held ring at the settling step
     start, stop = RING_WINDOW
     inside = out[(out >= start) & (out <= stop)]
     if inside.size < 10:
         raise BenchError(f"{inside.size} clk_out edges between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
     rate = (inside.size - 1) / (inside[-1] - inside[0])
 
-    # The restart's divided edge, the next one, and the one after that at the ring's rate
+    # The restart's divided edge, and the reference path's own delay from the source edge to the detector
     lag = first_error(ref, fb)
-    restart_edge = reference_at(ref, T_FIRST) + lag
-    second = fb[(fb > restart_edge + T_REF / 2) & (fb < T_OPEN)]
-    if second.size != 1:
-        raise BenchError(f"{second.size} divided edges between the restart's and {T_OPEN * 1e9:.0f} ns, 1 expected")
-    since = out[out > restart_edge]
-    if since.size < N // 2:
-        raise BenchError(f"{since.size} clk_out edges after the restart, {N // 2} needed")
-    following = float(second[0]) + N * float(np.mean(np.diff(since)))
+    detected = reference_at(ref, T_FIRST)
+    return {"rate": rate, "lag": lag, "restart_edge": detected + lag, "ref_delay": detected - T_FIRST,
+            "state": folder / "state.ic", "stats": statistics(text)}
 
-    # The reference path's own delay, from the source edge to the detector
-    delay = reference_at(ref, T_FIRST) - T_FIRST
-    return {"rate": rate, "lag": lag, "restart_edge": restart_edge, "next_edge": following, "ref_delay": delay,
+
+def held_state(source, target, vctrl):
+    """A saved state with vctrl and C1's plate moved to one level."""
+    text = Path(source).read_text()
+    pattern = re.compile(r"^(\.ic\s+v\((?:xcore\.vctrl|xcore\.xfilter\.plate)\)\s*=\s*)\S+\s*$", re.I | re.M)
+    text, count = pattern.subn(lambda match: f"{match.group(1)}{vctrl:.6f}", text)
+    if count != 2:
+        raise BenchError(f"{source} holds {count} of the lines for vctrl and C1's plate, 2 expected")
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text(text)
+    return Path(target)
+
+
+def open_window(time_, out, fb, stop):
+    """Rate of clk_out over the last ten reference cycles before stop, and the divided edges in them."""
+    start = stop - OPEN_CYCLES * T_REF
+    inside = out[(out >= start) & (out <= stop)]
+    if inside.size < N * OPEN_CYCLES // 2:
+        raise BenchError(f"{inside.size} clk_out edges in the last {OPEN_CYCLES} reference cycles of the open run")
+    divided = fb[(fb >= start) & (fb <= stop)]
+    if divided.size < OPEN_CYCLES - 1:
+        raise BenchError(f"{divided.size} divided edges in the last {OPEN_CYCLES} reference cycles of the open run")
+    if time_[-1] < stop - 1e-12:
+        raise BenchError(f"the open run ends at {time_[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0]), divided
+
+
+def open_try(setup, header, includes, lead, vctrl, folder):
+    """vctrl and C1's plate moved to one level from the lead-in's state, then ten cycles at the fine step."""
+    vdd = setup["vdd"]
+    stop = T_LEAD + OPEN_SETTLE + OPEN_CYCLES * T_REF
+    state = held_state(lead["state"], folder / "start.ic", vctrl)
+    deck = core_deck(f"soncorepll at N = {N}, held at {vctrl:.6f} V", header, includes, vdd,
+                     transistor_controls(vdd), [edge_time(k) for k in range(RESTART_EDGE + 1)], setup, stop,
+                     STEP_FINE, start=T_LEAD, state=state, save_state=True)
+    text = run_ngspice(deck, folder, "loop")
+    waves = measure.read_waveforms(folder / "wave.txt")
+    waves["time"] = waves["time"] + T_LEAD
+    _, fb, out = edges_of(waves, vdd)
+    rate, divided = open_window(waves["time"], out, fb, stop)
+    return {"vctrl": vctrl, "rate": rate, "error": rate / (N * F_REF) - 1, "divided": divided,
+            "divided_period": float(np.mean(np.diff(divided))), "end": stop, "state": folder / "state.ic",
             "stats": statistics(text)}
 
 
-def settling_run(setup, header, includes, vdd, restart_edge, cycles, folder):
-    """The sequence from the preset on the fitted stand-ins, the last 20 of the compared cycles at the fine step."""
+def next_voltage(tries):
+    """Secant step toward N x 50 MHz through the two tries nearest to it."""
+    nearest = sorted(tries, key=lambda entry: abs(entry["error"]))[:2]
+    if len(nearest) < 2:
+        raise BenchError("the secant step needs two tries")
+    first, second = nearest
+    gain = (second["rate"] - first["rate"]) / (second["vctrl"] - first["vctrl"])
+    if not gain > 0:
+        raise BenchError(f"the held ring's rate does not rise with vctrl between {first['vctrl']:.6f} V and "
+                         f"{second['vctrl']:.6f} V")
+    return first["vctrl"] - (first["rate"] - N * F_REF) / gain
+
+
+def ring_gain(tries, chosen):
+    """The chosen try and the other try nearest to it in vctrl, and the gain between them in Hz/V."""
+    others = [entry for entry in tries if entry is not chosen and entry["vctrl"] != chosen["vctrl"]]
+    if not others:
+        raise BenchError("no second try at another vctrl to take the ring gain from")
+    partner = min(others, key=lambda entry: abs(entry["vctrl"] - chosen["vctrl"]))
+    gain = (partner["rate"] - chosen["rate"]) / (partner["vctrl"] - chosen["vctrl"])
+    if not gain > 0:
+        raise BenchError(f"the held ring's gain is {gain / 1e6:.1f} MHz/V")
+    return partner, gain
+
+
+def find_lock_voltage(pool, run_try, guesses, tolerance=OPEN_TOLERANCE, limit=OPEN_TRIES):
+    """Tries of the open run until one runs within tolerance of N x 50 MHz: the first guesses side by side,
+    then secant steps one at a time. run_try(vctrl, index) returns a try."""
+    tries = []
+    pending = [pool.submit(run_try, vctrl, index) for index, vctrl in enumerate(guesses)]
+    while True:
+        for job in pending:
+            tries.append(job.result())
+            entry = tries[-1]
+            log(f"open try {len(tries)} at {entry['vctrl']:.6f} V: {entry['rate'] / 1e6:.4f} MHz, "
+                f"{entry['error'] * 1e6:+.0f} ppm")
+        best = min(tries, key=lambda entry: abs(entry["error"]))
+        if abs(best["error"]) <= tolerance:
+            return best, tries
+        if len(tries) >= limit:
+            raise BenchError(f"the open run found no vctrl within {tolerance * 100:g} % of {N * F_REF / 1e6:.0f} MHz "
+                             f"in {len(tries)} tries, the nearest {best['error'] * 100:+.4f} % at "
+                             f"{best['vctrl']:.6f} V")
+        pending = [pool.submit(run_try, next_voltage(tries), len(tries))]
+
+
+def settling_part(setup, header, includes, vdd, restart_edge, cycles, folder, judged):
+    """The sequence from the preset on the fitted stand-ins up to the judged cycles, or the judged cycles at
+    the fine step from the saved state."""
     split = T_FIRST + (cycles - LOCK_CYCLES - 0.5) * T_REF
     stop = T_FIRST + (cycles + 0.5) * T_REF
     rises = [edge_time(k) for k in range(int((stop - FIRST_EDGE) / T_REF) + 2)]
     params = {"divider_n": N, "divider_restart": restart_edge, "f_ref": F_REF}
-    parts, stats = [], []
-    for name, start, end, step in (("settling", 0.0, split, STEP_SETTLE), ("judged", split, stop, STEP_FINE)):
-        deck = core_deck(f"soncorepll {name} at N = {N}, fitted ring and divider stand-ins", header, includes, vdd,
-                         settling_controls(vdd), rises, setup, end, step, start=start,
-                         initial={"xcore.vctrl": setup["vmid"], "xcore.xfilter.plate": setup["vmid"],
-                                  "xcore.xdivider.phase": 0.0},
-                         state=folder / "settling/state.ic" if start else None, params={**params, "run_start": start},
-                         save_state=not start, saves=["v(xcore.xdivider.phase)"])
-        text = run_ngspice(deck, folder / name, "loop")
-        waves = measure.read_waveforms(folder / name / "wave.txt")
-        waves["time"] = waves["time"] + start
-        parts.append(waves)
-        stats.append(statistics(text))
-    waves = join_waves(parts)
-    write_waves(folder / "settling.txt", waves)
-    return waves, ring_edges(waves, restart_edge), stats
+    name, start, end, step = ("judged", split, stop, STEP_FINE) if judged else ("settling", 0.0, split, STEP_SETTLE)
+    deck = core_deck(f"soncorepll {name} at N = {N}, fitted ring and divider stand-ins", header, includes, vdd,
+                     settling_controls(vdd), rises, setup, end, step, start=start,
+                     initial={"xcore.vctrl": setup["vmid"], "xcore.xfilter.plate": setup["vmid"],
+                              "xcore.xdivider.phase": 0.0},
+                     state=folder / "settling/state.ic" if judged else None, params={**params, "run_start": start},
+                     save_state=not judged, saves=["v(xcore.xdivider.phase)"])
+    text = run_ngspice(deck, folder / name, "loop")
+    waves = measure.read_waveforms(folder / name / "wave.txt")
+    waves["time"] = waves["time"] + start
+    return waves, statistics(text)
+
+
+def settled_offset(waves, vdd):
+    """Mean phase error over the last cycles of the settling stretch, where the divided edge rests."""
+    ref, fb, _ = edges_of(waves, vdd)
+    _, errors = measure.paired_errors(ref[ref < waves["time"][-1] - 1e-9], fb)
+    if errors.size < OFFSET_CYCLES:
+        raise BenchError(f"{errors.size} paired edges in the settling stretch, {OFFSET_CYCLES} needed")
+    return float(np.mean(errors[-OFFSET_CYCLES:]))
 
 
 def write_waves(path, waves):
@@ -664,18 +767,30 @@ def ring_edges(waves, restart_edge):
     return np.interp(np.arange(0, math.floor(cycles[-1]) + 1), cycles, times)
 
 
-def transistor_run(setup, header, includes, vdd, opened, target_error, folder):
-    """Ten reference cycles on transistors from the open run's state, the first at the target error."""
-    first = opened["next_edge"] - target_error - opened["ref_delay"]
+def transistor_rises(opened, offset, shift):
+    """Source edges of the reference: the sequence's own, then the compared edges placed from the open run's
+    divided edges so that the first divided edge comes offset after its reference edge, moved by shift from the
+    third compared edge on. Returns the edges and the first compared one."""
+    following = opened["divided"][-1] + opened["divided_period"]
+    while min(following, following - offset) < opened["end"] + HOLD_MARGIN:
+        following += opened["divided_period"]
+    first = following - offset - opened["ref_delay"]
     rises = [edge_time(k) for k in range(RESTART_EDGE + 1)]
-    rises += [first + k * T_REF for k in range(TRANSISTOR_CYCLES + 2)]
-    stop = first + TRANSISTOR_CYCLES * T_REF + 3e-9
-    deck = core_deck(f"soncorepll at N = {N}, {TRANSISTOR_CYCLES} cycles on transistors", header, includes, vdd,
-                     transistor_controls(vdd, release=T_OPEN + 0.5e-9), rises, setup, stop, STEP_FINE,
-                     start=T_OPEN, state=opened["state"])
+    rises += [first + k * T_REF + (shift if k >= STEP_EDGE else 0.0) for k in range(TRANSISTOR_CYCLES + 2)]
+    return rises, first
+
+
+def transistor_run(setup, header, includes, vdd, opened, offset, shift, folder):
+    """Ten reference cycles on transistors from the open run's state, hold falling just after its end."""
+    rises, first = transistor_rises(opened, offset, shift)
+    stop = first + TRANSISTOR_CYCLES * T_REF + max(shift, 0.0) + 3e-9
+    moved = f", reference moved {shift * 1e12:+.0f} ps" if shift else ""
+    deck = core_deck(f"soncorepll at N = {N}, {TRANSISTOR_CYCLES} cycles on transistors{moved}", header, includes,
+                     vdd, transistor_controls(vdd, release=opened["end"] + 0.5e-9), rises, setup, stop, STEP_FINE,
+                     start=opened["end"], state=opened["state"])
     text = run_ngspice(deck, folder, "loop")
     waves = measure.read_waveforms(folder / "wave.txt")
-    waves["time"] = waves["time"] + T_OPEN
+    waves["time"] = waves["time"] + opened["end"]
     return waves, first, statistics(text)
 
 
@@ -706,72 +821,115 @@ def settled_figures(waves, out, vdd):
     }
 
 
-def transistor_figures(waves, vdd, first, settled_error):
-    """Count, ring edges and correction of the ten transistor cycles, and the supply power over them."""
-    time_ = waves["time"]
+def run_edges(waves, vdd, first):
+    """The compared reference edges of a transistor run, its divided and clk_out edges, and the phase error at each
+    compared edge (NaN where no divided edge lies within half a period)."""
     ref, fb, out = edges_of(waves, vdd)
     ref = ref[ref > first - 1e-9][:TRANSISTOR_CYCLES + 1]
     if ref.size < TRANSISTOR_CYCLES + 1:
         raise BenchError(f"{ref.size} reference edges in the transistor run, {TRANSISTOR_CYCLES + 1} needed")
-    state = measure.lock_state(ref, fb, cycles=TRANSISTOR_CYCLES, wander=1.0)
-
-    # Each compared cycle
     errors = []
-    for edge in ref[:TRANSISTOR_CYCLES]:
+    for edge in ref:
         near = fb[np.abs(fb - edge) < T_REF / 2]
-        if near.size != 1:
-            raise BenchError(f"{near.size} divided edges within half a period of the reference edge at "
-                             f"{edge * 1e9:.2f} ns")
-        errors.append(float(near[0] - edge))
-    errors = np.array(errors)
-    divided = fb[(fb > ref[0] - T_REF / 2) & (fb < ref[TRANSISTOR_CYCLES - 1] + T_REF / 2)]
-    if divided.size < 2:
-        raise BenchError(f"{divided.size} divided edges in the transistor run")
-    ring = np.diff(np.searchsorted(out, divided))
+        errors.append(float(near[np.argmin(np.abs(near - edge))] - edge) if near.size else math.nan)
+    return ref, fb, out, np.array(errors)
 
-    # The mean excess over the settled error must pump C1's plate its own way
-    # The ring's own offset from the fitted curve moves the error over the ten cycles, and the pump must follow.
-    plate = np.interp([ref[0], ref[-1]], time_, waves["v(xcore.xfilter.plate)"])
-    rise = float(plate[1] - plate[0])
-    excess = float(np.mean(errors - settled_error))
-    if abs(excess) < DECIDED_EXCESS:
-        raise BenchError(f"the mean excess error of {excess * 1e12:.1f} ps is too small to judge the correction")
-    corrected = rise * excess > 0
-    window = (time_ >= ref[0]) & (time_ <= ref[-1])
+
+def stepped_figures(ref, fb, out, errors):
+    """Count, window and ring edges of the stepped run."""
+    state = measure.lock_state(ref, fb, cycles=TRANSISTOR_CYCLES, window=LOCK_WINDOW, wander=1.0)
+
+    # Ring edges in each divided period from the first compared divided edge to the last
+    divided = fb[(fb > ref[0] - T_REF / 2) & (fb < ref[-1] + T_REF / 2)]
+    ring = np.diff(np.searchsorted(out, divided))
+    worst = float(np.max(np.abs(errors))) if np.all(np.isfinite(errors)) else math.inf
     return {
         "transistor_count": state["count"],
-        "transistor_ring_edges_min": int(ring.min()),
-        "transistor_ring_edges_max": int(ring.max()),
+        "transistor_periods": int(ring.size),
+        "transistor_ring_edges_min": int(ring.min()) if ring.size else 0,
+        "transistor_ring_edges_max": int(ring.max()) if ring.size else 0,
+        "transistor_worst_ps": worst * 1e12,
         "transistor_first_error_ps": errors[0] * 1e12,
         "transistor_last_error_ps": errors[-1] * 1e12,
-        "transistor_worst_ps": float(np.max(np.abs(errors))) * 1e12,
-        "transistor_plate_rise_mv": rise * 1e3,
-        "transistor_mean_excess_ps": excess * 1e12,
-        "transistor_corrected": int(corrected),
-        "power_mw": measure.supply_power(time_, waves["i(vdd)"], vdd, ref[0], ref[-1]) * 1e3,
-        "transistor_steps_per_cycle": (T_REF / N) / float(np.max(np.diff(time_[window]))),
-    }, errors
+    }
 
 
-def transistor_agreement(model, corner, band, trim, waves, vdd, first, errors, settled_error, v_lock):
-    """The model from the transistor run's own start, with the ring's rate over its first compared cycle."""
-    time_ = waves["time"]
-    ref, _, out = edges_of(waves, vdd)
-    ref = ref[ref > first - 1e-9]
-    start, stop = ref[0], ref[1]
-    inside = out[(out >= start) & (out < stop)]
-    if inside.size < N // 2:
-        raise BenchError(f"{inside.size} clk_out edges in the first compared cycle of the transistor run")
-    window = (time_ >= start) & (time_ < stop)
-    fitted = float(corner.curves[band](float(np.mean(waves["v(xcore.vctrl)"][window]))))
-    scale = (inside.size - 1) / (inside[-1] - inside[0]) / fitted
+def stepped_holds(figures):
+    """True when the stepped run counts right, keeps 20 ring edges in every divided period and stays in the window."""
+    return (figures["transistor_count"] == TRANSISTOR_CYCLES
+            and figures["transistor_periods"] == TRANSISTOR_CYCLES
+            and figures["transistor_ring_edges_min"] == N and figures["transistor_ring_edges_max"] == N
+            and figures["transistor_worst_ps"] < LOCK_WINDOW * 1e12)
 
-    # Run the model with the settled error as an offset, since the model has no static phase error
-    modelled = np.asarray(model.acquisition(corner, band, trim, n=N, phase_error_s=errors[0] - settled_error,
-                                            vctrl0=v_lock, boost_cycles=0, cycles=errors.size, ring_scale=scale),
-                          dtype=float) + settled_error
-    return {"transistor_ring_scale": scale,
-            "transistor_step_error_pct": measure.step_error_pct(modelled, errors)}, modelled
+
+def transistor_locked(figures):
+    """True when the stepped run holds and the difference of the two runs moves C1's plate the right way, by at
+    least half the model's move."""
+    return bool(stepped_holds(figures) and figures["transistor_corrected"]
+                and figures["plate_move_ratio"] >= PLATE_FRACTION)
+
+
+def plate_difference(stepped, unstepped, ref):
+    """C1's plate in the stepped run less the unstepped one, from before the step to before the last compared
+    edge's pulse, both read at the unstepped run's times."""
+    times = [ref[STEP_EDGE] - 2e-9, ref[-1] - 2e-9]
+    moved = np.interp(times, stepped["time"], stepped["v(xcore.xfilter.plate)"])
+    held = np.interp(times, unstepped["time"], unstepped["v(xcore.xfilter.plate)"])
+    return float((moved[1] - held[1]) - (moved[0] - held[0]))
+
+
+def model_run(model, corner, band, trim, phase_error, vctrl0, cycles, shift=0.0):
+    """The model's phase error at each of cycles reference edges from one start, and C1's plate after each
+    period. A reference edge moved by shift from edge STEP_EDGE on is made by scaling the ring's rate over the
+    period before it, which moves every later divided edge against the reference by the same amount."""
+    loop = model.Loop(corner, n=N, vctrl0=vctrl0, phase0_s=phase_error)
+    edges = [phase_error] if phase_error < 0 else []
+    plates = []
+    for k in range(cycles + 1):
+        loop.ring_scale = 1.0 + shift / T_REF if k == STEP_EDGE - 1 else 1.0
+        cycle = loop.step(model.Controls(hold=False, boost=False, band=band, trim=trim, n=N))
+        edges += [k * T_REF + t for t in cycle.div_edges]
+        plates.append(loop.vp)
+    edges = np.array(edges)
+    errors = np.full(cycles, np.nan)
+    for k in range(cycles):
+        if edges.size:
+            nearest = edges[np.argmin(np.abs(edges - k * T_REF))]
+            if abs(nearest - k * T_REF) < T_REF / 2:
+                errors[k] = nearest - k * T_REF
+    return errors, np.array(plates)
+
+
+def step_agreement(model, corner, band, trim, stepped_errors, unstepped_errors, shift, plate_start, plate_move):
+    """The model's response to the same step from the unstepped run's first error, with C1's plate where the runs
+    had it, against the difference of the two transistor runs."""
+    measured = stepped_errors - unstepped_errors
+    cycles = measured.size
+    held, held_plates = model_run(model, corner, band, trim, unstepped_errors[0], plate_start, cycles)
+    moved, moved_plates = model_run(model, corner, band, trim, unstepped_errors[0], plate_start, cycles, shift)
+    modelled = moved - held
+    model_plate = float(moved_plates[cycles - 2] - held_plates[cycles - 2])
+    if model_plate == 0:
+        raise BenchError("the model's plate does not move after the step")
+    step = float(measured[STEP_EDGE])
+    return {
+        "step_measured_ps": step * 1e12,
+        "plate_move_mv": plate_move * 1e3,
+        "model_plate_move_mv": model_plate * 1e3,
+        "plate_move_ratio": plate_move / model_plate,
+        "transistor_corrected": int(plate_move * step > 0),
+        "step_error_pct": measure.step_error_pct(modelled, measured),
+    }, measured, modelled
+
+
+def open_corner(model, setup, taps, passives, pump, band, chosen, partner):
+    """The model's corner with the band's ring as the straight line through two tries of the open run."""
+    points = sorted([(chosen["vctrl"], chosen["rate"]), (partner["vctrl"], partner["rate"])])
+    levels = [point[0] for point in points]
+    rates = [point[1] for point in points]
+    return model.Corner(setup["corner"], setup["vdd"], taps, {band: (levels, rates)}, pump, passives,
+                        restart_lag_s=0.0, process=setup["process"], temp=setup["temp"],
+                        generated_by=f"python3 benches/loop.py --corner {setup['corner']}, open run")
 
 
 def compared_errors(waves, vdd, cycles):
@@ -831,74 +989,117 @@ def main():
         header = setup.header(temp, vdd)
         log(f"corner {args.corner} ({setup.process}, {vdd:g} V, {temp:g} C), run folder {folder}")
 
-        # Measure the taps and the filter, calibrate on the ring, then measure the pump at the trim
+        # Measure the taps and the filter, and calibrate on the ring
         cells = check_files([*cell_includes().values(), ROOT / "spice/divider.spice"])
         taps, passives = measure_taps(header, cells, vdd, folder)
         result, counts = calibrate(setup, taps, folder)
-        pump = measure_pump(header, cells, vdd, result.trim, folder)
-        pump["delivered"] = measure_delivered(header, cells, vdd, result.trim, pump, taps["vmid"], folder)
         levels, frequencies = counts.curves[result.band]
-        gain = (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0])
-        print_figures({
-            "band": result.band, "trim": result.trim, "count_low": result.c1, "count_high": result.c2,
-            "ring_gain_mhz_v": gain / 1e6,
-            "f_vlow_mhz": frequencies[0] / 1e6, "f_vmid_mhz": frequencies[2] / 1e6,
-            "f_vhigh_mhz": frequencies[-1] / 1e6,
-            "icp_up_ua": float(np.interp(taps["vmid"], pump["vctrl"], pump["up_a"][0])) * 1e6,
-            "icp_dn_ua": float(np.interp(taps["vmid"], pump["vctrl"], pump["dn_a"][0])) * 1e6,
-            "boost_up_ua": float(np.interp(taps["vmid"], pump["vctrl"], pump["boost_up_a"][0])) * 1e6,
-            "boost_dn_ua": float(np.interp(taps["vmid"], pump["vctrl"], pump["boost_dn_a"][0])) * 1e6,
-            "r1_kohm": passives["r1"] / 1e3, "c1_pf": passives["c1"] * 1e12, "c2_pf": passives["c2"] * 1e12,
-            "r1b_kohm": passives["r1b"] / 1e3, "vmid_v": taps["vmid"],
-            **{f"delivered_{key}": value for key, value in pump["delivered"].items()},
-        })
-
-        # The model's corner, whose ring curve the settling run's stand-in follows
-        model = load_model()
-        loop_setup = {"band": result.band, "trim": result.trim, "vmid": taps["vmid"], "vdd": vdd, "temp": temp,
-                      "corner": args.corner, "process": setup.process}
-        corner = model_corner(model, loop_setup, taps, passives, pump, counts, result.band, 0.0)
-        curve = corner.curves[result.band]
+        curve = Curve(levels, frequencies)
         v_lock = curve.voltage(N * F_REF)
         if v_lock is None:
             raise BenchError(f"band {result.band} does not reach {N * F_REF / 1e6:.0f} MHz inside its curve")
-        print_figures({"fitted_lock_vctrl_v": v_lock})
-
-        # Open run on transistors: the ring's own rate at the lock voltage, and the divider's restart
+        loop_setup = {"band": result.band, "trim": result.trim, "vmid": taps["vmid"], "vdd": vdd, "temp": temp,
+                      "corner": args.corner, "process": setup.process}
         transistors = transistor_includes()
-        opened = open_run(loop_setup, header, transistors, v_lock, folder / "open")
-        opened["state"] = folder / "open/state.ic"
-        print_figures({"held_ring_mhz": opened["rate"] / 1e6,
-                       "ring_fit_error_pct": 100 * (opened["rate"] / (N * F_REF) - 1),
-                       "restart_lag_ps": opened["lag"] * 1e12}, 5)
 
-        # The settling run on the fitted stand-ins, restarted as late as the transistor divider, and beside it
-        # ten cycles on transistors from the open run, started in lock with the first error at the step
-        stand_in = ring_stand_in(curve, result.band, args.corner, folder / "ring_stand_in.spice")
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            settling_job = pool.submit(settling_run, loop_setup, header, settling_includes(stand_in), vdd,
-                                       opened["restart_edge"], args.cycles, folder)
-            transistor_job = pool.submit(transistor_run, loop_setup, header, transistors, vdd, opened,
-                                         TRANSISTOR_ERROR, folder / "transistors")
-            settling, ring, settling_stats = settling_job.result()
-            waves, first, transistor_stats = transistor_job.result()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+            # Measure the pump at the trim beside the open run's lead-in at the fitted lock voltage
+            pump_job = pool.submit(measure_pump, header, cells, vdd, result.trim, folder)
+            lead_job = pool.submit(open_lead, loop_setup, header, transistors, v_lock, folder / "open")
+            pump = pump_job.result()
+            pump["delivered"] = measure_delivered(header, cells, vdd, result.trim, pump, taps["vmid"], folder)
+            lead = lead_job.result()
+            print_figures({
+                "band": result.band, "trim": result.trim, "count_low": result.c1, "count_high": result.c2,
+                "ring_gain_mhz_v": (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0]) / 1e6,
+                "f_vlow_mhz": frequencies[0] / 1e6, "f_vmid_mhz": frequencies[2] / 1e6,
+                "f_vhigh_mhz": frequencies[-1] / 1e6,
+                "icp_up_ua": float(np.interp(taps["vmid"], pump["vctrl"], pump["up_a"][0])) * 1e6,
+                "icp_dn_ua": float(np.interp(taps["vmid"], pump["vctrl"], pump["dn_a"][0])) * 1e6,
+                "boost_up_ua": float(np.interp(taps["vmid"], pump["vctrl"], pump["boost_up_a"][0])) * 1e6,
+                "boost_dn_ua": float(np.interp(taps["vmid"], pump["vctrl"], pump["boost_dn_a"][0])) * 1e6,
+                "r1_kohm": passives["r1"] / 1e3, "c1_pf": passives["c1"] * 1e12, "c2_pf": passives["c2"] * 1e12,
+                "r1b_kohm": passives["r1b"] / 1e3, "vmid_v": taps["vmid"],
+                **{f"delivered_{key}": value for key, value in pump["delivered"].items()},
+                "fitted_lock_vctrl_v": v_lock,
+                "fitted_gain_mhz_v": float(curve.slope(v_lock)) / 1e6,
+            })
+            print_figures({"lead_ring_mhz": lead["rate"] / 1e6,
+                           "lead_fit_error_pct": 100 * (lead["rate"] / (N * F_REF) - 1),
+                           "restart_lag_ps": lead["lag"] * 1e12}, 5)
 
+            # Start the settling run's stretch on the fitted stand-ins, restarted as late as the transistor divider
+            stand_in = ring_stand_in(curve, result.band, args.corner, folder / "ring_stand_in.spice")
+            settling_includes_ = settling_includes(stand_in)
+            stretch_job = pool.submit(settling_part, loop_setup, header, settling_includes_, vdd,
+                                      lead["restart_edge"], args.cycles, folder, False)
+
+            # Find the open run's vctrl: two tries around the lead-in's rate, then secant steps
+            slope = float(curve.slope(v_lock))
+            centre = v_lock - (lead["rate"] * (1 + OPEN_SPEED_UP) - N * F_REF) / slope
+            spread = OPEN_SPREAD * N * F_REF / slope
+
+            def run_try(vctrl, index):
+                return open_try(loop_setup, header, transistors, lead, vctrl, folder / f"open_try{index + 1}")
+
+            chosen, tries = find_lock_voltage(pool, run_try, [centre - spread, centre + spread])
+            partner, open_gain = ring_gain(tries, chosen)
+            print_figures({"open_tries": len(tries), "open_vctrl_v": chosen["vctrl"],
+                           "open_ring_mhz": chosen["rate"] / 1e6, "open_rate_error_ppm": chosen["error"] * 1e6,
+                           "open_partner_vctrl_v": partner["vctrl"], "open_partner_ring_mhz": partner["rate"] / 1e6,
+                           "open_gain_mhz_v": open_gain / 1e6}, 7)
+
+            # Step the reference toward the divided edge's offset at the end of the settling stretch
+            stretch, stretch_stats = stretch_job.result()
+            offset = settled_offset(stretch, vdd)
+            shift = STEP_SIZE if offset > 0 else -STEP_SIZE
+            print_figures({"stretch_offset_ps": offset * 1e12, "reference_step_ps": shift * 1e12}, 5)
+
+            # The judged cycles of the settling run beside the two transistor runs
+            judged_job = pool.submit(settling_part, loop_setup, header, settling_includes_, vdd,
+                                     lead["restart_edge"], args.cycles, folder, True)
+            stepped_job = pool.submit(transistor_run, loop_setup, header, transistors, vdd, chosen, offset, shift,
+                                      folder / "stepped")
+            unstepped_job = pool.submit(transistor_run, loop_setup, header, transistors, vdd, chosen, offset, 0.0,
+                                        folder / "unstepped")
+            judged, judged_stats = judged_job.result()
+            stepped, stepped_first, stepped_stats = stepped_job.result()
+            unstepped, unstepped_first, unstepped_stats = unstepped_job.result()
+
+        # Settling run figures
+        settling = join_waves([stretch, judged])
+        write_waves(folder / "settling.txt", settling)
+        ring = ring_edges(settling, lead["restart_edge"])
         settled = settled_figures(settling, ring, vdd)
         errors = compared_errors(settling, vdd, args.cycles)
         natural = float(errors[0])
         print_figures({"restart_error_ps": natural * 1e12, "settling_cycles": args.cycles}, 5)
-        checked, transistor_errors = transistor_figures(waves, vdd, first, settled["spe_signed_ps"] * 1e-12)
-        agreement, transistor_model = transistor_agreement(model, corner, result.band, result.trim, waves, vdd,
-                                                           first, transistor_errors,
-                                                           settled["spe_signed_ps"] * 1e-12, v_lock)
-        checked.update(agreement)
-        np.savetxt(folder / "transistor_errors.txt", np.column_stack([transistor_errors, transistor_model]),
-                   header="transistors_s model_s, fb minus ref")
 
-        # Lock: the settling run settles, and the transistors count right and correct the step
-        locked = (settled["settled"] and checked["transistor_count"] == TRANSISTOR_CYCLES
-                  and checked["transistor_ring_edges_min"] == N and checked["transistor_ring_edges_max"] == N
-                  and checked["transistor_corrected"])
+        # Stepped run: count, window and ring edges
+        ref, fb, out, stepped_errors = run_edges(stepped, vdd, stepped_first)
+        checked = stepped_figures(ref, fb, out, stepped_errors)
+        unstepped_ref, _, _, unstepped_errors = run_edges(unstepped, vdd, unstepped_first)
+        checked["unstepped_first_error_ps"] = unstepped_errors[0] * 1e12
+        checked["unstepped_last_error_ps"] = unstepped_errors[-1] * 1e12
+
+        # Difference of the two runs against the model from the open run's ring
+        plate_start = float(np.interp(unstepped_ref[0] - 2e-9, unstepped["time"],
+                                      unstepped["v(xcore.xfilter.plate)"]))
+        plate_move = plate_difference(stepped, unstepped, unstepped_ref)
+        model = load_model()
+        corner = open_corner(model, loop_setup, taps, passives, pump, result.band, chosen, partner)
+        agreement, measured, modelled = step_agreement(model, corner, result.band, result.trim, stepped_errors,
+                                                       unstepped_errors, shift, plate_start, plate_move)
+        np.savetxt(folder / "step_difference.txt", np.column_stack([measured, modelled]),
+                   header="transistors_s model_s, stepped minus unstepped phase error at each compared edge")
+        window = (unstepped["time"] >= unstepped_ref[0]) & (unstepped["time"] <= unstepped_ref[-1])
+        checked.update(agreement)
+        checked["power_mw"] = measure.supply_power(unstepped["time"], unstepped["i(vdd)"], vdd, unstepped_ref[0],
+                                                   unstepped_ref[-1]) * 1e3
+        checked["transistor_steps_per_cycle"] = (T_REF / N) / float(np.max(np.diff(unstepped["time"][window])))
+
+        # Lock: the settling run settles, the stepped run holds, and the difference corrects as the model does
+        locked = bool(settled["settled"]) and transistor_locked(checked)
         schematic_spur = settled.pop("spur_dbc")
         figures = {"locked": int(locked), **settled, "spur_schematic_dbc": schematic_spur, **checked}
         if drawn(["pfd", "charge_pump"]):
@@ -907,11 +1108,13 @@ def main():
             log("no spur_dbc: the pfd and charge_pump netlists are schematics, not extracted layouts")
         print_figures(figures, 5)
         print_figures({
-            "settling_cpu_min": sum(run.get("analysis_s", 0.0) for run in settling_stats) / 60,
-            "transistor_cpu_min": transistor_stats.get("analysis_s", 0.0) / 60,
-            "open_cpu_min": opened["stats"].get("analysis_s", 0.0) / 60}, 4)
+            "settling_cpu_min": (stretch_stats.get("analysis_s", 0.0) + judged_stats.get("analysis_s", 0.0)) / 60,
+            "open_cpu_min": (lead["stats"].get("analysis_s", 0.0)
+                             + sum(entry["stats"].get("analysis_s", 0.0) for entry in tries)) / 60,
+            "transistor_cpu_min": (stepped_stats.get("analysis_s", 0.0)
+                                   + unstepped_stats.get("analysis_s", 0.0)) / 60}, 4)
 
-        # Compare the model's response to the same restart
+        # Compare the model with the settling run's own acquisition, printed apart
         corner = model_corner(model, loop_setup, taps, passives, pump, counts, result.band, natural)
         (folder / "corner.json").write_text(json.dumps(corner.to_dict(), indent=1) + "\n")
         modelled = np.asarray(model.acquisition(corner, result.band, result.trim, n=N, phase_error_s=natural,
@@ -919,7 +1122,7 @@ def main():
                                                 boost_cycles=SYNC_EDGE + BOOST_EDGES - RESTART_EDGE,
                                                 cycles=errors.size), dtype=float)
         np.savetxt(folder / "step_response.txt", np.column_stack([errors, modelled]), header="settling_s model_s")
-        print(f"step_error_pct = {measure.step_error_pct(modelled, errors):.4g}", flush=True)
+        print(f"settling_step_error_pct = {measure.step_error_pct(modelled, errors):.4g}", flush=True)
     except (BenchError, measure.MeasurementError, OSError) as error:
         print(f"loop: FAILED: {error}", flush=True)
         return 1

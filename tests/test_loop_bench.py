@@ -1,5 +1,7 @@
 """Loop bench helpers"""
 
+import concurrent.futures
+import json
 import math
 import subprocess
 import sys
@@ -221,7 +223,7 @@ def test_settling_controls_follow_the_restart_sequence():
 
 
 def test_transistor_controls_keep_the_filter_and_release_hold_when_told():
-    release = loop.T_OPEN + 0.5e-9
+    release = loop.T_LEAD + 0.5e-9
     held, released = loop.transistor_controls(VDD), loop.transistor_controls(VDD, release=release)
     for controls in (held, released):
         assert changes(controls["preset_mid"]) == [] and controls["preset_mid"][0] == (0.0, 0.0)
@@ -230,8 +232,8 @@ def test_transistor_controls_keep_the_filter_and_release_hold_when_told():
     assert held["hold"][0] == (0.0, VDD) and changes(held["hold"]) == []
     assert released["hold"][0] == (0.0, VDD)
     assert changes(released["hold"]) == [(release, 0.0)]
-    print(f"hold from the state: {loop.pwl(released['hold'], loop.T_OPEN)}")
-    assert pwl_points(loop.pwl(released["hold"], loop.T_OPEN))[0] == (0.0, VDD)
+    print(f"hold from the state: {loop.pwl(released['hold'], loop.T_LEAD)}")
+    assert pwl_points(loop.pwl(released["hold"], loop.T_LEAD))[0] == (0.0, VDD)
 
 
 def test_reference_points_rise_in_1_ns_and_stay_high_half_a_period():
@@ -254,12 +256,12 @@ def test_reference_from_a_later_start_keeps_its_edges():
     rises = [loop.edge_time(k) for k in range(6)] + [150.45e-9 + k * loop.T_REF for k in range(12)]
     points = loop.reference_points(VDD, rises, 400e-9)
     whole = measure.edges(*map(np.array, zip(*points)), VDD / 2)
-    later = pwl_points(loop.pwl(points, loop.T_OPEN))
-    times = np.array([time for time, _ in later]) + loop.T_OPEN
+    later = pwl_points(loop.pwl(points, loop.T_LEAD))
+    times = np.array([time for time, _ in later]) + loop.T_LEAD
     moved = measure.edges(times, np.array([level for _, level in later]), VDD / 2)
-    print(f"{moved.size} edges after {loop.T_OPEN * 1e9:.0f} ns")
+    print(f"{moved.size} edges after {loop.T_LEAD * 1e9:.0f} ns")
     assert moved.size == 12
-    assert np.allclose(moved, whole[whole > loop.T_OPEN], atol=1e-15)
+    assert np.allclose(moved, whole[whole > loop.T_LEAD], atol=1e-15)
 
 
 def test_joined_runs_drop_the_shared_point():
@@ -370,78 +372,318 @@ def test_settled_figures_of_a_drifting_record():
     assert figures["lock_drift_ps"] == pytest.approx(30, abs=0.01)
 
 
-# Transistor figures
+# Transistor runs
 
-FIRST = 150.45e-9
-SETTLED_ERROR = 10e-12
+FIRST = 340.45e-9
+STEPPED = -100e-12
 
 
-def transistor_record(plate_slope=1e4, drop_divided=None, drop_ring=None, excess=40e-12):
-    """Ten reference cycles on transistors: the divided edge 50 ps late at first, decaying to 10 ps."""
+def transistor_record(errors, extra_ring=None, drop_ring=None, drop_divided=None, plate_slope=0.0, plate_from=None):
+    """A transistor run: reference edges every 20 ns, divided edges at the given errors, and N clk_out edges in
+    each divided period, one added or dropped in the named periods."""
     ref = FIRST + BUFFER_DELAY + loop.T_REF * np.arange(loop.TRANSISTOR_CYCLES + 1)
-    errors = SETTLED_ERROR + excess * 0.6 ** np.arange(ref.size)
-    fb = ref + errors
-    time = np.arange(loop.T_OPEN, FIRST + loop.TRANSISTOR_CYCLES * loop.T_REF + 3e-9, 5e-12)
-
-    # Place N ring edges in each divided period, and some at 1 GHz on either side
-    out = [fb[0] - (np.arange(12)[::-1] + 0.75) * 1e-9]
-    for start, end in zip(fb[:-1], fb[1:]):
-        out.append(start + (np.arange(loop.N) + 0.25) * (end - start) / loop.N)
-    out.append(fb[-1] + (np.arange(2) + 0.25) * 1e-9)
-    out = np.concatenate(out)
-    if drop_ring is not None:
-        out = np.delete(out, np.searchsorted(out, fb[drop_ring]) + 5)
+    fb = ref + np.asarray(errors)
+    time = np.arange(FIRST - 15e-9, ref[-1] + 3e-9, 5e-12)
+    periods = []
+    for index, (start, end) in enumerate(zip(fb[:-1], fb[1:])):
+        count = loop.N + (index == extra_ring) - (index == drop_ring)
+        periods.append(start + (np.arange(count) + 0.25) * (end - start) / count)
+    out = np.concatenate([fb[0] - (np.arange(12)[::-1] + 0.75) * 1e-9, *periods, fb[-1] + 0.25e-9 + [0.0, 1e-9]])
     if drop_divided is not None:
         fb = np.delete(fb, drop_divided)
-
+    plate = np.full(time.size, 0.85)
+    if plate_from is not None:
+        plate += plate_slope * np.clip(time - plate_from, 0, None)
     waves = {"time": time, "v(xcore.ref_pfd)": ramps(time, ref), "v(div_clk)": ramps(time, fb),
-             "v(clk_out)": ramps(time, out, width=0.45e-9, rise=50e-12),
-             "v(xcore.xfilter.plate)": 0.85 + plate_slope * (time - time[0]),
+             "v(clk_out)": ramps(time, out, width=0.45e-9, rise=50e-12), "v(xcore.xfilter.plate)": plate,
              "i(vdd)": np.full(time.size, -2e-3)}
-    return waves, errors
+    return waves, ref
 
 
-def test_transistor_figures_count_and_correct():
-    waves, errors = transistor_record()
-    figures, measured = loop.transistor_figures(waves, VDD, FIRST, SETTLED_ERROR)
-    print(f"transistor figures: {figures}")
-    assert figures["transistor_count"] == 10
+def stepped_errors(size=STEPPED):
+    """Errors that sit at -14 ps and jump by the step at the third edge, decaying back."""
+    errors = np.full(loop.TRANSISTOR_CYCLES + 1, -14e-12)
+    after = np.arange(loop.TRANSISTOR_CYCLES + 1 - loop.STEP_EDGE)
+    errors[loop.STEP_EDGE:] += -size * 0.8 ** after
+    return errors
+
+
+def judged(waves):
+    ref, fb, out, errors = loop.run_edges(waves, VDD, FIRST)
+    return loop.stepped_figures(ref, fb, out, errors), errors
+
+
+def test_stepped_run_in_the_window_holds():
+    expected = stepped_errors()
+    figures, errors = judged(transistor_record(expected)[0])
+    print(f"stepped figures: {figures}")
+    assert np.allclose(errors, expected, atol=0.01e-12)
+    assert figures["transistor_count"] == 10 and figures["transistor_periods"] == 10
     assert figures["transistor_ring_edges_min"] == 20 and figures["transistor_ring_edges_max"] == 20
-    assert figures["transistor_corrected"] == 1
-    assert figures["transistor_plate_rise_mv"] > 0
-    assert figures["transistor_first_error_ps"] == pytest.approx(50, abs=0.01)
-    assert np.allclose(measured, errors[:10], atol=0.01e-12)
-    assert figures["power_mw"] == pytest.approx(3.6)
-    assert figures["transistor_steps_per_cycle"] == pytest.approx(200, rel=1e-6)
+    assert figures["transistor_worst_ps"] == pytest.approx(86, abs=0.01)
+    assert loop.stepped_holds(figures)
 
 
-def test_transistor_figures_see_a_plate_moving_the_wrong_way():
-    waves, _ = transistor_record(plate_slope=-1e4)
-    figures, _ = loop.transistor_figures(waves, VDD, FIRST, SETTLED_ERROR)
-    print(f"plate {figures['transistor_plate_rise_mv']:.2f} mV, corrected {figures['transistor_corrected']}")
-    assert figures["transistor_corrected"] == 0
+def test_stepped_run_with_one_edge_outside_the_window_does_not_hold():
+    errors = stepped_errors()
+    errors[6] = 230e-12
+    figures, _ = judged(transistor_record(errors)[0])
+    print(f"worst {figures['transistor_worst_ps']:.1f} ps")
+    assert figures["transistor_worst_ps"] == pytest.approx(230, abs=0.01)
     assert figures["transistor_count"] == 10
+    assert not loop.stepped_holds(figures)
 
 
-def test_transistor_figures_refuse_to_judge_a_small_excess():
-    # A mean excess of about 2.5 ps over the settled error is below what the run can decide
-    waves, _ = transistor_record(excess=10e-12)
-    with pytest.raises(loop.BenchError, match="too small to judge"):
-        loop.transistor_figures(waves, VDD, FIRST, SETTLED_ERROR)
-
-
-def test_transistor_figures_fail_on_a_missing_divided_edge():
-    waves, _ = transistor_record(drop_divided=4)
-    with pytest.raises(loop.BenchError, match="0 divided edges"):
-        loop.transistor_figures(waves, VDD, FIRST, SETTLED_ERROR)
-
-
-def test_transistor_figures_show_a_short_divided_period():
-    waves, _ = transistor_record(drop_ring=3)
-    figures, _ = loop.transistor_figures(waves, VDD, FIRST, SETTLED_ERROR)
+@pytest.mark.parametrize("period", [0, 4, 9])
+def test_a_period_with_19_ring_edges_does_not_hold(period):
+    figures, _ = judged(transistor_record(stepped_errors(), drop_ring=period)[0])
     print(f"ring edges {figures['transistor_ring_edges_min']} to {figures['transistor_ring_edges_max']}")
-    assert figures["transistor_ring_edges_min"] == 19
-    assert figures["transistor_ring_edges_max"] == 20
+    assert figures["transistor_ring_edges_min"] == 19 and figures["transistor_ring_edges_max"] == 20
+    assert not loop.stepped_holds(figures)
+
+
+@pytest.mark.parametrize("short, long", [(2, 7), (7, 2)])
+def test_ring_edge_extremes_in_either_order(short, long):
+    figures, _ = judged(transistor_record(stepped_errors(), drop_ring=short, extra_ring=long)[0])
+    assert figures["transistor_ring_edges_min"] == 19 and figures["transistor_ring_edges_max"] == 21
+
+
+@pytest.mark.parametrize("early, late", [(-190e-12, 150e-12), (-150e-12, 190e-12)])
+def test_worst_edge_in_either_order(early, late):
+    errors = np.zeros(loop.TRANSISTOR_CYCLES + 1)
+    errors[3], errors[8] = early, late
+    for ordered in (errors, errors[::-1].copy()):
+        figures, _ = judged(transistor_record(ordered)[0])
+        assert figures["transistor_worst_ps"] == pytest.approx(190, abs=0.01)
+
+
+def test_stepped_run_missing_a_divided_edge_does_not_hold():
+    figures, errors = judged(transistor_record(stepped_errors(), drop_divided=5)[0])
+    print(f"count {figures['transistor_count']}, periods {figures['transistor_periods']}")
+    assert figures["transistor_count"] == 9
+    assert np.isnan(errors[5]) and math.isinf(figures["transistor_worst_ps"])
+    assert not loop.stepped_holds(figures)
+
+
+def test_plate_difference_is_taken_between_the_runs():
+    errors = stepped_errors()
+    ref = FIRST + BUFFER_DELAY + loop.T_REF * np.arange(loop.TRANSISTOR_CYCLES + 1)
+    held, _ = transistor_record(errors, plate_slope=-1e3, plate_from=FIRST)
+    moved, _ = transistor_record(errors, plate_slope=-1e3, plate_from=FIRST)
+    moved["v(xcore.xfilter.plate)"] += 3e3 * np.clip(moved["time"] - ref[loop.STEP_EDGE], 0, None)
+    difference = loop.plate_difference(moved, held, ref)
+    span = ref[-1] - 2e-9 - ref[loop.STEP_EDGE]
+    print(f"plate difference {difference * 1e3:.4f} mV")
+    assert difference == pytest.approx(3e3 * span, rel=1e-3)
+
+
+# Model against the difference of the two runs
+
+def straight_corner(pump_scale=1.0):
+    from soncorepll import model
+    data = json.loads((ROOT / "tests/cases/corner_straight.json").read_text())
+    for key in ("up_a", "dn_a"):
+        data["pump"][key] = [[pump_scale * value for value in row] for row in data["pump"][key]]
+    return model, model.Corner.from_dict(data)
+
+
+def model_difference(corner, start, shift, vctrl):
+    from soncorepll import model
+    cycles = loop.TRANSISTOR_CYCLES + 1
+    held, held_plates = loop.model_run(model, corner, 5, 16, start, vctrl, cycles)
+    moved, moved_plates = loop.model_run(model, corner, 5, 16, start, vctrl, cycles, shift)
+    return held, moved, float(moved_plates[cycles - 2] - held_plates[cycles - 2])
+
+
+@pytest.mark.parametrize("start, shift", [(-14e-12, -100e-12), (-100e-12, -100e-12), (20e-12, 100e-12)])
+def test_model_step_is_the_same_from_any_start(start, shift):
+    model, corner = straight_corner()
+    vctrl = corner.curve(5).voltage(1e9)
+    held, moved, plate = model_difference(corner, start, shift, vctrl)
+    difference = moved - held
+    print(f"start {start * 1e12:.0f} ps: difference {np.round(difference * 1e12, 1).tolist()}, plate {plate * 1e3:.3f} mV")
+    assert np.allclose(difference[:loop.STEP_EDGE], 0, atol=0.3e-12)
+    assert difference[loop.STEP_EDGE] == pytest.approx(-shift, abs=1e-12)
+    assert abs(plate) == pytest.approx(0.427e-3, rel=0.02)
+    assert plate * -shift > 0
+
+
+def test_step_agreement_of_the_model_with_itself():
+    model, corner = straight_corner()
+    vctrl = corner.curve(5).voltage(1e9)
+    held, moved, plate = model_difference(corner, -14e-12, STEPPED, vctrl)
+    figures, measured, modelled = loop.step_agreement(model, corner, 5, 16, moved, held, STEPPED, vctrl, plate)
+    print(f"agreement with itself: {figures}")
+    assert figures["step_error_pct"] < 0.1
+    assert figures["plate_move_ratio"] == pytest.approx(1.0)
+    assert figures["transistor_corrected"] == 1
+    assert figures["step_measured_ps"] == pytest.approx(100, abs=0.5)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_step_agreement_sees_a_factor_of_two_in_bandwidth(scale):
+    model, corner = straight_corner()
+    _, other = straight_corner(scale)
+    vctrl = corner.curve(5).voltage(1e9)
+    held, moved, plate = model_difference(other, -14e-12, STEPPED, vctrl)
+    figures, _, _ = loop.step_agreement(model, corner, 5, 16, moved, held, STEPPED, vctrl, plate)
+    print(f"pump x {scale}: step_error_pct {figures['step_error_pct']:.1f}, plate ratio "
+          f"{figures['plate_move_ratio']:.2f}")
+    assert figures["step_error_pct"] > 30
+
+
+def test_step_agreement_sees_a_wrong_sign():
+    model, corner = straight_corner()
+    vctrl = corner.curve(5).voltage(1e9)
+    held, moved, plate = model_difference(corner, -14e-12, STEPPED, vctrl)
+    figures, _, _ = loop.step_agreement(model, corner, 5, 16, moved, held, STEPPED, vctrl, -plate)
+    print(f"wrong sign: {figures}")
+    assert figures["transistor_corrected"] == 0
+    assert figures["plate_move_ratio"] < 0
+
+
+def lock_parts(**changes):
+    parts = {"transistor_count": 10, "transistor_periods": 10, "transistor_ring_edges_min": 20,
+             "transistor_ring_edges_max": 20, "transistor_worst_ps": 120.0, "transistor_corrected": 1,
+             "plate_move_ratio": 0.8}
+    parts.update(changes)
+    return parts
+
+
+@pytest.mark.parametrize("changes, locked", [
+    ({}, True),
+    ({"plate_move_ratio": 0.45}, False),
+    ({"plate_move_ratio": 0.55}, True),
+    ({"plate_move_ratio": -0.8, "transistor_corrected": 0}, False),
+    ({"transistor_worst_ps": 201.0}, False),
+    ({"transistor_ring_edges_min": 19}, False),
+    ({"transistor_periods": 9}, False),
+    ({"transistor_count": 11}, False),
+])
+def test_transistor_lock_needs_every_part(changes, locked):
+    assert loop.transistor_locked(lock_parts(**changes)) is locked
+
+
+# Open run
+
+def fake_try(gain=800e6, offset=0.9, speed_up=0.0):
+    """A held ring whose rate rises by gain from 1 GHz at offset volts."""
+    calls = []
+
+    def run_try(vctrl, index):
+        calls.append(vctrl)
+        rate = (1e9 + gain * (vctrl - offset)) * (1 + speed_up)
+        return {"vctrl": vctrl, "rate": rate, "error": rate / 1e9 - 1}
+    return run_try, calls
+
+
+def test_open_search_takes_a_guess_within_tolerance():
+    run_try, calls = fake_try()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        chosen, tries = loop.find_lock_voltage(pool, run_try, [0.9001, 0.8995])
+    print(f"chosen {chosen['vctrl']} V after {len(tries)} tries")
+    assert len(tries) == 2 and chosen["vctrl"] == 0.9001
+
+
+def test_open_search_steps_to_the_lock_voltage():
+    run_try, calls = fake_try(speed_up=1e-3)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        chosen, tries = loop.find_lock_voltage(pool, run_try, [0.9, 0.9005])
+    print(f"tries at {calls}, chosen error {chosen['error'] * 1e6:.2f} ppm")
+    assert len(tries) == 3
+    assert abs(chosen["error"]) < 1e-9
+    partner, gain = loop.ring_gain(tries, chosen)
+    assert gain == pytest.approx(800e6 * 1.001)
+
+
+def test_open_search_fails_after_its_tries():
+    calls = []
+
+    def run_try(vctrl, index):
+        calls.append(vctrl)
+        rate = 1e9 * (1.01 + 1e-6 * len(calls))
+        return {"vctrl": vctrl, "rate": rate, "error": rate / 1e9 - 1}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        with pytest.raises(loop.BenchError, match="in 5 tries"):
+            loop.find_lock_voltage(pool, run_try, [0.9, 0.91])
+    assert len(calls) == loop.OPEN_TRIES
+
+
+def test_open_search_fails_on_a_falling_rate():
+    run_try, _ = fake_try(gain=-800e6, offset=0.5)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        with pytest.raises(loop.BenchError, match="does not rise"):
+            loop.find_lock_voltage(pool, run_try, [0.9, 0.91])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_secant_and_gain_take_the_nearest_tries_in_either_order(order):
+    tries = [{"vctrl": 0.80, "rate": 0.95e9}, {"vctrl": 0.90, "rate": 1.0002e9}, {"vctrl": 0.91, "rate": 1.0084e9}]
+    for entry in tries:
+        entry["error"] = entry["rate"] / 1e9 - 1
+    ordered = tries if order == 0 else tries[::-1]
+    assert loop.next_voltage(ordered) == pytest.approx(0.90 - 0.0002e9 / 0.82e9)
+    partner, gain = loop.ring_gain(ordered, tries[1])
+    assert partner is tries[2] and gain == pytest.approx(0.82e9)
+
+
+def test_held_state_moves_vctrl_and_the_plate(tmp_path):
+    source = tmp_path / "state.ic"
+    source.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.8\n.ic v(xcore.vctrl) = 0.913684\n"
+                      ".ic v(xcore.xfilter.plate) = 0.91368\n.ic v(xcore.xvco.ring1) = 0.4\n")
+    text = loop.held_state(source, tmp_path / "try/start.ic", 0.912345).read_text()
+    print(text)
+    assert ".ic v(xcore.vctrl) = 0.912345\n" in text
+    assert ".ic v(xcore.xfilter.plate) = 0.912345\n" in text
+    assert ".ic v(vdd) = 1.8\n" in text and ".ic v(xcore.xvco.ring1) = 0.4\n" in text
+
+
+def test_held_state_fails_without_the_plate(tmp_path):
+    source = tmp_path / "state.ic"
+    source.write_text(".ic v(vdd) = 1.8\n.ic v(xcore.vctrl) = 0.913684\n")
+    with pytest.raises(loop.BenchError, match="1 of the lines"):
+        loop.held_state(source, tmp_path / "start.ic", 0.91)
+
+
+def test_open_window_rate_over_the_last_ten_cycles():
+    stop = 325e-9
+    rate = 1.0003e9
+    out = np.concatenate([np.arange(50e-9, 120e-9, 1 / 0.99e9), 120e-9 + np.arange(1, 205) / rate])
+    fb = out[::loop.N]
+    measured, divided = loop.open_window(np.array([0.0, stop]), out, fb, stop)
+    print(f"rate {measured / 1e6:.4f} MHz over {divided.size} divided edges")
+    assert measured == pytest.approx(rate, rel=1e-9)
+    with pytest.raises(loop.BenchError, match="clk_out edges"):
+        loop.open_window(np.array([0.0, stop]), out[out < 200e-9], fb, stop)
+
+
+@pytest.mark.parametrize("offset, shift", [(-14e-12, -100e-12), (80e-12, 100e-12)])
+def test_transistor_rises_place_the_first_edge_and_the_step(offset, shift):
+    period = 20.0004e-9
+    opened = {"divided": 300e-9 + period * np.arange(-9, 1), "divided_period": period, "end": 301e-9,
+              "ref_delay": 0.75e-9}
+    rises, first = loop.transistor_rises(opened, offset, shift)
+    compared = np.array(rises[loop.RESTART_EDGE + 1:])
+    print(f"first source edge {first * 1e9:.4f} ns")
+    assert first + opened["ref_delay"] + offset == pytest.approx(300e-9 + period)
+    assert min(first + opened["ref_delay"], first + opened["ref_delay"] + offset) > opened["end"] + loop.HOLD_MARGIN
+    steps = np.diff(compared)
+    assert np.allclose(np.delete(steps, loop.STEP_EDGE - 1), loop.T_REF)
+    assert steps[loop.STEP_EDGE - 1] == pytest.approx(loop.T_REF + shift)
+    assert rises[:loop.RESTART_EDGE + 1] == [loop.edge_time(k) for k in range(loop.RESTART_EDGE + 1)]
+
+
+def test_transistor_rises_skip_a_divided_edge_too_near_the_release():
+    period = 20e-9
+    opened = {"divided": 300e-9 + period * np.arange(-9, 1), "divided_period": period, "end": 319e-9,
+              "ref_delay": 0.75e-9}
+    _, first = loop.transistor_rises(opened, 0.0, STEPPED)
+    assert first + opened["ref_delay"] == pytest.approx(340e-9)
+
+
+def test_settled_offset_is_the_mean_of_the_last_cycles():
+    waves, errors = restart_record(cycles=40)
+    assert loop.settled_offset(waves, VDD) == pytest.approx(np.mean(errors[-loop.OFFSET_CYCLES:]), abs=0.01e-12)
 
 
 # Restart and compared errors
@@ -642,34 +884,3 @@ def test_too_few_cycles_exit_non_zero(tmp_path):
     assert result.returncode != 0
     assert "--cycles" in result.stderr
     assert not any(tmp_path.iterdir())
-
-
-# Model on the transistor run
-
-def test_transistor_agreement_takes_the_ring_scale_and_matches_its_own_model():
-    from soncorepll import model
-    corner = model.Corner.load(ROOT / "tests/cases/corner_straight.json")
-    band, trim = 5, 16
-    v_lock = corner.curve(band).voltage(1e9)
-    scale = 1.002
-
-    # Run the model itself as the transistor record, ring edges at the scaled rate over the first cycle
-    errors = np.asarray(model.acquisition(corner, band, trim, n=loop.N, phase_error_s=40e-12 - SETTLED_ERROR,
-                                          vctrl0=v_lock, boost_cycles=0, cycles=loop.TRANSISTOR_CYCLES,
-                                          ring_scale=scale)) + SETTLED_ERROR
-    waves, _ = transistor_record()
-    ref = FIRST + BUFFER_DELAY + loop.T_REF * np.arange(3)
-    out = ref[0] + np.arange(60) / (scale * 1e9) + 0.1e-9
-    waves["v(clk_out)"] = ramps(waves["time"], out, width=0.45e-9, rise=50e-12)
-    waves["v(xcore.vctrl)"] = np.full(waves["time"].size, v_lock)
-    figures, modelled = loop.transistor_agreement(model, corner, band, trim, waves, VDD, FIRST, errors,
-                                                  SETTLED_ERROR, v_lock)
-    print(f"transistor agreement: {figures}")
-    assert figures["transistor_ring_scale"] == pytest.approx(scale, abs=2e-5)
-    assert figures["transistor_step_error_pct"] < 2
-
-    # Flag a record that strays 60 % further from its settled error by the tenth cycle
-    slow = SETTLED_ERROR + (errors - SETTLED_ERROR) * np.linspace(1, 1.6, errors.size)
-    figures, _ = loop.transistor_agreement(model, corner, band, trim, waves, VDD, FIRST, slow, SETTLED_ERROR, v_lock)
-    print(f"slower loop: {figures['transistor_step_error_pct']:.1f} %")
-    assert figures["transistor_step_error_pct"] > 20

@@ -59,7 +59,7 @@ OPEN_TRIES = 5
 
 # The first pair of tries is placed around the lead-in's rate, corrected for the ring's usual speed-up at the fine
 # step and over the later window. A wrong guess costs a secant try, never the result.
-OPEN_SPEED_UP = 5e-4
+OPEN_SPEED_UP = 1.2e-3
 OPEN_SPREAD = 2e-4
 
 # Transistor runs: ten cycles from the open run, stepped by 100 ps at the third reference edge and not stepped
@@ -656,8 +656,8 @@ def open_try(setup, header, includes, lead, vctrl, folder):
     _, fb, out = edges_of(waves, vdd)
     rate, divided = open_window(waves["time"], out, fb, stop)
     return {"vctrl": vctrl, "rate": rate, "error": rate / (N * F_REF) - 1, "divided": divided,
-            "divided_period": float(np.mean(np.diff(divided))), "end": stop, "state": folder / "state.ic",
-            "stats": statistics(text)}
+            "divided_period": float(np.mean(np.diff(divided))), "end": stop, "ref_delay": lead["ref_delay"],
+            "state": folder / "state.ic", "stats": statistics(text)}
 
 
 def next_voltage(tries):

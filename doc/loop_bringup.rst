@@ -111,10 +111,15 @@ Runs of one bench
        pairs, and of the boosted pump, from pairs led by 1 ns and 2 ns
      - 10 ps
    * - ``open``
-     - Every cell on transistors from the operating point at the fitted lock voltage, with hold high. It gives
-       the ring's own rate between 30 and 88 ns, the divider's restart edge and the next divided edge, and it
-       saves its state at 135 ns
+     - The lead-in of the open run. Every cell is on transistors from the operating point at the fitted lock
+       voltage, with hold high. It gives the ring's rate at 20 ps between 30 and 88 ns, the divider's restart
+       edge and the reference path's delay, and it saves its state at 115 ns
      - 20 ps
+   * - ``open_tryK``
+     - One try of the open run. It continues from the lead-in's state with vctrl and C1's plate both set to the
+       try's level, runs 10 ns and then ten reference cycles with hold high, and gives the ring's rate over
+       those ten cycles from the clk_out edges, with the divider as its load
+     - 5 ps
    * - ``settling``, ``judged``
      - The settling run. The reference buffer, PFD, charge pump, loop filter and bias cell are on transistors.
        The ring is a table of its fitted band curve (``ring_stand_in.spice``, written by the bench), and the
@@ -122,14 +127,32 @@ Runs of one bench
        the operating point at vmid, follows the sequence below, and ends with the 20 judged cycles at the fine
        step in ``judged``, which continues from the state that ``settling`` saves
      - 20 ps, then 5 ps
-   * - ``transistors``
-     - Ten reference cycles with every cell on transistors, continued from the ``open`` state. hold falls at
-       135.5 ns, and the reference edges are placed so that the first compared divided edge comes about 40 to
-       50 ps late
+   * - ``stepped``, ``unstepped``
+     - The transistor run, made twice. Every cell is on transistors for ten reference cycles, continued from the
+       state of the chosen open try. hold falls 0.5 ns after the start, and the first compared divided edge
+       comes at the settled offset from its reference edge. In ``stepped`` the reference moves by 100 ps at its
+       third compared edge, toward the settled offset, and in ``unstepped`` it does not
      - 5 ps
 
-The settling run and the transistor run start together on two threads, one ngspice process each, after the
-``open`` run.
+The pump and pulse runs go beside the lead-in. The settling run's stretch up to its judged cycles then runs beside the
+open tries, and its judged cycles run beside the two transistor runs, so at most three ngspice processes run at
+once.
+
+Open run
+--------
+
+The open run sets vctrl and C1's plate where the held transistor ring, with the divider as its load, runs within
+0.02 % of 20 x 50 MHz over its last ten reference cycles, at the transistor run's 5 ps step. The ring's rate depends
+on the step (the note "Ring runs faster at the fine step") and keeps creeping for hundreds of nanoseconds after
+its operating point, so a rate taken at 20 ps or early in the run does not say where the transistor run starts.
+The lead-in from the operating point runs at 20 ps, because the rate is taken only in the tries that follow it,
+which all start from the lead-in's state at 115 ns and so see the same creep.
+
+The first two tries run side by side, 0.02 % of the rate below and above the level where the lead-in's rate, raised
+by the ring's usual speed-up (``OPEN_SPEED_UP``), would give 1 GHz. Each later try is a secant step through the
+two tries nearest to 1 GHz. The bench stops with an error when five tries find no level within 0.02 %. It prints
+the number of tries, the chosen level and its rate error in ppm, and the ring gain between the chosen try and the
+nearest other try, with both rates.
 
 Sequence of the settling run
 ----------------------------
@@ -160,31 +183,55 @@ cycles: exactly 20 divided edges, each within 200 ps of its reference edge, and 
 than 20 ps. The static phase error, the TIE and the spur are taken over the same cycles. The stand-in ring's edges
 are where N times the divided clock's phase since the restart crosses a whole cycle.
 
-The loop is reported locked when the settling run settles, the transistor run counts exactly 10 divided edges
-in its 10 cycles with exactly 20 ring edges in each divided period, and the mean excess of its phase error over
-the settled one moves C1's plate the way that corrects it. A mean excess under 5 ps cannot be judged and stops the
-bench with an error. The supply power is taken over the ten transistor cycles.
+Transistor runs
+---------------
+
+The transistor runs start from the chosen open try with the first compared divided edge at the settled offset,
+the mean phase error over the last ten cycles of the settling stretch (``stretch_offset_ps``). The reference moves
+by 100 ps at the third compared edge in the direction of that offset (``reference_step_ps``), so the stepped
+error stays near the middle of the lock window. The two runs are identical up to that edge, and their difference
+removes what both share: the start's own error, the static phase error and the ring's creep.
+
+The stepped run must count exactly ten divided edges in the ten reference periods centred on its compared edges,
+exactly 20 clk_out edges in each of the ten divided periods from the first compared divided edge to the last,
+and keep each of its eleven compared divided edges within 200 ps of its reference edge
+(``transistor_worst_ps``). C1's plate in the stepped run less the plate in the unstepped run, from 2 ns before the
+step's edge to 2 ns before the last compared edge (``plate_move_mv``), must have the sign of the step in the phase
+error (``transistor_corrected``) and be at least half of the model's move over the same cycles
+(``plate_move_ratio``). The loop is reported locked when the settling run settles and the transistor runs pass
+all of these. The supply power is taken over the ten cycles of the unstepped run.
 
 Model agreement
 ---------------
 
-``step_error_pct`` compares ``soncorepll.model.acquisition`` with the settling run over all 130 compared cycles,
-from the close through the boosted cycles to the end. The model's corner is built from the bench's own figures
-(taps, band curve, pump table at the trim, delivered fractions, R1, C1, C2 and R1b, and the restart lag), and it
-runs the same sequence from vmid with the restart's phase error. The figure is 100 times the largest difference
-between the two phase errors over the largest phase error of the settling run. ``step_response.txt`` holds both.
-Because the ring and divider of the settling run are fitted stand-ins, this figure tests the model's pump, PFD and
-filter against transistors, and the ring only through its fitted curve.
+``step_error_pct`` compares the model with the difference of the two transistor runs. The model's corner holds the
+bench's taps, pump table at the trim, delivered fractions and R1, C1, C2 and R1b, and its ring is the straight line
+through the chosen open try and the try nearest to it, so the model takes its ring rate and gain from the open
+run and never from the cycles that it is compared with. The model runs twice from the unstepped run's first
+compared error, with vctrl and C1's plate where the transistor runs had the plate 2 ns before that edge. In one
+run the ring's rate is scaled for the period before the third edge so that every later divided edge moves by the
+same 100 ps against the reference. The figure is 100 times the largest difference between the model's difference
+and the transistors' difference over the eleven compared edges, over the largest transistor difference.
+``step_difference.txt`` holds both.
 
-``transistor_step_error_pct`` compares the model with the ten transistor cycles in the same way, with the ring's
-rate over its fitted curve taken in the first compared cycle (``transistor_ring_scale``) and the settled phase
-error added as an offset. ``transistor_errors.txt`` holds both.
+The model starts both runs from the same state because it never pumps the DN pulse that began before its close
+(the note "Model start before the reference step"). Both model runs lose the same pulse, so the difference keeps
+none of it.
+
+``settling_step_error_pct`` compares ``soncorepll.model.acquisition`` with the settling run over all 130 compared
+cycles, from the close through the boosted cycles to the end, and is printed apart. Its corner is built from the
+bench's band curve, and it runs the same sequence from vmid with the restart's phase error. The ring and divider of
+the settling run are the model's own curve and integrator, so this figure tests only the model's pump, PFD and
+filter against transistors. ``step_response.txt`` holds both.
 
 Results
 -------
 
-The figures below come from ``python3 benches/loop.py --corner CORNER --dir DIR`` started at 15:24 UTC on the
-schematic netlists of that time, the three corners side by side (six ngspice processes on 8 cores).
+The figures below come from ``python3 benches/loop.py --corner CORNER --dir build/loop_CORNER``, one corner at a
+time on the schematic netlists, with other simulations sharing the machine's 8 cores. The tt run started at 20:47
+UTC, the ss run at 21:04 UTC and the ff run at 21:18 UTC. The pump in these netlists still delivers only 0.60 to
+0.82 of its static current near lock, so the figures are provisional until the pump is redrawn and the bench is
+run again.
 
 .. list-table::
    :header-rows: 1
@@ -197,22 +244,22 @@ schematic netlists of that time, the three corners side by side (six ngspice pro
      - 5, 12 (93, 144)
      - 7, 11 (110, 160)
      - 3, 10 (96, 154)
-   * - Ring gain between vlow and vhigh
-     - 836 MHz/V
-     - 862 MHz/V
-     - 901 MHz/V
-   * - Fitted lock voltage
-     - 0.914 V
-     - 0.726 V
-     - 0.895 V
-   * - Held ring in the ``open`` run, and its offset from the fit
+   * - Fitted lock voltage and the fit's slope there
+     - 0.914 V, 828 MHz/V
+     - 0.726 V, 910 MHz/V
+     - 0.895 V, 912 MHz/V
+   * - Lead-in ring at 20 ps, and its offset from the fit
      - 1001.1 MHz, 0.11 %
      - 1003.2 MHz, 0.32 %
      - 1000.5 MHz, 0.05 %
-   * - Restart lag
-     - 1665 ps
-     - 1822 ps
-     - 1560 ps
+   * - Open run: tries, chosen vctrl, rate error
+     - 2, 0.9111 V, +133 ppm
+     - 3, 0.7196 V, +1 ppm
+     - 3, 0.8934 V, -1 ppm
+   * - Open run: ring gain, and the two rates
+     - 829.8 MHz/V (1000.133 and 999.732 MHz)
+     - 897.0 MHz/V (1000.001 and 1000.988 MHz)
+     - 913.2 MHz/V (999.999 and 999.643 MHz)
    * - Settled, worst error and drift over the judged cycles
      - yes, 16.8 ps, 3.2 ps
      - yes, 105.3 ps, 8.6 ps
@@ -228,42 +275,64 @@ schematic netlists of that time, the three corners side by side (six ngspice pro
    * - Spur, schematic
      - -59.5 dBc
      - -59.6 dBc
-     - -63.6 dBc
-   * - step_error_pct
+     - -63.5 dBc
+   * - Stretch offset, reference step
+     - -18.5 ps, -100 ps
+     - -110.7 ps, -100 ps
+     - -4.1 ps, -100 ps
+   * - Stepped run: count, ring edges per divided period, worst error
+     - 10, 20 to 20, 73.2 ps
+     - 10, 20 to 20, 169.2 ps
+     - 10, 20 to 20, 97.5 ps
+   * - Unstepped run: first and last error
+     - -20.4 ps, -60.1 ps
+     - -118.3 ps, -180.9 ps
+     - -4.0 ps, -12.2 ps
+   * - Stepped run: last error
+     - -66.0 ps
+     - -169.2 ps
+     - -22.6 ps
+   * - Plate move of the difference, the model's, ratio
+     - +0.307 mV, +0.288 mV, 1.07
+     - +0.196 mV, +0.180 mV, 1.09
+     - +0.355 mV, +0.337 mV, 1.05
+   * - step_error_pct (difference of the transistor runs)
+     - 5.1
+     - 4.6
+     - 4.0
+   * - settling_step_error_pct
      - 8.1
      - 18.6
      - 5.3
-   * - Transistor run: count, ring edges per divided period
-     - 10, 20
-     - 10, 20
-     - 10, 20
-   * - Transistor run: first and last error, plate move
-     - 38 ps, -235 ps, -0.64 mV
-     - 34 ps, -703 ps, -0.91 mV
-     - 41 ps, -106 ps, -0.37 mV
-   * - Delivered fraction up, dn near lock
-     - 0.806, 0.670
-     - 0.780, 0.600
-     - 0.815, 0.676
-   * - transistor_ring_scale, transistor_step_error_pct
-     - 1.0021, 16.9
-     - 1.0050, 14.5
-     - 1.0011, 15.3
-   * - Power over the transistor cycles
+   * - Locked
+     - yes
+     - yes
+     - yes
+   * - Power over the unstepped run
      - 2.88 mW
-     - 2.43 mW
+     - 2.42 mW
      - 3.30 mW
-   * - CPU time of the ``open``, ``settling`` and ``transistors`` runs
-     - 0.7, 5.5, 3.9 min
-     - 0.6, 6.1, 3.8 min
-     - 0.9, 5.7, 4.0 min
+   * - CPU time of the open, settling and transistor runs
+     - 14.8, 8.1, 11.6 min
+     - 11.3, 6.0, 6.2 min
+     - 11.8, 5.4, 8.6 min
    * - CPU time and wall time of the whole bench
-     - 11.6 min, 7.7 min
-     - 11.9 min, 8.0 min
-     - 12.2 min, 8.1 min
+     - 37.5 min, 16.4 min
+     - 24.9 min, 11.5 min
+     - 27.7 min, 13.6 min
 
-In the transistor run the ring runs 0.11 to 0.50 % faster than the fitted curve, so its phase error ramps
-negative and the loop pulls C1's plate down. The ring runs faster there than in the ``open`` run because the
-``open`` run steps at 20 ps and the transistor run at 5 ps, as the note "Ring runs faster at the fine step"
-records, and because the ring's rate was still rising slowly at the end of the ``open`` run. It keeps rising by
-0.2 to 1.3 MHz over the ten cycles, which the model does not follow, as the note "Pump gain near lock" records.
+At every corner the difference of the two transistor runs follows the model's response to the same step within
+4.0 to 5.1 % of the step, and the difference moves C1's plate by 1.05 to 1.09 times the model's move. The
+transistor ring keeps speeding up after the open run, so the unstepped run's error drifts by -8 ps (ff) to -63 ps
+(ss) over its ten cycles. This drift, the start's own error and the static phase error all cancel in the
+difference. At ss the drift and the static phase error add, and the stepped run's worst edge comes within 31 ps
+of the window's edge.
+
+The open run's first pair of tries assumes that the ring runs 0.12 % faster in the tries than the lead-in's rate
+says. The runs above measured 0.12 % (tt), 0.23 % (ss) and 0.07 % (ff), so ss and ff needed a secant try, which
+then came within 1 ppm.
+
+The bench's wall time of 11.5 to 16.4 minutes is over its target of about 11 minutes on this machine. The open
+tries and the transistor runs each take ten reference cycles at 5 ps with every cell on transistors, 3.3 to 6.9
+minutes of one core each on this machine depending on its load, and they must follow one another. A secant try
+adds one more such stretch.

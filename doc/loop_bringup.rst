@@ -149,7 +149,8 @@ The lead-in from the operating point runs at 20 ps, because the rate is taken on
 which all start from the lead-in's state at 115 ns and so see the same creep.
 
 The first two tries run side by side, 0.02 % of the rate below and above the level where the lead-in's rate, raised
-by the ring's usual speed-up (``OPEN_SPEED_UP``), would give 1 GHz. Each later try is a secant step through the
+by the ring's expected speed-up, would give 1 GHz. The speed-up is taken as 0.06 % plus half the lead-in's offset
+from the fitted curve, which matched the runs below within 0.02 % at tt, ss and ff. Each later try is a secant step through the
 two tries nearest to 1 GHz. The bench stops with an error when five tries find no level within 0.02 %. It prints
 the number of tries, the chosen level and its rate error in ppm, and the ring gain between the chosen try and the
 nearest other try, with both rates.
@@ -328,9 +329,12 @@ transistor ring keeps speeding up after the open run, so the unstepped run's err
 difference. At ss the drift and the static phase error add, and the stepped run's worst edge comes within 31 ps
 of the window's edge.
 
-The open run's first pair of tries assumes that the ring runs 0.12 % faster in the tries than the lead-in's rate
-says. The runs above measured 0.12 % (tt), 0.23 % (ss) and 0.07 % (ff), so ss and ff needed a secant try, which
-then came within 1 ppm.
+The runs in the table placed their first pair of tries for a fixed speed-up of 0.12 %. The ring ran 0.12 % (tt),
+0.23 % (ss) and 0.07 % (ff) faster in the tries than the lead-in's rate said, so ss and ff needed a secant try,
+which then came within 1 ppm. With the speed-up taken from the lead-in's offset, a second ss run (started at
+21:34 UTC, on a machine loaded to about 14 processes on its 8 cores) placed its first try within 19 ppm. It
+gave step_error_pct 4.7, a plate ratio of 1.09 and a worst stepped edge of 171.3 ps, and took 28.9 CPU minutes
+and 14.7 minutes of wall time.
 
 The bench's wall time of 11.5 to 16.4 minutes is over its target of about 11 minutes on this machine. The open
 tries and the transistor runs each take ten reference cycles at 5 ps with every cell on transistors, 3.3 to 6.9

@@ -1009,7 +1009,8 @@ def main():
             pump_job = pool.submit(measure_pump, header, cells, vdd, result.trim, folder)
             lead_job = pool.submit(open_lead, loop_setup, header, transistors, v_lock, folder / "open")
             pump = pump_job.result()
-            pump["delivered"] = measure_delivered(header, cells, vdd, result.trim, pump, taps["vmid"], folder)
+            delivered = measure_delivered(header, cells, vdd, result.trim, pump, taps["vmid"], folder)
+            pump["delivered"] = {str(result.trim): delivered}
             lead = lead_job.result()
             print_figures({
                 "band": result.band, "trim": result.trim, "count_low": result.c1, "count_high": result.c2,
@@ -1022,7 +1023,7 @@ def main():
                 "boost_dn_ua": float(np.interp(taps["vmid"], pump["vctrl"], pump["boost_dn_a"][0])) * 1e6,
                 "r1_kohm": passives["r1"] / 1e3, "c1_pf": passives["c1"] * 1e12, "c2_pf": passives["c2"] * 1e12,
                 "r1b_kohm": passives["r1b"] / 1e3, "vmid_v": taps["vmid"],
-                **{f"delivered_{key}": value for key, value in pump["delivered"].items()},
+                **{f"delivered_{key}": value for key, value in delivered.items()},
                 "fitted_lock_vctrl_v": v_lock,
                 "fitted_gain_mhz_v": float(curve.slope(v_lock)) / 1e6,
             })

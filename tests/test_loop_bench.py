@@ -479,6 +479,10 @@ def test_plate_difference_is_taken_between_the_runs():
 
 # Model against the difference of the two runs
 
+# Code of the straight corner's pump that crosses near 2 MHz on its 600 MHz/V curves
+STRAIGHT_TRIM = 26
+
+
 def straight_corner(pump_scale=1.0):
     from soncorepll import model
     data = json.loads((ROOT / "tests/cases/corner_straight.json").read_text())
@@ -490,8 +494,8 @@ def straight_corner(pump_scale=1.0):
 def model_difference(corner, start, shift, vctrl):
     from soncorepll import model
     cycles = loop.TRANSISTOR_CYCLES + 1
-    held, held_plates = loop.model_run(model, corner, 5, 16, start, vctrl, cycles)
-    moved, moved_plates = loop.model_run(model, corner, 5, 16, start, vctrl, cycles, shift)
+    held, held_plates = loop.model_run(model, corner, 5, STRAIGHT_TRIM, start, vctrl, cycles)
+    moved, moved_plates = loop.model_run(model, corner, 5, STRAIGHT_TRIM, start, vctrl, cycles, shift)
     return held, moved, float(moved_plates[cycles - 2] - held_plates[cycles - 2])
 
 
@@ -512,7 +516,7 @@ def test_step_agreement_of_the_model_with_itself():
     model, corner = straight_corner()
     vctrl = corner.curve(5).voltage(1e9)
     held, moved, plate = model_difference(corner, -14e-12, STEPPED, vctrl)
-    figures, measured, modelled = loop.step_agreement(model, corner, 5, 16, moved, held, STEPPED, vctrl, plate)
+    figures, measured, modelled = loop.step_agreement(model, corner, 5, STRAIGHT_TRIM, moved, held, STEPPED, vctrl, plate)
     print(f"agreement with itself: {figures}")
     assert figures["step_error_pct"] < 0.1
     assert figures["plate_move_ratio"] == pytest.approx(1.0)
@@ -526,7 +530,7 @@ def test_step_agreement_sees_a_factor_of_two_in_bandwidth(scale):
     _, other = straight_corner(scale)
     vctrl = corner.curve(5).voltage(1e9)
     held, moved, plate = model_difference(other, -14e-12, STEPPED, vctrl)
-    figures, _, _ = loop.step_agreement(model, corner, 5, 16, moved, held, STEPPED, vctrl, plate)
+    figures, _, _ = loop.step_agreement(model, corner, 5, STRAIGHT_TRIM, moved, held, STEPPED, vctrl, plate)
     print(f"pump x {scale}: step_error_pct {figures['step_error_pct']:.1f}, plate ratio "
           f"{figures['plate_move_ratio']:.2f}")
     assert figures["step_error_pct"] > 30
@@ -536,7 +540,7 @@ def test_step_agreement_sees_a_wrong_sign():
     model, corner = straight_corner()
     vctrl = corner.curve(5).voltage(1e9)
     held, moved, plate = model_difference(corner, -14e-12, STEPPED, vctrl)
-    figures, _, _ = loop.step_agreement(model, corner, 5, 16, moved, held, STEPPED, vctrl, -plate)
+    figures, _, _ = loop.step_agreement(model, corner, 5, STRAIGHT_TRIM, moved, held, STEPPED, vctrl, -plate)
     print(f"wrong sign: {figures}")
     assert figures["transistor_corrected"] == 0
     assert figures["plate_move_ratio"] < 0

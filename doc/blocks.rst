@@ -286,33 +286,47 @@ aligned cycles.
 charge_pump
 -----------
 
-The pump takes iref, 10 uA from the bias cell at tt, into a diode and copies it with a binary trim DAC of units of
-iref / 5, so the pump current is trim times 2 uA at tt. The DAC sets two bias lines, pbias for the 3 um long pmos
-sources and nbias for the 3 um long nmos sources, each held by a 1.8 pF MIM capacitor. Each output leg has a source,
-a switch to out and a dump switch that holds the source node at its bias line while the leg is off. The switch gates
-pass two inverters, and each dump is driven by a NAND (UP) or NOR (DN) of the detector input and its switch gate. A
-dump therefore opens before its switch closes and closes only after the switch has opened, so the dumps can be strong
-and the charge left between switch and source does not drain into out after the pulse.
+The pump takes iref, 10 uA from the bias cell at tt, into a cascoded reference of 8 units and copies it with a
+binary trim DAC, so one code is iref / 8 (1.25 uA at tt) and Icp stays the same fraction of iref at every code.
+The DAC sets pbias for the 3 um long pmos sources, and a copy of pbias sets nbias for the 3 um long nmos sources.
+Each output leg has a source, a switch to out and a park device. The switch gate passes two inverters, and the park
+device is driven by a NAND (UP) or NOR (DN) of the detector input and the switch gate, so it opens before the
+switch closes and closes only after the switch has opened.
 
-boost adds legs of three times the normal current with their own switches. Their sources are 1 um long and take
-their gates from pbias_boost and nbias_boost, which have their own diodes at 3 Icp, switched on by boost. The boost
-legs therefore move little channel charge, and the normal diodes no longer carry their gates. The boost dumps still
-return to pbias and nbias. While boost or enable is low, the boost lines are held at the rails. enable low also holds
-the mirrors and the normal sources off. What remains at ff_hot with enable low is the subthreshold current of the lvt
-sources at zero gate drive (185 nA with up, dn and boost held high). Note that pbias_boost needs two to three
-reference cycles to settle after boost rises, so the first boosted UP pulses are weak.
+A source switch that releases its node must put it somewhere, and every turn-on draws the source's channel charge
+through its gate line. The pump handles the two separately. The released node is parked on a line of its own,
+pdump for the pmos legs and ndump for the nmos legs, each a diode at the level of pbias or nbias with a 2 pF MIM
+capacitor, and never on a gate line. Every leg also has a dummy of the same size on the same gate line, driven by
+the complementary detector output through a copy of the leg's gates, so the dummy turns off at the edge where the
+leg turns on and returns the channel charge that the leg draws. The dummies' currents hold the park lines: the UP
+dummies feed the ndump diode and the DN dummies sink the pdump diode. pbias has 1.8 pF and nbias 3.5 pF, because
+the nmos dummy finishes its turn-off later than its leg turns on.
+
+boost adds legs of three times the normal current with their own switches, 1 um long sources and their own dummies.
+Their gate lines pbias_boost (1.8 pF) and nbias_boost (4.6 pF) have diodes at one Icp, a third the size of the
+boost sources, and are biased whenever enable is high, so the first boosted pair after boost rises is full. The
+boost dummies switch only while boost is high, so they draw nothing in lock. enable low holds the mirrors, the bias
+lines and the park lines at their rails. The pump's MIM capacitors total 7,900 um2 (pbias and pbias_boost 900 um2
+each, nbias 1,764 um2, nbias_boost 2,304 um2, pdump and ndump 1,024 um2 each).
 
 The bench takes iref from the bias cell, whose taps also feed the loop filter cell that loads out. The pump switches
 are driven from 200 ohm with 50 ps edges. An unequal pair is driven as the detector drives it: the leading input
-rises first, and the lagging one rises 400 ps before both fall together. The boosted pairs lead by 0.5, 1, 2 and
-4 ns on each side. Their charge, less that of the last aligned boosted pair, is compared with the boosted current at
-out = 0.85 V times the lead. The currents are measured with out held at 0.55, 0.85 and 1.15 V at the corner's own
-supply, so the ss, ss_cold and ff_hot columns are the 1.71 V figures.
+rises first, and the lagging one rises 400 ps before both fall together. The static currents are measured with out
+held at 0.55, 0.85 and 1.15 V at the corner's own supply, so the ss, ss_cold and ff_hot columns are the 1.71 V
+figures. The transient runs once at each of codes 17, 12 and 24, with nothing held on the bias or park lines:
 
-Every figure comes from ``ngspice -b charge_pump.sp`` run in ``benches/blocks``, with its first include changed to
-``build/header/CORNER.spice``, on the schematic netlists. The bias netlist of these runs had the earlier ladder taps,
-which reach out only through the filter's preset switches, held off here, and the same reference branch. The five
-runs shared a loaded 8-core machine.
+- UP alone, DN alone, then eight aligned pairs in a row, whose last gives the net charge of a locked cycle;
+- pairs with UP leading by 100 ps and 300 ps and DN leading by as much, which give the near-lock delivery, the
+  charge of the 300 ps lead less that of the 100 ps lead over the static current at out = 0.85 V times 200 ps;
+- boost rising 1 ns after the last normal pair starts, then in the next cycle the first boosted pair with UP leading
+  by 1 ns, eight more UP leads and eight DN leads of 1 ns, and the leads of 0.5, 1, 2 and 4 ns on each side. Each
+  boosted pair's charge, less that of an aligned boosted pair, is compared with the boosted current times its lead.
+
+The move of each gate line is its largest departure, within 5.5 ns of a pulse's first edge, from its level in the
+1.2 ns before it, over the four near-lock pairs (pbias, nbias) or the seventeen boosted leads (pbias_boost,
+nbias_boost), and is given against its sources' overdrive (2 Id / gm at the same code and out = 0.85 V). The deck uses
+gear with 5 ps steps, because trap rings on the switching edges and moves a cycle's integrated charge by tenths of
+a fC.
 
 .. list-table:: Figures of ``benches/blocks/charge_pump.sp`` from the schematic netlists
    :header-rows: 1
@@ -326,165 +340,265 @@ runs shared a loaded 8-core machine.
      - ff_hot
    * - iref against tap / Rreference (%)
      - within 3
-     - -0.73
-     - -0.87
+     - -0.71
+     - -0.80
      - -0.63
-     - -1.00
-     - -1.37
+     - -0.99
+     - -1.26
    * - iref from the bias cell (uA)
      - none
      - 9.89
-     - 7.83
+     - 7.84
      - 12.44
      - 8.53
-     - 10.24
+     - 10.25
+   * - Unit current at 0.85 V, UP and DN at code 16 over 16 (uA per code)
+     - about 1.25 at tt
+     - 1.244, 1.247
+     - 0.987, 0.977
+     - 1.562, 1.568
+     - 1.070, 1.077
+     - 1.289, 1.181
    * - UP against DN, out 0.55 to 1.15 V (%)
      - within 3 at 1.71 V
-     - 2.12
-     - 2.43
-     - 2.00
-     - 2.47
      - 2.37
+     - 3.31
+     - 2.57
+     - 3.27
+     - 11.33
    * - UP against DN with boost (%)
      - none
-     - 4.89
-     - 4.74
-     - 5.50
-     - 4.87
-     - 6.15
-   * - Worst code error against code times iref / 5, codes 8 to 31 (%)
+     - 6.83
+     - 6.87
+     - 7.82
+     - 5.86
+     - 11.43
+   * - Worst code error against code times iref / 8, codes 8 to 31 (%)
      - within 2
-     - 1.77
-     - 2.32 (miss)
-     - 1.62
-     - 1.24
-     - 1.58
-   * - UP at code 16 (uA)
-     - 16 iref / 5
-     - 31.76
-     - 25.29
-     - 39.75
-     - 27.42
-     - 32.72
-   * - DN at code 16 (uA)
-     - 16 iref / 5
-     - 31.85
-     - 25.41
-     - 39.81
-     - 27.48
-     - 32.80
-   * - Charge of one UP pulse (fC)
+     - 2.26
+     - 2.27
+     - 2.82
+     - 1.63
+     - 8.89
+   * - UP, DN at code 17 (uA)
+     - 17 iref / 8
+     - 21.14, 21.17
+     - 16.73, 16.54
+     - 26.63, 26.71
+     - 18.12, 18.23
+     - 21.95, 20.11
+   * - UP, DN at code 12 (uA)
+     - 12 iref / 8
+     - 14.96, 15.05
+     - 11.81, 11.73
+     - 18.89, 19.02
+     - 12.77, 12.89
+     - 15.59, 14.30
+   * - UP, DN at code 24 (uA)
+     - 24 iref / 8
+     - 29.78, 29.70
+     - 23.59, 23.21
+     - 37.43, 37.42
+     - 25.60, 25.67
+     - 30.82, 28.13
+   * - Near-lock UP delivery, codes 17, 12, 24 (%)
+     - 95 to 105
+     - 99.4, 98.8, 100.2
+     - 104.0, 103.2, 105.0
+     - 100.4, 100.1, 100.9
+     - 100.3, 99.9, 100.8
+     - 109.6, 110.7, 109.1
+   * - Near-lock DN delivery, codes 17, 12, 24 (%)
+     - 95 to 105
+     - 102.5, 103.2, 101.9
+     - 102.1, 102.1, 102.3
+     - 98.5, 97.8, 98.9
+     - 99.9, 100.1, 99.8
+     - 113.8, 115.3, 112.7
+   * - Net charge of the eighth aligned pair in a row, codes 17, 12, 24 (fC)
+     - under 0.5 in magnitude
+     - -0.12, -0.04, -0.31
+     - 0.44, 0.41, 0.44
+     - -0.68, -0.23, -1.14
+     - -0.29, -0.17, -0.42
+     - 2.02, 2.31, 1.89
+   * - First boosted pair, UP leading by 1 ns, codes 17, 12, 24 (%)
+     - at least 90
+     - 96.7, 96.7, 96.9
+     - 97.0, 97.2, 97.2
+     - 96.8, 96.5, 97.0
+     - 97.0, 97.0, 97.0
+     - 96.7, 96.7, 96.9
+   * - Least boosted pair from the first one, codes 17, 12, 24 (%)
+     - at least 90
+     - 96.7, 96.7, 96.9
+     - 97.0, 97.2, 97.2
+     - 96.8, 96.5, 97.0
+     - 97.0, 97.0, 97.0
+     - 96.7, 96.7, 96.9
+   * - pbias move during a near-lock pulse, codes 17, 12, 24 (mV, % of overdrive)
+     - under 2.5 %
+     - 4.6 (1.66 %), 4.1 (1.70 %), 5.1 (1.63 %)
+     - 6.7 (2.31 %), 5.7 (2.27 %), 8.1 (2.46 %)
+     - 5.2 (1.93 %), 4.6 (1.96 %), 5.4 (1.77 %)
+     - 2.8 (1.30 %), 2.3 (1.22 %), 3.3 (1.39 %)
+     - 9.9 (2.88 %), 8.2 (2.73 %), 12.2 (3.13 %)
+   * - nbias move during a near-lock pulse, codes 17, 12, 24 (mV, % of overdrive)
+     - under 2.5 %
+     - 3.8 (1.82 %), 3.6 (2.01 %), 4.0 (1.59 %)
+     - 3.7 (1.64 %), 3.7 (1.89 %), 3.7 (1.37 %)
+     - 4.1 (2.10 %), 3.9 (2.36 %), 4.5 (1.95 %)
+     - 2.5 (1.51 %), 2.4 (1.67 %), 2.7 (1.38 %)
+     - 4.6 (1.78 %), 4.4 (2.02 %), 4.7 (1.52 %)
+   * - pbias_boost move during a boosted lead, codes 17, 12, 24 (mV, % of overdrive)
+     - under 2.5 %
+     - 2.8 (1.04 %), 2.8 (1.18 %), 2.8 (0.92 %)
+     - 2.6 (0.91 %), 2.5 (1.02 %), 2.7 (0.83 %)
+     - 3.5 (1.37 %), 3.5 (1.52 %), 3.6 (1.23 %)
+     - 1.6 (0.81 %), 1.7 (0.96 %), 1.5 (0.66 %)
+     - 4.6 (1.39 %), 4.3 (1.48 %), 5.0 (1.34 %)
+   * - nbias_boost move during a boosted lead, codes 17, 12, 24 (mV, % of overdrive)
+     - under 2.5 %
+     - 4.3 (1.97 %), 4.0 (2.14 %), 4.6 (1.81 %)
+     - 3.9 (1.70 %), 3.7 (1.83 %), 4.3 (1.56 %)
+     - 4.7 (2.36 %), 4.4 (2.58 %), 5.1 (2.17 %)
+     - 3.4 (1.96 %), 3.2 (2.13 %), 3.6 (1.78 %)
+     - 5.3 (2.08 %), 5.0 (2.26 %), 5.8 (1.90 %)
+   * - Source overdrive at code 17, UP and DN (mV)
      - none
-     - 9.39
-     - 7.59
-     - 11.64
-     - 8.14
-     - 10.36
-   * - Charge of one DN pulse (fC)
+     - 276, 210
+     - 288, 228
+     - 268, 197
+     - 211, 166
+     - 342, 257
+   * - Charge of one UP pulse, one DN pulse, code 17 (fC)
      - none
-     - 9.64
-     - 7.58
-     - 12.14
-     - 8.87
-     - 9.35
+     - 7.05, 7.17
+     - 5.50, 5.07
+     - 8.97, 9.65
+     - 5.97, 6.28
+     - 8.20, 6.63
    * - Imbalance of the first pulse pair (fC)
-     - under 1.3
-     - -0.62
-     - -0.06
-     - -1.12
-     - -0.88
-     - 0.61
-   * - Imbalance of the third pulse pair (fC)
-     - under 1.3
-     - -0.33
-     - 0.16
-     - -0.77
-     - -0.64
-     - 0.88
-   * - First boosted UP pulse, 41 ns after boost rises (fC)
      - none
-     - 16.05
-     - 6.72
-     - 48.80
-     - 7.50
-     - 34.43
-   * - First boosted DN pulse (fC)
+     - -0.17
+     - 0.36
+     - -0.72
+     - -0.32
+     - 1.28
+   * - Boosted UP pulse, boosted DN pulse (fC)
      - none
-     - 45.18
-     - 37.09
-     - 55.06
-     - 40.30
-     - 44.68
-   * - Imbalance of the first boosted pair (fC)
+     - 33.4, 39.8
+     - 25.8, 33.2
+     - 42.8, 48.1
+     - 28.2, 35.3
+     - 35.3, 40.6
+   * - Imbalance of the third aligned boosted pair (fC)
      - none
-     - -6.90
-     - -8.33
-     - -5.92
-     - -7.75
-     - -4.52
-   * - Imbalance of the third boosted pair (fC)
-     - none
-     - -6.33
-     - -6.96
-     - -5.52
-     - -6.96
-     - -4.00
-   * - Boosted pairs with UP leading, charge over boosted current times lead
-     - none
-     - 0.825 to 0.828
-     - 0.786 to 0.797
-     - 0.852 to 0.861
-     - 0.855 to 0.858
-     - 0.790 to 0.795
-   * - Boosted pairs with DN leading, charge over boosted current times lead
-     - none
-     - 0.780 to 0.794
-     - 0.728 to 0.736
-     - 0.813 to 0.836
-     - 0.795 to 0.809
-     - 0.757 to 0.770
+     - -6.20
+     - -7.15
+     - -5.10
+     - -6.82
+     - -5.13
+   * - Boosted pairs with UP leading 0.5, 1, 2, 4 ns, charge over boosted current times lead
+     - at least 0.9
+     - 0.996, 0.993, 0.991, 0.987
+     - 1.002, 0.997, 0.993, 0.989
+     - 0.994, 0.991, 0.989, 0.985
+     - 0.995, 0.992, 0.990, 0.987
+     - 1.004, 0.998, 0.994, 0.989
+   * - Boosted pairs with DN leading 0.5, 1, 2, 4 ns, charge over boosted current times lead
+     - at least 0.9
+     - 0.992, 0.991, 0.990, 0.988
+     - 0.996, 0.995, 0.995, 0.993
+     - 0.992, 0.991, 0.989, 0.986
+     - 0.989, 0.989, 0.988, 0.987
+     - 1.023, 1.023, 1.022, 1.020
    * - Worst leakage at out (nA)
-     - under 8
-     - 0.02
-     - 2.15
-     - 0.01
-     - 0.01
-     - 7.00
+     - none
+     - 0.017
+     - 1.891
+     - 0.008
+     - 0.009
+     - 11.825
    * - Current at out with enable low, both legs and boost on (nA)
-     - legs off
-     - 0.14
-     - 5.95
-     - 0.01
-     - 0.00
-     - 185.2
-   * - Static power (uW)
+     - none
+     - 0.150
+     - 6.895
+     - 0.006
+     - 0.000
+     - 205.677
+   * - Static power at code 16 (uW)
      - 300 at tt
-     - 132.0
-     - 99.9
-     - 173.5
-     - 108.5
-     - 130.7
-   * - Power while pulsing (uW)
+     - 234
+     - 177
+     - 309
+     - 191
+     - 235
+   * - Power while pulsing, code 17 (uW)
      - none
-     - 134.4
-     - 102.3
-     - 175.9
-     - 111.3
-     - 132.5
-   * - Power while pulsing with boost (uW)
+     - 264
+     - 202
+     - 344
+     - 215
+     - 264
+   * - Power while pulsing with boost, code 17 (uW)
      - none
-     - 414.2
-     - 308.7
-     - 548.6
-     - 338.7
-     - 406.5
+     - 508
+     - 390
+     - 663
+     - 410
+     - 509
    * - CPU time of the bench (min)
      - none
-     - 5.5
-     - 5.1
-     - 5.1
-     - 4.8
-     - 4.8
+     - 15.0
+     - 16.2
+     - 15.0
+     - 19.2
+     - 19.2
+
+Every figure above comes from ``ngspice -b charge_pump.sp``, run in a folder of its own with the deck's first
+include changed to ``build/header/CORNER.spice``, on the schematic netlists of this sheet. The tt, ss and ff runs
+started together at 21:20 UTC and the ss_cold and ff_hot runs at 21:35 UTC, on a shared 8-core machine.
+
+At code 16 the static unit current at 0.85 V is 1.244 uA (tt), 0.987 uA (ss) and 1.562 uA (ff) per code for UP.
+These figures miss their targets:
+
+- ff_hot fails near lock (UP 109.6 %, DN 113.8 % at code 17) and in its static figures (UP against DN 11.3 %, code
+  error 8.9 %, leakage 11.8 nA). pdump sits 66 mV above pbias there, so the parked lvt sources conduct (see Charge
+  pump park level when hot).
+- The net charge of a locked cycle exceeds 0.5 fC at ff (-0.68 fC at code 17, -1.14 fC at code 24) and at ff_hot.
+- The code error reaches 2.26 % (tt), 2.27 % (ss) and 2.82 % (ff) on the DN side (see Charge pump code linearity
+  at iref / 8).
+- UP against DN reaches 3.31 % at ss and 3.27 % at ss_cold, at out = 0.55 V (see Charge pump UP and DN match at
+  ss).
+- At ss, code 24, the near-lock UP delivery is 105.004 %, just over the 105 % limit.
+- At ff, code 12, nbias_boost moves by 2.58 % of its sources' overdrive during a boosted lead, and at ff_hot
+  pbias moves by 2.7 % to 3.1 %.
+
+The static phase error that the pump alone causes is judged by signoff on its own configuration,
+``signoff/charge_pump.toml``, with ``benches/pump_offset.sp``. The deck takes about 10 uA of iref through five
+res_high_po resistors from the supply, sets code 16 (about 20 uA at tt), fires aligned 400 ps pairs every 20 ns
+into the loop filter cell with vctrl held through 1 Mohm at five levels from 0.6 to 1.1 V, and prints spe_ps, the
+worst net charge of the third period over the pump current. It integrates with gear, as the block bench does.
+
+.. list-table:: ``signoff sim signoff/charge_pump.toml pump --corner CORNER`` on the schematic netlist, run at 21:37 (tt), 21:39 (ss) and 21:40 UTC (ff)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Net charge of one period over vctrl 0.6 to 1.1 V (fC)
+     - none
+     - -0.27 to 0.08
+     - 0.27 to 0.46
+     - -0.85 to -0.53
+   * - pump.spe_ps (ps)
+     - at most 120, stretch 45
+     - 12.5
+     - 26.9
+     - 32.1
 
 loop_filter
 -----------

@@ -869,6 +869,15 @@ settles where their load line meets it, between about 1.0 and 1.3 V. A change of
 through the output resistance of the source, and the frequency at a fixed band and vctrl moves by about 1 % for 5 %
 of supply. Each stage node carries a binary bank of 12.5 fF MIM units behind nmos switches, set by band2 to band0.
 
+The bottom plate of a unit whose switch is off is held at mid-supply, so the unit stays out of the circuit, its
+swing stays inside the rails, and the ring does not creep after a band change. Each of the nine plates is tied to
+a shared node at vdd/2 through four 55 um res_xhigh_po in series (1.38 to 1.86 Mohm over the corners, at least 31
+times the reactance of one unit at the slowest band frequency) and a minimum pmos. The pmos takes the switch's own
+gate signal, so it conducts only while the switch is off and the divider carries no DC load. The divider is two
+90 um res_xhigh_po and draws 1.1 to 1.7 uA, also while the cell is disabled. The resistor is split into four
+devices because the kit's model puts half of each device's capacitance to substrate at its terminals, and one long
+device costs band 7 about 10 % of its speed. The note on the ring's band plate bias gives the attempts.
+
 The ring swings between vss and ring_supply. A small inverter on ring_supply drives a 34 fF MIM capacitor into a
 vdd inverter that a 100 kohm res_high_po biases at its own threshold, so the edges cross into the vdd domain at the
 middle of their swing. A nand with enable and an inverter then drive out from rail to rail. While enable is low,
@@ -894,7 +903,7 @@ each band reaches the mean of its two end frequencies. The sweep takes the taps 
 bias cell's own taps sit about 0.4 % lower because of its ladder switch. ``--jobs 3`` runs three ngspice processes
 at once, and the CPU time counts all of them.
 
-.. list-table:: Figures of ``benches/blocks/ring_sweep.py CORNER --jobs 3`` (``ring_vco.sp``, ideal ibias source) from the schematic netlists
+.. list-table:: Figures of ``benches/blocks/ring_sweep.py CORNER --jobs 2`` (``ring_vco.sp``, ideal ibias source) from the schematic netlists with the plate bias, started at 21:36 (tt), 21:24 (ss), 21:49 (ff) UTC
    :header-rows: 1
 
    * - Figure
@@ -909,99 +918,159 @@ at once, and the CPU time counts all of them.
      - 0.600, 0.840, 1.080
      - 0.570, 0.798, 1.026
      - 0.630, 0.882, 1.134
-     - 0.570, 0.798, 1.026
-     - 0.570, 0.798, 1.026
+     - not run
+     - not run
    * - Slowest, band 0 at vlow (MHz)
      - 600 or less, aim 460 or less at tt
      - 417.7
      - 328.9
      - 558.0
-     - 285.0
-     - 555.8
+     - not run
+     - not run
    * - Fastest, band 7 at vhigh (MHz)
      - 1100 or more, aim 1550 or more at tt
-     - 1611.0
-     - 1288.3
-     - 2041.1
-     - 1349.8
-     - 1680.3
+     - 1584.3
+     - 1264.6
+     - 2012.6
+     - not run
+     - not run
    * - Narrowest band span (+-%)
      - about 15
      - 20.3
      - 17.3
      - 22.2
-     - 21.8
-     - 17.0
+     - not run
+     - not run
    * - Widest band span (+-%)
      - about 15
      - 22.2
      - 18.9
      - 24.3
-     - 24.0
-     - 18.0
-   * - Worst adjacent overlap, pair 6-7 (%)
+     - not run
+     - not run
+   * - Worst adjacent overlap and its pair (%)
      - 10 or more, aim 12 or more and 15 at tt
-     - 26.0
-     - 15.7
-     - 34.5
-     - 23.7
-     - 22.4
+     - 27.1 (6-7)
+     - 16.9 (6-7)
+     - 35.5 (6-7)
+     - not run
+     - not run
    * - Frequency centre of the bands (V)
      - vmid
      - 0.834
      - 0.791
      - 0.874
-     - 0.804
-     - 0.785
+     - not run
+     - not run
    * - Band for 1 GHz
      - none
      - 5
      - 7
      - 3
-     - 7
-     - 4
+     - not run
+     - not run
    * - vctrl at 1 GHz (V)
      - none
-     - 0.904
-     - 0.677
-     - 0.908
-     - 0.705
-     - 0.817
+     - 0.912
+     - 0.698
+     - 0.917
+     - not run
+     - not run
    * - Gain near 1 GHz (MHz/V)
      - none
-     - 817
-     - 870
-     - 909
-     - 1110
-     - 747
+     - 811
+     - 853
+     - 901
+     - not run
+     - not run
    * - Power at 1 GHz (mW)
      - 2.0 at tt
-     - 0.660
-     - 0.491
-     - 0.762
-     - 0.412
-     - 0.714
+     - 0.668
+     - 0.502
+     - 0.772
+     - not run
+     - not run
    * - Duty cycle at out inside the window (%)
      - none
-     - 46.9 to 51.3
-     - 47.4 to 53.1
-     - 46.8 to 49.9
-     - 43.6 to 50.8
-     - 48.3 to 52.4
+     - 46.9 to 51.2
+     - 47.4 to 52.9
+     - 46.8 to 49.7
+     - not run
+     - not run
    * - CPU time of the sweep (min)
      - none
-     - 5.8
-     - 6.2
-     - 6.6
-     - 5.4
-     - 6.2
+     - 23.7
+     - 25.3
+     - 28.1
+     - not run
+     - not run
 
-The worst pair is 6-7 at every corner, because the binary bank's top step is its largest. The bands are wider than
-the +-15 % of the budget, which keeps the pair 6-7 above 15 % at ss and ff_hot but raises the gain, most at
-ss_cold, where the trim then comes out lowest. out reaches both rails at every point, and its measured swing of 105
+The worst pair is 6-7 at every corner that was run, because the binary bank's top step is its largest. The bands
+are wider than the +-15 % of the budget, which keeps the pair 6-7 above 15 % at ss but raises the gain, most at
+ss_cold, where the trim then comes out lowest. The plate bias leaves band 0, whose switches are all closed,
+unchanged, and slows band 7 at vhigh by 1.4 to 1.8 % (1611.0 to 1584.3 MHz at tt, 1288.3 to 1264.6 MHz at ss and
+2041.1 to 2012.6 MHz at ff), so the pair 6-7 overlaps by about one point more than with floating plates. ff_hot
+has not been run on the cell with the plate bias. With floating plates it gave 555.8 MHz for band 0 at vlow,
+1680.3 MHz for band 7 at vhigh and 22.4 % for the pair 6-7. out reaches both rails at every point, and its measured swing of 105
 to 109 % of vdd includes the overshoot of its edges into the load.
 
-With the bias cell feeding ibias, the same sweep gives the figures below. The bias cell's ibias differs from the
+``ring_sweep.py CORNER --band-change FIRST SECOND`` steps the band code in ``ring_vco.sp`` from FIRST to SECOND
+300 ns after enable and, in a second run, back, with vctrl at the corner's vmid tap unless ``--vctrl`` is given. It
+counts 64 periods from 80 ns, 0.5, 1, 2 and 3 us after the step. The frequency 3 us after the step is taken as
+settled when the count at 2 us lies within 0.02 % of it, and the case is met when the count at 1 us lies within
+0.1 % of it. The script exits non-zero when a case is missed. ``--netlist`` runs another netlist of the cell, which
+gave the figures of the cell with floating plates.
+
+.. list-table:: Band change at ss (1.71 V, 125 C), vctrl = 0.798 V, ``ring_sweep.py ss --band-change 0 7 --jobs 2`` from the schematic netlists, run at 21:14 UTC (held) and 20:30 UTC (floating, with ``--netlist``)
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - Plates held at mid-supply
+     - Floating plates, before
+   * - Band 0 before the step (MHz)
+     - none
+     - 407.86
+     - 407.86
+   * - Band 7, 80 ns after the step (MHz)
+     - none
+     - 1057.01
+     - 1096.25
+   * - Band 7, 1 us after the step (MHz)
+     - none
+     - 1077.95
+     - 1101.49
+   * - Band 7, 3 us after the step (MHz)
+     - settled
+     - 1078.49
+     - 1103.54, still moving
+   * - Error at 1 us, 0 to 7 (%)
+     - within 0.1
+     - -0.051
+     - -0.186
+   * - Error at 2 us, 0 to 7 (%)
+     - within 0.02
+     - 0.000
+     - -0.065
+   * - Error at 1 us, 7 to 0 (%)
+     - within 0.1
+     - 0.000
+     - 0.000
+   * - CPU time (min)
+     - none
+     - 19.5
+     - 3.9
+
+The step from 7 to 0 settles at once, because the closing switches pull the plates to vss. The step from 0 to 7
+starts with every plate at vss, and the ring runs 2 % slow until the plates reach mid-supply, with a time constant
+of about 250 ns.
+
+The sweep counts from 60 ns after enable, before the plates have relaxed from their operating point, so its
+figures for bands with off plates read fast. Band 7 at ss and 0.798 V gives 1085.4 MHz in the sweep against
+1078.5 MHz settled, 0.6 % apart. Other bands and corners have not been compared.
+
+The bias-cell sweep and the single run below were made on the cell with floating plates and have not been rerun
+since the plate bias was added. With the bias cell feeding ibias, the same sweep gives the figures below. The bias cell's ibias differs from the
 ideal source (12.4 uA at ss_cold and 27.5 uA at ff_hot), but the stack only sets the bias point of the Vgs
 follower, so the figures move by at most about 5 %.
 
@@ -1114,82 +1183,85 @@ below, each with the corner's header in place of the typical one.
      - 1.200
      - 1.182
 
-With enable low the cell draws no current of its own at tt (the 20 uA of the stand-in, sunk by M11, is all that the
-supply delivers), and out stays at 0 V. The phase noise of this ring has not been estimated yet.
+With enable low the cell draws no current of its own at tt apart from the plate divider's 1.4 uA (the 20 uA of the
+stand-in, sunk by M11, is the rest of what the supply delivers), and out stays at 0 V. The phase noise of this ring has not been estimated yet.
 
 ``ring_sweep.py tt --drift 5 0.9`` holds band 5 and vctrl = 0.9 V at tt and moves the temperature and the supply.
-Over the supply alone at 27 C the frequency moves by at most 1.1 % from its 997.1 MHz at 1.8 V, against 2.5 % for
-5 % of supply. Over temperature alone at 1.8 V it moves by at most 0.7 %, and over the whole grid by 1.9 %. With
-``--bias``, with ibias from the bias cell, the run gives 1.2 % over the supply, 1.9 % over temperature and 3.1 %
-over the grid. CPU time was 0.8 and 1.0 min.
+Over the supply alone at 27 C the frequency moves by at most 1.1 % from its 989.9 MHz at 1.8 V, against 2.5 % for
+5 % of supply. Over temperature alone at 1.8 V it moves by at most 0.6 %, and over the whole grid by 1.8 %. The run
+was started at 22:03 UTC on the cell with the plate bias and took 2.7 min of CPU time. With floating plates the
+same run gave 1.1 %, 0.7 % and 1.9 % from 997.1 MHz. With ``--bias``, with ibias from the bias cell, the cell with
+floating plates gave 1.2 % over the supply, 1.9 % over temperature and 3.1 % over the grid. That run has not been
+repeated.
 
-.. list-table:: Drift of band 5 at vctrl = 0.9 V, ``ring_sweep.py tt --drift 5 0.9`` with and without ``--bias``, from the schematic netlists
+.. list-table:: Drift of band 5 at vctrl = 0.9 V, ``ring_sweep.py tt --drift 5 0.9`` with and without ``--bias``, from the schematic netlists, the ideal-ibias columns with the plate bias
    :header-rows: 1
 
    * - Temperature
      - Supply
-     - Frequency, ideal ibias (MHz)
+     - Frequency, ideal ibias, plate bias (MHz)
      - Change (%)
-     - Frequency, bias cell (MHz)
+     - Frequency, bias cell, floating plates (MHz)
      - Change (%)
    * - -40 C
      - 1.71 V
-     - 984.3
-     - -1.3
+     - 976.1
+     - -1.4
      - 986.4
      - -0.6
    * - -40 C
      - 1.8 V
-     - 995.5
+     - 987.8
      - -0.2
      - 998.8
      - +0.7
    * - -40 C
      - 1.89 V
-     - 1005.5
+     - 998.3
      - +0.8
      - 1009.7
      - +1.8
    * - 27 C
      - 1.71 V
-     - 986.5
+     - 978.9
      - -1.1
      - 980.3
      - -1.2
    * - 27 C
      - 1.8 V
-     - 997.1
+     - 989.9
      - +0.0
      - 992.2
      - +0.0
    * - 27 C
      - 1.89 V
-     - 1006.3
-     - +0.9
+     - 999.5
+     - +1.0
      - 1002.1
      - +1.0
    * - 125 C
      - 1.71 V
-     - 978.4
-     - -1.9
+     - 972.1
+     - -1.8
      - 961.0
      - -3.1
    * - 125 C
      - 1.8 V
-     - 990.0
-     - -0.7
+     - 984.2
+     - -0.6
      - 973.7
      - -1.9
    * - 125 C
      - 1.89 V
-     - 999.4
-     - +0.2
+     - 994.0
+     - +0.4
      - 983.6
      - -0.9
 
 At the ends of the window the drift is larger, because the Vgs terms of the converter carry a different share of
-the current there. ``ring_sweep.py tt --drift 5 0.6`` gives 1.0 % over the supply, 3.5 % over temperature and 4.3 %
-over the grid, and ``ring_sweep.py tt --drift 5 1.08`` gives 1.3 %, 2.7 % and 4.3 %, with the ideal ibias source.
+the current there. With floating plates, ``ring_sweep.py tt --drift 5 0.6`` gave 1.0 % over the supply, 3.5 % over
+temperature and 4.3 % over the grid, and ``ring_sweep.py tt --drift 5 1.08`` gave 1.3 %, 2.7 % and 4.3 %, with the
+ideal ibias source.
 
 divider
 -------

@@ -903,7 +903,7 @@ each band reaches the mean of its two end frequencies. The sweep takes the taps 
 bias cell's own taps sit about 0.4 % lower because of its ladder switch. ``--jobs 3`` runs three ngspice processes
 at once, and the CPU time counts all of them.
 
-.. list-table:: Figures of ``benches/blocks/ring_sweep.py CORNER --jobs 2`` (``ring_vco.sp``, ideal ibias source) from the schematic netlists with the plate bias, started at 21:36 (tt), 21:24 (ss), 21:49 (ff) UTC
+.. list-table:: Figures of ``benches/blocks/ring_sweep.py CORNER --jobs 2`` (``ring_vco.sp``, ideal ibias source) from the schematic netlists with the plate bias, started at 21:36 (tt), 21:24 (ss), 21:49 (ff), 22:04 (ss_cold) UTC
    :header-rows: 1
 
    * - Figure
@@ -918,98 +918,98 @@ at once, and the CPU time counts all of them.
      - 0.600, 0.840, 1.080
      - 0.570, 0.798, 1.026
      - 0.630, 0.882, 1.134
-     - not run
+     - 0.570, 0.798, 1.026
      - not run
    * - Slowest, band 0 at vlow (MHz)
      - 600 or less, aim 460 or less at tt
      - 417.7
      - 328.9
      - 558.0
-     - not run
+     - 285.0
      - not run
    * - Fastest, band 7 at vhigh (MHz)
      - 1100 or more, aim 1550 or more at tt
      - 1584.3
      - 1264.6
      - 2012.6
-     - not run
+     - 1320.1
      - not run
    * - Narrowest band span (+-%)
      - about 15
      - 20.3
      - 17.3
      - 22.2
-     - not run
+     - 21.8
      - not run
    * - Widest band span (+-%)
      - about 15
      - 22.2
      - 18.9
      - 24.3
-     - not run
+     - 24.0
      - not run
    * - Worst adjacent overlap and its pair (%)
      - 10 or more, aim 12 or more and 15 at tt
      - 27.1 (6-7)
      - 16.9 (6-7)
      - 35.5 (6-7)
-     - not run
+     - 25.4 (6-7)
      - not run
    * - Frequency centre of the bands (V)
      - vmid
      - 0.834
      - 0.791
      - 0.874
-     - not run
+     - 0.804
      - not run
    * - Band for 1 GHz
      - none
      - 5
      - 7
      - 3
-     - not run
+     - 7
      - not run
    * - vctrl at 1 GHz (V)
      - none
      - 0.912
      - 0.698
      - 0.917
-     - not run
+     - 0.725
      - not run
    * - Gain near 1 GHz (MHz/V)
      - none
      - 811
      - 853
      - 901
-     - not run
+     - 1086
      - not run
    * - Power at 1 GHz (mW)
      - 2.0 at tt
      - 0.668
      - 0.502
      - 0.772
-     - not run
+     - 0.423
      - not run
    * - Duty cycle at out inside the window (%)
      - none
      - 46.9 to 51.2
      - 47.4 to 52.9
      - 46.8 to 49.7
-     - not run
+     - 43.6 to 50.6
      - not run
    * - CPU time of the sweep (min)
      - none
      - 23.7
      - 25.3
      - 28.1
-     - not run
+     - 25.8
      - not run
 
 The worst pair is 6-7 at every corner that was run, because the binary bank's top step is its largest. The bands
 are wider than the +-15 % of the budget, which keeps the pair 6-7 above 15 % at ss but raises the gain, most at
 ss_cold, where the trim then comes out lowest. The plate bias leaves band 0, whose switches are all closed,
-unchanged, and slows band 7 at vhigh by 1.4 to 1.8 % (1611.0 to 1584.3 MHz at tt, 1288.3 to 1264.6 MHz at ss and
-2041.1 to 2012.6 MHz at ff), so the pair 6-7 overlaps by about one point more than with floating plates. ff_hot
+unchanged, and slows band 7 at vhigh by 1.4 to 2.2 % (1611.0 to 1584.3 MHz at tt, 1288.3 to 1264.6 MHz at ss,
+2041.1 to 2012.6 MHz at ff and 1349.8 to 1320.1 MHz at ss_cold), so the pair 6-7 overlaps by one to two points more than with floating plates. ff_hot
 has not been run on the cell with the plate bias. With floating plates it gave 555.8 MHz for band 0 at vlow,
 1680.3 MHz for band 7 at vhigh and 22.4 % for the pair 6-7. out reaches both rails at every point, and its measured swing of 105
 to 109 % of vdd includes the overshoot of its edges into the load.

@@ -38,3 +38,15 @@ per plate slowed band 7 by 12.5 % against the floating plates and by 10.5 % agai
 110 um still ran 4.0 % slower than four in a single run of `ring_vco.sp` (band 7 at 0.798 V, ss, 1041.7 MHz
 against 1085.4 MHz, started from the operating point). The step from 7 to
 0 settles at once in every attempt, because the closing switch pulls the plates to vss.
+
+The tuning sweep (`ring_sweep.py CORNER --jobs 2`, ideal ibias source) moved as below from floating plates (runs
+from 20:19 UTC) to the plate bias (runs from 21:24 UTC). The kit models each res_xhigh_po as a voltage-dependent
+resistor, and with the 38 of them the sweep takes four to five times the CPU time it took before.
+
+| Corner | Band 0 at vlow (MHz) | Band 7 at vhigh (MHz) | Least overlap (%) | Power at 1 GHz (mW) |
+| --- | --- | --- | --- | --- |
+| tt | 417.7 to 417.7 | 1611.0 to 1584.3 | 26.0 (6-7) to 27.1 (6-7) | 0.660 to 0.668 |
+| ss | 328.9 to 328.9 | 1288.3 to 1264.6 | 15.7 (6-7) to 16.9 (6-7) | 0.491 to 0.502 |
+| ff | 558.0 to 558.0 | 2041.1 to 2012.6 | 34.5 (6-7) to 35.5 (6-7) | 0.762 to 0.772 |
+| ss_cold | 285.0 to 285.0 | 1349.8 to 1320.1 | 23.7 (6-7) to 25.4 (6-7) | 0.412 to 0.423 |
+| ff_hot | 555.8, not rerun | 1680.3, not rerun | 22.4 (6-7), not rerun | 0.714, not rerun |

@@ -28,9 +28,9 @@ PUMP_VCTRL = VCTRL
 TRIMS = range(1, 32)
 TRIM_NOMINAL = 16
 
-# Near-lock delivery of each sign, and of boosted pairs, as fractions of the static current
-NEAR_LOCK_BOUNDS = (0.95, 1.05)
-BOOSTED_LEAST = 0.90
+# Pump table for a calibration, which reads only the ring's curves and the taps
+PLACEHOLDER_PUMP = {"vctrl": [0.5, 1.2], "trim": [1], "up_a": [[1e-6, 1e-6]], "dn_a": [[1e-6, 1e-6]],
+                    "boost_up_a": [[3e-6, 3e-6]], "boost_dn_a": [[3e-6, 3e-6]]}
 
 # Hold row extremes as (temperature, supply), and their vctrl points
 EXTREMES = {"cold": (-40.0, 1.89), "hot": (125.0, 1.71)}
@@ -83,7 +83,7 @@ def unreachable(spans, n_values=N_VALUES):
 
 # Pump, taps and filter
 
-def static_deck(setup):
+def static_deck(setup, trims):
     vdd, temp = setup.vdd, setup.temp
     lines = setup.preamble("soncorepll pump currents, bias taps and loop filter", temp, vdd)
     lines += static_level("enable", 1, vdd)
@@ -121,7 +121,7 @@ def static_deck(setup):
               "print vlow_v vmid_v vhigh_v"]
 
     # Sweep the pump for each trim, side and boost
-    for trim in TRIMS:
+    for trim in trims:
         for bit in (4, 3, 2, 1, 0):
             lines.append(f"alter vtrim{bit} dc = {vdd if (trim >> bit) & 1 else 0:g}")
         for side in ("up", "dn"):
@@ -152,34 +152,45 @@ def static_deck(setup):
     return "\n".join(lines) + "\n"
 
 
-def pump_and_filter(setup, folder):
-    text = run_ngspice(static_deck(setup), folder, "static")
+def taps_and_filter(setup, folder):
+    text = run_ngspice(static_deck(setup, ()), folder, "static")
     values = read_values(text, ["vlow_v", "vmid_v", "vhigh_v", "r1_ohm", "r1b_ohm", "c1_f", "c2_f"])
     taps = {"vlow": values["vlow_v"], "vmid": values["vmid_v"], "vhigh": values["vhigh_v"]}
     for name in ("r1_ohm", "r1b_ohm", "c1_f", "c2_f"):
         if values[name] <= 0:
             raise BenchError(f"the filter fit gave {name} = {values[name]:.4g}")
-    filter_values = {"r1": values["r1_ohm"], "c1": values["c1_f"], "c2": values["c2_f"], "r1b": values["r1b_ohm"]}
+    return taps, {"r1": values["r1_ohm"], "c1": values["c1_f"], "c2": values["c2_f"], "r1b": values["r1b_ohm"]}
 
-    # Collect the pump currents, positive for both legs
-    pump = {"vctrl": list(PUMP_VCTRL), "trim": list(TRIMS), "up_a": [], "dn_a": [], "boost_up_a": [], "boost_dn_a": []}
-    for trim in TRIMS:
-        for side in ("up", "dn"):
-            sign = 1.0 if side == "up" else -1.0
-            currents = []
-            for boost in (0, 1):
-                waves = read_table(folder / f"pump_t{trim}_{side}_b{boost}.txt", ["i(vout)"])
-                sweep = waves[next(iter(waves))]
-                if sweep.size != len(PUMP_VCTRL) or np.max(np.abs(sweep - PUMP_VCTRL)) > 1e-6:
-                    raise BenchError(f"pump sweep for trim {trim} {side} did not cover {PUMP_VCTRL}")
-                currents.append(sign * waves["i(vout)"])
-            normal, extra = currents[0], currents[1] - currents[0]
-            if np.any(normal <= 0) or np.any(extra <= 0):
-                raise BenchError(f"the pump's {side} current at trim {trim} is not positive: normal "
-                                 f"{normal.tolist()}, boost legs {extra.tolist()}")
-            pump[f"{side}_a"].append(normal.tolist())
-            pump[f"boost_{side}_a"].append(extra.tolist())
-    return taps, pump, filter_values
+
+def code_currents(setup, folder, trim):
+    """Static UP and DN currents against vctrl at one code, of the normal and the boost legs."""
+    run_ngspice(static_deck(setup, [trim]), folder, "pump")
+    legs = {}
+    for side in ("up", "dn"):
+        sign = 1.0 if side == "up" else -1.0
+        currents = []
+        for boost in (0, 1):
+            waves = read_table(folder / f"pump_t{trim}_{side}_b{boost}.txt", ["i(vout)"])
+            sweep = waves[next(iter(waves))]
+            if sweep.size != len(PUMP_VCTRL) or np.max(np.abs(sweep - PUMP_VCTRL)) > 1e-6:
+                raise BenchError(f"pump sweep for trim {trim} {side} did not cover {PUMP_VCTRL}")
+            currents.append(sign * waves["i(vout)"])
+        normal, extra = currents[0], currents[1] - currents[0]
+        if np.any(normal <= 0) or np.any(extra <= 0):
+            raise BenchError(f"the pump's {side} current at trim {trim} is not positive: normal "
+                             f"{normal.tolist()}, boost legs {extra.tolist()}")
+        legs[f"{side}_a"] = normal.tolist()
+        legs[f"boost_{side}_a"] = extra.tolist()
+    return legs
+
+
+def pump_currents(setup, folder, trims, jobs):
+    """The pump table at the given codes, one run a code."""
+    results = run_parallel(jobs, [(code_currents, (setup, folder / f"pump_code{code}", code)) for code in trims])
+    pump = {"vctrl": list(PUMP_VCTRL), "trim": list(trims)}
+    for key in ("up_a", "dn_a", "boost_up_a", "boost_dn_a"):
+        pump[key] = [legs[key] for legs in results]
+    return pump
 
 
 def near_lock(setup, codes, pump, vmid, folder, jobs):
@@ -480,9 +491,9 @@ def main(argv=None):
 
         # Simulate the bands, the pump and the filter
         tasks = [(ring_curve, (setup, band, setup.temp, setup.vdd, folder, VCTRL)) for band in BANDS]
-        tasks.append((pump_and_filter, (setup, folder)))
+        tasks.append((taps_and_filter, (setup, folder)))
         results = run_parallel(args.jobs, tasks)
-        bands, (taps, pump, filter_values) = results[:-1], results[-1]
+        bands, (taps, filter_values) = results[:-1], results[-1]
         for entry in bands:
             log(f"band {entry['band']}: " + ", ".join(f"{v:.2f} V {f / 1e6:.1f}"
                                                       for v, f in zip(entry["vctrl"], entry["freq_hz"])) + " MHz")
@@ -511,13 +522,16 @@ def main(argv=None):
         if figures["unreachable"]:
             log("unreachable N: " + ", ".join(str(n) for n in figures["unreachable"]))
 
-        # Calibrate every N on the ring, then simulate the pump near lock at each chosen code
+        # Calibrate every N on the ring, then simulate the pump at each chosen code
+        # The corner file that the logic bench reads holds every code, since a perturbed ring picks others.
         model = load_model()
-        document = corner_document(setup, command, taps, bands, pump, filter_values, lag)
-        chosen = calibrations(model, model.Corner.from_dict(document))
+        chosen = calibrations(model, model.Corner.from_dict(
+            corner_document(setup, command, taps, bands, PLACEHOLDER_PUMP, filter_values, lag)))
         codes = sorted({calibration.trim for calibration in chosen.values()})
         log(f"chosen trim codes {', '.join(map(str, codes))}")
+        pump = pump_currents(setup, folder, TRIMS if args.write else codes, args.jobs)
         pump["delivered"] = near_lock(setup, codes, pump, taps["vmid"], folder, args.jobs)
+        document = corner_document(setup, command, taps, bands, pump, filter_values, lag)
         near = [(code, leg, fractions[leg]) for code, fractions in pump["delivered"].items() for leg in ("up", "dn")]
         boosted = [(code, leg, fractions[leg]) for code, fractions in pump["delivered"].items()
                    for leg in ("boost_up", "boost_dn")]

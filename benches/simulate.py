@@ -28,8 +28,10 @@ SETTLE_TIME = 15e-9
 MAX_STEP = 25e-12
 
 FAILURE_MARKERS = ("aborted", "Timestep too small", "Error on line", "could not find a valid modelname",
-                   "Unknown subckt", "unknown subckt", "singular matrix", "no such vector", "Error:",
-                   "IC on non-existent node")
+                   "Unknown subckt", "unknown subckt", "no such vector", "Error:", "IC on non-existent node")
+
+# Lines after a singular matrix that show the operating point found by stepping
+STEPPING_DONE = re.compile(r"^Note: (True gmin|Dynamic gmin|Source) stepping completed")
 
 
 class BenchError(Exception):
@@ -211,11 +213,29 @@ def run_ngspice(deck, folder, name):
     for marker in FAILURE_MARKERS:
         if marker in text:
             raise BenchError(f"ngspice stopped on {path}: {marker}, see {name}.log")
+    if not singular_recovered(text):
+        raise BenchError(f"ngspice stopped on {path}: singular matrix, see {name}.log")
     stats = statistics(text)
     log(f"{name} done in {time.time() - started:.1f} s" + (
         f", {stats['analysis_s']:.1f} s of analysis, {stats.get('points', 0):.0f} time points"
         if "analysis_s" in stats else ""))
     return text
+
+
+def singular_recovered(text):
+    """True when every singular-matrix warning is followed by a completed gmin or source stepping.
+
+    The ring's off band plates hang on a resistor chain whose switches are both off at the zero starting guess,
+    so the first Newton step of an operating point can be singular until gmin stepping adds its conductances.
+    """
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if "singular matrix" not in line:
+            continue
+        following = lines[index + 1:index + 8]
+        if not any(STEPPING_DONE.match(later.strip()) for later in following):
+            return False
+    return True
 
 
 def statistics(text):

@@ -251,3 +251,25 @@ def test_hold_fails_when_a_calibration_at_an_extreme_fails(monkeypatch, tmp_path
         blocks.held_bands(model, FakeSetup(), document, chosen, tmp_path, 1)
     print(caught.value)
     assert "fails to calibrate at the hot extreme" in str(caught.value)
+
+
+# ngspice logs
+
+RECOVERED = """Warning: singular matrix:  check node xcore.xvco.net55
+
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+
+
+def test_a_singular_start_that_gmin_stepping_resolves_is_accepted():
+    assert simulate.singular_recovered(RECOVERED)
+    assert simulate.singular_recovered("No. of Data Rows : 1049\n")
+
+
+def test_a_singular_matrix_with_no_completed_stepping_fails():
+    failed = RECOVERED.replace("Note: True gmin stepping completed", "Warning: True gmin stepping failed")
+    assert not simulate.singular_recovered(failed)
+    assert not simulate.singular_recovered(RECOVERED + "\\nWarning: singular matrix:  check node out\ndoAnalyses: TRAN\n")

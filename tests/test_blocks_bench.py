@@ -272,4 +272,4 @@ def test_a_singular_start_that_gmin_stepping_resolves_is_accepted():
 def test_a_singular_matrix_with_no_completed_stepping_fails():
     failed = RECOVERED.replace("Note: True gmin stepping completed", "Warning: True gmin stepping failed")
     assert not simulate.singular_recovered(failed)
-    assert not simulate.singular_recovered(RECOVERED + "\\nWarning: singular matrix:  check node out\ndoAnalyses: TRAN\n")
+    assert not simulate.singular_recovered(RECOVERED + "\nWarning: singular matrix:  check node out\ndoAnalyses: TRAN\n")

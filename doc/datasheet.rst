@@ -202,11 +202,11 @@ Loop
    * - Parameter
      - Value
    * - Pump current
-     - trim times 2 uA at the typical corner, set from iref = Vt / Rref
+     - trim times 1.25 uA at the typical corner (iref / 8 a code), set from iref = Vt / Rref
    * - Filter
      - R1 = 14.0 kohm (res_high_po), C1 = 22.8 pF, C2 = 1.52 pF (cap_mim_m3_1)
    * - Zero, crossover, pole
-     - 0.5 MHz, 2.0 MHz, 8.0 MHz at typical with a ring gain of 600 MHz/V and trim 16
+     - 0.5 MHz, 2.0 MHz, 8.0 MHz at typical with a ring gain of 960 MHz/V and trim 16
    * - Phase margin
      - 61.9 degrees by the open-loop gain, 54.7 degrees with the detector's half-period sampling delay
    * - Boost
@@ -219,21 +219,27 @@ Loop
 The loop bandwidth is the unity-gain crossover of the open-loop gain
 Icp Kvco (1 + s R1 C1) / (2 pi N s^2 (C1 + C2)(1 + s R1 Cs)), with Cs = C1 C2 / (C1 + C2) and Kvco in rad/s/V.
 The phase-domain model (``soncorepll.model``) takes each band's simulated frequency against vctrl at the corner,
-the pump's current against vctrl and trim, and R1, C1 and C2 of the filter's own simulation, and computes the
-crossover and phase margin from the curve's slope at the lock voltage for each N.
+R1, C1 and C2 of the filter's own simulation, and for Icp the charge that the pump delivers near lock per unit of
+lead at the chosen trim code. That charge is measured with pulses every cycle and the bias lines free, from pairs
+led by 100 and 300 ps on each side after six aligned pairs, at every code that a calibration picks, and a code
+with no figure of its own is refused. The model computes the crossover and phase margin from the curve's slope at
+the lock voltage for each N.
 
 The loop on transistors is shown in the two-run form. The settling run has the reference buffer, PFD, charge pump,
 loop filter and bias cell on transistors, and the ring, clock buffer and divider as stand-ins fitted to the
 bench's own ring runs at that corner. It runs the calibration's restart (preset at vmid, the divider's restart,
-64 boosted edges) and settles for 130 reference cycles, the last 20 at 200 time steps a VCO period. The transistor
-run holds every cell on transistors for ten reference cycles from the fitted lock voltage, with the first divided
-edge about 40 ps late, and must count exactly 10 divided edges of 20 ring edges each and move C1's plate the way
-that corrects its error.
+64 boosted edges) and settles for 130 reference cycles, the last 20 at 200 time steps a VCO period. The open run
+holds every cell on transistors with hold high and sets vctrl and C1's plate where the ring, with the divider as
+its load, runs within 0.02 % of 20 x 50 MHz over ten reference cycles at the transistor run's 5 ps step. The
+transistor run is then made twice from that state, once with the reference moved by 100 ps at its third edge. The
+stepped run must count ten divided edges, 20 ring edges in each of the ten divided periods, and keep every edge
+within 200 ps of its reference edge. The sign of the correction and the size of C1's plate move (at least half of
+the model's) are judged on the difference of the two runs.
 
-The model agreement is ``step_error_pct = 100 max|e_model(k) - e_run(k)| / max|e_run(k)|``, where e(k) is the
-phase error (divided edge minus reference edge) at reference edge k over every cycle of the settling run, and the
-model runs the same sequence (the restart's phase error, vctrl's preset at vmid, the boosted cycles) from the
-figures that the loop bench measures at that corner.
+The model agreement is ``step_error_pct = 100 max|d_model(k) - d_run(k)| / max|d_run(k)|``, where d(k) is the
+difference in phase error (divided edge minus reference edge) between the stepped and the unstepped transistor runs
+at reference edge k, and the model takes the ring's rate and gain from the open run. The settling run's own
+comparison is printed apart as ``settling_step_error_pct``.
 
 Temperature and supply
 ----------------------

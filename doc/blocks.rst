@@ -1567,9 +1567,39 @@ What misses
      - Target
    * - charge_pump
      - Code error over codes 8 to 31 (%)
-     - ss
-     - 2.32
+     - tt, ss, ff
+     - 2.26, 2.27, 2.82
      - within 2
+   * - charge_pump
+     - UP against DN over vctrl 0.55 to 1.15 V (%)
+     - ss, ss_cold
+     - 3.31, 3.27
+     - within 3
+   * - charge_pump
+     - Net charge of a locked cycle, codes 17 and 24 (fC)
+     - ff
+     - -0.68, -1.14
+     - within 0.5
+   * - charge_pump
+     - Gate-line move during a pulse, nbias_boost at code 12 (% of overdrive)
+     - ff
+     - 2.58
+     - under 2.5
+   * - charge_pump
+     - Near-lock delivery, UP and DN (%)
+     - ff_hot
+     - 109 to 115
+     - 95 to 105
+   * - charge_pump
+     - Code error, UP against DN (%)
+     - ff_hot
+     - 8.89, 11.3
+     - within 2, within 3
+   * - charge_pump
+     - Net charge of a locked cycle (fC)
+     - ff_hot
+     - 1.89 to 2.31
+     - within 0.5
    * - ring_vco
      - Widest band span (+-%)
      - ff

@@ -250,21 +250,22 @@ only through that source's output resistance. At band 5 and vctrl = 0.9 V the fr
 5 % of supply and by 0.7 % from -40 to 125 C (``benches/blocks/ring_sweep.py tt --drift 5 0.9``, ideal ibias). At
 the ends of the vctrl window the temperature moves it by 2.7 to 3.5 %.
 
-The blocks bench calibrates at -40 C and 1.89 V, moves the die to 125 C and 1.71 V, and the reverse, with the
-chosen band's curve simulated at both extremes, and reports how far the needed lock voltage stays inside the
-window (hold_margin_mv). The margin is 14.8 mV at tt, 0.3 mV at ss and 34.5 mV at ff (``benches/blocks.py``,
-schematic), so at the slow corner one calibration holds the whole range with no margin left. A larger drift shows
-as loss of lock, and auto_recal or the bring-up code then runs the calibration again.
+The blocks bench calibrates at -40 C and 1.89 V, moves the die to 125 C and 1.71 V, and the reverse, with every
+band that a calibration at either extreme picks simulated at both extremes, and reports how far the needed lock
+voltage stays inside the window (hold_margin_mv). A calibration that fails at either extreme fails the bench. The
+margin is 22.4 mV at tt and 22.3 mV at ff, and -12.7 mV at ss (``benches/blocks.py``, schematic, runs of 22:15 UTC),
+so at the slow corner a calibration made cold at N = 17 does not hold lock hot. A drift beyond the window shows as
+loss of lock, and auto_recal or the bring-up code then runs the calibration again.
 
 Figures
 -------
 
 Every figure below comes from the schematic netlists (no layout is drawn yet) or from the phase-domain model, as
-the source column says. The blocks bench figures are from ``python3 benches/blocks.py --corner C`` run at 04:30 UTC
-on commit eea64b5. The loop rows are from ``python3 benches/loop.py --corner C`` started at 15:24 UTC on the tree
-of this datasheet's commit (the README gives the run in full). The logic figures are from ``python3 tb/logic_bench.py`` on the same commit, and the
-PFD and pump rows from ``signoff sim signoff/pfd.toml pfd`` and ``signoff sim signoff/charge_pump.toml pump`` at
-each corner.
+the source column says. The blocks bench figures are from ``python3 benches/blocks.py --corner C`` started at
+22:15 UTC, and the loop rows from ``python3 benches/loop.py --corner C`` started at 22:08 UTC (ff at 22:20 UTC), on
+the tree of this datasheet's commit (the README gives the runs in full). The pump's own static phase error is from
+``signoff sim signoff/charge_pump.toml pump`` at each corner, run at 21:37 to 21:40 UTC. The PFD alone gives 0.32,
+0.10 and 0.62 ps (``signoff sim signoff/pfd.toml pfd``, an earlier run on the same PFD).
 
 .. list-table::
    :header-rows: 1
@@ -284,15 +285,15 @@ each corner.
    * - Highest frequency of the fastest band
      - at least 1000 MHz
      - transistors
-     - 1589.1 MHz
-     - 1250.6 MHz
-     - 2039.4 MHz
+     - 1562.6 MHz
+     - 1224.1 MHz
+     - 2012.6 MHz
    * - Least adjacent band overlap
      - at least 10 %
      - transistors
-     - 26.5 %
-     - 18.6 %
-     - 32.8 %
+     - 27.5 %
+     - 19.7 %
+     - 33.6 %
    * - Values of N that no band reaches
      - none
      - transistors
@@ -301,74 +302,73 @@ each corner.
      - none
    * - Loop bandwidth after trim, N = 12 to 20
      - 1.4 to 2.8 MHz
-     - model
-     - 1.96 to 2.09 MHz
-     - 1.90 to 2.03 MHz
-     - 1.98 to 2.17 MHz
+     - model, delivered pump charge
+     - 1.92 to 2.01 MHz
+     - 1.89 to 2.00 MHz
+     - 2.01 to 2.10 MHz
    * - Phase margin after trim, N = 12 to 20
      - at least 50 degrees
      - model
-     - 61.4 to 61.5
-     - 60.1 to 60.6
-     - 60.5 to 61.0
+     - 61.5
+     - 60.3 to 60.6
+     - 60.6 to 60.8
    * - Cold start to the lock flag, worst N
      - at most 25 us
      - model and RTL
      - 18.26 us
      - 18.26 us
      - 18.26 us
+   * - Pump delivery near lock, least and most
+     - 95 to 105 %
+     - transistors
+     - 98.4, 99.9 %
+     - 100.8, 103.2 %
+     - 98.3, 99.2 %
    * - Lock margin after moving across temperature and supply, worst N
      - at least 0 mV
      - model on transistor curves
-     - 14.8 mV
-     - 0.3 mV
-     - 34.5 mV
+     - 22.4 mV
+     - -12.7 mV (missed)
+     - 22.3 mV
    * - Lock on transistors at 1 GHz
      - locked
-     - settling and transistor runs
+     - settling and stepped transistor runs
      - locked
      - locked
      - locked
    * - Static phase error, locked loop
      - at most 120 ps
      - settling run
-     - 14.3 ps
-     - 99.7 ps
-     - 1.2 ps
+     - 28.7 ps
+     - 69.4 ps
+     - 18.9 ps
    * - Deterministic TIE, peak to peak
      - at most 25 ps
      - settling run
-     - 4.3 ps
-     - 11.2 ps
-     - 5.8 ps
+     - 7.8 ps
+     - 7.3 ps
+     - 4.0 ps
    * - Power with the output load
      - at most 14 mW at tt
-     - transistor run
-     - 2.88 mW
-     - 2.43 mW
-     - 3.30 mW
-   * - Model agreement on the acquisition
+     - unstepped transistor run
+     - 3.08 mW
+     - 2.59 mW
+     - 3.52 mW
+   * - Model agreement on a 100 ps reference step
      - at most 20 %
-     - model against the settling run
-     - 8.1 %
-     - 18.6 %
-     - 5.3 %
-   * - Static phase error of the PFD alone
-     - at most 120 ps
-     - transistors
-     - 0.32 ps
-     - 0.10 ps
-     - 0.62 ps
+     - model against the difference of the transistor runs
+     - 7.8 %
+     - 10.5 %
+     - 5.9 %
    * - Static phase error of the pump alone
      - at most 120 ps
      - transistors
-     - 17.0 ps
-     - 10.8 ps
-     - 30.3 ps
+     - 12.5 ps
+     - 26.9 ps
+     - 32.1 ps
 
-The logic bench (324 cases at the tt, ss and ff corner files) reports no failure, no false lock and no unknown
-output after reset. The model compared with the ten transistor cycles (``transistor_step_error_pct``) differs by
-16.9 % at tt, 14.5 % at ss and 15.3 % at ff. The normal pump fractions that the model takes are the charge per
-unit of lead near lock (see the loop bench), because both legs fire every cycle there. The jitter estimate, the reference spur with the extracted PFD and pump, and the static phase
-error under mismatch are not built yet. The spur that the loop bench measures on the schematics is not a
-sign-off figure.
+The logic bench (run at 22:05 UTC at the committed tt, ss and ff corner files) reports no failure, no false lock
+and no unknown output after reset. The lock margin at ss is missed: a calibration at -40 C and 1.89 V keeps N = 17
+high in band 5, and at 125 C and 1.71 V that band needs 12.7 mV more than vhigh. The jitter estimate, the reference
+spur with the extracted PFD and pump, and the static phase error under mismatch are not built yet. The spur that the
+loop bench measures on the schematics is not a sign-off figure.

@@ -22,79 +22,83 @@ Every figure names the run that made it. Transistor figures come from the xschem
 (schematic), with junction areas and estimated wire loads. No layout is drawn or extracted yet. The datasheet
 (`doc/datasheet.rst`) gives the registers, the calibration sequence and every row at each corner.
 
-The blocks bench (`python3 benches/blocks.py --corner C`, run at 04:30 UTC on commit eea64b5, the bench that
-`signoff run` calls) simulates every band's tuning curve with the real bias cell and the divider as the ring's
-load, the bias taps, the pump and the filter, then runs the calibration, the model and the Verilator-built logic
-closed around the model.
+The blocks bench (`python3 benches/blocks.py --corner C`, the bench that `signoff run` calls, three corners started
+side by side at 22:15 UTC on the tree of this commit) simulates every band's tuning curve with the real bias cell and
+the divider as the ring's load, the bias taps and the filter, calibrates every N on the ring's curves, simulates the
+pump at each trim code that a calibration picks (static currents, and the charge that it delivers near lock with
+pulses every cycle), and then runs the model and the Verilator-built logic closed around it. The bandwidth uses the
+pump's delivered charge per unit of lead at the chosen code.
 
 | Row of the specification | Limit | Source | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
 | --- | --- | --- | --- | --- | --- |
 | Lowest frequency, slowest band | at most 600 MHz | transistors | 413.0 MHz | 311.8 MHz | 569.9 MHz |
-| Highest frequency, fastest band | at least 1000 MHz | transistors | 1589.1 MHz | 1250.6 MHz | 2039.4 MHz |
-| Least adjacent band overlap | at least 10 % | transistors | 26.5 % | 18.6 % | 32.8 % |
+| Highest frequency, fastest band | at least 1000 MHz | transistors | 1562.6 MHz | 1224.1 MHz | 2012.6 MHz |
+| Least adjacent band overlap | at least 10 % | transistors | 27.5 % | 19.7 % | 33.6 % |
 | Values of N not reached | none | transistors | none | none | none |
-| Bandwidth after trim, N = 12 to 20 | 1.4 to 2.8 MHz | model | 1.96 to 2.09 MHz | 1.90 to 2.03 MHz | 1.98 to 2.17 MHz |
-| Phase margin after trim | at least 50 deg | model | 61.4 to 61.5 | 60.1 to 60.6 | 60.5 to 61.0 |
+| Bandwidth after trim, N = 12 to 20 | 1.4 to 2.8 MHz | model, delivered pump charge | 1.92 to 2.01 MHz | 1.89 to 2.00 MHz | 2.01 to 2.10 MHz |
+| Phase margin after trim | at least 50 deg | model | 61.5 | 60.3 to 60.6 | 60.6 to 60.8 |
 | Cold start to the lock flag | at most 25 us | model and RTL | 18.26 us | 18.26 us | 18.26 us |
-| Lock margin across temperature and supply | at least 0 mV | model, transistor curves | 14.8 mV | 0.3 mV | 34.5 mV |
-| CPU time of the blocks bench | | | 10.6 min | 7.7 min | 11.9 min |
+| Pump delivery near lock, least and most (own rows) | 95 to 105 % | transistors | 98.4, 99.9 % | 100.8, 103.2 % | 98.3, 99.2 % |
+| Lock margin across temperature and supply (own row) | at least 0 mV | model, transistor curves | 22.4 mV | -12.7 mV | 22.3 mV |
+| Trim codes that the calibration picks | 12 to 24 | model | 16 to 19 | 17 to 21 | 12 to 16 |
+| CPU and wall time of the blocks bench | | | 25.8, 19.0 min | 21.6, 16.4 min | 31.4, 22.4 min |
 
-The last row but one is the project's own: the loop is calibrated at -40 C and 1.89 V and moved to 125 C and
-1.71 V, and the reverse. At ss it holds with only 0.3 mV to spare.
+The lock margin at ss is missed. A calibration at -40 C and 1.89 V keeps N = 17 high in band 5, and at 125 C and
+1.71 V that band needs 1.035 V, 12.7 mV above vhigh, because the ring slows by about 3 % over temperature at the
+upper end of the window. Every band that a calibration at either extreme picks is now simulated at both extremes.
+The earlier margin of 0.3 mV came from a scaled estimate of this band. The row stands in `signoff/pending`.
 
-The loop figures come from `python3 benches/loop.py --corner C`, the loop bench that `signoff run` calls, at
-N = 20. The three corners were started side by side at 15:24 UTC on the tree of this commit. Each run picks its band and trim with
-`soncorepll.model.calibrate` from its own ring runs (after the bias has settled, with the clock buffer and divider
-as load), and then closes the loop in the specification's two-run form. The settling run keeps the reference
-buffer, PFD, pump, filter and bias on transistors, with the ring, clock buffer and divider fitted to the bench's
-ring runs. It runs pll_ctrl's restart from the vmid preset with the restart's own phase error, boosts for 64
-edges, and settles for 130 reference cycles, the last 20 at 200 time steps a VCO period. The transistor run holds
-every cell on transistors for ten reference cycles, started at the fitted lock voltage with the first divided
-edge about 40 ps late. `doc/loop_bringup.rst` gives both runs in full.
+The loop figures come from `python3 benches/loop.py --corner C`, the loop bench that `signoff run` calls, at N = 20,
+three corners started side by side at 22:08 UTC (ff again at 22:20 UTC, after its first run stopped on a
+singular-matrix warning that gmin stepping had resolved) on the tree of this commit. Each run picks its band and
+trim with `soncorepll.model.calibrate` from its own ring runs, then makes the specification's two-run form. The
+settling run keeps the reference buffer, PFD, pump, filter and bias on transistors, with the ring, clock buffer and
+divider fitted to the bench's ring runs. It runs pll_ctrl's restart from the vmid preset with the restart's own
+phase error, boosts for 64 edges, and settles for 130 reference cycles, the last 20 at 200 time steps a VCO period.
+The open run holds every cell on transistors and sets vctrl where the held ring runs within 0.02 % of 1 GHz over
+ten reference cycles at 5 ps steps. The transistor run is then made twice from that state, with and without a
+100 ps reference step at its third edge, and the model agreement is judged on their difference.
+`doc/loop_bringup.rst` gives the runs in full.
 
 | Row of the specification | Limit | Run | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
 | --- | --- | --- | --- | --- | --- |
-| Lock on transistors | locked | settling and transistor runs | locked | locked | locked |
-| Static phase error, locked loop | at most 120 ps | settling | 14.3 ps | 99.7 ps | 1.2 ps |
-| Deterministic TIE, peak to peak | at most 25 ps | settling | 4.3 ps | 11.2 ps | 5.8 ps |
-| Power with the output load | at most 14 mW at tt | transistor | 2.88 mW | 2.43 mW | 3.30 mW |
-| Model agreement on the acquisition | at most 20 % | settling | 8.1 % | 18.6 % | 5.3 % |
-| Reference spur | at most -32 dBc at ss, extracted PFD and pump | settling | -59.5 dBc (schematic) | -59.6 dBc (schematic) | -63.6 dBc (schematic) |
+| Lock on transistors | locked | settling and stepped transistor runs | locked | locked | locked |
+| Static phase error, locked loop | at most 120 ps | settling | 28.7 ps | 69.4 ps | 18.9 ps |
+| Deterministic TIE, peak to peak | at most 25 ps | settling | 7.8 ps | 7.3 ps | 4.0 ps |
+| Power with the output load | at most 14 mW at tt | unstepped transistor run | 3.08 mW | 2.59 mW | 3.52 mW |
+| Model agreement on a 100 ps step | at most 20 % | difference of the transistor runs | 7.8 % | 10.5 % | 5.9 % |
+| Reference spur | at most -32 dBc at ss, extracted PFD and pump | settling | -53.9 dBc (schematic) | -50.2 dBc (schematic) | -56.0 dBc (schematic) |
 
 | Loop bench run | tt | ss | ff |
 | --- | --- | --- | --- |
-| Band and trim chosen | 5, 12 | 7, 11 | 3, 10 |
-| Pump current up and down at that trim | 23.9, 24.0 uA | 17.3, 17.4 uA | 25.1, 25.2 uA |
-| Held ring at the fitted lock voltage, offset from the fit | 1001.1 MHz, 0.11 % | 1003.2 MHz, 0.32 % | 1000.5 MHz, 0.05 % |
-| Phase error at the close (the restart's own) | 1663 ps | 1819 ps | 1558 ps |
-| Worst edge error and drift, 20 judged cycles | 16.8 ps, 3.2 ps | 105.3 ps, 8.6 ps | 2.7 ps, 5.0 ps |
-| Transistor run: divided edges, ring edges each, plate move | 10, 20, -0.64 mV | 10, 20, -0.91 mV | 10, 20, -0.37 mV |
-| Model against the transistor run (`transistor_step_error_pct`) | 16.9 % | 14.5 % | 15.3 % |
-| CPU time of the open, settling and transistor runs | 0.7, 5.5, 3.9 min | 0.6, 6.1, 3.8 min | 0.9, 5.7, 4.0 min |
-| CPU time of the whole loop bench | 11.6 min | 11.9 min | 12.2 min |
-| Wall time of the whole loop bench | 7.7 min | 8.0 min | 8.1 min |
+| Band and trim chosen | 5, 19 | 7, 19 | 3, 16 |
+| Pump current up and down at that trim | 23.6, 23.6 uA | 18.7, 18.4 uA | 25.0, 25.1 uA |
+| Delivered near lock, up and down | 0.999, 0.985 | 1.029, 1.008 | 0.990, 0.983 |
+| Open run: tries, rate error, ring gain | 3, +0.2 ppm, 821 MHz/V | 3, -1.2 ppm, 874 MHz/V | 3, -0.1 ppm, 906 MHz/V |
+| Stepped run: divided edges, ring edges each period, worst edge | 10, 20, 74.9 ps | 10, 20, 66.2 ps | 10, 20, 82.6 ps |
+| Plate move of the difference against the model's | 0.337 / 0.313 mV | 0.262 / 0.235 mV | 0.371 / 0.351 mV |
+| Settling run against the model (`settling_step_error_pct`) | 4.3 % | 8.8 % | 5.8 % |
+| CPU and wall time of the loop bench | 43.9, 28.2 min | 43.2, 27.4 min | 46.3, 28.0 min |
 
-The settling and transistor runs go on two threads, so the bench's wall time is below its CPU time.
+The loop bench's wall time is within its 45-minute limit but above a third of it. Every open try and transistor run
+is ten reference cycles at 5 ps with every cell on transistors, and all three corners needed a third open try.
+This stands in `signoff/pending` with the blocks bench's time.
 
-`.ci/run` on a fresh clone of commit 91f352a with an empty HOME (8 cores, started at 16:51 UTC) took 17 minutes of
-wall time: 220 unit tests passed, every configuration ended `SIGNOFF OPEN` with only pending items failing, both
-planted faults were caught, and its loop figures equal the table above to the last digit shown. In that run the
-loop bench took 14.2 CPU minutes at each corner and 10.5 (tt), 10.8 (ss) and 10.8 (ff) minutes of wall time, and
-the blocks bench 10.9, 7.7 and 12.3 CPU minutes, with the corners and both benches side by side. Scaled by 1.6 for a
-slower machine of this kind, the loop bench's wall time in CI would be about 17 minutes, under its 45-minute limit
-but above a third of it.
+The pump parks each released source node on a line of its own, and a matched dummy on every leg, switched in
+antiphase, returns the channel charge that the switched source draws through its gate line, so no line moves by
+more than about 2.5 % of its overdrive during a pulse. Near lock each sign now delivers 98 to 103 % of its static
+current times its lead, against 0.60 to 0.81 before. The unit current is iref / 8, so the calibration lands between
+codes 12 and 24. Its code linearity (2.26 to 2.82 % against 2 %), its UP and DN match at ss (3.31 % against 3 %),
+the net charge of a locked cycle at ff (up to 1.14 fC against 0.5 fC) and the crossing at ff, 125 C and 1.71 V stand
+in `signoff/pending`. The ring's off band plates are held at mid-supply through about 1.5 Mohm, and after a band
+change from 0 to 7 at ss the ring settles to within 0.051 % in 1 us (`ring_sweep.py ss --band-change 0 7`).
 
-The static phase error at ss is 99.7 ps against 120 ps. Its cause is charge that the pump's dump switches return
-onto its bias lines, which the note on the pump's static phase error at ss describes. The transistor ring
-also speeds up by 0.2 to 1.3 MHz over the ten transistor cycles, which the model does not follow. Both stand in
-`signoff/pending`. The spur figures are from the schematics and are not sign-off figures, because the spur row is
-judged only with the PFD and pump extracted from their layout.
-
-The logic bench (`python3 tb/logic_bench.py`, 324 cases around the model at the tt, ss and ff corner files, and
-the Icarus reset test) gives failures = 0, false_locks = 0 and reset_unknowns = 0 in about 0.4 CPU minutes. The
-planted logic fault (`tests/faults/logic_bin_scale.patch`) gives 39 failures, and the planted circuit fault
-(`tests/faults/circuit_trim_bit3_weight.patch`, a trim DAC bit of half its weight) brings the least bandwidth over N
-to 1.31 MHz at tt, 1.38 MHz at ss and 1.16 MHz at ff, under the 1.4 MHz limit. Both were run on copies of the tree.
+The logic bench (`python3 tb/logic_bench.py`, around the model at the committed tt, ss and ff corner files, and the
+Icarus reset test, run at 22:05 UTC) gives failures = 0, false_locks = 0 and reset_unknowns = 0. The planted logic
+fault (`tests/faults/logic_bin_scale.patch`) and the planted circuit fault (`tests/faults/circuit_trim_bit3_weight.patch`,
+a trim DAC bit of half its weight) are applied to copies of the tree by `signoff run`. With the new unit current the
+calibration picks codes that hold bit 3 only at ff (12 to 15), where the fault leaves code 12 with two thirds of its
+current.
 
 The jitter estimate, the drawn PFD and pump with the reference spur and the mismatch bench, the C bring-up code and
 the logic's flow are not built yet. They stand in `signoff/pending`, which CI prints at the end of every run,
@@ -107,8 +111,9 @@ design failure in a note in `doc/notes`.
 ![Ring tuning curves at the typical corner](doc/img/tuning_tt.png)
 
 The plots are made by `make plots` (`doc/plots/*.py`) from a loop run and a ring sweep. The lock transient is the
-settling run of `python3 benches/loop.py --corner tt` started at 15:24 UTC (the table above). Its phase error sits
-near 60 ps while boosted, and settles to -14 ps after boost falls at 1.33 us.
+settling run of `python3 benches/loop.py --corner tt` started at 22:08 UTC (the table above). Its phase error sits
+near 100 ps while boosted, and settles to -29 ps after boost falls at 1.33 us. The tuning curves are from
+`benches/blocks/ring_sweep.py tt` run at 21:36 UTC with the plate bias in place.
 
 ## Sign-off
 

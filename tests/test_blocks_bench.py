@@ -221,14 +221,19 @@ def fake_ring(speed):
     return ring_curve, calls
 
 
+def straight_calibrations():
+    model = simulate.load_model()
+    document = straight_document()
+    corner = model.Corner.from_dict(document)
+    return model, document, {n: model.calibrate(model.curve_count(corner, n), n) for n in blocks.N_VALUES}
+
+
 class FakeSetup:
     corner = "straight"
 
 
 def test_every_band_picked_at_an_extreme_is_simulated_there_and_at_the_other(monkeypatch, tmp_path):
-    model = simulate.load_model()
-    document = straight_document()
-    chosen = {n: model.calibrate(model.curve_count(model.Corner.from_dict(document), n), n) for n in blocks.N_VALUES}
+    model, document, chosen = straight_calibrations()
     ring_curve, calls = fake_ring({-40.0: 1.06, 125.0: 0.95})
     monkeypatch.setattr(blocks, "ring_curve", ring_curve)
     extremes = blocks.held_bands(model, FakeSetup(), document, chosen, tmp_path, 1)
@@ -242,9 +247,7 @@ def test_every_band_picked_at_an_extreme_is_simulated_there_and_at_the_other(mon
 
 
 def test_hold_fails_when_a_calibration_at_an_extreme_fails(monkeypatch, tmp_path):
-    model = simulate.load_model()
-    document = straight_document()
-    chosen = {n: model.calibrate(model.curve_count(model.Corner.from_dict(document), n), n) for n in blocks.N_VALUES}
+    model, document, chosen = straight_calibrations()
     ring_curve, _ = fake_ring({-40.0: 1.0, 125.0: 0.5})
     monkeypatch.setattr(blocks, "ring_curve", ring_curve)
     with pytest.raises(simulate.BenchError) as caught:

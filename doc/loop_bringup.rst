@@ -231,8 +231,10 @@ Results
 The figures below come from ``python3 benches/loop.py --corner CORNER --dir build/loop_CORNER``, one corner at a
 time on the schematic netlists, with other simulations sharing the machine's 8 cores. The tt run started at 20:47
 UTC, the ss run at 21:04 UTC and the ff run at 21:18 UTC. The pump in these netlists still delivers only 0.60 to
-0.82 of its static current near lock, so the figures are provisional until the pump is redrawn and the bench is
-run again.
+0.82 of its static current near lock, and the ring's off band plates still floated. The same bench on the reworked
+pump and ring, started at 22:08 UTC (ff at 22:20 UTC), locked at all three corners with step_error_pct of 7.8 % (tt),
+10.5 % (ss) and 5.9 % (ff), and a worst stepped edge of 74.9, 66.2 and 82.6 ps. The README's loop tables give those
+runs in full, and the table below stays as the record of the bench's first form of the two runs.
 
 .. list-table::
    :header-rows: 1

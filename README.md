@@ -94,11 +94,12 @@ in `signoff/pending`. The ring's off band plates are held at mid-supply through 
 change from 0 to 7 at ss the ring settles to within 0.051 % in 1 us (`ring_sweep.py ss --band-change 0 7`).
 
 The logic bench (`python3 tb/logic_bench.py`, around the model at the committed tt, ss and ff corner files, and the
-Icarus reset test, run at 22:05 UTC) gives failures = 0, false_locks = 0 and reset_unknowns = 0. The planted logic
-fault (`tests/faults/logic_bin_scale.patch`) and the planted circuit fault (`tests/faults/circuit_trim_bit3_weight.patch`,
-a trim DAC bit of half its weight) are applied to copies of the tree by `signoff run`. With the new unit current the
-calibration picks codes that hold bit 3 only at ff (12 to 15), where the fault leaves code 12 with two thirds of its
-current.
+Icarus reset test, run at 22:05 UTC) gives failures = 0, false_locks = 0 and reset_unknowns = 0. `signoff run` applies
+the planted faults to copies of the tree. In the fresh-clone CI run started at 22:50 UTC the logic fault
+(`tests/faults/logic_bin_scale.patch`) was caught. The circuit fault (`tests/faults/circuit_trim_bit3_weight.patch`,
+a trim DAC bit of half its weight) was not. With the unit current of iref / 8 the calibration picks codes that hold
+bit 3 only at ff (12 to 16), and there the fault brings N = 12 to 1.447 MHz, above the 1.4 MHz limit. The fault
+stays in as a listed miss in `signoff/pending`.
 
 The jitter estimate, the drawn PFD and pump with the reference spur and the mismatch bench, the C bring-up code and
 the logic's flow are not built yet. They stand in `signoff/pending`, which CI prints at the end of every run,

@@ -14,7 +14,7 @@ TAPS = ("low", "mid", "high")
 NOMINAL_VDD = 1.8
 
 # Ladder taps of the bias cell at tt
-NOMINAL_TAPS = {"vlow": 0.598, "vmid": 0.837, "vhigh": 1.076}
+NOMINAL_TAPS = {"vlow": 0.598, "vmid": 0.807, "vhigh": 1.076}
 NOMINAL_FILTER = {"r1": 14.0e3, "c1": 22.8e-12, "c2": 1.52e-12, "r1b": 14.0e3}
 
 # Pump range where the block meets its matching target

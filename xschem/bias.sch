@@ -19,7 +19,7 @@ C {devices/opin.sym} 2200 -160 0 0 {name=p4 lab=ibias}
 C {devices/opin.sym} 2600 690 0 0 {name=p5 lab=iref}
 C {devices/opin.sym} 850 380 0 0 {name=p6 lab=vlow}
 C {devices/opin.sym} 620 910 0 0 {name=p7 lab=vmid}
-C {devices/opin.sym} 620 590 0 0 {name=p8 lab=vhigh}
+C {devices/opin.sym} 620 510 0 0 {name=p8 lab=vhigh}
 C {sky130_fd_pr/pfet3_01v8.sym} 120 -380 2 1 {name=Menable_b_p L=0.15 W=2 body=vdd nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -325,36 +325,40 @@ N 180 1110 180 1190 {lab=vss}
 N 180 1190 180 1300 {lab=vss}
 N 200 1220 200 1240 {lab=ladder_20}
 N 200 1240 350 1240 {lab=ladder_20}
-N 350 1240 350 420 {lab=ladder_20}
-N 350 420 560 420 {lab=ladder_20}
-N 560 420 560 440 {lab=ladder_20}
-C {sky130_fd_pr/res_high_po.sym} 560 470 0 0 {name=Rladder_19 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+N 350 1240 350 340 {lab=ladder_20}
+N 350 340 560 340 {lab=ladder_20}
+N 560 340 560 360 {lab=ladder_20}
+C {sky130_fd_pr/res_high_po.sym} 560 390 0 0 {name=Rladder_19 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+T {267 ohm unit, 8 kohm ladder} 530 384 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 470 0 0 {name=Rladder_18 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
 T {267 ohm unit, 8 kohm ladder} 530 464 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 550 0 0 {name=Rladder_18 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 550 0 0 {name=Rladder_17 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
 T {267 ohm unit, 8 kohm ladder} 530 544 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 630 0 0 {name=Rladder_17 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 630 0 0 {name=Rladder_16 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
 T {267 ohm unit, 8 kohm ladder} 530 624 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 710 0 0 {name=Rladder_16 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 710 0 0 {name=Rladder_15 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
 T {267 ohm unit, 8 kohm ladder} 530 704 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 790 0 0 {name=Rladder_15 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 790 0 0 {name=Rladder_14 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
 T {267 ohm unit, 8 kohm ladder} 530 784 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 870 0 0 {name=Rladder_14 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-T {267 ohm unit, 8 kohm ladder} 530 864 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 950 0 0 {name=Rladder_13 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
-T {267 ohm unit, 8 kohm ladder} 530 944 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 950 0 0 {name=Rladder_13b W=5.73 L=1.075 model=res_high_po spiceprefix=X mult=1}
+T {half unit: vmid at 13.5 of 30 units} 530 944 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 870 0 0 {name=Rladder_13a W=5.73 L=1.075 model=res_high_po spiceprefix=X mult=1}
+T {133 ohm: two of them make one unit} 530 864 0 1 0.2 0.2 {}
+N 560 820 560 840 {lab=ladder_14}
+N 540 390 540 470 {lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 560 1030 0 0 {name=Rladder_12 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
 T {267 ohm unit, 8 kohm ladder} 530 1024 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 560 1110 0 0 {name=Rladder_11 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
 T {267 ohm unit, 8 kohm ladder} 530 1104 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 560 1190 0 0 {name=Rladder_10 W=5.73 L=3.43 model=res_high_po spiceprefix=X mult=1}
 T {267 ohm unit, 8 kohm ladder} 530 1184 0 1 0.2 0.2 {}
-N 560 500 560 520 {lab=ladder_19}
-N 560 580 560 590 {lab=vhigh}
-N 560 590 560 600 {lab=vhigh}
-N 560 590 620 590 {lab=vhigh}
-N 560 660 560 680 {lab=ladder_17}
-N 560 740 560 760 {lab=ladder_16}
-N 560 820 560 840 {lab=ladder_15}
+N 560 420 560 440 {lab=ladder_19}
+N 560 500 560 510 {lab=vhigh}
+N 560 510 560 520 {lab=vhigh}
+N 560 510 620 510 {lab=vhigh}
+N 560 580 560 600 {lab=ladder_17}
+N 560 660 560 680 {lab=ladder_16}
+N 560 740 560 760 {lab=ladder_15}
 N 560 900 560 910 {lab=vmid}
 N 560 910 560 920 {lab=vmid}
 N 560 910 620 910 {lab=vmid}

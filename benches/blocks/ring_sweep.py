@@ -22,7 +22,8 @@ BANDS = range(8)
 GRID = [round(0.5 + 0.1 * i, 1) for i in range(8)]
 
 # Ladder taps of the bias cell as fractions of vdd (30 units, taps at 10, 14 and 18)
-TAP_FRACTIONS = {"vlow": 10 / 30, "vmid": 14 / 30, "vhigh": 18 / 30}
+# The bias ladder's taps: vmid sits in the middle of a split unit
+TAP_FRACTIONS = {"vlow": 10 / 30, "vmid": 13.5 / 30, "vhigh": 18 / 30}
 
 # The bias cell and its iref load replace the ideal ibias source, on a supply of their own.
 # Its enable is high from the start, so the operating point starts it. The sequence gives
@@ -171,7 +172,7 @@ def sweep(corner, jobs, bias, fractions):
     vctrls = sorted(set(GRID) | {round(v, 4) for v in taps.values()})
     tag = f"{corner}_bias" if bias else corner
     if fractions != TAP_FRACTIONS:
-        tag += "_taps" + "_".join(f"{round(30 * f)}" for f in fractions.values())
+        tag += "_taps" + "_".join(f"{30 * f:g}" for f in fractions.values())
     print(f"{corner}: vdd {vdd} V, taps vlow {taps['vlow']:.3f}, vmid {taps['vmid']:.3f}, vhigh {taps['vhigh']:.3f} V, "
           f"ibias from {'the bias cell' if bias else 'the ideal source'}", flush=True)
 
@@ -372,8 +373,8 @@ def main():
     parser.add_argument("--netlist", default=NETLIST, help="ring_vco netlist to simulate")
     parser.add_argument("--bias", action="store_true", help="feed ibias from the bias cell instead of the ideal source")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once, one thread each")
-    parser.add_argument("--taps", nargs=3, type=int, metavar=("LOW", "MID", "HIGH"),
-                        help="ladder units of 30 under vlow, vmid and vhigh, instead of 10, 14 and 18")
+    parser.add_argument("--taps", nargs=3, type=float, metavar=("LOW", "MID", "HIGH"),
+                        help="ladder units of 30 under vlow, vmid and vhigh, instead of 10, 13.5 and 18")
     args = parser.parse_args()
     NETLIST = os.path.abspath(args.netlist)
     fractions = TAP_FRACTIONS

@@ -32,6 +32,15 @@ TRIM_NOMINAL = 16
 PLACEHOLDER_PUMP = {"vctrl": [0.5, 1.2], "trim": [1], "up_a": [[1e-6, 1e-6]], "dn_a": [[1e-6, 1e-6]],
                     "boost_up_a": [[3e-6, 3e-6]], "boost_dn_a": [[3e-6, 3e-6]]}
 
+# A straight pump at every code, for the part of a cold start before the logic closes the loop, which never uses it
+STAND_IN_PUMP = {"vctrl": [0.5, 1.2], "trim": list(range(1, 32)),
+                 "up_a": [[1.25e-6 * code] * 2 for code in range(1, 32)],
+                 "dn_a": [[1.25e-6 * code] * 2 for code in range(1, 32)],
+                 "boost_up_a": [[3.75e-6 * code] * 2 for code in range(1, 32)],
+                 "boost_dn_a": [[3.75e-6 * code] * 2 for code in range(1, 32)],
+                 "delivered": {str(code): dict.fromkeys(("up", "dn", "boost_up", "boost_dn"), 1.0)
+                               for code in range(1, 32)}}
+
 # Hold row extremes as (temperature, supply), and their vctrl points
 EXTREMES = {"cold": (-40.0, 1.89), "hot": (125.0, 1.71)}
 EXTREME_VCTRL = [0.5, 0.64, 0.78, 0.92, 1.06, 1.2]
@@ -330,6 +339,34 @@ def calibrations(model, corner):
     return results
 
 
+def cold_start_codes(model, corner):
+    """Band and trim that the logic sets in each cold start, read when boost first rises.
+
+    The logic counts divided edges in a window whose phase the ring sets, so a count can differ by one from the
+    floor that curve_count takes, and a band search near a tie can keep the other band. The loop is held open
+    until boost rises, so the pump's figures do not bear on what is read here.
+    """
+    try:
+        from soncorepll import closed_loop, logic
+    except Exception as error:  # noqa: BLE001
+        raise BenchError(f"the logic or its closed loop does not load: {error}") from error
+    picked = {}
+    for n in N_VALUES:
+        try:
+            harness = logic.Logic()
+            if harness.apb_write(logic.N, n):
+                raise BenchError(f"N = {n}: a write of N was refused")
+            harness.queue_write(logic.CTRL, logic.CTRL_ENABLE | logic.CTRL_START)
+            trace = closed_loop.run(harness, model.Loop(corner, n=n), COLD_START_CYCLES,
+                                    stop=lambda entry: entry["controls"]["boost"])
+        except logic.LogicError as error:
+            raise BenchError(f"N = {n}: {error}") from error
+        if not trace or not trace[-1]["controls"]["boost"]:
+            raise BenchError(f"N = {n}: the logic never raised boost within {COLD_START_CYCLES} reference cycles")
+        picked[n] = (int(trace[-1]["controls"]["band"]), int(trace[-1]["controls"]["trim"]))
+    return picked
+
+
 def cold_starts(model, corner):
     """Cycles from the start to the lock flag for each N, the logic closed around the model."""
     try:
@@ -379,25 +416,39 @@ def lock_voltage(vctrl, freq_hz, target):
     return float(np.interp(target, freq_hz, vctrl))
 
 
+def logic_picks(model, data):
+    """Band and trim that the logic's cold start sets on a corner's curves, with the stand-in pump."""
+    return cold_start_codes(model, model.Corner.from_dict(dict(data, pump=STAND_IN_PUMP)))
+
+
 def hold_margins(model, extremes):
-    """Least distance of the lock vctrl from the window ends after moving from one extreme to the other."""
+    """Least distance of the lock vctrl from the window ends after moving from one extreme to the other.
+
+    Each N is taken with the band that the curve counts pick and, where it differs, the band that the logic's
+    cold start sets.
+    """
     results = []
     for first, second in (("cold", "hot"), ("hot", "cold")):
         start, end = extremes[first], extremes[second]
         corner_start = model.Corner.from_dict(start["data"])
+        started_with = logic_picks(model, start["data"])
         for n in N_VALUES:
             calibration = model.calibrate(model.curve_count(corner_start, n), n)
             if calibration.fail is not None:
                 raise BenchError(f"hold: N = {n} fails to calibrate at the {first} extreme ({calibration.fail})")
-            entry = end["data"]["bands"][calibration.band]
-            vlock = lock_voltage(entry["vctrl"], entry["freq_hz"], n * F_REF)
-            taps = end["data"]["taps"]
-            margin = min(vlock - taps["vlow"], taps["vhigh"] - vlock)
-            if calibration.band not in end["simulated"] or calibration.band not in start["simulated"]:
-                raise BenchError(f"hold: N = {n} picks band {calibration.band} at the {first} extreme, "
-                                 "which was not simulated at both extremes")
-            results.append({"n": n, "from": first, "to": second, "band": calibration.band, "trim": calibration.trim,
-                            "vlock": vlock, "margin_v": margin})
+            picks = [("curves", calibration.band, calibration.trim)]
+            if started_with[n] != (calibration.band, calibration.trim):
+                picks.append(("logic",) + started_with[n])
+            for source, band, trim in picks:
+                entry = end["data"]["bands"][band]
+                vlock = lock_voltage(entry["vctrl"], entry["freq_hz"], n * F_REF)
+                taps = end["data"]["taps"]
+                margin = min(vlock - taps["vlow"], taps["vhigh"] - vlock)
+                if band not in end["simulated"] or band not in start["simulated"]:
+                    raise BenchError(f"hold: N = {n} picks band {band} at the {first} extreme ({source}), "
+                                     "which was not simulated at both extremes")
+                results.append({"n": n, "from": first, "to": second, "band": band, "trim": trim,
+                                "source": source, "vlock": vlock, "margin_v": margin})
     return results
 
 
@@ -432,6 +483,7 @@ def held_bands(model, setup, document, chosen, folder, jobs):
                 if calibration.fail is not None:
                     raise BenchError(f"hold: N = {n} fails to calibrate at the {name} extreme ({calibration.fail})")
                 picked.add(calibration.band)
+            picked |= {band for band, _ in logic_picks(model, data).values()}
         if picked <= wanted:
             for name, entry in extremes.items():
                 (folder / f"corner_{name}.json").write_text(corner_text(entry["data"]))
@@ -529,6 +581,16 @@ def main(argv=None):
             corner_document(setup, command, taps, bands, PLACEHOLDER_PUMP, filter_values, lag)))
         codes = sorted({calibration.trim for calibration in chosen.values()})
         log(f"chosen trim codes {', '.join(map(str, codes))}")
+        started_with = cold_start_codes(model, model.Corner.from_dict(
+            corner_document(setup, command, taps, bands, STAND_IN_PUMP, filter_values, lag)))
+        for n, (band, trim) in started_with.items():
+            if (band, trim) != (chosen[n].band, chosen[n].trim):
+                log(f"N = {n}: the cold start sets band {band}, trim {trim}, where the curves give band "
+                    f"{chosen[n].band}, trim {chosen[n].trim}")
+        extra = sorted({trim for _, trim in started_with.values()} - set(codes))
+        if extra:
+            codes = sorted(set(codes) | set(extra))
+            log(f"trim codes that only a cold start sets: {', '.join(map(str, extra))}")
         pump = pump_currents(setup, folder, TRIMS if args.write else codes, args.jobs)
         pump["delivered"] = near_lock(setup, codes, pump, taps["vmid"], folder, args.jobs)
         document = corner_document(setup, command, taps, bands, pump, filter_values, lag)
@@ -563,6 +625,19 @@ def main(argv=None):
             log(f"N = {n}: band {calibration.band}, trim {calibration.trim}, bw {loop['bw_mhz']:.3f} MHz, "
                 f"pm {loop['pm_deg']:.2f} deg at {loop['vlock']:.3f} V")
 
+        # The loops that the logic's own cold starts set, where they differ, go into the same rows
+        for n, (band, trim) in started_with.items():
+            if (band, trim) == (chosen[n].band, chosen[n].trim):
+                continue
+            try:
+                loop = model.loop_figures(corner, n, model.Calibration(band=band, trim=trim, n=n))
+            except Exception as error:  # noqa: BLE001
+                raise BenchError(f"N = {n}, as the cold start sets it: {error}") from error
+            print(f"bw_mhz = {loop['bw_mhz']:.4f}")
+            print(f"pm_deg = {loop['pm_deg']:.3f}")
+            log(f"N = {n} as the cold start sets it: band {band}, trim {trim}, bw {loop['bw_mhz']:.3f} MHz, "
+                f"pm {loop['pm_deg']:.2f} deg at {loop['vlock']:.3f} V")
+
         # Start cold with the logic closed around the model
         times = cold_starts(model, corner)
         print(f"lock_time_us = {max(times.values()) * 1e6:.3f}")
@@ -574,7 +649,8 @@ def main(argv=None):
         holds = hold_margins(model, extremes)
         worst = min(holds, key=lambda item: item["margin_v"])
         for item in holds:
-            log(f"hold N = {item['n']}, {item['from']} to {item['to']}: band {item['band']}, trim {item['trim']}, "
+            log(f"hold N = {item['n']}, {item['from']} to {item['to']} ({item['source']}): band {item['band']}, "
+                f"trim {item['trim']}, "
                 f"lock at {item['vlock']:.4f} V, margin {item['margin_v'] * 1e3:.1f} mV")
         print(f"hold_margin_mv = {worst['margin_v'] * 1e3:.1f}")
         print(f"hold_worst_n = {worst['n']}")

@@ -190,8 +190,9 @@ def test_unsimulated_bands_follow_the_drift_of_the_nearest_simulated_band():
 
 # Circuit fault
 
-def test_circuit_fault_says_what_it_is_and_applies_to_the_present_sheet():
-    path = Path(__file__).parent / "faults" / "circuit_trim_bit3_weight.patch"
+@pytest.mark.parametrize("name", ["circuit_trim_bit3_weight", "circuit_trim_bit4_weight"])
+def test_circuit_fault_says_what_it_is_and_applies_to_the_present_sheet(name):
+    path = Path(__file__).parent / "faults" / f"{name}.patch"
     assert path.read_text().startswith("Deliberate test bug.")
     result = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(path)],
                             cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True)
@@ -276,3 +277,24 @@ def test_a_singular_matrix_with_no_completed_stepping_fails():
     failed = RECOVERED.replace("Note: True gmin stepping completed", "Warning: True gmin stepping failed")
     assert not simulate.singular_recovered(failed)
     assert not simulate.singular_recovered(RECOVERED + "\nWarning: singular matrix:  check node out\ndoAnalyses: TRAN\n")
+
+
+# Codes that the logic's own cold start sets
+
+def test_the_cold_start_codes_are_those_the_logic_sets_when_boost_rises():
+    model, document, chosen = straight_calibrations()
+    picked = blocks.cold_start_codes(model, model.Corner.from_dict(dict(document, pump=blocks.STAND_IN_PUMP)))
+    assert set(picked) == set(blocks.N_VALUES)
+    for n, (band, trim) in picked.items():
+        # The logic counts edges in a window whose phase the ring sets, so a count may differ by one
+        assert abs(band - chosen[n].band) <= 1
+        assert 1 <= trim <= 31
+
+
+def test_a_cold_start_that_never_raises_boost_fails_the_bench():
+    model, document, _ = straight_calibrations()
+    slow = dict(document, bands=[dict(entry, freq_hz=[0.2 * f for f in entry["freq_hz"]])
+                                 for entry in document["bands"]], pump=blocks.STAND_IN_PUMP)
+    with pytest.raises(blocks.BenchError, match="never raised boost"):
+        blocks.cold_start_codes(model, model.Corner.from_dict(slow))
+

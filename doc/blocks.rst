@@ -303,11 +303,11 @@ dummies feed the ndump diode and the DN dummies sink the pdump diode. pbias has 
 the nmos dummy finishes its turn-off later than its leg turns on.
 
 boost adds legs of three times the normal current with their own switches, 1 um long sources and their own dummies.
-Their gate lines pbias_boost (1.8 pF) and nbias_boost (4.6 pF) have diodes at one Icp, a third the size of the
+Their gate lines pbias_boost (1.8 pF) and nbias_boost (5.0 pF) have diodes at one Icp, a third the size of the
 boost sources, and are biased whenever enable is high, so the first boosted pair after boost rises is full. The
 boost dummies switch only while boost is high, so they draw nothing in lock. enable low holds the mirrors, the bias
-lines and the park lines at their rails. The pump's MIM capacitors total 7,900 um2 (pbias and pbias_boost 900 um2
-each, nbias 1,764 um2, nbias_boost 2,304 um2, pdump and ndump 1,024 um2 each).
+lines and the park lines at their rails. The pump's MIM capacitors total 8,100 um2 (pbias and pbias_boost 900 um2
+each, nbias 1,764 um2, nbias_boost 2,500 um2, pdump and ndump 1,024 um2 each).
 
 The bench takes iref from the bias cell, whose taps also feed the loop filter cell that loads out. The pump switches
 are driven from 200 ohm with 50 ps edges. An unequal pair is driven as the detector drives it: the leading input
@@ -356,8 +356,8 @@ a fC.
      - about 1.25 at tt
      - 1.244, 1.247
      - 0.987, 0.977
-     - 1.562, 1.568
-     - 1.070, 1.077
+     - 1.561, 1.568
+     - 1.069, 1.077
      - 1.289, 1.181
    * - UP against DN, out 0.55 to 1.15 V (%)
      - within 3 at 1.71 V
@@ -383,22 +383,22 @@ a fC.
    * - UP, DN at code 17 (uA)
      - 17 iref / 8
      - 21.14, 21.17
-     - 16.73, 16.54
-     - 26.63, 26.71
+     - 16.73, 16.55
+     - 26.62, 26.70
      - 18.12, 18.23
      - 21.95, 20.11
    * - UP, DN at code 12 (uA)
      - 12 iref / 8
      - 14.96, 15.05
-     - 11.81, 11.73
+     - 11.81, 11.74
      - 18.89, 19.02
      - 12.77, 12.89
      - 15.59, 14.30
    * - UP, DN at code 24 (uA)
      - 24 iref / 8
      - 29.78, 29.70
-     - 23.59, 23.21
-     - 37.43, 37.42
+     - 23.60, 23.22
+     - 37.41, 37.41
      - 25.60, 25.67
      - 30.82, 28.13
    * - Near-lock UP delivery, codes 17, 12, 24 (%)
@@ -419,23 +419,23 @@ a fC.
      - under 0.5 in magnitude
      - -0.12, -0.04, -0.31
      - 0.44, 0.41, 0.44
-     - -0.68, -0.23, -1.14
+     - -0.68, -0.22, -1.14
      - -0.29, -0.17, -0.42
      - 2.02, 2.31, 1.89
    * - First boosted pair, UP leading by 1 ns, codes 17, 12, 24 (%)
      - at least 90
-     - 96.7, 96.7, 96.9
-     - 97.0, 97.2, 97.2
-     - 96.8, 96.5, 97.0
-     - 97.0, 97.0, 97.0
-     - 96.7, 96.7, 96.9
+     - 96.8, 96.7, 96.9
+     - 97.1, 97.2, 97.2
+     - 96.8, 96.6, 97.1
+     - 97.0, 97.0, 97.1
+     - 96.8, 96.8, 96.9
    * - Least boosted pair from the first one, codes 17, 12, 24 (%)
      - at least 90
-     - 96.7, 96.7, 96.9
-     - 97.0, 97.2, 97.2
-     - 96.8, 96.5, 97.0
-     - 97.0, 97.0, 97.0
-     - 96.7, 96.7, 96.9
+     - 96.8, 96.7, 96.9
+     - 97.1, 97.2, 97.2
+     - 96.8, 96.6, 97.1
+     - 97.0, 97.0, 97.1
+     - 96.8, 96.8, 96.9
    * - pbias move during a near-lock pulse, codes 17, 12, 24 (mV, % of overdrive)
      - under 2.5 %
      - 4.6 (1.66 %), 4.1 (1.70 %), 5.1 (1.63 %)
@@ -455,15 +455,15 @@ a fC.
      - 2.8 (1.04 %), 2.8 (1.18 %), 2.8 (0.92 %)
      - 2.6 (0.91 %), 2.5 (1.02 %), 2.7 (0.83 %)
      - 3.5 (1.37 %), 3.5 (1.52 %), 3.6 (1.23 %)
-     - 1.6 (0.81 %), 1.7 (0.96 %), 1.5 (0.66 %)
-     - 4.6 (1.39 %), 4.3 (1.48 %), 5.0 (1.34 %)
+     - 1.6 (0.81 %), 1.7 (0.96 %), 1.5 (0.65 %)
+     - 4.6 (1.39 %), 4.3 (1.48 %), 5.0 (1.33 %)
    * - nbias_boost move during a boosted lead, codes 17, 12, 24 (mV, % of overdrive)
      - under 2.5 %
-     - 4.3 (1.97 %), 4.0 (2.14 %), 4.6 (1.81 %)
-     - 3.9 (1.70 %), 3.7 (1.83 %), 4.3 (1.56 %)
-     - 4.7 (2.36 %), 4.4 (2.58 %), 5.1 (2.17 %)
-     - 3.4 (1.96 %), 3.2 (2.13 %), 3.6 (1.78 %)
-     - 5.3 (2.08 %), 5.0 (2.26 %), 5.8 (1.90 %)
+     - 3.9 (1.82 %), 3.7 (1.98 %), 4.3 (1.67 %)
+     - 3.7 (1.57 %), 3.4 (1.69 %), 4.0 (1.44 %)
+     - 4.4 (2.19 %), 4.1 (2.38 %), 4.7 (2.01 %)
+     - 3.1 (1.81 %), 3.0 (1.97 %), 3.3 (1.65 %)
+     - 4.9 (1.92 %), 4.6 (2.09 %), 5.4 (1.76 %)
    * - Source overdrive at code 17, UP and DN (mV)
      - none
      - 276, 210
@@ -475,7 +475,7 @@ a fC.
      - none
      - 7.05, 7.17
      - 5.50, 5.07
-     - 8.97, 9.65
+     - 8.97, 9.64
      - 5.97, 6.28
      - 8.20, 6.63
    * - Imbalance of the first pulse pair (fC)
@@ -487,18 +487,18 @@ a fC.
      - 1.28
    * - Boosted UP pulse, boosted DN pulse (fC)
      - none
-     - 33.4, 39.8
-     - 25.8, 33.2
+     - 33.4, 39.9
+     - 25.8, 33.3
      - 42.8, 48.1
      - 28.2, 35.3
      - 35.3, 40.6
    * - Imbalance of the third aligned boosted pair (fC)
      - none
-     - -6.20
-     - -7.15
-     - -5.10
-     - -6.82
-     - -5.13
+     - -6.23
+     - -7.19
+     - -5.14
+     - -6.85
+     - -5.17
    * - Boosted pairs with UP leading 0.5, 1, 2, 4 ns, charge over boosted current times lead
      - at least 0.9
      - 0.996, 0.993, 0.991, 0.987
@@ -515,11 +515,11 @@ a fC.
      - 1.023, 1.023, 1.022, 1.020
    * - Worst leakage at out (nA)
      - none
-     - 0.017
-     - 1.891
+     - 0.018
+     - 1.893
      - 0.008
      - 0.009
-     - 11.825
+     - 11.823
    * - Current at out with enable low, both legs and boost on (nA)
      - none
      - 0.150
@@ -544,23 +544,24 @@ a fC.
    * - Power while pulsing with boost, code 17 (uW)
      - none
      - 508
-     - 390
+     - 391
      - 663
      - 410
      - 509
    * - CPU time of the bench (min)
      - none
-     - 15.0
-     - 16.2
-     - 15.0
-     - 19.2
-     - 19.2
+     - 16.1
+     - 17.1
+     - 14.0
+     - 16.1
+     - 15.9
 
 Every figure above comes from ``ngspice -b charge_pump.sp``, run in a folder of its own with the deck's first
-include changed to ``build/header/CORNER.spice``, on the schematic netlists of this sheet. The tt, ss and ff runs
-started together at 21:20 UTC and the ss_cold and ff_hot runs at 21:35 UTC, on a shared 8-core machine.
+include changed to ``build/header/CORNER.spice``, on the schematic netlists of this sheet. The ff run started at
+01:52 UTC on 23 December, and the tt, ss, ss_cold and ff_hot runs started together at 02:35 UTC on 23 December, on
+a shared 8-core machine.
 
-At code 16 the static unit current at 0.85 V is 1.244 uA (tt), 0.987 uA (ss) and 1.562 uA (ff) per code for UP.
+At code 16 the static unit current at 0.85 V is 1.244 uA (tt), 0.987 uA (ss) and 1.561 uA (ff) per code for UP.
 These figures miss their targets:
 
 - ff_hot fails near lock (UP 109.6 %, DN 113.8 % at code 17) and in its static figures (UP against DN 11.3 %, code
@@ -569,11 +570,10 @@ These figures miss their targets:
 - The net charge of a locked cycle exceeds 0.5 fC at ff (-0.68 fC at code 17, -1.14 fC at code 24) and at ff_hot.
 - The code error reaches 2.26 % (tt), 2.27 % (ss) and 2.82 % (ff) on the DN side (see Charge pump code linearity
   at iref / 8).
-- UP against DN reaches 3.31 % at ss and 3.27 % at ss_cold, at out = 0.55 V (see Charge pump UP and DN match at
-  ss).
-- At ss, code 24, the near-lock UP delivery is 105.004 %, just over the 105 % limit.
-- At ff, code 12, nbias_boost moves by 2.58 % of its sources' overdrive during a boosted lead, and at ff_hot
-  pbias moves by 2.7 % to 3.1 %.
+- UP against DN reaches 3.31 % at ss, at out = 0.55 V, and 3.27 % at ss_cold, at out = 1.15 V (see Charge pump UP
+  and DN match at ss).
+- At ss, code 24, the near-lock UP delivery is 105.005 %, just over the 105 % limit.
+- At ff_hot pbias moves by 2.7 % to 3.1 % of its sources' overdrive during a near-lock pulse.
 
 The static phase error that the pump alone causes is judged by signoff on its own configuration,
 ``signoff/charge_pump.toml``, with ``benches/pump_offset.sp``. The deck takes about 10 uA of iref through five
@@ -599,6 +599,9 @@ worst net charge of the third period over the pump current. It integrates with g
      - 12.5
      - 26.9
      - 32.1
+
+The same command, run again at 03:52 (tt), 03:53 (ss) and 03:54 UTC (ff) on 23 December after nbias_boost's
+capacitor grew to 50 um, gives spe_ps of 12.5, 26.9 and 32.1 ps, the same to the printed digit.
 
 loop_filter
 -----------
@@ -730,17 +733,22 @@ turns the kick off, and the pull-up goes on drawing about 1 uA. A pmos of twice 
 through a cascode whose gate sits at vss.
 
 The ladder is 30 res_high_po units of 267 ohm from vdd through a 120 um pmos switch, and its taps give vlow, vmid,
-vhigh and the reference voltage Vt as fixed fractions of vdd. vlow, vmid and vhigh sit 10, 14 and 18 units above
-vss (1/3, 7/15 and 3/5 of vdd), so vmid lies at the frequency centre of the ring's bands, and Vt sits 7 units above
-vss. An amplifier with a pmos input pair forces Vt across Rreference, three copies of R1 in series, so iref = Vt /
+vhigh and the reference voltage Vt as fixed fractions of vdd. vlow, vmid and vhigh sit 10, 13.5 and 18 units above
+vss (1/3, 0.448 and 3/5 of vdd), so vmid lies near the frequency centre of the ring's bands, and Vt sits 7 units
+above vss. vmid taps the middle of a unit made of two res_high_po of 133 ohm (L = 1.075 um each, whose end
+resistance makes two of them equal one 3.43 um unit). The 13.5 units come from the hold row (see the note Hold
+across temperature at ss, upper end of a band). An amplifier with a pmos input pair forces Vt across Rreference, three copies of R1 in series, so iref = Vt /
 Rreference is a fixed fraction of vdd over a resistor of R1's width. A copy of that branch sends iref out through a
 cascode. enable low opens the ladder switch and turns the mirrors and the amplifier off.
 
 The bench loads iref and ibias with nmos diodes, and times the start from the moment vdd passes 95 % of its final
 value on a 1 us and a 10 us supply ramp. The power is that of the whole cell, and the next row gives it without the
 ladder current. The figures come from ``ngspice -b bias.sp`` with the corner's header in place of the typical
-one. After the taps moved to 10, 14 and 18 units, iref, ibias, the start after the 10 us ramp and after enable, and
-the power came out the same to the last printed digit as before, and only the tap rows changed.
+one. The table comes from the runs of 01:49 UTC on 23 December, made after vmid moved from 14 to 13.5 units. Against
+the netlist from before that move, run at tt at the same time, iref moved from 9.894 to 9.893 uA, the vlow and vhigh
+ratios by under 0.01 %, and ibias, the overshoot and the start after enable not at all. The deck moves the iref and
+ibias outputs from 0.5 to 0.9 V, and the row's earlier label and figures (1.1 V, -0.08 % at tt) are not reproduced
+by this deck with either netlist.
 
 .. list-table:: Figures of ``benches/blocks/bias.sp`` from the schematic netlists
    :header-rows: 1
@@ -754,11 +762,11 @@ the power came out the same to the last printed digit as before, and only the ta
      - ff_hot
    * - iref (uA)
      - 10
-     - 9.894
-     - 7.843
-     - 12.446
-     - 8.538
-     - 10.260
+     - 9.893
+     - 7.847
+     - 12.440
+     - 8.537
+     - 10.262
    * - iref against Vt / Rreference (%)
      - within 3
      - -0.68
@@ -800,7 +808,7 @@ the power came out the same to the last printed digit as before, and only the ta
      - 4.3
      - 4.5
      - 7.6
-     - 3.1
+     - 2.8
    * - vlow (V)
      - 1/3 of vdd
      - 0.598
@@ -809,31 +817,31 @@ the power came out the same to the last printed digit as before, and only the ta
      - 0.568
      - 0.568
    * - vmid (V)
-     - frequency centre of the ring's bands
-     - 0.837
-     - 0.795
-     - 0.878
-     - 0.795
-     - 0.795
+     - 0.448 of vdd, near the bands' frequency centre
+     - 0.807
+     - 0.767
+     - 0.847
+     - 0.766
+     - 0.766
    * - vhigh (V)
      - 3/5 of vdd
      - 1.076
      - 1.022
-     - 1.129
+     - 1.130
      - 1.022
      - 1.022
-   * - iref change from 0.5 to 1.1 V out (%)
+   * - iref change from 0.5 to 0.9 V out (%)
      - none
-     - -0.08
-     - -0.43
+     - -0.02
      - -0.04
-     - -0.09
-     - -0.64
+     - -0.02
+     - -0.05
+     - -0.06
    * - Power (mW)
      - 0.3 at tt
      - 0.521 (miss)
      - 0.414
-     - 0.666
+     - 0.665
      - 0.409
      - 0.556
    * - Power without the ladder (mW)
@@ -1118,6 +1126,9 @@ at once, and the CPU time counts all of them.
      - 28.1
      - 25.8
      - not run
+
+These sweeps took vmid at 14 of the ladder's 30 units, as the bias cell then did. ``ring_sweep.py`` now takes 13.5
+units, which moves only the grid's vmid point and the choice of band in the 1 GHz rows; the sweeps were not rerun.
 
 The worst pair is 6-7 at every corner that was run, because the binary bank's top step is its largest. The bands
 are wider than the +-15 % of the budget, which keeps the pair 6-7 above 15 % at ss but raises the gain, most at
@@ -1581,10 +1592,10 @@ What misses
      - -0.68, -1.14
      - within 0.5
    * - charge_pump
-     - Gate-line move during a pulse, nbias_boost at code 12 (% of overdrive)
-     - ff
-     - 2.58
-     - under 2.5
+     - Near-lock UP delivery at code 24, a code that no calibration picks at ss (%)
+     - ss
+     - 105.005
+     - 95 to 105
    * - charge_pump
      - Near-lock delivery, UP and DN (%)
      - ff_hot

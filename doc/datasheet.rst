@@ -253,8 +253,10 @@ the ends of the vctrl window the temperature moves it by 2.7 to 3.5 %.
 The blocks bench calibrates at -40 C and 1.89 V, moves the die to 125 C and 1.71 V, and the reverse, with every
 band that a calibration at either extreme picks simulated at both extremes, and reports how far the needed lock
 voltage stays inside the window (hold_margin_mv). A calibration that fails at either extreme fails the bench. The
-margin is 22.4 mV at tt and 22.3 mV at ff, and -12.7 mV at ss (``benches/blocks.py``, schematic, runs of 22:15 UTC),
-so at the slow corner a calibration made cold at N = 17 does not hold lock hot. A drift beyond the window shows as
+margin is 47.9 mV at tt, 15.0 mV at ss and 22.1 mV at ff, each at N = 20 calibrated cold and moved hot
+(``benches/blocks.py``, schematic, runs started at 03:13 UTC on 23 December). The bands are taken both as the ring's
+curves pick them and as the logic's own cold start sets them, which can differ by one band near a tie of the counts.
+vmid sits at 0.448 of vdd for this row (see the note Hold across temperature at ss). A drift beyond the window shows as
 loss of lock, and auto_recal or the bring-up code then runs the calibration again.
 
 Figures
@@ -262,9 +264,9 @@ Figures
 
 Every figure below comes from the schematic netlists (no layout is drawn yet) or from the phase-domain model, as
 the source column says. The blocks bench figures are from ``python3 benches/blocks.py --corner C`` started at
-22:15 UTC, and the loop rows from ``python3 benches/loop.py --corner C`` started at 22:08 UTC (ff at 22:20 UTC), on
+03:13 UTC on 23 December, and the loop rows from ``python3 benches/loop.py --corner C`` started at the same time, on
 the tree of this datasheet's commit (the README gives the runs in full). The pump's own static phase error is from
-``signoff sim signoff/charge_pump.toml pump`` at each corner, run at 21:37 to 21:40 UTC. The PFD alone gives 0.32,
+``signoff sim signoff/charge_pump.toml pump`` at each corner, run at 03:52 to 03:54 UTC on 23 December. The PFD alone gives 0.32,
 0.10 and 0.62 ps (``signoff sim signoff/pfd.toml pfd``, an earlier run on the same PFD).
 
 .. list-table::
@@ -279,15 +281,15 @@ the tree of this datasheet's commit (the README gives the runs in full). The pum
    * - Lowest frequency of the slowest band
      - at most 600 MHz
      - transistors
-     - 413.0 MHz
+     - 412.9 MHz
      - 311.8 MHz
-     - 569.9 MHz
+     - 569.7 MHz
    * - Highest frequency of the fastest band
      - at least 1000 MHz
      - transistors
      - 1562.6 MHz
-     - 1224.1 MHz
-     - 2012.6 MHz
+     - 1223.9 MHz
+     - 2013.0 MHz
    * - Least adjacent band overlap
      - at least 10 %
      - transistors
@@ -303,14 +305,14 @@ the tree of this datasheet's commit (the README gives the runs in full). The pum
    * - Loop bandwidth after trim, N = 12 to 20
      - 1.4 to 2.8 MHz
      - model, delivered pump charge
-     - 1.92 to 2.01 MHz
-     - 1.89 to 2.00 MHz
+     - 1.92 to 2.00 MHz
+     - 1.89 to 2.02 MHz
      - 2.01 to 2.10 MHz
    * - Phase margin after trim, N = 12 to 20
      - at least 50 degrees
      - model
      - 61.5
-     - 60.3 to 60.6
+     - 60.2 to 60.6
      - 60.6 to 60.8
    * - Cold start to the lock flag, worst N
      - at most 25 us
@@ -321,15 +323,15 @@ the tree of this datasheet's commit (the README gives the runs in full). The pum
    * - Pump delivery near lock, least and most
      - 95 to 105 %
      - transistors
-     - 98.4, 99.9 %
+     - 98.4, 100.0 %
      - 100.8, 103.2 %
      - 98.3, 99.2 %
    * - Lock margin after moving across temperature and supply, worst N
      - at least 0 mV
      - model on transistor curves
-     - 22.4 mV
-     - -12.7 mV (missed)
-     - 22.3 mV
+     - 47.9 mV
+     - 15.0 mV
+     - 22.1 mV
    * - Lock on transistors at 1 GHz
      - locked
      - settling and stepped transistor runs
@@ -339,27 +341,27 @@ the tree of this datasheet's commit (the README gives the runs in full). The pum
    * - Static phase error, locked loop
      - at most 120 ps
      - settling run
-     - 28.7 ps
-     - 69.4 ps
+     - 36.3 ps
+     - 69.3 ps
      - 18.9 ps
    * - Deterministic TIE, peak to peak
      - at most 25 ps
      - settling run
-     - 7.8 ps
-     - 7.3 ps
+     - 4.4 ps
+     - 7.2 ps
      - 4.0 ps
    * - Power with the output load
      - at most 14 mW at tt
      - unstepped transistor run
-     - 3.08 mW
+     - 2.91 mW
      - 2.59 mW
      - 3.52 mW
    * - Model agreement on a 100 ps reference step
      - at most 20 %
      - model against the difference of the transistor runs
-     - 7.8 %
-     - 10.5 %
-     - 5.9 %
+     - 8.1 %
+     - 10.6 %
+     - 6.0 %
    * - Static phase error of the pump alone
      - at most 120 ps
      - transistors
@@ -367,8 +369,7 @@ the tree of this datasheet's commit (the README gives the runs in full). The pum
      - 26.9 ps
      - 32.1 ps
 
-The logic bench (run at 22:05 UTC at the committed tt, ss and ff corner files) reports no failure, no false lock
-and no unknown output after reset. The lock margin at ss is missed: a calibration at -40 C and 1.89 V keeps N = 17
-high in band 5, and at 125 C and 1.71 V that band needs 12.7 mV more than vhigh. The jitter estimate, the reference
+The logic bench (run at 03:12 UTC on 23 December at the committed tt, ss and ff corner files) reports no failure,
+no false lock and no unknown output after reset. The jitter estimate, the reference
 spur with the extracted PFD and pump, and the static phase error under mismatch are not built yet. The spur that the
 loop bench measures on the schematics is not a sign-off figure.

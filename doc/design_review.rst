@@ -353,7 +353,9 @@ The calibrated loop was reviewed from its netlists, the logs and waveforms of a 
 ff, and a few short runs at ss. One reviewer read the circuits, one the benches and one the logic, and a linear
 loop written apart from the project was run against the settling runs. The plan's fixes were then read once more
 by a reviewer who worked them by arithmetic and with a small time-step model of the ideal loop, which added
-cases 8, 9 and 11 below and amended case 1 before any work started. The logic's findings of that review are not covered here.
+cases 8, 9 and 11 below and amended case 1 before any work started. The logic's findings of that review are not
+covered here. Cases 12 and 13 came later: 12 from the hold row's miss at ss once every band it uses was simulated, which
+moves the mid tap of the plan's ladder, and 13 from the blocks bench's run at tt after that move.
 
 .. list-table::
    :header-rows: 1
@@ -443,3 +445,20 @@ cases 8, 9 and 11 below and amended case 1 before any work started. The logic's 
      - The unit current is sized so that the calibration lands between codes 12 and 24, and the budget is 50 ps
        at the lowest Icp with one charge limit of 0.5 fC a locked cycle.
      - Loop bench spe_ps at every corner, ``benches/blocks/charge_pump.sp`` locked_net_fc
+   * - 12
+     - The taps are fixed fractions of vdd, so from 1.89 V to 1.71 V vhigh falls 108 mV while the ring's curve at a
+       fixed vctrl hardly moves. At ss a calibration at -40 C and 1.89 V tied bands 5 and 6 for N = 17 at vmid,
+       kept band 5 with the target at 0.979 V, and at 125 C and 1.71 V that band needs 1.035 V, above vhigh.
+     - Loss of lock across temperature and supply
+     - vmid taps 13.5 of the ladder's 30 units (0.448 of vdd), near the middle of the range of tap ratios over which
+       the model holds every N at tt, ss and ff on the extremes' curves; vlow, vhigh and iref do not move.
+     - Blocks bench hold_margin_mv at every corner, ``doc/notes/hold-ss-upper-band.md``
+   * - 13
+     - The logic counts divided edges in a window whose phase the ring sets, so a count can be one above the floor
+       that the model's curve counts take. Near a tie the logic's band search keeps the other band: at tt with vmid
+       at 13.5 units the cold start for N = 20 set band 5 and trim 19, where the curves give band 6 and trim 15,
+       and the bench had no pump figure at code 19.
+     - Rows describe another loop than the logic's; bench stops
+     - The blocks bench reads the band and trim that each cold start sets, simulates the pump at those codes too,
+       and puts those loops into the bandwidth, phase margin, near-lock and hold rows.
+     - Blocks bench at every corner, ``tests/test_blocks_bench.py``, ``doc/notes/blocks-cold-start-codes.md``

@@ -232,9 +232,10 @@ The figures below come from ``python3 benches/loop.py --corner CORNER --dir buil
 time on the schematic netlists, with other simulations sharing the machine's 8 cores. The tt run started at 20:47
 UTC, the ss run at 21:04 UTC and the ff run at 21:18 UTC. The pump in these netlists still delivers only 0.60 to
 0.82 of its static current near lock, and the ring's off band plates still floated. The same bench on the reworked
-pump and ring, started at 22:08 UTC (ff at 22:20 UTC), locked at all three corners with step_error_pct of 7.8 % (tt),
-10.5 % (ss) and 5.9 % (ff), and a worst stepped edge of 74.9, 66.2 and 82.6 ps. The README's loop tables give those
-runs in full, and the table below stays as the record of the bench's first form of the two runs.
+pump and ring, with vmid at 13.5 ladder units and nbias_boost's capacitor at 50 um, started at 03:13 UTC on 23
+December, locked at all three corners with step_error_pct of 8.1 % (tt), 10.6 % (ss) and 6.0 % (ff), and a worst
+stepped edge of 73.7, 66.0 and 82.5 ps. The README's loop tables give those runs in full, and the table below stays
+as the record of the bench's first form of the two runs.
 
 .. list-table::
    :header-rows: 1

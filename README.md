@@ -23,34 +23,38 @@ Every figure names the run that made it. Transistor figures come from the xschem
 (`doc/datasheet.rst`) gives the registers, the calibration sequence and every row at each corner.
 
 The blocks bench (`python3 benches/blocks.py --corner C`, the bench that `signoff run` calls, three corners started
-side by side at 22:15 UTC on the tree of this commit) simulates every band's tuning curve with the real bias cell and
-the divider as the ring's load, the bias taps and the filter, calibrates every N on the ring's curves, simulates the
-pump at each trim code that a calibration picks (static currents, and the charge that it delivers near lock with
-pulses every cycle), and then runs the model and the Verilator-built logic closed around it. The bandwidth uses the
-pump's delivered charge per unit of lead at the chosen code.
+side by side at 03:13 UTC on 23 December, beside the three loop benches, on the tree of this commit) simulates every
+band's tuning curve with the real bias cell and the divider as the ring's load, the bias taps and the filter,
+calibrates every N on the ring's curves, simulates the pump at each trim code that a calibration picks (static
+currents, and the charge that it delivers near lock with pulses every cycle), and then runs the model and the
+Verilator-built logic closed around it. The bandwidth uses the pump's delivered charge per unit of lead at the chosen
+code. The logic counts edges in a window whose phase the ring sets, so near a tie its own cold start can set another
+band or trim than the curves give (three N at tt, five at ss, one at ff); the bench simulates the pump at those codes
+too and puts those loops into the same rows.
 
 | Row of the specification | Limit | Source | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
 | --- | --- | --- | --- | --- | --- |
-| Lowest frequency, slowest band | at most 600 MHz | transistors | 413.0 MHz | 311.8 MHz | 569.9 MHz |
-| Highest frequency, fastest band | at least 1000 MHz | transistors | 1562.6 MHz | 1224.1 MHz | 2012.6 MHz |
+| Lowest frequency, slowest band | at most 600 MHz | transistors | 412.9 MHz | 311.8 MHz | 569.7 MHz |
+| Highest frequency, fastest band | at least 1000 MHz | transistors | 1562.6 MHz | 1223.9 MHz | 2013.0 MHz |
 | Least adjacent band overlap | at least 10 % | transistors | 27.5 % | 19.7 % | 33.6 % |
 | Values of N not reached | none | transistors | none | none | none |
-| Bandwidth after trim, N = 12 to 20 | 1.4 to 2.8 MHz | model, delivered pump charge | 1.92 to 2.01 MHz | 1.89 to 2.00 MHz | 2.01 to 2.10 MHz |
-| Phase margin after trim | at least 50 deg | model | 61.5 | 60.3 to 60.6 | 60.6 to 60.8 |
+| Bandwidth after trim, N = 12 to 20 | 1.4 to 2.8 MHz | model, delivered pump charge | 1.92 to 2.00 MHz | 1.89 to 2.02 MHz | 2.01 to 2.10 MHz |
+| Phase margin after trim | at least 50 deg | model | 61.5 | 60.2 to 60.6 | 60.6 to 60.8 |
 | Cold start to the lock flag | at most 25 us | model and RTL | 18.26 us | 18.26 us | 18.26 us |
-| Pump delivery near lock, least and most (own rows) | 95 to 105 % | transistors | 98.4, 99.9 % | 100.8, 103.2 % | 98.3, 99.2 % |
-| Lock margin across temperature and supply (own row) | at least 0 mV | model, transistor curves | 22.4 mV | -12.7 mV | 22.3 mV |
-| Trim codes that the calibration picks | 12 to 24 | model | 16 to 19 | 17 to 21 | 12 to 16 |
-| CPU and wall time of the blocks bench | | | 25.8, 19.0 min | 21.6, 16.4 min | 31.4, 22.4 min |
+| Pump delivery near lock, least and most (own rows) | 95 to 105 % | transistors | 98.4, 100.0 % | 100.8, 103.2 % | 98.3, 99.2 % |
+| Lock margin across temperature and supply (own row) | at least 0 mV | model, transistor curves | 47.9 mV | 15.0 mV | 22.1 mV |
+| Trim codes that the calibration picks | 12 to 24 | model and RTL | 15 to 19 | 17 to 21 | 12 to 16 |
+| CPU and wall time of the blocks bench | | | 29.3, 22.0 min | 24.8, 20.5 min | 35.1, 25.5 min |
 
-The lock margin at ss is missed. A calibration at -40 C and 1.89 V keeps N = 17 high in band 5, and at 125 C and
-1.71 V that band needs 1.035 V, 12.7 mV above vhigh, because the ring slows by about 3 % over temperature at the
-upper end of the window. Every band that a calibration at either extreme picks is now simulated at both extremes.
-The earlier margin of 0.3 mV came from a scaled estimate of this band. The row stands in `signoff/pending`.
+The lock margin holds at every corner. Every band that a calibration at either extreme picks, by the curves or by
+the logic's cold start, is simulated at both extremes. The least margin is at N = 20, calibrated at -40 C and 1.89 V
+and moved to 125 C and 1.71 V, at every corner. It was -12.7 mV at ss with vmid at 14 of the ladder's 30 units,
+where a calibration at -40 C and 1.89 V kept N = 17 high in band 5; vmid now taps 13.5 units, near the middle of
+the range of taps over which the model holds every N at all three corners (`doc/notes/hold-ss-upper-band.md`).
 
 The loop figures come from `python3 benches/loop.py --corner C`, the loop bench that `signoff run` calls, at N = 20,
-three corners started side by side at 22:08 UTC (ff again at 22:20 UTC, after its first run stopped on a
-singular-matrix warning that gmin stepping had resolved) on the tree of this commit. Each run picks its band and
+three corners started side by side at 03:13 UTC on 23 December, beside the three blocks benches, on the tree of this
+commit. Each run picks its band and
 trim with `soncorepll.model.calibrate` from its own ring runs, then makes the specification's two-run form. The
 settling run keeps the reference buffer, PFD, pump, filter and bias on transistors, with the ring, clock buffer and
 divider fitted to the bench's ring runs. It runs pll_ctrl's restart from the vmid preset with the restart's own
@@ -63,22 +67,22 @@ ten reference cycles at 5 ps steps. The transistor run is then made twice from t
 | Row of the specification | Limit | Run | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
 | --- | --- | --- | --- | --- | --- |
 | Lock on transistors | locked | settling and stepped transistor runs | locked | locked | locked |
-| Static phase error, locked loop | at most 120 ps | settling | 28.7 ps | 69.4 ps | 18.9 ps |
-| Deterministic TIE, peak to peak | at most 25 ps | settling | 7.8 ps | 7.3 ps | 4.0 ps |
-| Power with the output load | at most 14 mW at tt | unstepped transistor run | 3.08 mW | 2.59 mW | 3.52 mW |
-| Model agreement on a 100 ps step | at most 20 % | difference of the transistor runs | 7.8 % | 10.5 % | 5.9 % |
-| Reference spur | at most -32 dBc at ss, extracted PFD and pump | settling | -53.9 dBc (schematic) | -50.2 dBc (schematic) | -56.0 dBc (schematic) |
+| Static phase error, locked loop | at most 120 ps | settling | 36.3 ps | 69.3 ps | 18.9 ps |
+| Deterministic TIE, peak to peak | at most 25 ps | settling | 4.4 ps | 7.2 ps | 4.0 ps |
+| Power with the output load | at most 14 mW at tt | unstepped transistor run | 2.91 mW | 2.59 mW | 3.52 mW |
+| Model agreement on a 100 ps step | at most 20 % | difference of the transistor runs | 8.1 % | 10.6 % | 6.0 % |
+| Reference spur | at most -32 dBc at ss, extracted PFD and pump | settling | -56.2 dBc (schematic) | -50.3 dBc (schematic) | -56.0 dBc (schematic) |
 
 | Loop bench run | tt | ss | ff |
 | --- | --- | --- | --- |
-| Band and trim chosen | 5, 19 | 7, 19 | 3, 16 |
-| Pump current up and down at that trim | 23.6, 23.6 uA | 18.7, 18.4 uA | 25.0, 25.1 uA |
-| Delivered near lock, up and down | 0.999, 0.985 | 1.029, 1.008 | 0.990, 0.983 |
-| Open run: tries, rate error, ring gain | 3, +0.2 ppm, 821 MHz/V | 3, -1.2 ppm, 874 MHz/V | 3, -0.1 ppm, 906 MHz/V |
-| Stepped run: divided edges, ring edges each period, worst edge | 10, 20, 74.9 ps | 10, 20, 66.2 ps | 10, 20, 82.6 ps |
-| Plate move of the difference against the model's | 0.337 / 0.313 mV | 0.262 / 0.235 mV | 0.371 / 0.351 mV |
-| Settling run against the model (`settling_step_error_pct`) | 4.3 % | 8.8 % | 5.8 % |
-| CPU and wall time of the loop bench | 43.9, 28.2 min | 43.2, 27.4 min | 46.3, 28.0 min |
+| Band and trim chosen | 6, 15 | 7, 19 | 3, 16 |
+| Pump current up and down at that trim | 18.7, 18.7 uA | 18.7, 18.4 uA | 25.0, 25.1 uA |
+| Delivered near lock, up and down | 0.994, 0.984 | 1.029, 1.009 | 0.990, 0.983 |
+| Open run: tries, rate error, ring gain | 3, +1.3 ppm, 997 MHz/V | 3, +0.1 ppm, 873 MHz/V | 3, -0.7 ppm, 903 MHz/V |
+| Stepped run: divided edges, ring edges each period, worst edge | 10, 20, 73.7 ps | 10, 20, 66.0 ps | 10, 20, 82.5 ps |
+| Plate move of the difference against the model's | 0.277 / 0.255 mV | 0.262 / 0.236 mV | 0.371 / 0.352 mV |
+| Settling run against the model (`settling_step_error_pct`) | 4.0 % | 8.9 % | 5.1 % |
+| CPU and wall time of the loop bench | 51.7, 33.2 min | 48.9, 31.7 min | 55.6, 36.7 min |
 
 The loop bench's wall time is within its 45-minute limit but above a third of it. Every open try and transistor run
 is ten reference cycles at 5 ps with every cell on transistors, and all three corners needed a third open try.
@@ -94,12 +98,14 @@ in `signoff/pending`. The ring's off band plates are held at mid-supply through 
 change from 0 to 7 at ss the ring settles to within 0.051 % in 1 us (`ring_sweep.py ss --band-change 0 7`).
 
 The logic bench (`python3 tb/logic_bench.py`, around the model at the committed tt, ss and ff corner files, and the
-Icarus reset test, run at 22:05 UTC) gives failures = 0, false_locks = 0 and reset_unknowns = 0. `signoff run` applies
-the planted faults to copies of the tree. In the fresh-clone CI run started at 22:50 UTC the logic fault
-(`tests/faults/logic_bin_scale.patch`) was caught. The circuit fault (`tests/faults/circuit_trim_bit3_weight.patch`,
-a trim DAC bit of half its weight) was not. With the unit current of iref / 8 the calibration picks codes that hold
-bit 3 only at ff (12 to 16), and there the fault brings N = 12 to 1.447 MHz, above the 1.4 MHz limit. The fault
-stays in as a listed miss in `signoff/pending`.
+Icarus reset test, run at 03:12 UTC on 23 December) gives failures = 0, false_locks = 0 and reset_unknowns = 0. `signoff run` applies
+the planted faults to copies of the tree. In the fresh-clone CI run started at 22:50 UTC on 22 December the logic
+fault (`tests/faults/logic_bin_scale.patch`) was caught. The circuit fault `tests/faults/circuit_trim_bit3_weight.patch`
+(trim bit 3 at half its weight) was not, and it stays in as a listed miss in `signoff/pending`: the calibration picks
+codes that hold bit 3 only at 15 (tt) and 12 to 15 (ff), and at ff the fault leaves N = 12 at 1.447 MHz, above the
+1.4 MHz limit (blocks bench on a patched copy, started 01:57 UTC on 23 December). The circuit fault
+`tests/faults/circuit_trim_bit4_weight.patch` (trim bit 4 drawn with the 8 units of bit 3) takes the bandwidth row
+out: on a patched copy the blocks bench at tt gives 1.063 MHz at N = 13 (started 01:18 UTC on 23 December).
 
 The jitter estimate, the drawn PFD and pump with the reference spur and the mismatch bench, the C bring-up code and
 the logic's flow are not built yet. They stand in `signoff/pending`, which CI prints at the end of every run,
@@ -112,8 +118,8 @@ design failure in a note in `doc/notes`.
 ![Ring tuning curves at the typical corner](doc/img/tuning_tt.png)
 
 The plots are made by `make plots` (`doc/plots/*.py`) from a loop run and a ring sweep. The lock transient is the
-settling run of `python3 benches/loop.py --corner tt` started at 22:08 UTC (the table above). Its phase error sits
-near 100 ps while boosted, and settles to -29 ps after boost falls at 1.33 us. The tuning curves are from
+settling run of `python3 benches/loop.py --corner tt` started at 03:13 UTC on 23 December (the table above). Its
+phase error sits near 90 ps while boosted, and settles to -36 ps after boost falls at about 1.35 us. The tuning curves are from
 `benches/blocks/ring_sweep.py tt` run at 21:36 UTC with the plate bias in place.
 
 ## Sign-off

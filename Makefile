@@ -27,7 +27,8 @@ build/header/%.spice: benches/header.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/header.py $* > $@
 
-test:
+# The bench tests close the Verilator-built logic around the model
+test: build/logic/libpll_ctrl.so
 	$(PYTHON) -m pytest -q tests
 
 # Whole transistor loop at the typical corner

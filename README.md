@@ -138,7 +138,7 @@ under `$PDK_ROOT`.
 | Command | What it does |
 | --- | --- |
 | `bash .ci/run` | Installs the packages, builds the netlists, runs the unit tests (`make test`) and the sign-off of every configuration |
-| `make test` | The Python unit tests of the measurements, the model, the logic harness and the benches |
+| `make test` | Builds the logic with Verilator, then runs the Python unit tests of the measurements, the model, the logic harness and the benches |
 | `make lock` | Netlists the leaf cells and runs the closed transistor loop at the typical corner through `signoff sim` |
 | `make logic`, `make lint` | Builds pll_ctrl with Verilator for the Python harness, and lints it with `-Wall` |
 | `make corners` | Runs the block simulations of `benches/blocks.py` at tt, ss and ff and writes `soncorepll/corners/*.json` |

@@ -145,7 +145,7 @@ under `$PDK_ROOT`.
 | `make table` | Writes the trim table into `soncorepll/cal_table.py` and `rtl/pll_ctrl_table.svh` from the corner files |
 | `python3 tb/logic_bench.py` | The logic bench: pll_ctrl closed around the model at each corner, and the Icarus reset test |
 | `python3 -m soncorepll.model soncorepll/corners/tt.json` | Band, trim, crossover and phase margin for N = 12 to 20 |
-| `python3 benches/loop.py --corner tt` | The loop at N = 20 in the two-run form (about 44 CPU minutes, and 28 of wall time with three corners and three blocks benches side by side on 8 cores) |
+| `python3 benches/loop.py --corner tt` | The loop at N = 20 in the two-run form (about 49 to 56 CPU minutes, and 32 to 37 of wall time with three corners and three blocks benches side by side on 8 cores, runs of 03:13 UTC on 23 December) |
 | `make plots` | The plots in `doc/img` from a loop run and a ring sweep |
 
 After a change to a leaf cell, run `make corners` and then `make table`, because the logic bench and the trim

@@ -339,45 +339,40 @@ def calibrations(model, corner):
     return results
 
 
-def cold_start_codes(model, corner):
-    """Band and trim that the logic sets in each cold start, read when boost first rises.
-
-    The logic counts divided edges in a window whose phase the ring sets, so a count can differ by one from the
-    floor that curve_count takes, and a band search near a tie can keep the other band. The loop is held open
-    until boost rises, so the pump's figures do not bear on what is read here.
-    """
+def closed_loop_modules():
+    """The closed loop and the Verilator-built logic, or a bench error that says why they do not load."""
     try:
         from soncorepll import closed_loop, logic
     except Exception as error:  # noqa: BLE001
         raise BenchError(f"the logic or its closed loop does not load: {error}") from error
+    return closed_loop, logic
+
+
+def cold_start_codes(model, corner):
+    """Band and trim that the logic sets in each cold start, read when boost first rises.
+
+    The logic counts divided edges in a window whose phase the ring sets, so a count can differ by one from the
+    floor that curve_count takes, and a band search near a tie can keep the other band.
+    """
+    closed_loop, logic = closed_loop_modules()
     picked = {}
     for n in N_VALUES:
         try:
-            harness = logic.Logic()
-            if harness.apb_write(logic.N, n):
-                raise BenchError(f"N = {n}: a write of N was refused")
-            harness.queue_write(logic.CTRL, logic.CTRL_ENABLE | logic.CTRL_START)
-            trace = closed_loop.run(harness, model.Loop(corner, n=n), COLD_START_CYCLES,
-                                    stop=lambda entry: entry["controls"]["boost"])
+            picked[n] = closed_loop.calibrated(logic.Logic(), model.Loop(corner, n=n), n, COLD_START_CYCLES)
         except logic.LogicError as error:
             raise BenchError(f"N = {n}: {error}") from error
-        if not trace or not trace[-1]["controls"]["boost"]:
+        if picked[n] is None:
             raise BenchError(f"N = {n}: the logic never raised boost within {COLD_START_CYCLES} reference cycles")
-        picked[n] = (int(trace[-1]["controls"]["band"]), int(trace[-1]["controls"]["trim"]))
     return picked
 
 
 def cold_starts(model, corner):
     """Cycles from the start to the lock flag for each N, the logic closed around the model."""
-    try:
-        from soncorepll import closed_loop, logic
-    except Exception as error:  # noqa: BLE001
-        raise BenchError(f"the logic or its closed loop does not load: {error}") from error
+    closed_loop, logic = closed_loop_modules()
     times = {}
     for n in N_VALUES:
         try:
-            harness = logic.Logic()
-            cycles = closed_loop.cold_start(harness, model.Loop(corner, n=n), n, COLD_START_CYCLES)
+            cycles = closed_loop.cold_start(logic.Logic(), model.Loop(corner, n=n), n, COLD_START_CYCLES)
         except logic.LogicError as error:
             raise BenchError(f"N = {n}: {error}") from error
         if cycles is None:

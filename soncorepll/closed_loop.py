@@ -49,8 +49,8 @@ def run(logic, loop, cycles, stop=None, actions=None):
     return trace
 
 
-def cold_start(logic, loop, n, cycles):
-    """Reference cycles from the write that starts the logic to its lock flag, or None if it stays low."""
+def _started(logic, loop, n, cycles, stop):
+    """Write N, start the logic and run until stop; the trace and the period index that takes the start write."""
     if logic.apb_write(N, n):
         raise LogicError(f"a write of N = {n} was refused")
 
@@ -58,10 +58,26 @@ def cold_start(logic, loop, n, cycles):
     responses = []
     logic.queue_write(CTRL, CTRL_ENABLE | CTRL_START, done=responses.append)
     first = logic.index
-    trace = run(logic, loop, cycles, stop=lambda entry: entry["outputs"]["locked"])
+    trace = run(logic, loop, cycles, stop=stop)
     if not responses or responses[0]["pslverr"]:
         raise LogicError("the write that starts the logic was refused")
+    return trace, responses[0]["index"] - first + 1
+
+
+def cold_start(logic, loop, n, cycles):
+    """Reference cycles from the write that starts the logic to its lock flag, or None if it stays low."""
+    trace, commit = _started(logic, loop, n, cycles, stop=lambda entry: entry["outputs"]["locked"])
     if not trace or not trace[-1]["outputs"]["locked"]:
         return None
-    commit = responses[0]["index"] - first + 1
     return trace[-1]["index"] - commit
+
+
+def calibrated(logic, loop, n, cycles):
+    """Band and trim that the logic has set when boost first rises after the start, or None if it never rises.
+
+    The loop is held open until then, so the pump's figures do not bear on them.
+    """
+    trace, _ = _started(logic, loop, n, cycles, stop=lambda entry: entry["controls"]["boost"])
+    if not trace or not trace[-1]["controls"]["boost"]:
+        return None
+    return int(trace[-1]["controls"]["band"]), int(trace[-1]["controls"]["trim"])

@@ -29,10 +29,8 @@ TRIMS = range(1, 32)
 TRIM_NOMINAL = 16
 
 # Pump table for a calibration, which reads only the ring's curves and the taps
-PLACEHOLDER_PUMP = {"vctrl": [0.5, 1.2], "trim": [1], "up_a": [[1e-6, 1e-6]], "dn_a": [[1e-6, 1e-6]],
-                    "boost_up_a": [[3e-6, 3e-6]], "boost_dn_a": [[3e-6, 3e-6]]}
-
-# A straight pump at every code, for the part of a cold start before the logic closes the loop, which never uses it
+# A straight pump at every code, for the calibrations and the part of a cold start before the logic closes the
+# loop, neither of which uses it
 STAND_IN_PUMP = {"vctrl": [0.5, 1.2], "trim": list(range(1, 32)),
                  "up_a": [[1.25e-6 * code] * 2 for code in range(1, 32)],
                  "dn_a": [[1.25e-6 * code] * 2 for code in range(1, 32)],
@@ -420,13 +418,13 @@ def hold_margins(model, extremes):
     """Least distance of the lock vctrl from the window ends after moving from one extreme to the other.
 
     Each N is taken with the band that the curve counts pick and, where it differs, the band that the logic's
-    cold start sets.
+    cold start sets there (held_bands reads it).
     """
     results = []
     for first, second in (("cold", "hot"), ("hot", "cold")):
         start, end = extremes[first], extremes[second]
         corner_start = model.Corner.from_dict(start["data"])
-        started_with = logic_picks(model, start["data"])
+        started_with = start["logic"]
         for n in N_VALUES:
             calibration = model.calibrate(model.curve_count(corner_start, n), n)
             if calibration.fail is not None:
@@ -478,7 +476,8 @@ def held_bands(model, setup, document, chosen, folder, jobs):
                 if calibration.fail is not None:
                     raise BenchError(f"hold: N = {n} fails to calibrate at the {name} extreme ({calibration.fail})")
                 picked.add(calibration.band)
-            picked |= {band for band, _ in logic_picks(model, data).values()}
+            extremes[name]["logic"] = logic_picks(model, data)
+            picked |= {band for band, _ in extremes[name]["logic"].values()}
         if picked <= wanted:
             for name, entry in extremes.items():
                 (folder / f"corner_{name}.json").write_text(corner_text(entry["data"]))
@@ -573,7 +572,7 @@ def main(argv=None):
         # The corner file that the logic bench reads holds every code, since a perturbed ring picks others.
         model = load_model()
         chosen = calibrations(model, model.Corner.from_dict(
-            corner_document(setup, command, taps, bands, PLACEHOLDER_PUMP, filter_values, lag)))
+            corner_document(setup, command, taps, bands, STAND_IN_PUMP, filter_values, lag)))
         codes = sorted({calibration.trim for calibration in chosen.values()})
         log(f"chosen trim codes {', '.join(map(str, codes))}")
         started_with = cold_start_codes(model, model.Corner.from_dict(

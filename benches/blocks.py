@@ -39,10 +39,6 @@ STAND_IN_PUMP = {"vctrl": [0.5, 1.2], "trim": list(range(1, 32)),
                  "delivered": {str(code): dict.fromkeys(("up", "dn", "boost_up", "boost_dn"), 1.0)
                                for code in range(1, 32)}}
 
-# Hold row extremes as (temperature, supply), and their vctrl points
-EXTREMES = {"cold": (-40.0, 1.89), "hot": (125.0, 1.71)}
-EXTREME_VCTRL = [0.5, 0.64, 0.78, 0.92, 1.06, 1.2]
-
 SETTLE_LIMIT_PCT = 1.0
 T_EDGE = 0.2e-9
 
@@ -90,8 +86,9 @@ def unreachable(spans, n_values=N_VALUES):
 
 # Pump, taps and filter
 
-def static_deck(setup, trims):
-    vdd, temp = setup.vdd, setup.temp
+def static_deck(setup, trims, temp=None, vdd=None):
+    temp = setup.temp if temp is None else temp
+    vdd = setup.vdd if vdd is None else vdd
     lines = setup.preamble("soncorepll pump currents, bias taps and loop filter", temp, vdd)
     lines += static_level("enable", 1, vdd)
     lines += static_level("boost", 0, vdd)
@@ -159,8 +156,8 @@ def static_deck(setup, trims):
     return "\n".join(lines) + "\n"
 
 
-def taps_and_filter(setup, folder):
-    text = run_ngspice(static_deck(setup, ()), folder, "static")
+def taps_and_filter(setup, folder, temp=None, vdd=None):
+    text = run_ngspice(static_deck(setup, (), temp, vdd), folder, "static")
     values = read_values(text, ["vlow_v", "vmid_v", "vhigh_v", "r1_ohm", "r1b_ohm", "c1_f", "c2_f"])
     taps = {"vlow": values["vlow_v"], "vmid": values["vmid_v"], "vhigh": values["vhigh_v"]}
     for name in ("r1_ohm", "r1b_ohm", "c1_f", "c2_f"):
@@ -234,8 +231,9 @@ def reference_pwl(vdd, stop):
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def restart_deck(setup, band, vctrl, n=20):
-    vdd, temp = setup.vdd, setup.temp
+def restart_deck(setup, band, vctrl, n=20, temp=None, vdd=None):
+    temp = setup.temp if temp is None else temp
+    vdd = setup.vdd if vdd is None else vdd
     lines = setup.preamble(f"soncorepll divider restart at N = {n}, band {band}", temp, vdd)
 
     # Run the ring from the operating point and raise sync after 35 input periods
@@ -271,13 +269,14 @@ def restart_deck(setup, band, vctrl, n=20):
     return "\n".join(lines) + "\n"
 
 
-def restart_lag(setup, band, vctrl, folder):
+def restart_lag(setup, band, vctrl, folder, temp=None, vdd=None):
     """First divided edge after the restart minus its reference edge, in seconds."""
-    run_ngspice(restart_deck(setup, band, vctrl), folder, "restart")
+    vdd = setup.vdd if vdd is None else vdd
+    run_ngspice(restart_deck(setup, band, vctrl, temp=temp, vdd=vdd), folder, "restart")
     waves = read_table(folder / "restart.txt", ["time", "v(ref_pfd)", "v(div_clk)"])
     try:
-        ref = measure.edges(waves["time"], waves["v(ref_pfd)"], setup.vdd / 2)
-        fb = measure.edges(waves["time"], waves["v(div_clk)"], setup.vdd / 2)
+        ref = measure.edges(waves["time"], waves["v(ref_pfd)"], vdd / 2)
+        fb = measure.edges(waves["time"], waves["v(div_clk)"], vdd / 2)
     except measure.MeasurementError as error:
         raise BenchError(f"restart: {error}") from error
     return first_lag(ref, fb)
@@ -378,112 +377,6 @@ def cold_starts(model, corner):
         times[n] = cycles * T_REF
         log(f"N = {n}: lock flag after {cycles} cycles, {times[n] * 1e6:.2f} us")
     return times
-
-
-def scaled_bands(corner_bands, simulated, vctrl_grid=VCTRL):
-    """Curves at an extreme: simulated bands as they are, others scaled by the nearest simulated band's drift."""
-    bands = []
-    for entry in corner_bands:
-        band = entry["band"]
-        if band in simulated:
-            bands.append({"band": band, "vctrl": simulated[band]["vctrl"], "freq_hz": simulated[band]["freq_hz"]})
-            continue
-        nearest = min(simulated, key=lambda other: (abs(other - band), other))
-        ratio = (np.interp(vctrl_grid, simulated[nearest]["vctrl"], simulated[nearest]["freq_hz"])
-                 / np.interp(vctrl_grid, corner_bands[nearest]["vctrl"], corner_bands[nearest]["freq_hz"]))
-        freq = np.interp(vctrl_grid, entry["vctrl"], entry["freq_hz"]) * ratio
-        bands.append({"band": band, "vctrl": list(vctrl_grid), "freq_hz": freq.tolist()})
-    return bands
-
-
-def lock_voltage(vctrl, freq_hz, target):
-    """vctrl where a rising curve meets the target, extended along its end slopes."""
-    vctrl = np.asarray(vctrl, dtype=float)
-    freq_hz = np.asarray(freq_hz, dtype=float)
-    if np.any(np.diff(freq_hz) <= 0):
-        raise BenchError("a ring curve does not rise strictly, so its lock voltage is not unique")
-    if target < freq_hz[0]:
-        return float(vctrl[0] - (freq_hz[0] - target) * (vctrl[1] - vctrl[0]) / (freq_hz[1] - freq_hz[0]))
-    if target > freq_hz[-1]:
-        return float(vctrl[-1] + (target - freq_hz[-1]) * (vctrl[-1] - vctrl[-2]) / (freq_hz[-1] - freq_hz[-2]))
-    return float(np.interp(target, freq_hz, vctrl))
-
-
-def logic_picks(model, data):
-    """Band and trim that the logic's cold start sets on a corner's curves, with the stand-in pump."""
-    return cold_start_codes(model, model.Corner.from_dict(dict(data, pump=STAND_IN_PUMP)))
-
-
-def hold_margins(model, extremes):
-    """Least distance of the lock vctrl from the window ends after moving from one extreme to the other.
-
-    Each N is taken with the band that the curve counts pick and, where it differs, the band that the logic's
-    cold start sets there (held_bands reads it).
-    """
-    results = []
-    for first, second in (("cold", "hot"), ("hot", "cold")):
-        start, end = extremes[first], extremes[second]
-        corner_start = model.Corner.from_dict(start["data"])
-        started_with = start["logic"]
-        for n in N_VALUES:
-            calibration = model.calibrate(model.curve_count(corner_start, n), n)
-            if calibration.fail is not None:
-                raise BenchError(f"hold: N = {n} fails to calibrate at the {first} extreme ({calibration.fail})")
-            picks = [("curves", calibration.band, calibration.trim)]
-            if started_with[n] != (calibration.band, calibration.trim):
-                picks.append(("logic",) + started_with[n])
-            for source, band, trim in picks:
-                entry = end["data"]["bands"][band]
-                vlock = lock_voltage(entry["vctrl"], entry["freq_hz"], n * F_REF)
-                taps = end["data"]["taps"]
-                margin = min(vlock - taps["vlow"], taps["vhigh"] - vlock)
-                if band not in end["simulated"] or band not in start["simulated"]:
-                    raise BenchError(f"hold: N = {n} picks band {band} at the {first} extreme ({source}), "
-                                     "which was not simulated at both extremes")
-                results.append({"n": n, "from": first, "to": second, "band": band, "trim": trim,
-                                "source": source, "vlock": vlock, "margin_v": margin})
-    return results
-
-
-def held_bands(model, setup, document, chosen, folder, jobs):
-    """Curves at both extremes, simulating until every band that a calibration there picks is simulated."""
-    wanted = {calibration.band for calibration in chosen.values()}
-    simulated = {name: {} for name in EXTREMES}
-    extremes = {}
-    for _ in BANDS:
-        tasks, keys = [], []
-        for name, (temp, vdd) in EXTREMES.items():
-            (folder / name).mkdir(exist_ok=True)
-            for band in sorted(wanted - set(simulated[name])):
-                tasks.append((ring_curve, (setup, band, temp, vdd, folder / name, EXTREME_VCTRL)))
-                keys.append((name, band))
-        log(f"simulating bands {', '.join(f'{band} ({name})' for name, band in keys)} at the extremes")
-        for (name, band), result in zip(keys, run_parallel(jobs, tasks)):
-            simulated[name][band] = result
-            log(f"{name}, band {band}: " + ", ".join(f"{v:.2f} V {f / 1e6:.1f}" for v, f in
-                                                      zip(result["vctrl"], result["freq_hz"])) + " MHz")
-
-        # Calibrate at each extreme on its curves, others scaled from the nearest simulated band
-        picked = set()
-        for name, (temp, vdd) in EXTREMES.items():
-            first = simulated[name][min(simulated[name])]
-            data = dict(document, corner=f"{setup.corner}_{name}", vdd=vdd, temp=temp, taps=first["taps"],
-                        bands=scaled_bands(document["bands"], simulated[name]))
-            extremes[name] = {"data": data, "simulated": simulated[name]}
-            corner = model.Corner.from_dict(data)
-            for n in N_VALUES:
-                calibration = model.calibrate(model.curve_count(corner, n), n)
-                if calibration.fail is not None:
-                    raise BenchError(f"hold: N = {n} fails to calibrate at the {name} extreme ({calibration.fail})")
-                picked.add(calibration.band)
-            extremes[name]["logic"] = logic_picks(model, data)
-            picked |= {band for band, _ in extremes[name]["logic"].values()}
-        if picked <= wanted:
-            for name, entry in extremes.items():
-                (folder / f"corner_{name}.json").write_text(corner_text(entry["data"]))
-            return extremes
-        wanted |= picked
-    raise BenchError("hold: the bands picked at the extremes did not settle")
 
 
 # Main
@@ -635,22 +528,6 @@ def main(argv=None):
         # Start cold with the logic closed around the model
         times = cold_starts(model, corner)
         print(f"lock_time_us = {max(times.values()) * 1e6:.3f}")
-
-        # Simulate every band that a calibration at either extreme picks
-        extremes = held_bands(model, setup, document, chosen, folder, args.jobs)
-
-        # Hold lock from one extreme to the other
-        holds = hold_margins(model, extremes)
-        worst = min(holds, key=lambda item: item["margin_v"])
-        for item in holds:
-            log(f"hold N = {item['n']}, {item['from']} to {item['to']} ({item['source']}): band {item['band']}, "
-                f"trim {item['trim']}, "
-                f"lock at {item['vlock']:.4f} V, margin {item['margin_v'] * 1e3:.1f} mV")
-        print(f"hold_margin_mv = {worst['margin_v'] * 1e3:.1f}")
-        print(f"hold_worst_n = {worst['n']}")
-        for first, second in (("cold", "hot"), ("hot", "cold")):
-            margin = min(item["margin_v"] for item in holds if item["from"] == first)
-            print(f"hold_{first}_to_{second}_mv = {margin * 1e3:.1f}")
 
     except (BenchError, measure.MeasurementError, OSError, ValueError) as error:
         print(f"blocks: FAILED: {error}", flush=True)

@@ -58,10 +58,10 @@ OPEN_TOLERANCE = 2e-4
 OPEN_TRIES = 5
 
 # The first pair of tries is placed around the lead-in's rate, corrected for the ring's speed-up at the fine step
-# and over the later window. That speed-up was 0.06 % plus half the lead-in's offset from the fitted curve at tt,
-# ss and ff. A wrong guess costs a secant try, never the result.
-OPEN_SPEED_UP = 6e-4
-OPEN_SPEED_UP_PER_OFFSET = 0.5
+# and over the later window. That speed-up was 0.011 % (tt), 0.029 % (ss) and 0.034 % (ff) in the runs of 07:19
+# and 07:42 UTC on 23 December, and did not follow the lead-in's offset from the fitted curve. The pair brackets
+# the target when the guess is within twice the spread. A wrong guess costs a secant try, never the result.
+OPEN_SPEED_UP = 2.5e-4
 OPEN_SPREAD = 2e-4
 
 # Transistor runs: ten cycles from the open run, stepped by 100 ps at the third reference edge and not stepped
@@ -1039,8 +1039,7 @@ def main():
 
             # Find the open run's vctrl: two tries around the lead-in's rate, then secant steps
             slope = float(curve.slope(v_lock))
-            speed_up = OPEN_SPEED_UP + OPEN_SPEED_UP_PER_OFFSET * (lead["rate"] / (N * F_REF) - 1)
-            centre = v_lock - (lead["rate"] * (1 + speed_up) - N * F_REF) / slope
+            centre = v_lock - (lead["rate"] * (1 + OPEN_SPEED_UP) - N * F_REF) / slope
             spread = OPEN_SPREAD * N * F_REF / slope
 
             def run_try(vctrl, index):

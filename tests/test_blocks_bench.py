@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import blocks  # noqa: E402
+import hold  # noqa: E402
 import simulate  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -166,26 +167,14 @@ def test_a_waveform_file_without_the_column_fails():
 
 def test_lock_voltage_inside_and_beyond_the_curve():
     freq = straight(500e6, 700e6)
-    assert blocks.lock_voltage(VCTRL, freq, 600e6) == pytest.approx(0.85)
-    assert blocks.lock_voltage(VCTRL, freq, 780e6) == pytest.approx(1.3)
-    assert blocks.lock_voltage(VCTRL, freq, 420e6) == pytest.approx(0.4)
+    assert hold.lock_voltage(VCTRL, freq, 600e6) == pytest.approx(0.85)
+    assert hold.lock_voltage(VCTRL, freq, 780e6) == pytest.approx(1.3)
+    assert hold.lock_voltage(VCTRL, freq, 420e6) == pytest.approx(0.4)
 
 
 def test_lock_voltage_fails_on_a_curve_that_does_not_rise():
     with pytest.raises(blocks.BenchError):
-        blocks.lock_voltage(VCTRL, [500e6, 520e6, 510e6, 530e6, 540e6, 550e6, 560e6, 570e6], 515e6)
-
-
-def test_unsimulated_bands_follow_the_drift_of_the_nearest_simulated_band():
-    corner = [{"band": b, "vctrl": VCTRL, "freq_hz": straight(500e6 + 100e6 * b, 700e6 + 100e6 * b)}
-              for b in range(4)]
-    simulated = {1: {"vctrl": VCTRL, "freq_hz": [0.9 * f for f in corner[1]["freq_hz"]]},
-                 3: {"vctrl": VCTRL, "freq_hz": [1.1 * f for f in corner[3]["freq_hz"]]}}
-    bands = blocks.scaled_bands(corner, simulated)
-    assert bands[0]["freq_hz"] == pytest.approx([0.9 * f for f in corner[0]["freq_hz"]])
-    assert bands[1]["freq_hz"] == pytest.approx(simulated[1]["freq_hz"])
-    assert bands[2]["freq_hz"] == pytest.approx([0.9 * f for f in corner[2]["freq_hz"]])
-    assert bands[3]["freq_hz"] == pytest.approx(simulated[3]["freq_hz"])
+        hold.lock_voltage(VCTRL, [500e6, 520e6, 510e6, 530e6, 540e6, 550e6, 560e6, 570e6], 515e6)
 
 
 # Circuit fault
@@ -222,37 +211,48 @@ def fake_ring(speed):
     return ring_curve, calls
 
 
-def straight_calibrations():
-    model = simulate.load_model()
+def fake_static(setup, folder, temp, vdd):
     document = straight_document()
-    corner = model.Corner.from_dict(document)
-    return model, document, {n: model.calibrate(model.curve_count(corner, n), n) for n in blocks.N_VALUES}
+    return dict(document["taps"]), dict(document["filter"])
+
+
+def fake_restart(setup, band, vctrl, folder, temp, vdd):
+    return 1.8e-9
 
 
 class FakeSetup:
     corner = "straight"
+    process = "tt"
+    vdd = 1.8
+    temp = 27.0
 
 
-def test_every_band_picked_at_an_extreme_is_simulated_there_and_at_the_other(monkeypatch, tmp_path):
-    model, document, chosen = straight_calibrations()
-    ring_curve, calls = fake_ring({-40.0: 1.06, 125.0: 0.95})
-    monkeypatch.setattr(blocks, "ring_curve", ring_curve)
-    extremes = blocks.held_bands(model, FakeSetup(), document, chosen, tmp_path, 1)
-    holds = blocks.hold_margins(model, extremes)
-    picked = {item["band"] for item in holds}
-    print(f"corner bands {sorted({c.band for c in chosen.values()})}, picked at the extremes {sorted(picked)}, "
-          f"simulated {sorted(calls)}")
-    for name in blocks.EXTREMES:
-        assert picked <= set(extremes[name]["simulated"])
-    assert len(calls) == len(set(calls))
+def held(monkeypatch, tmp_path, speed):
+    ring_curve, calls = fake_ring(speed)
+    monkeypatch.setattr(hold, "ring_curve", ring_curve)
+    monkeypatch.setattr(hold, "taps_and_filter", fake_static)
+    monkeypatch.setattr(hold, "restart_lag", fake_restart)
+    model = simulate.load_model()
+    curves = hold.extreme_curves(FakeSetup(), tmp_path, 1)
+    documents = hold.extreme_documents(FakeSetup(), "test", curves, tmp_path, 1)
+    return model, documents, calls
+
+
+def test_every_band_is_simulated_once_at_both_extremes(monkeypatch, tmp_path):
+    model, documents, calls = held(monkeypatch, tmp_path, {-40.0: 1.06, 125.0: 0.95})
+    picks = hold.extreme_picks(model, documents)
+    holds = hold.hold_margins(documents, picks)
+    print(f"simulated {sorted(calls)}, picked {sorted({item['band'] for item in holds})}")
+    assert sorted(calls) == sorted((temp, band) for temp, _ in hold.EXTREMES.values() for band in blocks.BANDS)
+    assert {item["n"] for item in holds} == set(blocks.N_VALUES)
+    for name in hold.EXTREMES:
+        assert (tmp_path / f"corner_{name}.json").is_file()
 
 
 def test_hold_fails_when_a_calibration_at_an_extreme_fails(monkeypatch, tmp_path):
-    model, document, chosen = straight_calibrations()
-    ring_curve, _ = fake_ring({-40.0: 1.0, 125.0: 0.5})
-    monkeypatch.setattr(blocks, "ring_curve", ring_curve)
+    model, documents, _ = held(monkeypatch, tmp_path, {-40.0: 1.0, 125.0: 0.75})
     with pytest.raises(simulate.BenchError) as caught:
-        blocks.held_bands(model, FakeSetup(), document, chosen, tmp_path, 1)
+        hold.extreme_picks(model, documents)
     print(caught.value)
     assert "fails to calibrate at the hot extreme" in str(caught.value)
 
@@ -280,6 +280,13 @@ def test_a_singular_matrix_with_no_completed_stepping_fails():
 
 
 # Codes that the logic's own cold start sets
+
+def straight_calibrations():
+    model = simulate.load_model()
+    document = straight_document()
+    corner = model.Corner.from_dict(document)
+    return model, document, {n: model.calibrate(model.curve_count(corner, n), n) for n in blocks.N_VALUES}
+
 
 def test_the_cold_start_codes_are_those_the_logic_sets_when_boost_rises():
     model, document, chosen = straight_calibrations()

@@ -250,11 +250,11 @@ only through that source's output resistance. At band 5 and vctrl = 0.9 V the fr
 5 % of supply and by 0.7 % from -40 to 125 C (``benches/blocks/ring_sweep.py tt --drift 5 0.9``, ideal ibias). At
 the ends of the vctrl window the temperature moves it by 2.7 to 3.5 %.
 
-The blocks bench calibrates at -40 C and 1.89 V, moves the die to 125 C and 1.71 V, and the reverse, with every
-band that a calibration at either extreme picks simulated at both extremes, and reports how far the needed lock
-voltage stays inside the window (hold_margin_mv). A calibration that fails at either extreme fails the bench. The
-margin is 47.9 mV at tt, 15.0 mV at ss and 22.1 mV at ff, each at N = 20 calibrated cold and moved hot
-(``benches/blocks.py``, schematic, runs started at 03:13 UTC on 23 December). The bands are taken both as the ring's
+The hold bench calibrates at -40 C and 1.89 V, moves the die to 125 C and 1.71 V, and the reverse, with every band
+simulated at both extremes, and reports how far the needed lock voltage stays inside the window (hold_margin_mv).
+The taps, the filter and the divider's restart lag are measured at each extreme. A calibration that fails at either
+extreme fails the bench. The margin is 47.9 mV at tt, 15.0 mV at ss and 22.1 mV at ff, each at N = 20 calibrated
+cold and moved hot (``benches/hold.py``, schematic, runs started at 07:55 UTC on 23 December). The bands are taken both as the ring's
 curves pick them and as the logic's own cold start sets them, which can differ by one band near a tie of the counts.
 vmid sits at 0.448 of vdd for this row (see the note Hold across temperature at ss). A drift beyond the window shows as
 loss of lock, and auto_recal or the bring-up code then runs the calibration again.
@@ -264,8 +264,8 @@ Figures
 
 Every figure below comes from the schematic netlists (no layout is drawn yet) or from the phase-domain model, as
 the source column says. The blocks bench figures are from ``python3 benches/blocks.py --corner C`` started at
-03:13 UTC on 23 December, and the loop rows from ``python3 benches/loop.py --corner C`` started at the same time, on
-the tree of this datasheet's commit (the README gives the runs in full). The pump's own static phase error is from
+07:55 UTC on 23 December, the hold row from ``python3 benches/hold.py --corner C`` and the loop rows from
+``python3 benches/loop.py --corner C`` started at the same time, on the tree of this datasheet's commit (the README gives the runs in full). The pump's own static phase error is from
 ``signoff sim signoff/charge_pump.toml pump`` at each corner, run at 03:52 to 03:54 UTC on 23 December. The PFD alone gives 0.32,
 0.10 and 0.62 ps (``signoff sim signoff/pfd.toml pfd``, an earlier run on the same PFD).
 
@@ -360,8 +360,8 @@ the tree of this datasheet's commit (the README gives the runs in full). The pum
      - at most 20 %
      - model against the difference of the transistor runs
      - 8.1 %
-     - 10.6 %
-     - 6.0 %
+     - 10.5 %
+     - 5.8 %
    * - Static phase error of the pump alone
      - at most 120 ps
      - transistors

@@ -95,7 +95,7 @@ First review
      - Loss of lock in operation
      - Loss of lock shows on the sticky bit, and auto_recal or the bring-up code recalibrates. See also case 1 of
        the second review.
-     - Blocks bench hold_margin_mv (calibrated at one extreme of temperature and supply, moved to the other)
+     - Hold bench hold_margin_mv (calibrated at one extreme of temperature and supply, moved to the other)
 
 Second review
 -------------
@@ -191,7 +191,7 @@ the first transistor runs and on reading the benches against the specification.
      - Loss of lock in operation
      - The ring's supply pushing is budgeted at 2.5 % for 5 % of supply, and the search keeps the target near the
        band's centre.
-     - Blocks bench hold_margin_mv (calibrate at one extreme, move to the other), ring sweep drift run
+     - Hold bench hold_margin_mv (calibrate at one extreme, move to the other), ring sweep drift run
    * - 5
      - Resetting the clock gate's flops while out_enable is low would close the gate at any output phase on every
        write of N, which is the runt that case 8 of the first review retimed away. Without any reset, up to two
@@ -273,7 +273,7 @@ the first transistor runs and on reading the benches against the specification.
      - Loss of lock in operation
      - The ring runs from its own supply node fed by a current source, so vdd reaches it only through that
        source's output resistance. It moves 1.1 % for 5 % of supply.
-     - ``ring_sweep.py tt --drift 5 0.9``, blocks bench hold_margin_mv
+     - ``ring_sweep.py tt --drift 5 0.9``, hold bench hold_margin_mv
    * - 16
      - The calibration rule was written twice, in the loop bench and in the plan's description of the logic, so
        they could drift apart.
@@ -435,9 +435,9 @@ moves the mid tap of the plan's ladder, and 13 from the blocks bench's run at tt
      - The hold row logged a failed calibration at an extreme and went on, and estimated every band but the
        slowest and fastest at each extreme by scaling.
      - Row can pass on a part that never locks
-     - A failed calibration at either extreme fails the bench, and every band that a calibration at either
-       extreme picks is simulated there and at the other extreme.
-     - Blocks bench hold_margin_mv at every corner, ``tests/test_blocks_bench.py``
+     - A failed calibration at either extreme fails the bench, and the hold bench simulates every band at both
+       extremes, with the taps, filter and restart lag measured there.
+     - Hold bench hold_margin_mv at every corner, ``tests/test_blocks_bench.py``
    * - 11
      - The loop table and the static phase error budget assumed 32 uA at code 16, while the calibrated Icp is 16
        to 28 uA, where each femtocoulomb costs 36 to 62 ps.
@@ -452,7 +452,7 @@ moves the mid tap of the plan's ladder, and 13 from the blocks bench's run at tt
      - Loss of lock across temperature and supply
      - vmid taps 13.5 of the ladder's 30 units (0.448 of vdd), near the middle of the range of tap ratios over which
        the model holds every N at tt, ss and ff on the extremes' curves; vlow, vhigh and iref do not move.
-     - Blocks bench hold_margin_mv at every corner, ``doc/notes/hold-ss-upper-band.md``
+     - Hold bench hold_margin_mv at every corner, ``doc/notes/hold-ss-upper-band.md``
    * - 13
      - The logic counts divided edges in a window whose phase the ring sets, so a count can be one above the floor
        that the model's curve counts take. Near a tie the logic's band search keeps the other band: at tt with vmid

@@ -232,9 +232,9 @@ The figures below come from ``python3 benches/loop.py --corner CORNER --dir buil
 time on the schematic netlists, with other simulations sharing the machine's 8 cores. The tt run started at 20:47
 UTC, the ss run at 21:04 UTC and the ff run at 21:18 UTC. The pump in these netlists still delivers only 0.60 to
 0.82 of its static current near lock, and the ring's off band plates still floated. The same bench on the reworked
-pump and ring, with vmid at 13.5 ladder units and nbias_boost's capacitor at 50 um, started at 03:13 UTC on 23
-December, locked at all three corners with step_error_pct of 8.1 % (tt), 10.6 % (ss) and 6.0 % (ff), and a worst
-stepped edge of 73.7, 66.0 and 82.5 ps. The README's loop tables give those runs in full, and the table below stays
+pump and ring, with vmid at 13.5 ladder units and nbias_boost's capacitor at 50 um, started at 07:55 UTC on 23
+December, locked at all three corners with step_error_pct of 8.1 % (tt), 10.5 % (ss) and 5.8 % (ff), and a worst
+stepped edge of 71.5, 66.0 and 88.0 ps. The README's loop tables give those runs in full, and the table below stays
 as the record of the bench's first form of the two runs.
 
 .. list-table::
@@ -338,6 +338,13 @@ which then came within 1 ppm. With the speed-up taken from the lead-in's offset,
 21:34 UTC, on a machine loaded to about 14 processes on its 8 cores) placed its first try within 19 ppm. It
 gave step_error_pct 4.7, a plate ratio of 1.09 and a worst stepped edge of 171.3 ps, and took 28.9 CPU minutes
 and 14.7 minutes of wall time.
+
+Once the ring's off band plates got their mid-supply level, the lead-in's rate at 20 ps agreed with the fine step
+to within 0.011 % (tt), 0.029 % (ss) and 0.034 % (ff), with no relation to the lead-in's offset from the fit (runs
+started at 07:19 and 07:42 UTC on 23 December). The old guess then sat 430 to 1470 ppm off and every corner
+needed a secant try. The first pair is now placed for a fixed speed-up of 0.025 %, and in the runs started at
+07:55 UTC it bracketed 1 GHz at every corner, with the chosen try at +59 ppm (tt), -172 ppm (ss) and -150 ppm
+(ff), inside the 200 ppm tolerance.
 
 The bench's wall time of 11.5 to 16.4 minutes is over its target of about 11 minutes on this machine. The open
 tries and the transistor runs each take ten reference cycles at 5 ps with every cell on transistors, 3.3 to 6.9

@@ -23,7 +23,7 @@ Every figure names the run that made it. Transistor figures come from the xschem
 (`doc/datasheet.rst`) gives the registers, the calibration sequence and every row at each corner.
 
 The blocks bench (`python3 benches/blocks.py --corner C`, the bench that `signoff run` calls, three corners started
-side by side at 03:13 UTC on 23 December, beside the three loop benches, on the tree of this commit) simulates every
+side by side at 07:55 UTC on 23 December, beside the three hold and three loop benches, on the tree of this commit) simulates every
 band's tuning curve with the real bias cell and the divider as the ring's load, the bias taps and the filter,
 calibrates every N on the ring's curves, simulates the pump at each trim code that a calibration picks (static
 currents, and the charge that it delivers near lock with pulses every cycle), and then runs the model and the
@@ -42,18 +42,21 @@ too and puts those loops into the same rows.
 | Phase margin after trim | at least 50 deg | model | 61.5 | 60.2 to 60.6 | 60.6 to 60.8 |
 | Cold start to the lock flag | at most 25 us | model and RTL | 18.26 us | 18.26 us | 18.26 us |
 | Pump delivery near lock, least and most (own rows) | 95 to 105 % | transistors | 98.4, 100.0 % | 100.8, 103.2 % | 98.3, 99.2 % |
-| Lock margin across temperature and supply (own row) | at least 0 mV | model, transistor curves | 47.9 mV | 15.0 mV | 22.1 mV |
+| Lock margin across temperature and supply (own row, hold bench) | at least 0 mV | model, transistor curves | 47.9 mV | 15.0 mV | 22.1 mV |
 | Trim codes that the calibration picks | 12 to 24 | model and RTL | 15 to 19 | 17 to 21 | 12 to 16 |
-| CPU and wall time of the blocks bench | | | 29.3, 22.0 min | 24.8, 20.5 min | 35.1, 25.5 min |
+| CPU and wall time of the blocks bench | | | 16.7, 25.3 min | 15.9, 25.9 min | 21.7, 32.0 min |
+| CPU and wall time of the hold bench | | | 18.9, 27.0 min | 16.6, 23.7 min | 22.5, 31.0 min |
 
-The lock margin holds at every corner. Every band that a calibration at either extreme picks, by the curves or by
-the logic's cold start, is simulated at both extremes. The least margin is at N = 20, calibrated at -40 C and 1.89 V
-and moved to 125 C and 1.71 V, at every corner. It was -12.7 mV at ss with vmid at 14 of the ladder's 30 units,
+The lock margin comes from the hold bench (`python3 benches/hold.py --corner C`, started with the blocks benches).
+It simulates every band at -40 C and 1.89 V and at 125 C and 1.71 V, with the taps, the filter and the divider's
+restart lag measured there, calibrates every N at one extreme, by the curves and by the logic's cold start, and
+finds the lock voltage at the other. The margin holds at every corner. The least margin is at N = 20, calibrated at
+-40 C and 1.89 V and moved to 125 C and 1.71 V, at every corner. It was -12.7 mV at ss with vmid at 14 of the ladder's 30 units,
 where a calibration at -40 C and 1.89 V kept N = 17 high in band 5; vmid now taps 13.5 units, near the middle of
 the range of taps over which the model holds every N at all three corners (`doc/notes/hold-ss-upper-band.md`).
 
 The loop figures come from `python3 benches/loop.py --corner C`, the loop bench that `signoff run` calls, at N = 20,
-three corners started side by side at 03:13 UTC on 23 December, beside the three blocks benches, on the tree of this
+three corners started side by side at 07:55 UTC on 23 December, beside the three blocks and three hold benches, on the tree of this
 commit. Each run picks its band and
 trim with `soncorepll.model.calibrate` from its own ring runs, then makes the specification's two-run form. The
 settling run keeps the reference buffer, PFD, pump, filter and bias on transistors, with the ring, clock buffer and
@@ -70,7 +73,7 @@ ten reference cycles at 5 ps steps. The transistor run is then made twice from t
 | Static phase error, locked loop | at most 120 ps | settling | 36.3 ps | 69.3 ps | 18.9 ps |
 | Deterministic TIE, peak to peak | at most 25 ps | settling | 4.4 ps | 7.2 ps | 4.0 ps |
 | Power with the output load | at most 14 mW at tt | unstepped transistor run | 2.91 mW | 2.59 mW | 3.52 mW |
-| Model agreement on a 100 ps step | at most 20 % | difference of the transistor runs | 8.1 % | 10.6 % | 6.0 % |
+| Model agreement on a 100 ps step | at most 20 % | difference of the transistor runs | 8.1 % | 10.5 % | 5.8 % |
 | Reference spur | at most -32 dBc at ss, extracted PFD and pump | settling | -56.2 dBc (schematic) | -50.3 dBc (schematic) | -56.0 dBc (schematic) |
 
 | Loop bench run | tt | ss | ff |
@@ -78,15 +81,16 @@ ten reference cycles at 5 ps steps. The transistor run is then made twice from t
 | Band and trim chosen | 6, 15 | 7, 19 | 3, 16 |
 | Pump current up and down at that trim | 18.7, 18.7 uA | 18.7, 18.4 uA | 25.0, 25.1 uA |
 | Delivered near lock, up and down | 0.994, 0.984 | 1.029, 1.009 | 0.990, 0.983 |
-| Open run: tries, rate error, ring gain | 3, +1.3 ppm, 997 MHz/V | 3, +0.1 ppm, 873 MHz/V | 3, -0.7 ppm, 903 MHz/V |
-| Stepped run: divided edges, ring edges each period, worst edge | 10, 20, 73.7 ps | 10, 20, 66.0 ps | 10, 20, 82.5 ps |
+| Open run: tries, rate error, ring gain | 2, +59 ppm, 996 MHz/V | 2, -172 ppm, 873 MHz/V | 2, -150 ppm, 906 MHz/V |
+| Stepped run: divided edges, ring edges each period, worst edge | 10, 20, 71.5 ps | 10, 20, 66.0 ps | 10, 20, 88.0 ps |
 | Plate move of the difference against the model's | 0.277 / 0.255 mV | 0.262 / 0.236 mV | 0.371 / 0.352 mV |
 | Settling run against the model (`settling_step_error_pct`) | 4.0 % | 8.9 % | 5.1 % |
-| CPU and wall time of the loop bench | 51.7, 33.2 min | 48.9, 31.7 min | 55.6, 36.7 min |
+| CPU and wall time of the loop bench | 38.7, 38.4 min | 38.7, 38.2 min | 39.4, 39.7 min |
 
 The loop bench's wall time is within its 45-minute limit but above a third of it. Every open try and transistor run
-is ten reference cycles at 5 ps with every cell on transistors, and all three corners needed a third open try.
-This stands in `signoff/pending` with the blocks bench's time.
+is ten reference cycles at 5 ps with every cell on transistors. The first pair of open tries now brackets 1 GHz at
+every corner, which saved a third try and about 10 CPU minutes a corner, but nine benches shared the 8 cores in
+these runs. The benches' times stand in `signoff/pending` (`doc/notes/bench-time.md`).
 
 The pump parks each released source node on a line of its own, and a matched dummy on every leg, switched in
 antiphase, returns the channel charge that the switched source draws through its gate line, so no line moves by
@@ -145,7 +149,8 @@ under `$PDK_ROOT`.
 | `make table` | Writes the trim table into `soncorepll/cal_table.py` and `rtl/pll_ctrl_table.svh` from the corner files |
 | `python3 tb/logic_bench.py` | The logic bench: pll_ctrl closed around the model at each corner, and the Icarus reset test |
 | `python3 -m soncorepll.model soncorepll/corners/tt.json` | Band, trim, crossover and phase margin for N = 12 to 20 |
-| `python3 benches/loop.py --corner tt` | The loop at N = 20 in the two-run form (about 49 to 56 CPU minutes, and 32 to 37 of wall time with three corners and three blocks benches side by side on 8 cores, runs of 03:13 UTC on 23 December) |
+| `python3 benches/hold.py --corner tt` | The lock hold across temperature and supply, every band simulated at both extremes (14.3 CPU minutes and 7.3 of wall time beside one loop bench, run of 07:46 UTC on 23 December) |
+| `python3 benches/loop.py --corner tt` | The loop at N = 20 in the two-run form (about 39 CPU minutes, and 38 to 40 of wall time with nine benches side by side on 8 cores, runs of 07:55 UTC on 23 December) |
 | `make plots` | The plots in `doc/img` from a loop run and a ring sweep |
 
 After a change to a leaf cell, run `make corners` and then `make table`, because the logic bench and the trim

@@ -45,7 +45,9 @@ before its off band plates got their mid-supply level. The ring now runs 0.011 %
 ## After the changes
 
 In the runs started at 07:55 UTC on 23 December, nine benches side by side on 8 cores (blocks, hold and loop at
-tt, ss and ff), every loop bench found its vctrl in two tries, and the figures of every row came out as before.
+tt, ss and ff), every loop bench found its vctrl in two tries, the blocks and hold figures came out as before,
+and the loop rows moved a little with the chosen vctrl (model agreement 10.6 to 10.5 % at ss and 6.0 to 5.8 %
+at ff, worst stepped edge 82.5 to 88.0 ps at ff).
 
 | Bench | CPU minutes | Wall minutes |
 | --- | --- | --- |

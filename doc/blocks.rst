@@ -289,18 +289,22 @@ charge_pump
 The pump takes iref, 10 uA from the bias cell at tt, into a cascoded reference of 8 units and copies it with a
 binary trim DAC, so one code is iref / 8 (1.25 uA at tt) and Icp stays the same fraction of iref at every code.
 The DAC sets pbias for the 3 um long pmos sources, and a copy of pbias sets nbias for the 3 um long nmos sources.
-Each output leg has a source, a switch to out and a park device. The switch gate passes two inverters, and the park
-device is driven by a NAND (UP) or NOR (DN) of the detector input and the switch gate, so it opens before the
-switch closes and closes only after the switch has opened.
+The copy drains through a wide, short lvt cascode whose gate is held one nmos Vgs below pbias by a follower biased
+at one unit, so at tt the copy works within 0.13 V of the pbias diode's drain voltage at every code. Each output leg
+has a source, a switch to out and a park device. The switch gate passes two inverters, and the park device is driven
+by a NAND (UP) or NOR (DN) of the detector input and the switch gate, so it opens before the switch closes and
+closes only after the switch has opened.
 
 A source switch that releases its node must put it somewhere, and every turn-on draws the source's channel charge
 through its gate line. The pump handles the two separately. The released node is parked on a line of its own,
-pdump for the pmos legs and ndump for the nmos legs, each a diode at the level of pbias or nbias with a 2 pF MIM
+pdump for the pmos legs and ndump for the nmos legs, each a diode of half the size of a source with a 2 pF MIM
 capacitor, and never on a gate line. Every leg also has a dummy of the same size on the same gate line, driven by
 the complementary detector output through a copy of the leg's gates, so the dummy turns off at the edge where the
 leg turns on and returns the channel charge that the leg draws. The dummies' currents hold the park lines: the UP
-dummies feed the ndump diode and the DN dummies sink the pdump diode. pbias has 1.8 pF and nbias 3.5 pF, because
-the nmos dummy finishes its turn-off later than its leg turns on.
+dummies feed the ndump diode and the DN dummies sink the pdump diode. Each line also has a standing feed of a
+quarter of a source, a pmos on pbias into ndump and an nmos on nbias out of pdump, which holds the line while the
+dummies on it are off, and the half-size diodes keep pdump below pbias and ndump above nbias. pbias has 1.8 pF and
+nbias 3.5 pF, because the nmos dummy finishes its turn-off later than its leg turns on.
 
 boost adds legs of three times the normal current with their own switches, 1 um long sources and their own dummies.
 Their gate lines pbias_boost (1.8 pF) and nbias_boost (5.0 pF) have diodes at one Icp, a third the size of the
@@ -354,172 +358,172 @@ a fC.
      - 10.25
    * - Unit current at 0.85 V, UP and DN at code 16 over 16 (uA per code)
      - about 1.25 at tt
-     - 1.244, 1.247
-     - 0.987, 0.977
-     - 1.561, 1.568
-     - 1.069, 1.077
-     - 1.289, 1.181
+     - 1.245, 1.244
+     - 0.990, 0.993
+     - 1.562, 1.558
+     - 1.069, 1.069
+     - 1.294, 1.289
    * - UP against DN, out 0.55 to 1.15 V (%)
      - within 3 at 1.71 V
-     - 2.37
-     - 3.31
-     - 2.57
-     - 3.27
-     - 11.33
+     - 2.21
+     - 2.33
+     - 2.54
+     - 2.70
+     - 2.45
    * - UP against DN with boost (%)
      - none
      - 6.83
-     - 6.87
-     - 7.82
-     - 5.86
-     - 11.43
+     - 6.30
+     - 7.96
+     - 5.69
+     - 8.30
    * - Worst code error against code times iref / 8, codes 8 to 31 (%)
      - within 2
-     - 2.26
-     - 2.27
-     - 2.82
-     - 1.63
-     - 8.89
+     - 1.41
+     - 1.83
+     - 1.91
+     - 0.97
+     - 2.30
    * - UP, DN at code 17 (uA)
      - 17 iref / 8
-     - 21.14, 21.17
-     - 16.73, 16.55
-     - 26.62, 26.70
-     - 18.12, 18.23
-     - 21.95, 20.11
+     - 21.15, 21.14
+     - 16.79, 16.82
+     - 26.62, 26.55
+     - 18.12, 18.10
+     - 22.04, 21.95
    * - UP, DN at code 12 (uA)
      - 12 iref / 8
-     - 14.96, 15.05
-     - 11.81, 11.74
-     - 18.89, 19.02
-     - 12.77, 12.89
-     - 15.59, 14.30
+     - 14.97, 14.97
+     - 11.85, 11.89
+     - 18.89, 18.85
+     - 12.77, 12.77
+     - 15.64, 15.57
    * - UP, DN at code 24 (uA)
      - 24 iref / 8
-     - 29.78, 29.70
-     - 23.60, 23.22
-     - 37.41, 37.41
-     - 25.60, 25.67
-     - 30.82, 28.13
+     - 29.79, 29.74
+     - 23.68, 23.69
+     - 37.42, 37.29
+     - 25.60, 25.55
+     - 30.96, 30.83
    * - Near-lock UP delivery, codes 17, 12, 24 (%)
      - 95 to 105
-     - 99.4, 98.8, 100.2
-     - 104.0, 103.2, 105.0
-     - 100.4, 100.1, 100.9
-     - 100.3, 99.9, 100.8
-     - 109.6, 110.7, 109.1
+     - 99.1, 98.6, 99.6
+     - 102.8, 102.1, 103.3
+     - 100.3, 100.0, 100.7
+     - 100.2, 99.9, 100.6
+     - 101.7, 101.7, 102.7
    * - Near-lock DN delivery, codes 17, 12, 24 (%)
      - 95 to 105
-     - 102.5, 103.2, 101.9
-     - 102.1, 102.1, 102.3
-     - 98.5, 97.8, 98.9
-     - 99.9, 100.1, 99.8
-     - 113.8, 115.3, 112.7
+     - 102.7, 103.3, 101.8
+     - 99.7, 99.6, 100.2
+     - 97.2, 96.9, 97.5
+     - 99.2, 99.4, 99.1
+     - 101.2, 102.7, 102.2
    * - Net charge of the eighth aligned pair in a row, codes 17, 12, 24 (fC)
      - under 0.5 in magnitude
-     - -0.12, -0.04, -0.31
-     - 0.44, 0.41, 0.44
-     - -0.68, -0.22, -1.14
-     - -0.29, -0.17, -0.42
-     - 2.02, 2.31, 1.89
+     - -0.24, -0.13, -0.46
+     - 0.23, 0.27, 0.11
+     - -0.61, -0.15, -1.21
+     - -0.25, -0.11, -0.38
+     - 0.39, 0.43, 0.36
    * - First boosted pair, UP leading by 1 ns, codes 17, 12, 24 (%)
      - at least 90
-     - 96.8, 96.7, 96.9
-     - 97.1, 97.2, 97.2
-     - 96.8, 96.6, 97.1
-     - 97.0, 97.0, 97.1
-     - 96.8, 96.8, 96.9
+     - 96.7, 96.7, 96.8
+     - 96.8, 96.9, 96.8
+     - 96.8, 96.6, 97.0
+     - 96.8, 96.9, 96.8
+     - 96.2, 96.0, 95.8
    * - Least boosted pair from the first one, codes 17, 12, 24 (%)
      - at least 90
-     - 96.8, 96.7, 96.9
-     - 97.1, 97.2, 97.2
-     - 96.8, 96.6, 97.1
-     - 97.0, 97.0, 97.1
-     - 96.8, 96.8, 96.9
+     - 96.7, 96.7, 96.8
+     - 96.8, 96.9, 96.8
+     - 96.8, 96.6, 97.0
+     - 96.8, 96.9, 96.8
+     - 96.2, 96.0, 95.8
    * - pbias move during a near-lock pulse, codes 17, 12, 24 (mV, % of overdrive)
      - under 2.5 %
-     - 4.6 (1.66 %), 4.1 (1.70 %), 5.1 (1.63 %)
-     - 6.7 (2.31 %), 5.7 (2.27 %), 8.1 (2.46 %)
-     - 5.2 (1.93 %), 4.6 (1.96 %), 5.4 (1.77 %)
-     - 2.8 (1.30 %), 2.3 (1.22 %), 3.3 (1.39 %)
-     - 9.9 (2.88 %), 8.2 (2.73 %), 12.2 (3.13 %)
+     - 4.0 (1.46 %), 3.7 (1.53 %), 4.5 (1.43 %)
+     - 5.8 (2.01 %), 5.3 (2.08 %), 6.9 (2.09 %)
+     - 5.5 (2.07 %), 4.9 (2.08 %), 5.9 (1.93 %)
+     - 2.8 (1.33 %), 2.3 (1.23 %), 3.4 (1.40 %)
+     - 7.8 (2.27 %), 7.0 (2.32 %), 9.6 (2.46 %)
    * - nbias move during a near-lock pulse, codes 17, 12, 24 (mV, % of overdrive)
      - under 2.5 %
-     - 3.8 (1.82 %), 3.6 (2.01 %), 4.0 (1.59 %)
-     - 3.7 (1.64 %), 3.7 (1.89 %), 3.7 (1.37 %)
-     - 4.1 (2.10 %), 3.9 (2.36 %), 4.5 (1.95 %)
-     - 2.5 (1.51 %), 2.4 (1.67 %), 2.7 (1.38 %)
-     - 4.6 (1.78 %), 4.4 (2.02 %), 4.7 (1.52 %)
+     - 3.9 (1.88 %), 3.6 (2.05 %), 4.1 (1.66 %)
+     - 3.8 (1.67 %), 3.8 (1.93 %), 3.8 (1.41 %)
+     - 4.3 (2.21 %), 4.1 (2.43 %), 4.8 (2.06 %)
+     - 2.7 (1.62 %), 2.5 (1.74 %), 2.9 (1.48 %)
+     - 5.0 (1.96 %), 4.8 (2.18 %), 5.3 (1.71 %)
    * - pbias_boost move during a boosted lead, codes 17, 12, 24 (mV, % of overdrive)
      - under 2.5 %
-     - 2.8 (1.04 %), 2.8 (1.18 %), 2.8 (0.92 %)
-     - 2.6 (0.91 %), 2.5 (1.02 %), 2.7 (0.83 %)
-     - 3.5 (1.37 %), 3.5 (1.52 %), 3.6 (1.23 %)
-     - 1.6 (0.81 %), 1.7 (0.96 %), 1.5 (0.65 %)
-     - 4.6 (1.39 %), 4.3 (1.48 %), 5.0 (1.33 %)
+     - 2.7 (1.00 %), 2.7 (1.15 %), 2.6 (0.86 %)
+     - 2.4 (0.85 %), 2.4 (0.96 %), 2.4 (0.76 %)
+     - 3.4 (1.33 %), 3.4 (1.50 %), 3.4 (1.18 %)
+     - 1.6 (0.79 %), 1.7 (0.95 %), 1.5 (0.63 %)
+     - 3.9 (1.19 %), 3.8 (1.30 %), 4.3 (1.16 %)
    * - nbias_boost move during a boosted lead, codes 17, 12, 24 (mV, % of overdrive)
      - under 2.5 %
-     - 3.9 (1.82 %), 3.7 (1.98 %), 4.3 (1.67 %)
-     - 3.7 (1.57 %), 3.4 (1.69 %), 4.0 (1.44 %)
-     - 4.4 (2.19 %), 4.1 (2.38 %), 4.7 (2.01 %)
-     - 3.1 (1.81 %), 3.0 (1.97 %), 3.3 (1.65 %)
-     - 4.9 (1.92 %), 4.6 (2.09 %), 5.4 (1.76 %)
+     - 4.0 (1.86 %), 3.8 (2.03 %), 4.3 (1.69 %)
+     - 3.7 (1.60 %), 3.5 (1.73 %), 4.0 (1.46 %)
+     - 4.5 (2.24 %), 4.2 (2.44 %), 4.8 (2.04 %)
+     - 3.2 (1.82 %), 3.0 (2.00 %), 3.3 (1.65 %)
+     - 5.1 (1.97 %), 4.7 (2.15 %), 5.5 (1.78 %)
    * - Source overdrive at code 17, UP and DN (mV)
      - none
-     - 276, 210
-     - 288, 228
-     - 268, 197
+     - 276, 209
+     - 288, 227
+     - 268, 196
      - 211, 166
-     - 342, 257
+     - 342, 256
    * - Charge of one UP pulse, one DN pulse, code 17 (fC)
      - none
-     - 7.05, 7.17
-     - 5.50, 5.07
-     - 8.97, 9.64
-     - 5.97, 6.28
-     - 8.20, 6.63
+     - 6.88, 7.11
+     - 5.31, 5.16
+     - 8.80, 9.40
+     - 5.89, 6.19
+     - 7.29, 6.93
    * - Imbalance of the first pulse pair (fC)
      - none
-     - -0.17
-     - 0.36
-     - -0.72
-     - -0.32
-     - 1.28
+     - -0.28
+     - 0.16
+     - -0.65
+     - -0.28
+     - 0.26
    * - Boosted UP pulse, boosted DN pulse (fC)
      - none
-     - 33.4, 39.9
-     - 25.8, 33.3
-     - 42.8, 48.1
-     - 28.2, 35.3
-     - 35.3, 40.6
+     - 33.1, 39.8
+     - 25.3, 33.1
+     - 42.5, 47.7
+     - 28.1, 35.2
+     - 34.4, 40.3
    * - Imbalance of the third aligned boosted pair (fC)
      - none
-     - -6.23
-     - -7.19
-     - -5.14
-     - -6.85
-     - -5.17
+     - -6.52
+     - -7.55
+     - -5.03
+     - -6.87
+     - -5.70
    * - Boosted pairs with UP leading 0.5, 1, 2, 4 ns, charge over boosted current times lead
      - at least 0.9
-     - 0.996, 0.993, 0.991, 0.987
-     - 1.002, 0.997, 0.993, 0.989
-     - 0.994, 0.991, 0.989, 0.985
+     - 0.995, 0.993, 0.991, 0.987
+     - 0.999, 0.995, 0.991, 0.988
+     - 0.993, 0.991, 0.989, 0.985
      - 0.995, 0.992, 0.990, 0.987
-     - 1.004, 0.998, 0.994, 0.989
+     - 0.998, 0.993, 0.991, 0.987
    * - Boosted pairs with DN leading 0.5, 1, 2, 4 ns, charge over boosted current times lead
      - at least 0.9
-     - 0.992, 0.991, 0.990, 0.988
-     - 0.996, 0.995, 0.995, 0.993
-     - 0.992, 0.991, 0.989, 0.986
-     - 0.989, 0.989, 0.988, 0.987
-     - 1.023, 1.023, 1.022, 1.020
+     - 0.989, 0.989, 0.988, 0.986
+     - 0.987, 0.986, 0.986, 0.985
+     - 0.991, 0.990, 0.989, 0.986
+     - 0.988, 0.988, 0.988, 0.986
+     - 0.990, 0.991, 0.989, 0.987
    * - Worst leakage at out (nA)
      - none
-     - 0.018
-     - 1.893
+     - 0.017
+     - 2.161
      - 0.008
      - 0.009
-     - 11.823
+     - 6.396
    * - Current at out with enable low, both legs and boost on (nA)
      - none
      - 0.150
@@ -529,51 +533,47 @@ a fC.
      - 205.677
    * - Static power at code 16 (uW)
      - 300 at tt
-     - 234
-     - 177
-     - 309
-     - 191
-     - 235
+     - 254
+     - 192
+     - 335
+     - 206
+     - 255
    * - Power while pulsing, code 17 (uW)
      - none
-     - 264
-     - 202
-     - 344
-     - 215
-     - 264
+     - 284
+     - 218
+     - 372
+     - 231
+     - 285
    * - Power while pulsing with boost, code 17 (uW)
      - none
-     - 508
-     - 391
-     - 663
-     - 410
-     - 509
-   * - CPU time of the bench (min)
+     - 524
+     - 402
+     - 685
+     - 423
+     - 524
+   * - Wall time of the bench on the shared machine (min)
      - none
-     - 16.1
-     - 17.1
+     - 14.6
+     - 16.0
+     - 15.0
      - 14.0
-     - 16.1
-     - 15.9
+     - 15.7
 
 Every figure above comes from ``ngspice -b charge_pump.sp``, run in a folder of its own with the deck's first
-include changed to ``build/header/CORNER.spice``, on the schematic netlists of this sheet. The ff run started at
-01:52 UTC on 23 December, and the tt, ss, ss_cold and ff_hot runs started together at 02:35 UTC on 23 December, on
-a shared 8-core machine.
+include changed to ``build/header/CORNER.spice``, on the schematic netlists of this sheet. The ss, ff and ff_hot
+runs started together at 08:16 UTC on 23 December, and the tt and ss_cold runs together at 08:32 UTC, on a shared
+8-core machine. The last row is wall time, since the CPU time of these runs was not recorded.
 
-At code 16 the static unit current at 0.85 V is 1.244 uA (tt), 0.987 uA (ss) and 1.561 uA (ff) per code for UP.
-These figures miss their targets:
+At code 16 the static unit current at 0.85 V is 1.245 uA (tt), 0.990 uA (ss) and 1.562 uA (ff) per code for UP.
+The cascode on the DN copy and the standing feed on the park lines close the misses of the earlier sheet in code
+error at tt, ss and ff, in UP against DN at ss and ss_cold, in near-lock delivery at ss and ff_hot, and every
+ff_hot figure but one (see Charge pump code linearity at iref / 8, Charge pump UP and DN match at ss, Charge pump
+park level when hot and Charge pump near-lock UP delivery at ss, code 24). These figures still miss their targets:
 
-- ff_hot fails near lock (UP 109.6 %, DN 113.8 % at code 17) and in its static figures (UP against DN 11.3 %, code
-  error 8.9 %, leakage 11.8 nA). pdump sits 66 mV above pbias there, so the parked lvt sources conduct (see Charge
-  pump park level when hot).
-- The net charge of a locked cycle exceeds 0.5 fC at ff (-0.68 fC at code 17, -1.14 fC at code 24) and at ff_hot.
-- The code error reaches 2.26 % (tt), 2.27 % (ss) and 2.82 % (ff) on the DN side (see Charge pump code linearity
-  at iref / 8).
-- UP against DN reaches 3.31 % at ss, at out = 0.55 V, and 3.27 % at ss_cold, at out = 1.15 V (see Charge pump UP
-  and DN match at ss).
-- At ss, code 24, the near-lock UP delivery is 105.005 %, just over the 105 % limit.
-- At ff_hot pbias moves by 2.7 % to 3.1 % of its sources' overdrive during a near-lock pulse.
+- The net charge of a locked cycle exceeds 0.5 fC at ff, -0.61 fC at code 17 and -1.21 fC at code 24 (see Charge
+  pump net charge of a locked cycle at ff).
+- At ff_hot the code error reaches 2.30 %, at code 11 on the UP side (see Charge pump code linearity at iref / 8).
 
 The static phase error that the pump alone causes is judged by signoff on its own configuration,
 ``signoff/charge_pump.toml``, with ``benches/pump_offset.sp``. The deck takes about 10 uA of iref through five
@@ -581,7 +581,7 @@ res_high_po resistors from the supply, sets code 16 (about 20 uA at tt), fires a
 into the loop filter cell with vctrl held through 1 Mohm at five levels from 0.6 to 1.1 V, and prints spe_ps, the
 worst net charge of the third period over the pump current. It integrates with gear, as the block bench does.
 
-.. list-table:: ``signoff sim signoff/charge_pump.toml pump --corner CORNER`` on the schematic netlist, run at 21:37 (tt), 21:39 (ss) and 21:40 UTC (ff)
+.. list-table:: ``signoff sim signoff/charge_pump.toml pump --corner CORNER`` on the schematic netlist, run at 08:49 (tt, ss) and 08:47 UTC (ff) on 23 December
    :header-rows: 1
 
    * - Figure
@@ -591,17 +591,17 @@ worst net charge of the third period over the pump current. It integrates with g
      - ff
    * - Net charge of one period over vctrl 0.6 to 1.1 V (fC)
      - none
-     - -0.27 to 0.08
-     - 0.27 to 0.46
-     - -0.85 to -0.53
+     - -0.38 to -0.07
+     - 0.13 to 0.35
+     - -0.78 to -0.45
    * - pump.spe_ps (ps)
      - at most 120, stretch 45
-     - 12.5
-     - 26.9
-     - 32.1
+     - 17.9
+     - 20.1
+     - 29.6
 
-The same command, run again at 03:52 (tt), 03:53 (ss) and 03:54 UTC (ff) on 23 December after nbias_boost's
-capacitor grew to 50 um, gives spe_ps of 12.5, 26.9 and 32.1 ps, the same to the printed digit.
+Before the cascode on the DN copy and the park feed, the same command gave spe_ps of 12.5, 26.9 and 32.1 ps (runs
+at 21:37, 21:39 and 21:40 UTC, and again at 03:52, 03:53 and 03:54 UTC on 23 December).
 
 loop_filter
 -----------

@@ -29,6 +29,20 @@ every corner the same way, can bring both ends inside.
 The short runs hold the bench's transient at codes 17 and 24 up to the near-lock pairs. A wider park margin on
 the nmos side, or a narrower one on the pmos side, delays the DN turn-on against the UP turn-on, but it moves the
 net charge by only 0.1 fC and takes the DN near-lock delivery at ff down to 96.3 %. The sheet keeps the half-size
-park diodes. The full bench on the sheet (ff run started at 08:16 UTC) gives -0.61, -0.15 and -1.21 fC at codes
-17, 12 and 24, so the miss stays open. The next step is a balance that tracks the temperature, for example a
-switch drive or park margin that moves with the supply and the temperature as the turn-on delays do.
+park diodes.
+
+The switch widths were then moved on the sheet's netlist, each with its replicas and its dummy's switch, in short
+runs at code 24 started at 08:52 and 08:54 UTC:
+
+| Switch widths | Net charge at ff (fC) | Net charge at ff_hot (fC) | Worst gate line move (% of overdrive) |
+|---|---|---|---|
+| As drawn, UP 7.5 um, DN 4 um (full bench) | -1.21 | +0.36 | 2.06 (ff), 2.46 (ff_hot) |
+| DN switches 3 um | -0.12 | +1.08 | 3.03, nbias at ff |
+| UP switches 10 um | +0.40 | +2.02 | 3.67, pbias at ff_hot |
+
+A wider UP switch shifts both ends by 1.6 fC alike. A narrower DN switch shifts ff by 1.09 fC and ff_hot by 0.72
+fC, which narrows the spread only to 1.20 fC, and both break the 2.5 % limit on a gate line's move. Neither closes
+the miss, and the sheet keeps its widths. The full bench on the sheet (ff run started at 08:16 UTC) gives -0.61,
+-0.15 and -1.21 fC at codes 17, 12 and 24, so the miss stays open. The next step is a balance that tracks the
+temperature, for example a switch drive or park margin that moves with the supply and the temperature as the turn-
+on delays do.

@@ -54,6 +54,6 @@ come from the bench's static part with every code printed, run at 08:07 UTC on t
 
 The miss at tt, ss and ff is closed. At ff_hot the code error falls from 8.89 % to 2.30 %, and the UP legs now set
 it. The UP sources drain into out at 0.85 V while the pbias diode drains into pbias (1.16 V at code 17 at ff_hot),
-so when hot and fast the UP legs deliver 0.8 to 2.3 % more than code times iref / 8, most at the low codes. Closing
+so when hot and fast the UP legs deliver 0.6 to 2.3 % more than code times iref / 8, most at the low codes. Closing
 that needs the pbias diode to work at the output's drain voltage, and the stacked diode above shows that there is
 no headroom for it, so the ff_hot miss stays open.

@@ -44,5 +44,5 @@ A wider UP switch shifts both ends by 1.6 fC alike. A narrower DN switch shifts 
 fC, which narrows the spread only to 1.20 fC, and both break the 2.5 % limit on a gate line's move. Neither closes
 the miss, and the sheet keeps its widths. The full bench on the sheet (ff run started at 08:16 UTC) gives -0.61,
 -0.15 and -1.21 fC at codes 17, 12 and 24, so the miss stays open. The next step is a balance that tracks the
-temperature, for example a switch drive or park margin that moves with the supply and the temperature as the turn-
-on delays do.
+temperature, for example a switch drive or park margin that moves with the supply and the temperature as the
+turn-on delays do.

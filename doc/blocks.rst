@@ -279,9 +279,15 @@ aligned cycles.
      - ff
    * - spe_ps (ps)
      - at most 120, stretch 15
-     - 0.32
-     - 0.10
-     - 0.62
+     - 18.5
+     - 11.6
+     - 23.2
+
+These runs started at 09:13, 09:14 and 09:15 UTC on 23 December. An earlier run on the same PFD gave 0.32, 0.10 and
+0.62 ps, before the pump's dummies put their NOR gates on dn and dnb. dn and dnb now carry 23.3 um of gate each
+against 6.2 um on up and upb, from drivers of the same size, so DN rises and falls later and the widths differ.
+The row is met, and the 15 ps stretch goal is missed at tt and ff. Larger dn drivers and matching loads on up were
+tried in the loop and made its static phase error worse (see Static phase error at ss).
 
 charge_pump
 -----------

@@ -254,7 +254,7 @@ The hold bench calibrates at -40 C and 1.89 V, moves the die to 125 C and 1.71 V
 simulated at both extremes, and reports how far the needed lock voltage stays inside the window (hold_margin_mv).
 The taps, the filter and the divider's restart lag are measured at each extreme. A calibration that fails at either
 extreme fails the bench. The margin is 47.9 mV at tt, 15.0 mV at ss and 22.1 mV at ff, each at N = 20 calibrated
-cold and moved hot (``benches/hold.py``, schematic, runs started at 07:55 UTC on 23 December). The bands are taken both as the ring's
+cold and moved hot (``benches/hold.py``, schematic, runs started at 09:11 UTC on 23 December). The bands are taken both as the ring's
 curves pick them and as the logic's own cold start sets them, which can differ by one band near a tie of the counts.
 vmid sits at 0.448 of vdd for this row (see the note Hold across temperature at ss). A drift beyond the window shows as
 loss of lock, and auto_recal or the bring-up code then runs the calibration again.
@@ -264,10 +264,11 @@ Figures
 
 Every figure below comes from the schematic netlists (no layout is drawn yet) or from the phase-domain model, as
 the source column says. The blocks bench figures are from ``python3 benches/blocks.py --corner C`` started at
-07:55 UTC on 23 December, the hold row from ``python3 benches/hold.py --corner C`` and the loop rows from
+09:11 UTC on 23 December, the hold row from ``python3 benches/hold.py --corner C`` and the loop rows from
 ``python3 benches/loop.py --corner C`` started at the same time, on the tree of this datasheet's commit (the README gives the runs in full). The pump's own static phase error is from
-``signoff sim signoff/charge_pump.toml pump`` at each corner, run at 03:52 to 03:54 UTC on 23 December. The PFD alone gives 0.32,
-0.10 and 0.62 ps (``signoff sim signoff/pfd.toml pfd``, an earlier run on the same PFD).
+``signoff sim signoff/charge_pump.toml pump`` at each corner, run at 08:47 to 08:49 UTC on 23 December. The PFD alone
+into the pump's inputs gives 18.5, 11.6 and 23.2 ps (``signoff sim signoff/pfd.toml pfd``, runs at 09:13 to 09:15
+UTC on 23 December).
 
 .. list-table::
    :header-rows: 1
@@ -341,33 +342,33 @@ the source column says. The blocks bench figures are from ``python3 benches/bloc
    * - Static phase error, locked loop
      - at most 120 ps
      - settling run
-     - 36.3 ps
-     - 69.3 ps
-     - 18.9 ps
+     - 31.3 ps
+     - 55.8 ps
+     - 15.9 ps
    * - Deterministic TIE, peak to peak
      - at most 25 ps
      - settling run
-     - 4.4 ps
-     - 7.2 ps
-     - 4.0 ps
+     - 5.7 ps
+     - 6.5 ps
+     - 4.7 ps
    * - Power with the output load
      - at most 14 mW at tt
      - unstepped transistor run
-     - 2.91 mW
-     - 2.59 mW
-     - 3.52 mW
+     - 2.93 mW
+     - 2.61 mW
+     - 3.55 mW
    * - Model agreement on a 100 ps reference step
      - at most 20 %
      - model against the difference of the transistor runs
-     - 8.1 %
-     - 10.5 %
-     - 5.8 %
+     - 7.9 %
+     - 10.8 %
+     - 5.3 %
    * - Static phase error of the pump alone
      - at most 120 ps
      - transistors
-     - 12.5 ps
-     - 26.9 ps
-     - 32.1 ps
+     - 17.9 ps
+     - 20.1 ps
+     - 29.6 ps
 
 The logic bench (run at 03:12 UTC on 23 December at the committed tt, ss and ff corner files) reports no failure,
 no false lock and no unknown output after reset. The jitter estimate, the reference

@@ -23,7 +23,7 @@ Every figure names the run that made it. Transistor figures come from the xschem
 (`doc/datasheet.rst`) gives the registers, the calibration sequence and every row at each corner.
 
 The blocks bench (`python3 benches/blocks.py --corner C`, the bench that `signoff run` calls, three corners started
-side by side at 07:55 UTC on 23 December, beside the three hold and three loop benches, on the tree of this commit) simulates every
+side by side at 09:11 UTC on 23 December, beside the three hold and three loop benches, on the tree of this commit) simulates every
 band's tuning curve with the real bias cell and the divider as the ring's load, the bias taps and the filter,
 calibrates every N on the ring's curves, simulates the pump at each trim code that a calibration picks (static
 currents, and the charge that it delivers near lock with pulses every cycle), and then runs the model and the
@@ -38,14 +38,14 @@ too and puts those loops into the same rows.
 | Highest frequency, fastest band | at least 1000 MHz | transistors | 1562.6 MHz | 1223.9 MHz | 2013.0 MHz |
 | Least adjacent band overlap | at least 10 % | transistors | 27.5 % | 19.7 % | 33.6 % |
 | Values of N not reached | none | transistors | none | none | none |
-| Bandwidth after trim, N = 12 to 20 | 1.4 to 2.8 MHz | model, delivered pump charge | 1.92 to 2.00 MHz | 1.89 to 2.02 MHz | 2.01 to 2.10 MHz |
-| Phase margin after trim | at least 50 deg | model | 61.5 | 60.2 to 60.6 | 60.6 to 60.8 |
+| Bandwidth after trim, N = 12 to 20 | 1.4 to 2.8 MHz | model, delivered pump charge | 1.91 to 1.99 MHz | 1.87 to 2.00 MHz | 2.00 to 2.09 MHz |
+| Phase margin after trim | at least 50 deg | model | 61.5 | 60.3 to 60.7 | 60.5 to 60.8 |
 | Cold start to the lock flag | at most 25 us | model and RTL | 18.26 us | 18.26 us | 18.26 us |
-| Pump delivery near lock, least and most (own rows) | 95 to 105 % | transistors | 98.4, 100.0 % | 100.8, 103.2 % | 98.3, 99.2 % |
+| Pump delivery near lock, least and most (own rows) | 95 to 105 % | transistors | 97.9, 99.3 % | 98.1, 101.5 % | 98.1, 99.1 % |
 | Lock margin across temperature and supply (own row, hold bench) | at least 0 mV | model, transistor curves | 47.9 mV | 15.0 mV | 22.1 mV |
 | Trim codes that the calibration picks | 12 to 24 | model and RTL | 15 to 19 | 17 to 21 | 12 to 16 |
-| CPU and wall time of the blocks bench | | | 16.7, 25.3 min | 15.9, 25.9 min | 21.7, 32.0 min |
-| CPU and wall time of the hold bench | | | 18.9, 27.0 min | 16.6, 23.7 min | 22.5, 31.0 min |
+| CPU and wall time of the blocks bench | | | 14.9, 18.7 min | 14.1, 18.2 min | 20.8, 23.2 min |
+| CPU and wall time of the hold bench | | | 18.1, 20.3 min | 15.5, 18.2 min | 21.5, 22.9 min |
 
 The lock margin comes from the hold bench (`python3 benches/hold.py --corner C`, started with the blocks benches).
 It simulates every band at -40 C and 1.89 V and at 125 C and 1.71 V, with the taps, the filter and the divider's
@@ -56,7 +56,7 @@ where a calibration at -40 C and 1.89 V kept N = 17 high in band 5; vmid now tap
 the range of taps over which the model holds every N at all three corners (`doc/notes/hold-ss-upper-band.md`).
 
 The loop figures come from `python3 benches/loop.py --corner C`, the loop bench that `signoff run` calls, at N = 20,
-three corners started side by side at 07:55 UTC on 23 December, beside the three blocks and three hold benches, on the tree of this
+three corners started side by side at 09:11 UTC on 23 December, beside the three blocks and three hold benches, on the tree of this
 commit. Each run picks its band and
 trim with `soncorepll.model.calibrate` from its own ring runs, then makes the specification's two-run form. The
 settling run keeps the reference buffer, PFD, pump, filter and bias on transistors, with the ring, clock buffer and
@@ -70,22 +70,22 @@ ten reference cycles at 5 ps steps. The transistor run is then made twice from t
 | Row of the specification | Limit | Run | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
 | --- | --- | --- | --- | --- | --- |
 | Lock on transistors | locked | settling and stepped transistor runs | locked | locked | locked |
-| Static phase error, locked loop | at most 120 ps | settling | 36.3 ps | 69.3 ps | 18.9 ps |
-| Deterministic TIE, peak to peak | at most 25 ps | settling | 4.4 ps | 7.2 ps | 4.0 ps |
-| Power with the output load | at most 14 mW at tt | unstepped transistor run | 2.91 mW | 2.59 mW | 3.52 mW |
-| Model agreement on a 100 ps step | at most 20 % | difference of the transistor runs | 8.1 % | 10.5 % | 5.8 % |
-| Reference spur | at most -32 dBc at ss, extracted PFD and pump | settling | -56.2 dBc (schematic) | -50.3 dBc (schematic) | -56.0 dBc (schematic) |
+| Static phase error, locked loop | at most 120 ps | settling | 31.3 ps | 55.8 ps | 15.9 ps |
+| Deterministic TIE, peak to peak | at most 25 ps | settling | 5.7 ps | 6.5 ps | 4.7 ps |
+| Power with the output load | at most 14 mW at tt | unstepped transistor run | 2.93 mW | 2.61 mW | 3.55 mW |
+| Model agreement on a 100 ps step | at most 20 % | difference of the transistor runs | 7.9 % | 10.8 % | 5.3 % |
+| Reference spur | at most -32 dBc at ss, extracted PFD and pump | settling | -56.8 dBc (schematic) | -50.8 dBc (schematic) | -56.4 dBc (schematic) |
 
 | Loop bench run | tt | ss | ff |
 | --- | --- | --- | --- |
 | Band and trim chosen | 6, 15 | 7, 19 | 3, 16 |
-| Pump current up and down at that trim | 18.7, 18.7 uA | 18.7, 18.4 uA | 25.0, 25.1 uA |
-| Delivered near lock, up and down | 0.994, 0.984 | 1.029, 1.009 | 0.990, 0.983 |
-| Open run: tries, rate error, ring gain | 2, +59 ppm, 996 MHz/V | 2, -172 ppm, 873 MHz/V | 2, -150 ppm, 906 MHz/V |
-| Stepped run: divided edges, ring edges each period, worst edge | 10, 20, 71.5 ps | 10, 20, 66.0 ps | 10, 20, 88.0 ps |
-| Plate move of the difference against the model's | 0.277 / 0.255 mV | 0.262 / 0.236 mV | 0.371 / 0.352 mV |
-| Settling run against the model (`settling_step_error_pct`) | 4.0 % | 8.9 % | 5.1 % |
-| CPU and wall time of the loop bench | 38.7, 38.4 min | 38.7, 38.2 min | 39.4, 39.7 min |
+| Pump current up and down at that trim | 18.7, 18.6 uA | 18.8, 18.7 uA | 25.0, 24.9 uA |
+| Delivered near lock, up and down | 0.991, 0.979 | 1.014, 0.981 | 0.991, 0.981 |
+| Open run: tries, rate error, ring gain | 2, +59 ppm, 996 MHz/V | 2, -171 ppm, 872 MHz/V | 2, -150 ppm, 906 MHz/V |
+| Stepped run: divided edges, ring edges each period, worst edge | 10, 20, 75.2 ps | 10, 20, 75.3 ps | 10, 20, 91.8 ps |
+| Plate move of the difference against the model's | 0.276 / 0.255 mV | 0.262 / 0.236 mV | 0.370 / 0.351 mV |
+| Settling run against the model (`settling_step_error_pct`) | 4.1 % | 9.3 % | 5.2 % |
+| CPU and wall time of the loop bench | 38.2, 28.6 min | 37.2, 27.8 min | 39.7, 29.9 min |
 
 The loop bench's wall time is within its 45-minute limit but above a third of it. Every open try and transistor run
 is ten reference cycles at 5 ps with every cell on transistors. The first pair of open tries now brackets 1 GHz at
@@ -96,8 +96,9 @@ The pump parks each released source node on a line of its own, and a matched dum
 antiphase, returns the channel charge that the switched source draws through its gate line, so no line moves by
 more than about 2.5 % of its overdrive during a pulse. Near lock each sign now delivers 98 to 103 % of its static
 current times its lead, against 0.60 to 0.81 before. The unit current is iref / 8, so the calibration lands between
-codes 12 and 24. Its code linearity (2.26 to 2.82 % against 2 %), its UP and DN match at ss (3.31 % against 3 %),
-the net charge of a locked cycle at ff (up to 1.14 fC against 0.5 fC) and the crossing at ff, 125 C and 1.71 V stand
+codes 12 and 24. The DN copy drains through a cascode whose gate follows pbias, and each park line has a standing
+feed, so the code linearity and the UP and DN match are met at tt, ss and ff. The code linearity at ff, 125 C and
+1.71 V (2.30 % against 2 %) and the net charge of a locked cycle at ff (up to 1.21 fC against 0.5 fC) stand
 in `signoff/pending`. The ring's off band plates are held at mid-supply through about 1.5 Mohm, and after a band
 change from 0 to 7 at ss the ring settles to within 0.051 % in 1 us (`ring_sweep.py ss --band-change 0 7`).
 
@@ -150,7 +151,7 @@ under `$PDK_ROOT`.
 | `python3 tb/logic_bench.py` | The logic bench: pll_ctrl closed around the model at each corner, and the Icarus reset test |
 | `python3 -m soncorepll.model soncorepll/corners/tt.json` | Band, trim, crossover and phase margin for N = 12 to 20 |
 | `python3 benches/hold.py --corner tt` | The lock hold across temperature and supply, every band simulated at both extremes (14.3 CPU minutes and 7.3 of wall time beside one loop bench, run of 07:46 UTC on 23 December) |
-| `python3 benches/loop.py --corner tt` | The loop at N = 20 in the two-run form (about 39 CPU minutes, and 38 to 40 of wall time with nine benches side by side on 8 cores, runs of 07:55 UTC on 23 December) |
+| `python3 benches/loop.py --corner tt` | The loop at N = 20 in the two-run form (about 37 to 40 CPU minutes, and 28 to 30 of wall time with nine benches side by side on 8 cores, runs of 09:11 UTC on 23 December) |
 | `make plots` | The plots in `doc/img` from a loop run and a ring sweep |
 
 After a change to a leaf cell, run `make corners` and then `make table`, because the logic bench and the trim

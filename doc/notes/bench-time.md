@@ -59,3 +59,7 @@ The blocks bench lost a third of its work and the loop bench about 10 CPU minute
 together still need about 240 CPU minutes, so none of them reaches a third of its limit with all corners running
 at once, and CI stays over its 30 minutes. The benches' times stand in `signoff/pending` (blocks_bench_time,
 hold_bench_time, loop_bench_time_slower_machine, ci_time).
+
+The fresh-clone CI run started at 12:50 UTC on 23 December took 50 minutes (63 to 70 before), with the spec
+group at 32.7 minutes, the loop benches at 31.1 to 32.6, the blocks benches at 18.5 to 25.0 and the hold benches
+at 12.4 to 21.2, and the faults at 16.9 minutes (28 before).

@@ -199,7 +199,7 @@ def pump_currents(setup, folder, trims, jobs):
 
 def near_lock(setup, codes, pump, vmid, folder, jobs):
     """Delivered fractions at each code, from pulses every cycle with leads of 100 and 300 ps on each side."""
-    import loop
+    import pump_pulses
     header = setup.header(setup.temp, setup.vdd)
     includes = [str(path) for path in setup.includes]
     tasks = []
@@ -207,7 +207,7 @@ def near_lock(setup, codes, pump, vmid, folder, jobs):
         row = list(pump["trim"]).index(code)
         static = {"vctrl": pump["vctrl"], **{key: [pump[key][row]] for key in
                                             ("up_a", "dn_a", "boost_up_a", "boost_dn_a")}}
-        tasks.append((loop.measure_delivered, (header, includes, setup.vdd, code, static, vmid,
+        tasks.append((pump_pulses.measure_delivered, (header, includes, setup.vdd, code, static, vmid,
                                                folder / f"near_code{code}")))
     results = run_parallel(jobs, tasks)
     delivered = {}

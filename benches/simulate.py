@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -249,6 +251,41 @@ def statistics(text):
         if match:
             stats[key] = float(match.group(1))
     return stats
+
+
+# Deck pieces of the closed-loop and pump decks
+
+def preamble(title, header, includes):
+    lines = [title, f'.include "{header}"']
+    lines += [f'.include "{path}"' for path in includes]
+    lines.append(f'.include "{KIT_CELLS}"')
+    return lines
+
+
+def pwl(points, start=0.0):
+    """PWL source text for (time, value) points, with time counted from start."""
+    times = np.array([point[0] for point in points])
+    values = np.array([point[1] for point in points])
+    later = times > start + 1e-15
+    if not later.any():
+        return f"dc {values[-1]:g}"
+    body = [(0.0, float(np.interp(start, times, values)))]
+    body += [(float(t) - start, float(v)) for t, v in zip(times[later], values[later])]
+    return "pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in body) + ")"
+
+
+def ties():
+    """Kit buffers that hold the static controls, one for each level."""
+    return ["xtie_high vbench 0 0 vbench vbench tie_high sky130_fd_sc_hd__buf_2",
+            "xtie_low 0 0 0 vbench vbench tie_low sky130_fd_sc_hd__buf_2"]
+
+
+def tie(bit):
+    return "tie_high" if bit else "tie_low"
+
+
+def bits(value, width):
+    return [tie((value >> bit) & 1) for bit in reversed(range(width))]
 
 
 def load_model():

@@ -3,9 +3,9 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -200,10 +200,25 @@ def pulse_level(name, points):
     return [f"v{name} {name}_source 0 pwl({body})", f"r{name} {name}_source {name} 1k"]
 
 
+def place_spiceinit(folder):
+    """Put the bench's .spiceinit in a run folder by an atomic rename.
+
+    Runs side by side share a folder, and a plain copy truncates the file that another ngspice may be reading at
+    its start, which then runs without the kit's compatibility mode and scale.
+    """
+    target = folder / ".spiceinit"
+    text = SPICEINIT.read_bytes()
+    if target.is_file() and target.read_bytes() == text:
+        return
+    partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    partial.write_bytes(text)
+    os.replace(partial, target)
+
+
 def run_ngspice(deck, folder, name):
     """Run one deck in its own folder, one thread, and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPICEINIT, folder / ".spiceinit")
+    place_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     started = time.time()
@@ -298,6 +313,35 @@ def load_model():
 
 # Ring curves
 
+def divider_input():
+    """The divider's control cell and first 2/3 cell, the load that the clock buffer's divider output drives.
+
+    The three later cells are left out, so cell 0 divides by 2 with its modulus input low. In the runs of 16:52 UTC
+    on 23 December at tt this kept every point of the eight bands within 0.0043 % of the whole chain at half of
+    its CPU time (doc/notes/bench-time.md).
+    """
+    path = ROOT / "spice/divider.spice"
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    kept = {"clk0", "out0", "mod0", "in", "p0", "p1", "p2", "p3", "ext2"}
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == "divider":
+            lines.append(" ".join([words[0], "divider_input"] + words[2:]))
+        elif words[0] == "Xcontrol" or words[0].lower() == ".ends":
+            lines.append(line)
+        elif words[0] == "Xcell0":
+            lines.append(" ".join("vss" if word == "mod1" else word for word in words))
+        elif words[0].startswith("C") and words[1] in kept:
+            lines.append(line)
+    if not any(line.startswith("Xcell0") for line in lines) or len(lines) < 4:
+        raise BenchError(f"{path} has no control cell and first 2/3 cell to load the ring with")
+    return lines
+
+
 def ring_deck(setup, band, temp, vdd, points):
     lines = setup.preamble(f"soncorepll ring band {band} at {temp:g} C, {vdd:g} V", temp, vdd)
 
@@ -309,7 +353,8 @@ def ring_deck(setup, band, temp, vdd, points):
     lines += [f"vcontrol control 0 {points[0]:g}", "rcontrol control vctrl 1k", "ccontrol vctrl 0 1.52p"]
 
     # Place the bias, the ring and its loads
-    lines += [instance(name) for name in ("xbias", "xvco", "xclock", "xdivider")]
+    lines += [instance(name) for name in ("xbias", "xvco", "xclock")]
+    lines += [instance("xdivider").rsplit(" ", 1)[0] + " divider_input"] + divider_input()
     lines += wires({"vco_out", "div_in", "div_clk", "ibias", "iref", "vlow", "vmid", "vhigh"})
     lines += ["rload_iref iref 0 60k", "cload_clk_out clk_out 0 150f"]
 

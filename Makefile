@@ -79,6 +79,6 @@ CORNER_FILES := $(foreach corner,tt ss ff,soncorepll/corners/$(corner).json)
 .PHONY: corners
 corners: $(CORNER_FILES)
 
-soncorepll/corners/%.json: benches/blocks.py build/header/%.spice $(NETLISTS) spice/divider.spice spice/soncorepll_core.spice
+soncorepll/corners/%.json: benches/blocks.py benches/pump_pulses.py benches/simulate.py build/header/%.spice $(NETLISTS) spice/divider.spice spice/soncorepll_core.spice
 	@mkdir -p $(@D)
 	$(PYTHON) benches/blocks.py --corner $* --write $@

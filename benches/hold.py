@@ -2,6 +2,7 @@
 """soncorepll lock hold across temperature and supply"""
 
 import argparse
+import math
 import os
 import sys
 import time
@@ -14,14 +15,32 @@ sys.path.insert(0, str(ROOT))
 
 from soncorepll import measure  # noqa: E402
 from simulate import BenchError, Setup, load_model, log, ring_curve  # noqa: E402
-from blocks import (BANDS, F_REF, N_VALUES, SETTLE_LIMIT_PCT, STAND_IN_PUMP, cold_start_codes,  # noqa: E402
-                    corner_document, corner_text, cpu_minutes, nearest_band, restart_lag, run_parallel,
-                    taps_and_filter)
+from blocks import (BANDS, COLD_START_CYCLES, F_REF, N_VALUES, SETTLE_LIMIT_PCT, STAND_IN_PUMP,  # noqa: E402
+                    closed_loop_modules, cold_start_codes, corner_document, corner_text, cpu_minutes, pump_currents,
+                    run_parallel, taps_and_filter)
 
 # Extremes as (temperature, supply), and their vctrl points
 EXTREMES = {"cold": (-40.0, 1.89), "hot": (125.0, 1.71)}
 EXTREME_VCTRL = [0.5, 0.64, 0.78, 0.92, 1.06, 1.2]
+MOVES = (("cold", "hot"), ("hot", "cold"))
 
+# The divider's restart lag is taken as 1 ns and not simulated, because the band picks and margins of this
+# bench came out identical at tt, ss and ff with lags of 0, 1 and 3 ns.
+RESTART_LAG_S = 1e-9
+
+# Model bound on a delivered fraction
+DELIVERED_MAX = 1.2
+
+
+class MissingBand(BenchError):
+    """A calibration asked for a band that is not simulated yet at that extreme."""
+
+    def __init__(self, name, band):
+        super().__init__(f"band {band} is not simulated at the {name} extreme")
+        self.key = (name, band)
+
+
+# Figure arithmetic
 
 def lock_voltage(vctrl, freq_hz, target):
     """vctrl where a rising curve meets the target, extended along its end slopes."""
@@ -36,52 +55,152 @@ def lock_voltage(vctrl, freq_hz, target):
     return float(np.interp(target, freq_hz, vctrl))
 
 
-def extreme_curves(setup, folder, jobs):
-    """Every band at both extremes, and the taps and filter there."""
-    tasks, keys = [], []
+def gain_factor(calibrated, moved):
+    """Icp times the ring's gain at the lock point after the move, over the same product where it was calibrated.
+
+    Each side is a loop figure with icp_ua and gain_mhz_v.
+    """
+    products = []
+    for where, figures in (("calibrating", calibrated), ("other", moved)):
+        values = []
+        for key in ("icp_ua", "gain_mhz_v"):
+            value = figures.get(key) if isinstance(figures, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise BenchError(f"the {where} extreme's {key} is {value!r}, not a positive number")
+            values.append(float(value))
+        products.append(values[0] * values[1])
+    return products[1] / products[0]
+
+
+def extreme_case(cases, key, most=False):
+    """The case with the least (or the most) value of key."""
+    if not cases:
+        raise BenchError(f"no case gives {key}")
+    for case in cases:
+        value = case.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"N = {case.get('n')}, {case.get('from')} to {case.get('to')}: {key} is {value!r}")
+    pick = max if most else min
+    return pick(cases, key=lambda case: case[key])
+
+
+def near_fractions(result, code):
+    """UP and DN fractions of a near-lock pulse run, checked as the model reads them."""
+    if not isinstance(result, dict):
+        raise BenchError(f"the pulse run at code {code} gave no fractions")
+    fractions = {}
+    for leg in ("up", "dn"):
+        value = result.get(leg)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or not 0 < value <= DELIVERED_MAX:
+            raise BenchError(f"the pulse run at code {code} gave {leg} = {value!r}, not a fraction between 0 "
+                             f"and {DELIVERED_MAX}")
+        fractions[leg] = float(value)
+    return fractions
+
+
+# Ring curves
+
+def extreme_statics(setup, folder, jobs):
+    """Taps and filter at both extremes."""
+    tasks = []
     for name, (temp, vdd) in EXTREMES.items():
         (folder / name).mkdir(parents=True, exist_ok=True)
-        for band in BANDS:
-            tasks.append((ring_curve, (setup, band, temp, vdd, folder / name, EXTREME_VCTRL)))
-            keys.append((name, band))
         tasks.append((taps_and_filter, (setup, folder / name, temp, vdd)))
-        keys.append((name, "static"))
-    curves = {name: {"bands": []} for name in EXTREMES}
-    for (name, key), result in zip(keys, run_parallel(jobs, tasks)):
-        if key == "static":
-            curves[name]["taps"], curves[name]["filter"] = result
-            continue
-        curves[name]["bands"].append(result)
-        log(f"{name}, band {key}: " + ", ".join(f"{v:.2f} V {f / 1e6:.1f}" for v, f in
-                                               zip(result["vctrl"], result["freq_hz"])) + " MHz")
-    drift = max(entry["drift_pct"] for name in EXTREMES for entry in curves[name]["bands"])
-    if drift > SETTLE_LIMIT_PCT:
-        raise BenchError(f"a ring run at an extreme was still moving by {drift:.2f} % at its end")
+    statics = {}
+    for name, (taps, filter_values) in zip(EXTREMES, run_parallel(jobs, tasks)):
+        statics[name] = {"taps": taps, "filter": filter_values}
+        log(f"{name}: taps {taps['vlow']:.4f}, {taps['vmid']:.4f}, {taps['vhigh']:.4f} V")
+    return statics
+
+
+def simulate_bands(setup, folder, jobs, wanted, curves):
+    """Simulate the wanted (extreme, band) pairs into curves, keyed by extreme and band."""
+    tasks = [(ring_curve, (setup, band, *EXTREMES[name], folder / name, EXTREME_VCTRL)) for name, band in wanted]
+    for (name, band), result in zip(wanted, run_parallel(jobs, tasks)):
+        if result["drift_pct"] > SETTLE_LIMIT_PCT:
+            raise BenchError(f"band {band} at the {name} extreme was still moving by {result['drift_pct']:.2f} % "
+                             f"at its end")
+        curves[name][band] = result
+        log(f"{name}, band {band}: " + ", ".join(f"{v:.2f} V {f / 1e6:.1f}" for v, f in
+                                                zip(result["vctrl"], result["freq_hz"])) + " MHz")
+
+
+def extreme_corner(model, setup, name, statics, curves, pump=None):
+    """A model corner at one extreme holding the simulated bands only.
+
+    A band that is not simulated raises MissingBand when a calibration or the logic asks for it.
+    """
+    temp, vdd = EXTREMES[name]
+
+    class Simulated(dict):
+        def __contains__(self, band):
+            if not dict.__contains__(self, band):
+                raise MissingBand(name, band)
+            return True
+
+    bands = {band: (entry["vctrl"], entry["freq_hz"]) for band, entry in curves[name].items()}
+    corner = model.Corner(f"{setup.corner}_{name}", vdd, statics[name]["taps"], bands,
+                          dict(pump or STAND_IN_PUMP), statics[name]["filter"], RESTART_LAG_S,
+                          process=setup.process, temp=temp)
+    corner.curves = Simulated(corner.curves)
+    return corner
+
+
+def visited_bands(model, corner, name):
+    """Bands not simulated yet that a calibration at this extreme asks for, by the curve counts or by the logic.
+
+    The logic asks for more bands than the counts do, because its search sets the next bit a few cycles before it
+    clears a rejected one, and it runs in band 0 until the search starts.
+    """
+    closed_loop, logic = closed_loop_modules()
+    missing = set()
+    for n in N_VALUES:
+        try:
+            model.calibrate(model.curve_count(corner, n), n)
+        except MissingBand as error:
+            missing.add(error.key)
+        try:
+            closed_loop.calibrated(logic.Logic(), model.Loop(corner, n=n), n, COLD_START_CYCLES)
+        except MissingBand as error:
+            missing.add(error.key)
+        except logic.LogicError as error:
+            raise BenchError(f"hold: N = {n} at the {name} extreme: {error}") from error
+    return missing
+
+
+def extreme_curves(setup, model, statics, folder, jobs):
+    """Every band that a calibration at either extreme asks for, and every band picked there, at both extremes.
+
+    The bands are simulated in passes, each of the bands that the last pass showed to be asked for.
+    """
+    curves = {name: {} for name in EXTREMES}
+
+    # Start with the band that the logic holds at reset and the first band of the search
+    wanted = sorted((name, band) for name in EXTREMES for band in (0, 4))
+    while wanted:
+        simulate_bands(setup, folder, jobs, wanted, curves)
+        missing = set()
+        for name in EXTREMES:
+            missing |= visited_bands(model, extreme_corner(model, setup, name, statics, curves), name)
+        if not missing:
+            picks = extreme_picks(model, {name: extreme_corner(model, setup, name, statics, curves)
+                                          for name in EXTREMES})
+            missing = {(other, band) for first, other in MOVES for band, _ in picked_codes(picks[first])}
+            missing -= {(name, band) for name in EXTREMES for band in curves[name]}
+        wanted = sorted(missing)
+    skipped = [f"band {band} {name}" for name in EXTREMES for band in BANDS if band not in curves[name]]
+    log("left out as no calibration asks for them: " + (", ".join(skipped) if skipped else "none"))
     return curves
 
 
-def extreme_documents(setup, command, curves, folder, jobs):
-    """Corner documents at both extremes, with the divider's restart lag measured there."""
-    tasks = []
-    for name, (temp, vdd) in EXTREMES.items():
-        band, vctrl = nearest_band(curves[name]["bands"], curves[name]["taps"], 20 * F_REF)
-        tasks.append((restart_lag, (setup, band, vctrl, folder / name, temp, vdd)))
-    documents = {}
-    for (name, (temp, vdd)), lag in zip(EXTREMES.items(), run_parallel(jobs, tasks)):
-        log(f"{name}: divider restart lag {lag * 1e9:.3f} ns")
-        entry = curves[name]
-        document = corner_document(setup, command, entry["taps"], entry["bands"], STAND_IN_PUMP, entry["filter"],
-                                   lag)
-        documents[name] = dict(document, corner=f"{setup.corner}_{name}", vdd=vdd, temp=temp)
-        (folder / f"corner_{name}.json").write_text(corner_text(documents[name]))
-    return documents
+# Picks and margins
 
-
-def extreme_picks(model, documents):
+def extreme_picks(model, corners):
     """Band and trim of every N at each extreme, from the curve counts and from the logic's own cold start."""
     picks = {}
-    for name, document in documents.items():
-        corner = model.Corner.from_dict(document)
+    for name, corner in corners.items():
         curves = {}
         for n in N_VALUES:
             calibration = model.calibrate(model.curve_count(corner, n), n)
@@ -96,26 +215,79 @@ def extreme_picks(model, documents):
     return picks
 
 
-def hold_margins(documents, picks):
-    """Least distance of the lock vctrl from the window ends after moving from one extreme to the other.
+def picked_codes(picks):
+    """Every (band, trim) that the curves or the logic pick at one extreme."""
+    return sorted(set(picks["curves"].values()) | set(picks["logic"].values()))
 
-    Each N is taken with the band that the curve counts pick and, where it differs, the band that the logic's
-    cold start sets there.
-    """
-    results = []
-    for first, second in (("cold", "hot"), ("hot", "cold")):
-        end = documents[second]
+
+def hold_cases(picks):
+    """Each N in each direction with the curves' pick and, where it differs, the logic's."""
+    cases = []
+    for first, second in MOVES:
         for n in N_VALUES:
             chosen = [("curves",) + picks[first]["curves"][n]]
             if picks[first]["logic"][n] != picks[first]["curves"][n]:
                 chosen.append(("logic",) + picks[first]["logic"][n])
             for source, band, trim in chosen:
-                entry = end["bands"][band]
-                vlock = lock_voltage(entry["vctrl"], entry["freq_hz"], n * F_REF)
-                margin = min(vlock - end["taps"]["vlow"], end["taps"]["vhigh"] - vlock)
-                results.append({"n": n, "from": first, "to": second, "band": band, "trim": trim,
-                                "source": source, "vlock": vlock, "margin_v": margin})
-    return results
+                cases.append({"n": n, "from": first, "to": second, "band": band, "trim": trim, "source": source})
+    return cases
+
+
+def hold_margins(curves, statics, cases):
+    """Least distance of the lock vctrl from the window ends after the move, into each case."""
+    for case in cases:
+        entry = curves[case["to"]][case["band"]]
+        taps = statics[case["to"]]["taps"]
+        case["vlock"] = lock_voltage(entry["vctrl"], entry["freq_hz"], case["n"] * F_REF)
+        case["margin_v"] = min(case["vlock"] - taps["vlow"], taps["vhigh"] - case["vlock"])
+    return cases
+
+
+# Pump at the extremes
+
+def extreme_pumps(setup, folder, jobs, statics, codes):
+    """Static currents and near-lock fractions at each extreme's codes, by the pump's own decks there.
+
+    The pulse runs take the normal pump only (boosted False), since the moved loop is judged in tracking.
+    """
+    import pump_pulses
+    pumps = {}
+    for name, (temp, vdd) in EXTREMES.items():
+        pumps[name] = pump_currents(setup, folder / name, codes[name], jobs, temp, vdd)
+    tasks, keys = [], []
+    for name, (temp, vdd) in EXTREMES.items():
+        header = setup.header(temp, vdd)
+        includes = [str(path) for path in setup.includes]
+        for row, code in enumerate(pumps[name]["trim"]):
+            static = {"vctrl": pumps[name]["vctrl"],
+                      **{key: [pumps[name][key][row]] for key in ("up_a", "dn_a", "boost_up_a", "boost_dn_a")}}
+            tasks.append((pump_pulses.measure_delivered, (header, includes, vdd, code, static,
+                                                          statics[name]["taps"]["vmid"],
+                                                          folder / name / f"near_code{code}", False)))
+            keys.append((name, code))
+    for (name, code), result in zip(keys, run_parallel(jobs, tasks)):
+        fractions = near_fractions(result, code)
+        pumps[name].setdefault("delivered", {})[code] = fractions
+        log(f"{name}, trim {code}: delivers up {100 * fractions['up']:.1f} %, dn {100 * fractions['dn']:.1f} %")
+    return pumps
+
+
+def moved_loops(model, corners, cases):
+    """Loop figures of each case where it was calibrated and at the other extreme, and their gain factor."""
+    for case in cases:
+        calibration = model.Calibration(band=case["band"], trim=case["trim"], n=case["n"])
+        figures = {}
+        for name in (case["from"], case["to"]):
+            try:
+                figures[name] = model.loop_figures(corners[name], case["n"], calibration)
+            except (model.ModelError, model.CornerError) as error:
+                raise BenchError(f"N = {case['n']}, band {case['band']}, trim {case['trim']} at the {name} "
+                                 f"extreme: {error}") from error
+        case["calibrated"], case["moved"] = figures[case["from"]], figures[case["to"]]
+        case["bw_mhz"] = case["moved"]["bw_mhz"]
+        case["pm_deg"] = case["moved"]["pm_deg"]
+        case["gain_factor"] = gain_factor(case["calibrated"], case["moved"])
+    return cases
 
 
 def main(argv=None):
@@ -136,25 +308,56 @@ def main(argv=None):
             + ", ".join(f"{name} {temp:g} C {vdd:g} V" for name, (temp, vdd) in EXTREMES.items())
             + f", run folder {folder}")
 
-        # Simulate every band at both extremes
-        curves = extreme_curves(setup, folder, args.jobs)
-        documents = extreme_documents(setup, command, curves, folder, args.jobs)
+        # Simulate the bands that a calibration at either extreme asks for
+        model = load_model()
+        statics = extreme_statics(setup, folder, args.jobs)
+        curves = extreme_curves(setup, model, statics, folder, args.jobs)
 
         # Calibrate at each extreme, then hold lock at the other
-        model = load_model()
-        picks = extreme_picks(model, documents)
-        holds = hold_margins(documents, picks)
-        for item in holds:
-            log(f"hold N = {item['n']}, {item['from']} to {item['to']} ({item['source']}): band {item['band']}, "
-                f"trim {item['trim']}, lock at {item['vlock']:.4f} V, margin {item['margin_v'] * 1e3:.1f} mV")
-
-        # Print the figures
-        worst = min(holds, key=lambda item: item["margin_v"])
+        corners = {name: extreme_corner(model, setup, name, statics, curves) for name in EXTREMES}
+        picks = extreme_picks(model, corners)
+        cases = hold_margins(curves, statics, hold_cases(picks))
+        for case in cases:
+            log(f"hold N = {case['n']}, {case['from']} to {case['to']} ({case['source']}): band {case['band']}, "
+                f"trim {case['trim']}, lock at {case['vlock']:.4f} V, margin {case['margin_v'] * 1e3:.1f} mV")
+        worst = extreme_case(cases, "margin_v")
         print(f"hold_margin_mv = {worst['margin_v'] * 1e3:.1f}")
         print(f"hold_worst_n = {worst['n']}")
-        for first, second in (("cold", "hot"), ("hot", "cold")):
-            margin = min(item["margin_v"] for item in holds if item["from"] == first)
+        for first, second in MOVES:
+            margin = extreme_case([case for case in cases if case["from"] == first], "margin_v")["margin_v"]
             print(f"hold_{first}_to_{second}_mv = {margin * 1e3:.1f}")
+
+        # Simulate the pump at every picked code at both extremes
+        codes = {name: sorted({trim for first in EXTREMES for _, trim in picked_codes(picks[first])})
+                 for name in EXTREMES}
+        pumps = extreme_pumps(setup, folder, args.jobs, statics, codes)
+        corners = {name: extreme_corner(model, setup, name, statics, curves, pumps[name]) for name in EXTREMES}
+        for name, corner in corners.items():
+            document = corner_document(setup, command, statics[name]["taps"],
+                                       [curves[name][band] for band in sorted(curves[name])],
+                                       pumps[name], statics[name]["filter"], RESTART_LAG_S)
+            document = dict(document, corner=corner.name, vdd=corner.vdd, temp=corner.temp)
+            (folder / f"corner_{name}.json").write_text(corner_text(document))
+
+        # Print the loop at the other extreme for every case
+        for case in moved_loops(model, corners, cases):
+            moved = case["moved"]
+            print(f"bw_mhz = {case['bw_mhz']:.4f}")
+            print(f"pm_deg = {case['pm_deg']:.3f}")
+            print(f"gain_factor = {case['gain_factor']:.4f}")
+            log(f"loop N = {case['n']}, {case['from']} to {case['to']} ({case['source']}): band {case['band']}, "
+                f"trim {case['trim']}, lock at {moved['vlock']:.4f} V, Icp {moved['icp_ua']:.2f} uA, ring "
+                f"{moved['gain_mhz_v']:.0f} MHz/V, bw {case['bw_mhz']:.3f} MHz, pm {case['pm_deg']:.2f} deg, "
+                f"gain factor {case['gain_factor']:.3f} (calibrated: Icp {case['calibrated']['icp_ua']:.2f} uA, "
+                f"ring {case['calibrated']['gain_mhz_v']:.0f} MHz/V, bw {case['calibrated']['bw_mhz']:.3f} MHz)")
+        least = extreme_case(cases, "gain_factor")
+        most = extreme_case(cases, "gain_factor", most=True)
+        print(f"gain_factor_least = {least['gain_factor']:.4f}")
+        print(f"gain_factor_most = {most['gain_factor']:.4f}")
+        for key in ("bw_mhz", "pm_deg"):
+            low, high = extreme_case(cases, key), extreme_case(cases, key, most=True)
+            log(f"{key} from {low[key]:.3f} (N = {low['n']}, {low['from']} to {low['to']}) to {high[key]:.3f} "
+                f"(N = {high['n']}, {high['from']} to {high['to']})")
 
     except (BenchError, measure.MeasurementError, OSError, ValueError) as error:
         print(f"hold: FAILED: {error}", flush=True)

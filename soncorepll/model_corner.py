@@ -23,8 +23,13 @@ PUMP_WINDOW = (0.55, 1.15)
 # Step of the resampled ring curves
 GRID_STEP = 1e-3
 
-# Legs of a delivered-charge figure
+# Legs of a delivered-charge figure, and the boosted pump's charge of an aligned pair
 DELIVERED_LEGS = ("up", "dn", "boost_up", "boost_dn")
+NORMAL_LEGS = ("up", "dn")
+BOOST_OFFSET = "boost_offset_c"
+
+# Largest aligned boosted pair's charge that a corner may hold, to catch a figure in the wrong unit
+BOOST_OFFSET_LIMIT_C = 1e-12
 
 
 class CornerError(ValueError):
@@ -68,6 +73,35 @@ def _field(data, key, where):
     if key not in data:
         raise CornerError(f"{where} has no key {key!r}")
     return data[key]
+
+
+def _delivered_entry(where, legs):
+    """Fractions of one code, either the normal legs alone or every leg with the boosted offset."""
+    boosted = isinstance(legs, dict) and any(key.startswith("boost") for key in legs)
+    if boosted and sorted(legs) == sorted(DELIVERED_LEGS):
+        raise CornerError(f"{where} has boost legs but no {BOOST_OFFSET}, the charge of an aligned boosted pair "
+                          f"in coulombs")
+    if not isinstance(legs, dict) or (boosted and sorted(legs) != sorted(DELIVERED_LEGS + (BOOST_OFFSET,))) or (
+            not boosted and sorted(legs) != sorted(NORMAL_LEGS)):
+        raise CornerError(f"{where} must hold exactly {', '.join(NORMAL_LEGS)}, or "
+                          f"{', '.join(DELIVERED_LEGS)} and {BOOST_OFFSET} (the charge of an aligned boosted pair "
+                          f"in coulombs)")
+    entry = {}
+    for leg in legs:
+        if leg == BOOST_OFFSET:
+            continue
+        fraction = _number(f"{where}.{leg}", legs[leg], positive=True)
+        if fraction > 1.2:
+            raise CornerError(f"{where}.{leg} must lie between 0 and 1.2, got {fraction}")
+        entry[leg] = fraction
+    if boosted:
+        offset = legs[BOOST_OFFSET]
+        if isinstance(offset, bool) or not isinstance(offset, (int, float)) or not math.isfinite(offset):
+            raise CornerError(f"{where}.{BOOST_OFFSET} is not a finite charge in coulombs: {offset!r}")
+        if abs(offset) > BOOST_OFFSET_LIMIT_C:
+            raise CornerError(f"{where}.{BOOST_OFFSET} must lie within {BOOST_OFFSET_LIMIT_C:g} C, got {offset:g}")
+        entry[BOOST_OFFSET] = float(offset)
+    return entry
 
 
 # Ring curve
@@ -204,14 +238,7 @@ class Corner:
             where = f"pump.delivered[{code!r}]"
             if not (isinstance(code, str) and code.isdigit() and int(code) in trims):
                 raise CornerError(f"{where}: the key must be a trim code of pump.trim")
-            if not isinstance(legs, dict) or sorted(legs) != sorted(DELIVERED_LEGS):
-                raise CornerError(f"{where} must hold exactly {', '.join(DELIVERED_LEGS)}")
-            pump["delivered"][int(code)] = {}
-            for leg, value in legs.items():
-                fraction = _number(f"{where}.{leg}", value, positive=True)
-                if fraction > 1.2:
-                    raise CornerError(f"{where}.{leg} must lie between 0 and 1.2, got {fraction}")
-                pump["delivered"][int(code)][leg] = fraction
+            pump["delivered"][int(code)] = _delivered_entry(where, legs)
 
         # Read the filter and the divider's restart lag
         filter_data = _field(data, "filter", "corner")
@@ -233,7 +260,8 @@ class Corner:
         taps is a dict of vlow, vmid and vhigh. The pump currents are single values at the given trim. They are
         held flat over pump_window (by default the pump's matched range scaled with vdd) and fall to zero
         towards the rails outside it. The boost legs default to three times the normal ones. delivered gives the
-        fractions of DELIVERED_LEGS at that trim, and the pump delivers its whole current when it is None.
+        fractions of DELIVERED_LEGS and the boosted offset at that trim, and the pump delivers its whole current
+        with no offset when it is None.
         """
         scale = vdd / NOMINAL_VDD
         if pump_window is None:
@@ -246,7 +274,8 @@ class Corner:
             "pump": {"vctrl": list(pump_window), "trim": [trim],
                      "up_a": [[up_a] * 2], "dn_a": [[dn_a] * 2],
                      "boost_up_a": [[boost_up_a] * 2], "boost_dn_a": [[boost_dn_a] * 2],
-                     "delivered": {str(trim): delivered or dict.fromkeys(DELIVERED_LEGS, 1.0)}},
+                     "delivered": {str(trim): delivered or dict(dict.fromkeys(DELIVERED_LEGS, 1.0),
+                                                                **{BOOST_OFFSET: 0.0})}},
             "filter": {"r1": r1, "c1": c1, "c2": c2, "r1b": r1 if r1b is None else r1b},
             "restart_lag_s": restart_lag_s,
         }
@@ -287,16 +316,26 @@ class Corner:
         A code with no figure of its own takes the mean fractions of the measured codes. Only the time-domain
         loop does that, for codes that a perturbed ring makes the logic pick, and near_lock_current never does.
         """
-        if not self.delivered:
-            raise CornerError(f"corner {self.name} holds no delivered pump figures")
-        if trim in self.delivered:
-            fractions = self.delivered[trim]
-        else:
-            fractions = {leg: float(np.mean([legs[leg] for legs in self.delivered.values()]))
-                         for leg in DELIVERED_LEGS}
-        up, dn = self.pump_current(trim, vctrl, boost)
         prefix = "boost_" if boost else ""
+        fractions = self._fractions(trim, (prefix + "up", prefix + "dn"))
+        up, dn = self.pump_current(trim, vctrl, boost)
         return up * fractions[prefix + "up"], dn * fractions[prefix + "dn"]
+
+    def boost_offset(self, trim):
+        """Charge of an aligned boosted pair into the filter in coulombs, taken as pulse_current takes fractions."""
+        return self._fractions(trim, (BOOST_OFFSET,))[BOOST_OFFSET]
+
+    def _fractions(self, trim, keys):
+        """The code's own figures, or for a code with none the mean of the measured codes that hold the keys."""
+        if trim in self.delivered:
+            entry = self.delivered[trim]
+            if any(key not in entry for key in keys):
+                raise CornerError(f"corner {self.name} has no boosted pump figure at trim code {trim}")
+            return entry
+        entries = [legs for legs in self.delivered.values() if all(key in legs for key in keys)]
+        if not entries:
+            raise CornerError(f"corner {self.name} holds no delivered pump figures with {', '.join(keys)}")
+        return {key: float(np.mean([legs[key] for legs in entries])) for key in keys}
 
     def pump_current(self, trim, vctrl, boost=False):
         """UP and DN static currents in amps at a simulated trim code and vctrl, boost legs added when boost is set.

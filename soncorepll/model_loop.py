@@ -190,6 +190,7 @@ class Loop:
         elif self.dn:
             result.phase_error_s = self.dn_time - self.time
             self.up = self.dn = False
+            self._pair_offset(controls)
         else:
             if not self.up:
                 self.up_time = self.time
@@ -253,6 +254,7 @@ class Loop:
                 if self.up:
                     result.phase_error_s = self.time + t - self.up_time
                     self.up = self.dn = False
+                    self._pair_offset(controls)
                     up_reset = t
                     result.pumped_s += t - pulse_from
                     pulse_from = None
@@ -273,6 +275,15 @@ class Loop:
         self.hold_before = not detector
         self.index += 1
         return result
+
+    def _pair_offset(self, controls):
+        """Put the boosted pump's aligned-pair charge on vctrl as the detector resets a pair in boost.
+
+        The pair's aligned part fires every cycle in which the detector compares two edges, once a reference
+        cycle while the loop is closed, and C2 takes the whole charge at once since R1 is in series with C1.
+        """
+        if controls.boost:
+            self.vc += self.corner.boost_offset(controls.trim) / self.c2
 
     def _advance(self, curve, controls, resistance, duration, counting, detector, preset):
         """Move the state on by duration or to the next divided edge, whose offset it returns."""

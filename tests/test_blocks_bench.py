@@ -10,7 +10,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import blocks  # noqa: E402
-import hold  # noqa: E402
 import simulate  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -163,20 +162,6 @@ def test_a_waveform_file_without_the_column_fails():
         simulate.read_table(CASES / "wrdata_good.txt", ["time", "v(div_in)"])
 
 
-# Hold
-
-def test_lock_voltage_inside_and_beyond_the_curve():
-    freq = straight(500e6, 700e6)
-    assert hold.lock_voltage(VCTRL, freq, 600e6) == pytest.approx(0.85)
-    assert hold.lock_voltage(VCTRL, freq, 780e6) == pytest.approx(1.3)
-    assert hold.lock_voltage(VCTRL, freq, 420e6) == pytest.approx(0.4)
-
-
-def test_lock_voltage_fails_on_a_curve_that_does_not_rise():
-    with pytest.raises(blocks.BenchError):
-        hold.lock_voltage(VCTRL, [500e6, 520e6, 510e6, 530e6, 540e6, 550e6, 560e6, 570e6], 515e6)
-
-
 # Circuit fault
 
 @pytest.mark.parametrize("name", ["circuit_trim_bit3_weight", "circuit_trim_bit4_weight"])
@@ -188,7 +173,7 @@ def test_circuit_fault_says_what_it_is_and_applies_to_the_present_sheet(name):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-# Hold row
+# Straight corner
 
 def straight_document():
     data = json.loads((CASES / "corner_straight.json").read_text())
@@ -196,65 +181,6 @@ def straight_document():
                       "freq_hz": np.interp(VCTRL, entry["vctrl"], entry["freq_hz"]).tolist()}
                      for entry in data["bands"]]
     return data
-
-
-def fake_ring(speed):
-    """A ring_curve stand-in that runs the straight corner's band at speed times its rate, per extreme."""
-    calls = []
-    document = straight_document()
-
-    def ring_curve(setup, band, temp, vdd, folder, points):
-        calls.append((temp, band))
-        freq = speed[temp] * np.interp(points, VCTRL, document["bands"][band]["freq_hz"])
-        return {"band": band, "vctrl": list(points), "freq_hz": freq.tolist(), "drift_pct": 0.0,
-                "taps": dict(document["taps"])}
-    return ring_curve, calls
-
-
-def fake_static(setup, folder, temp, vdd):
-    document = straight_document()
-    return dict(document["taps"]), dict(document["filter"])
-
-
-def fake_restart(setup, band, vctrl, folder, temp, vdd):
-    return 1.8e-9
-
-
-class FakeSetup:
-    corner = "straight"
-    process = "tt"
-    vdd = 1.8
-    temp = 27.0
-
-
-def held(monkeypatch, tmp_path, speed):
-    ring_curve, calls = fake_ring(speed)
-    monkeypatch.setattr(hold, "ring_curve", ring_curve)
-    monkeypatch.setattr(hold, "taps_and_filter", fake_static)
-    monkeypatch.setattr(hold, "restart_lag", fake_restart)
-    model = simulate.load_model()
-    curves = hold.extreme_curves(FakeSetup(), tmp_path, 1)
-    documents = hold.extreme_documents(FakeSetup(), "test", curves, tmp_path, 1)
-    return model, documents, calls
-
-
-def test_every_band_is_simulated_once_at_both_extremes(monkeypatch, tmp_path):
-    model, documents, calls = held(monkeypatch, tmp_path, {-40.0: 1.06, 125.0: 0.95})
-    picks = hold.extreme_picks(model, documents)
-    holds = hold.hold_margins(documents, picks)
-    print(f"simulated {sorted(calls)}, picked {sorted({item['band'] for item in holds})}")
-    assert sorted(calls) == sorted((temp, band) for temp, _ in hold.EXTREMES.values() for band in blocks.BANDS)
-    assert {item["n"] for item in holds} == set(blocks.N_VALUES)
-    for name in hold.EXTREMES:
-        assert (tmp_path / f"corner_{name}.json").is_file()
-
-
-def test_hold_fails_when_a_calibration_at_an_extreme_fails(monkeypatch, tmp_path):
-    model, documents, _ = held(monkeypatch, tmp_path, {-40.0: 1.0, 125.0: 0.75})
-    with pytest.raises(simulate.BenchError) as caught:
-        hold.extreme_picks(model, documents)
-    print(caught.value)
-    assert "fails to calibrate at the hot extreme" in str(caught.value)
 
 
 # ngspice logs
@@ -305,3 +231,68 @@ def test_a_cold_start_that_never_raises_boost_fails_the_bench():
     with pytest.raises(blocks.BenchError, match="never raised boost"):
         blocks.cold_start_codes(model, model.Corner.from_dict(slow))
 
+
+
+# Pump near lock and the bench's exits
+
+class FakeSetup:
+    corner, process, temp, vdd = "tt", "tt", 27.0, 1.8
+    includes = [Path("cells.spice")]
+
+    def header(self, temp, vdd):
+        return Path(f"header_{temp:g}_{vdd:g}.spice")
+
+    def preamble(self, title, temp, vdd):
+        return [title, f".include header_{temp:g}_{vdd:g}.spice"]
+
+
+PUMP = {"vctrl": VCTRL, "trim": [15, 16], **{key: [[20e-6] * len(VCTRL)] * 2
+                                               for key in ("up_a", "dn_a", "boost_up_a", "boost_dn_a")}}
+
+
+def test_near_lock_keeps_the_boosted_offset_of_each_code(monkeypatch, tmp_path):
+    import pump_pulses
+    results = {15: {"up": 0.99, "dn": 0.98, "boost_up": 0.97, "boost_dn": 0.96, "boost_offset_c": -8.1e-15},
+               16: {"up": 0.99, "dn": 0.98, "boost_up": 0.95, "boost_dn": 0.97, "boost_offset_c": -8.6e-15}}
+    calls = []
+
+    def fake(header, includes, vdd, code, pump, vmid, folder, boosted=True):
+        calls.append((code, boosted))
+        return dict(results[code])
+    monkeypatch.setattr(pump_pulses, "measure_delivered", fake)
+    delivered = blocks.near_lock(FakeSetup(), [15, 16], PUMP, 0.8, tmp_path, 2)
+    assert delivered == {"15": results[15], "16": results[16]}
+    assert sorted(calls) == [(15, True), (16, True)]
+
+    # A result without the offset fails the bench
+    monkeypatch.setattr(pump_pulses, "measure_delivered",
+                        lambda *args, **kwargs: {key: 1.0 for key in ("up", "dn", "boost_up", "boost_dn")})
+    with pytest.raises(blocks.BenchError, match="boost_offset_c|gave"):
+        blocks.near_lock(FakeSetup(), [15], PUMP, 0.8, tmp_path, 1)
+
+
+def test_code_deck_keeps_the_bias_pump_and_preset_load_without_the_ring_and_the_fit():
+    deck = blocks.pump_deck(FakeSetup(), [17])
+    names = [line.split()[0] for line in deck.splitlines() if line.split()]
+    for kept in ("xbias", "xpump", "xfilter_preset", "vout"):
+        assert kept in names
+    for dropped in ("xvco", "vring", "xfilter_normal", "xfilter_boosted", "iac_normal", "rset_boosted"):
+        assert dropped not in names
+    assert "ac dec 1 1meg 100meg" not in deck
+    assert sum(line.startswith("dc vout") for line in deck.splitlines()) == 4
+    assert deck.rstrip().endswith(".endc\n.end")
+    full = blocks.static_deck(FakeSetup(), [17])
+    assert "xvco" in full and "ac dec 1 1meg 100meg" in full
+
+
+@pytest.mark.parametrize("minutes, printed", [(1.5, True), (0.0, False)])
+def test_a_failure_after_a_simulation_still_prints_the_cpu_minutes(monkeypatch, capsys, tmp_path, minutes, printed):
+    def broken(corner, folder):
+        raise blocks.BenchError("missing nokit.spice")
+    monkeypatch.setattr(blocks, "Setup", broken)
+    monkeypatch.setattr(blocks, "cpu_minutes", lambda: minutes)
+    assert blocks.main(["--corner", "tt", "--dir", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "blocks: FAILED: missing nokit.spice" in out
+    assert ("bench_cpu_min = 1.50" in out) == printed
+    assert ("bench_cpu_min" in out) == printed

@@ -155,9 +155,31 @@ def edit_delivered_code_not_simulated(data):
     data["pump"]["delivered"]["32"] = data["pump"]["delivered"]["16"]
 
 
+def edit_boost_offset_missing(data):
+    del data["pump"]["delivered"]["16"]["boost_offset_c"]
+
+
+def edit_boost_offset_text(data):
+    data["pump"]["delivered"]["16"]["boost_offset_c"] = "-7 fC"
+
+
+def edit_boost_offset_nan(data):
+    data["pump"]["delivered"]["16"]["boost_offset_c"] = float("nan")
+
+
+def edit_boost_offset_in_femtocoulombs(data):
+    data["pump"]["delivered"]["16"]["boost_offset_c"] = -7.0
+
+
+def edit_boost_offset_without_boost_legs(data):
+    data["pump"]["delivered"]["16"] = {"up": 1.0, "dn": 1.0, "boost_offset_c": -7e-15}
+
+
 @pytest.mark.parametrize("edit", [edit_missing_key, edit_missing_top, edit_falling_vctrl, edit_negative_current,
                                   edit_seven_bands, edit_text_value, edit_delivered_too_large,
-                                  edit_delivered_unknown_leg, edit_delivered_code_not_simulated])
+                                  edit_delivered_unknown_leg, edit_delivered_code_not_simulated,
+                                  edit_boost_offset_missing, edit_boost_offset_text, edit_boost_offset_nan,
+                                  edit_boost_offset_in_femtocoulombs, edit_boost_offset_without_boost_legs])
 def test_broken_corner_figures_are_refused(tmp_path, edit):
     data = json.loads(STRAIGHT.read_text())
     edit(data)
@@ -303,7 +325,7 @@ def test_pump_compliance_slows_the_charge_near_the_rail(straight):
 
 
 def test_pulses_deliver_the_fraction_that_the_corner_gives_at_the_code(straight):
-    assert straight.delivered[TRIM] == {"up": 1.0, "dn": 1.0, "boost_up": 1.0, "boost_dn": 1.0}
+    assert straight.delivered[TRIM] == {"up": 1.0, "dn": 1.0, "boost_up": 1.0, "boost_dn": 1.0, "boost_offset_c": 0.0}
     data = json.loads(STRAIGHT.read_text())
     data["pump"]["delivered"][str(TRIM)].update(boost_up=0.8, up=0.75)
     partial = Corner.from_dict(data)
@@ -320,6 +342,47 @@ def test_pulses_deliver_the_fraction_that_the_corner_gives_at_the_code(straight)
         print(f"fraction {fraction}: {charge * 1e15:.2f} fC over {cycle.pumped_s / PS:.0f} ps, "
               f"{expected * 1e15:.2f} fC expected")
         assert charge == pytest.approx(expected, rel=1e-6)
+
+
+def test_a_negative_boost_offset_loads_and_a_normal_only_code_refuses_boost(straight):
+    data = json.loads(STRAIGHT.read_text())
+    data["pump"]["delivered"][str(TRIM)]["boost_offset_c"] = -7.5e-15
+    data["pump"]["delivered"]["12"] = {"up": 0.97, "dn": 0.98}
+    corner = Corner.from_dict(data)
+    assert corner.boost_offset(TRIM) == -7.5e-15
+    assert Corner.from_dict(corner.to_dict()).delivered == corner.delivered
+    assert corner.near_lock_current(12, 0.85) == pytest.approx((0.97 * 12 * 1.25e-6, 0.98 * 12 * 1.25e-6))
+    with pytest.raises(CornerError) as caught:
+        corner.pulse_current(12, 0.85, boost=True)
+    print(caught.value)
+    with pytest.raises(CornerError):
+        corner.boost_offset(12)
+
+
+def boosted_phase_error(corner, boost=True, cycles=300):
+    """Mean phase error over the last 20 of cycles closed at the lock voltage of band 5 at 1 GHz."""
+    loop = Loop(corner, n=20, vctrl0=corner.curve(5).voltage(1e9), phase0_s=0.0)
+    errors = [loop.step(Controls(hold=False, boost=boost, band=5, trim=TRIM)).phase_error_s for _ in range(cycles)]
+    return float(np.mean(errors[-20:]))
+
+
+@pytest.mark.parametrize("offset_c", [-8e-15, 8e-15])
+def test_boost_offset_moves_the_boosted_phase_error_by_its_charge_over_the_boosted_current(straight, offset_c):
+    data = json.loads(STRAIGHT.read_text())
+    data["pump"]["delivered"][str(TRIM)]["boost_offset_c"] = offset_c
+    moved = Corner.from_dict(data)
+    reference = boosted_phase_error(straight)
+    error = boosted_phase_error(moved)
+
+    # The pump must return the offset every cycle, so the leg that does it leads by the charge over its current
+    expected = -offset_c / (4 * ICP)
+    print(f"offset {offset_c * 1e15:+.1f} fC: boosted phase error {error / PS:+.2f} ps against "
+          f"{reference / PS:+.2f} ps with none, {expected / PS:+.2f} ps expected")
+    assert error - reference == pytest.approx(expected, rel=0.05)
+
+    # Tracking with boost low carries no offset
+    assert boosted_phase_error(moved, boost=False) == pytest.approx(boosted_phase_error(straight, boost=False),
+                                                                    abs=0.1 * PS)
 
 
 def test_bandwidth_follows_the_delivered_charge_and_not_the_static_current(straight):

@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import json
 import math
 import os
@@ -44,35 +45,65 @@ RESTART_EDGE = 5
 BOOST_EDGES = 64
 
 # Settling run
+# No node of the settling run runs at the ring's rate, so its stretch takes a 50 ps step. The judged cycles keep
+# a finer step for the TIE and the edges of the divider stand-in, and so do the FINE_LEAD_CYCLES before them,
+# because the PFD's offset moves with the step. At tt the change from 50 ps to 10 ps moved the phase error from
+# -43 ps to -21 ps over about 12 cycles (run of 17:59 UTC on 23 December).
 SETTLING_CYCLES = 130
 LOCK_CYCLES = 20
-STEP_SETTLE = 20e-12
+FINE_LEAD_CYCLES = 20
+STEP_SETTLE = 50e-12
+STEP_JUDGED = 10e-12
 
-# Open run: a lead-in at the settling step through the divider's restart, then tries at the fine step, each
-# holding vctrl and C1's plate at one level for ten reference cycles
-STEP_FINE = 5e-12
+# Open run: a lead-in through the divider's restart, then short tries at the transistor runs' step, each holding
+# vctrl and C1's plate at one level, and a confirm run at the chosen level
+# A short try lasts four reference cycles and is read over its last three, which serves the search only. A
+# start-up creep reads differently over a short try than over ten cycles, so the level is taken only when a confirm
+# run of twelve cycles, read over its last ten, meets the tolerance. A confirm run that misses corrects the
+# search's target by the creep it saw.
+STEP_LEAD = 20e-12
+STEP_FINE = 10e-12
 T_LEAD = 115e-9
 RING_WINDOW = (30e-9, 88e-9)
-OPEN_SETTLE = 10e-9
+TRY_CYCLES = 4
+TRY_JUDGED = 3
+CONFIRM_CYCLES = 12
 OPEN_CYCLES = 10
 OPEN_TOLERANCE = 2e-4
 OPEN_TRIES = 5
+OPEN_CONFIRMS = 3
 
-# The first pair of tries is placed around the lead-in's rate, corrected for the ring's speed-up at the fine step
-# and over the later window. That speed-up was 0.011 % (tt), 0.029 % (ss) and 0.034 % (ff) in the runs of 07:19
-# and 07:42 UTC on 23 December, and did not follow the lead-in's offset from the fitted curve. The pair brackets
-# the target when the guess is within twice the spread. A wrong guess costs a secant try, never the result.
-OPEN_SPEED_UP = 2.5e-4
+# The first pair of short tries is placed around the lead-in's rate, corrected for the ring's speed-up at the fine
+# step. The short tries aim off 1 GHz by the creep, the confirm run's rate less the short tries' at one level. The
+# runs of 23 December read a speed-up of about 0 from the lead-in to the confirm run and a creep of -151 ppm (tt,
+# 18:31 UTC), -383 ppm (ss, 17:30 UTC) and -22 ppm (ff, 18:57 UTC), so the guess sits between them. A wrong guess
+# costs a short try or a confirm run, never the result.
+OPEN_SPEED_UP = 0.0
+OPEN_CREEP = -2.0e-4
 OPEN_SPREAD = 2e-4
 
-# Transistor runs: ten cycles from the open run, stepped by 100 ps at the third reference edge and not stepped
+# Transistor runs: ten cycles from the confirm run, stepped by 100 ps at the third reference edge and not stepped
+# Both runs share the part before the step, which ends SPLIT_LEAD before the earlier of the two third edges.
 TRANSISTOR_CYCLES = 10
 STEP_SIZE = 100e-12
 STEP_EDGE = 2
+SPLIT_LEAD = 2e-9
 LOCK_WINDOW = 200e-12
 PLATE_FRACTION = 0.5
 HOLD_MARGIN = 2.5e-9
 OFFSET_CYCLES = 10
+
+# Line of the filter's charge against the phase error, over the cycles of both transistor runs
+# A cycle runs from CYCLE_LEAD before one reference edge at the detector to CYCLE_LEAD before the next, so it holds
+# exactly one UP and DN pulse pair, and its bounds fall where the pump is off.
+CYCLE_LEAD = 2e-9
+FIT_MIN_CYCLES = 8
+FIT_MAX_RESIDUAL = 0.1e-15
+
+# Cold start of the logic around the model
+LOGIC_CYCLES = 2000
+LEVEL_MATCH = 1e-6
+FLAT_SPAN = 0.05
 
 PUMP_VCTRL = [0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15]
 TAPS = {"low": "vlow", "mid": "vmid", "high": "vhigh"}
@@ -273,37 +304,55 @@ class RingCounts:
         self.setup = setup
         self.taps = taps
         self.folder = folder
-        self.frequency = {}
+        self.points = {}
         self.curves = {}
+        self.runs = 0
 
     def levels(self):
         low, mid, high = (self.taps[name] for name in ("vlow", "vmid", "vhigh"))
         return [low, (low + mid) / 2, mid, (mid + high) / 2, high]
 
-    def run(self, band, levels, name):
+    def known(self, band, level):
+        """The measured frequency of the band at that level, or None."""
+        for measured, frequency in self.points.get(band, {}).items():
+            if abs(measured - level) < LEVEL_MATCH:
+                return frequency
+        return None
+
+    def measure(self, band, levels):
+        """Run the band at each level that no run has measured yet."""
+        wanted = [level for level in levels if self.known(band, level) is None]
+        if not wanted:
+            return
+        self.runs += 1
+        name = f"ring_band{band}_run{self.runs}"
         try:
-            result = ring_curve(self.setup, band, self.setup.temp, self.setup.vdd, self.folder / name, levels)
+            result = ring_curve(self.setup, band, self.setup.temp, self.setup.vdd, self.folder / name, wanted)
         except measure.MeasurementError as error:
             raise BenchError(str(error)) from error
         log(f"band {band}: " + ", ".join(f"{frequency / 1e6:.1f} MHz at {level:.3f} V"
-                                         for level, frequency in zip(levels, result["freq_hz"])))
-        return result["freq_hz"]
+                                         for level, frequency in zip(wanted, result["freq_hz"])))
+        self.points.setdefault(band, {}).update(zip(wanted, result["freq_hz"]))
+
+    def curve(self, band):
+        """The band's curve at the five levels from vlow to vhigh."""
+        if band not in self.curves:
+            levels = self.levels()
+            self.measure(band, levels)
+            self.curves[band] = (levels, [self.known(band, level) for level in levels])
+        return self.curves[band]
 
     def __call__(self, band, tap, cycles):
         if tap not in TAPS:
             raise BenchError(f"unknown tap {tap!r}")
-        if (band, tap) not in self.frequency:
-            if tap == "mid":
-                self.frequency[band, tap] = self.run(band, [self.taps["vmid"]], f"ring_band{band}_mid")[0]
-            else:
-                # Run the whole curve once, since the trim asks for both ends and the model for the points between
-                levels = self.levels()
-                frequencies = self.run(band, levels, f"ring_band{band}_curve")
-                self.curves[band] = (levels, frequencies)
-                self.frequency[band, "low"] = frequencies[0]
-                self.frequency[band, "high"] = frequencies[-1]
-                self.frequency.setdefault((band, "mid"), frequencies[2])
-        return int(math.floor(self.frequency[band, tap] * cycles * T_REF / N + 1e-9))
+
+        # Run the whole curve once the trim asks for an end, since the model needs the points between
+        if tap == "mid":
+            self.measure(band, [self.taps["vmid"]])
+        else:
+            self.curve(band)
+        frequency = self.known(band, self.taps[TAPS[tap]])
+        return int(math.floor(frequency * cycles * T_REF / N + 1e-9))
 
 
 def calibrate(setup, taps, folder):
@@ -315,9 +364,104 @@ def calibrate(setup, taps, folder):
         log(f"count band {band} at {tap}, {cycles} cycles: {count}")
     if result.fail is not None:
         raise BenchError(f"calibration failed: {result.fail}")
-    if result.band not in counts.curves:
-        counts(result.band, "low", 128)
+    counts.curve(result.band)
     return result, counts
+
+
+# Cold start of the logic
+
+class Unmeasured(Exception):
+    """The logic holds the enabled ring in a band at a level that no ring run has measured."""
+
+    def __init__(self, band, level):
+        super().__init__(f"band {band} at {level:.4f} V")
+        self.band = band
+        self.level = level
+
+
+class MeasuredRing:
+    """The model's loop, stopped where the logic holds the enabled ring at a level that no ring run measured.
+
+    Presets hold vctrl at a tap through the whole calibration, so the model reads each band only at the levels
+    that the logic holds it at, and a band read at one level alone takes a flat curve through that point.
+    """
+
+    def __init__(self, loop, counts):
+        self.loop = loop
+        self.counts = counts
+
+    def step(self, controls):
+        if not controls.enable:
+            # A disabled ring does not run, so any measured band serves
+            if controls.band not in self.counts.points:
+                if not self.counts.points:
+                    raise Unmeasured(controls.band, self.loop.corner.tap("mid"))
+                controls = dataclasses.replace(controls, band=next(iter(self.counts.points)))
+            return self.loop.step(controls)
+        level = self.loop.corner.tap(controls.preset) if controls.preset is not None else self.loop.vc
+        if self.counts.known(controls.band, level) is None:
+            raise Unmeasured(controls.band, level)
+        return self.loop.step(controls)
+
+
+def logic_corner(model, setup, taps, passives, counts):
+    """The model's corner from every ring point measured so far, with a pump that no part before boost reads."""
+    bands = {}
+    for band, measured in counts.points.items():
+        levels = sorted(measured)
+        rates = [measured[level] for level in levels]
+        if len(levels) == 1:
+            levels, rates = [levels[0] - FLAT_SPAN, levels[0] + FLAT_SPAN], rates * 2
+        bands[band] = (levels, rates)
+    codes = list(range(1, 32))
+    pump = {"vctrl": [0.5, 1.2], "trim": codes,
+            "up_a": [[1.25e-6 * code] * 2 for code in codes], "dn_a": [[1.25e-6 * code] * 2 for code in codes],
+            "boost_up_a": [[3.75e-6 * code] * 2 for code in codes],
+            "boost_dn_a": [[3.75e-6 * code] * 2 for code in codes],
+            "delivered": {str(code): dict(dict.fromkeys(("up", "dn", "boost_up", "boost_dn"), 1.0), boost_offset_c=0.0)
+                          for code in codes}}
+
+    # The restart lag is left at 0, because the band and trim picks did not move with it at 0, 1 and 3 ns
+    return model.Corner(setup["corner"], setup["vdd"], taps, bands, pump, passives, restart_lag_s=0.0,
+                        process=setup["process"], temp=setup["temp"],
+                        generated_by=f"python3 benches/loop.py --corner {setup['corner']}, cold start")
+
+
+def logic_modules():
+    try:
+        from soncorepll import closed_loop, logic
+    except Exception as error:  # noqa: BLE001
+        raise BenchError(f"the logic or its closed loop does not load: {error}") from error
+    return closed_loop, logic
+
+
+def cold_start_codes(setup, taps, passives, counts):
+    """Band and trim that the logic sets in its cold start at N = 20, closed around the model on the bench's own
+    ring runs, measuring each band and level that the logic asks for."""
+    model = load_model()
+    closed_loop, logic = logic_modules()
+    for _ in range(4 * len(TAPS) * 8):
+        corner = logic_corner(model, setup, taps, passives, counts)
+        try:
+            controller = logic.Logic()
+            picked = closed_loop.calibrated(controller, MeasuredRing(model.Loop(corner, n=N), counts), N,
+                                            LOGIC_CYCLES)
+        except Unmeasured as missing:
+            log(f"the logic's cold start runs band {missing.band} at {missing.level:.4f} V")
+            counts.measure(missing.band, [missing.level])
+            continue
+        except logic.LogicError as error:
+            raise BenchError(f"the logic's cold start failed: {error}") from error
+        except (model.CornerError, model.ModelError) as error:
+            raise BenchError(f"the model around the logic's cold start failed: {error}") from error
+        if picked is None:
+            calfail, _ = controller.apb_read(logic.CALFAIL)
+            cause = logic.fail_cause(calfail)
+            if cause is not None:
+                raise BenchError(f"the logic's cold start failed with cal_fail, cause {cause}")
+            raise BenchError(f"the logic raised no boost within {LOGIC_CYCLES} reference cycles of its cold start")
+        return picked
+    raise BenchError("the logic's cold start kept asking for ring levels that were not measured")
 
 
 def ring_stand_in(curve, band, corner, path):
@@ -437,17 +581,17 @@ def first_error(ref, fb):
 
 
 def open_lead(setup, header, includes, v_lock, folder):
-    """Transistors from the lock voltage with hold high, through the divider's restart, at the settling step."""
+    """Transistors from the lock voltage with hold high, through the divider's restart, at the lead-in's step."""
     vdd = setup["vdd"]
     deck = core_deck(f"soncorepll at N = {N}, held at the lock voltage", header, includes, vdd,
                      transistor_controls(vdd), [edge_time(k) for k in range(RESTART_EDGE + 1)], setup, T_LEAD,
-                     STEP_SETTLE, initial={"xcore.vctrl": v_lock, "xcore.xfilter.plate": v_lock,
+                     STEP_LEAD, initial={"xcore.vctrl": v_lock, "xcore.xfilter.plate": v_lock,
                                            "xcore.xvco.ring1": 0.0}, save_state=True)
     text = run_ngspice(deck, folder, "loop")
     waves = measure.read_waveforms(folder / "wave.txt")
     ref, fb, out = edges_of(waves, vdd)
 
-    # Rate of the held ring at the settling step
+    # Rate of the held ring at the lead-in's step
     start, stop = RING_WINDOW
     inside = out[(out >= start) & (out <= stop)]
     if inside.size < 10:
@@ -473,24 +617,25 @@ def held_state(source, target, vctrl):
     return Path(target)
 
 
-def open_window(time_, out, fb, stop):
-    """Rate of clk_out over the last ten reference cycles before stop, and the divided edges in them."""
-    start = stop - OPEN_CYCLES * T_REF
+def open_window(time_, out, fb, stop, cycles=OPEN_CYCLES):
+    """Rate of clk_out over the last cycles reference cycles before stop, and the divided edges in them."""
+    start = stop - cycles * T_REF
     inside = out[(out >= start) & (out <= stop)]
-    if inside.size < N * OPEN_CYCLES // 2:
-        raise BenchError(f"{inside.size} clk_out edges in the last {OPEN_CYCLES} reference cycles of the open run")
+    if inside.size < N * cycles // 2:
+        raise BenchError(f"{inside.size} clk_out edges in the last {cycles} reference cycles of the open run")
     divided = fb[(fb >= start) & (fb <= stop)]
-    if divided.size < OPEN_CYCLES - 1:
-        raise BenchError(f"{divided.size} divided edges in the last {OPEN_CYCLES} reference cycles of the open run")
+    if divided.size < cycles - 1:
+        raise BenchError(f"{divided.size} divided edges in the last {cycles} reference cycles of the open run")
     if time_[-1] < stop - 1e-12:
         raise BenchError(f"the open run ends at {time_[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
     return (inside.size - 1) / (inside[-1] - inside[0]), divided
 
 
-def open_try(setup, header, includes, lead, vctrl, folder):
-    """vctrl and C1's plate moved to one level from the lead-in's state, then ten cycles at the fine step."""
+def open_try(setup, header, includes, lead, vctrl, folder, cycles=TRY_CYCLES, judged=TRY_JUDGED):
+    """vctrl and C1's plate moved to one level from the lead-in's state, then cycles reference cycles at the
+    fine step, read over the last judged ones."""
     vdd = setup["vdd"]
-    stop = T_LEAD + OPEN_SETTLE + OPEN_CYCLES * T_REF
+    stop = T_LEAD + cycles * T_REF
     state = held_state(lead["state"], folder / "start.ic", vctrl)
     deck = core_deck(f"soncorepll at N = {N}, held at {vctrl:.6f} V", header, includes, vdd,
                      transistor_controls(vdd), [edge_time(k) for k in range(RESTART_EDGE + 1)], setup, stop,
@@ -499,15 +644,15 @@ def open_try(setup, header, includes, lead, vctrl, folder):
     waves = measure.read_waveforms(folder / "wave.txt")
     waves["time"] = waves["time"] + T_LEAD
     _, fb, out = edges_of(waves, vdd)
-    rate, divided = open_window(waves["time"], out, fb, stop)
+    rate, divided = open_window(waves["time"], out, fb, stop, judged)
     return {"vctrl": vctrl, "rate": rate, "error": rate / (N * F_REF) - 1, "divided": divided,
             "divided_period": float(np.mean(np.diff(divided))), "end": stop, "ref_delay": lead["ref_delay"],
             "state": folder / "state.ic", "stats": statistics(text)}
 
 
-def next_voltage(tries):
-    """Secant step toward N x 50 MHz through the two tries nearest to it."""
-    nearest = sorted(tries, key=lambda entry: abs(entry["error"]))[:2]
+def next_voltage(tries, target=N * F_REF):
+    """Secant step toward the target rate through the two tries nearest to it."""
+    nearest = sorted(tries, key=lambda entry: abs(entry["rate"] - target))[:2]
     if len(nearest) < 2:
         raise BenchError("the secant step needs two tries")
     first, second = nearest
@@ -515,50 +660,89 @@ def next_voltage(tries):
     if not gain > 0:
         raise BenchError(f"the held ring's rate does not rise with vctrl between {first['vctrl']:.6f} V and "
                          f"{second['vctrl']:.6f} V")
-    return first["vctrl"] - (first["rate"] - N * F_REF) / gain
+    return first["vctrl"] - (first["rate"] - target) / gain
 
 
-def ring_gain(tries, chosen):
-    """The chosen try and the other try nearest to it in vctrl, and the gain between them in Hz/V."""
-    others = [entry for entry in tries if entry is not chosen and entry["vctrl"] != chosen["vctrl"]]
-    if not others:
+def ring_gain(tries):
+    """The held ring's gain in Hz/V, the slope of the straight line through every short try.
+
+    The tries share their start and length, so a start-up creep moves them alike and drops out of the slope.
+    """
+    levels = np.array([entry["vctrl"] for entry in tries], dtype=float)
+    rates = np.array([entry["rate"] for entry in tries], dtype=float)
+    if np.unique(levels).size < 2:
         raise BenchError("no second try at another vctrl to take the ring gain from")
-    partner = min(others, key=lambda entry: abs(entry["vctrl"] - chosen["vctrl"]))
-    gain = (partner["rate"] - chosen["rate"]) / (partner["vctrl"] - chosen["vctrl"])
+    gain = float(np.polyfit(levels - levels.mean(), rates, 1)[0])
     if not gain > 0:
         raise BenchError(f"the held ring's gain is {gain / 1e6:.1f} MHz/V")
-    return partner, gain
+    return gain
 
 
-def find_lock_voltage(pool, run_try, guesses, tolerance=OPEN_TOLERANCE, limit=OPEN_TRIES):
-    """Tries of the open run until one runs within tolerance of N x 50 MHz: the first guesses side by side,
-    then secant steps one at a time. run_try(vctrl, index) returns a try."""
-    tries = []
-    pending = [pool.submit(run_try, vctrl, index) for index, vctrl in enumerate(guesses)]
+def find_lock_voltage(pool, run_try, guesses, tolerance=OPEN_TOLERANCE, limit=OPEN_TRIES, tries=None, creep=0.0):
+    """Short tries until one runs within tolerance of N x 50 MHz once corrected by creep (in Hz), or two of them
+    bracket it: the guesses side by side, then secant steps one at a time. run_try(vctrl, index) returns a try, and tries holds the tries
+    of earlier rounds, to which the new ones are added."""
+    tries = [] if tries is None else tries
+    target = N * F_REF - creep
+    pending = [pool.submit(run_try, vctrl, len(tries) + index) for index, vctrl in enumerate(guesses)]
     while True:
         for job in pending:
             tries.append(job.result())
             entry = tries[-1]
             log(f"open try {len(tries)} at {entry['vctrl']:.6f} V: {entry['rate'] / 1e6:.4f} MHz, "
                 f"{entry['error'] * 1e6:+.0f} ppm")
-        best = min(tries, key=lambda entry: abs(entry["error"]))
-        if abs(best["error"]) <= tolerance:
+        best = min(tries, key=lambda entry: abs(entry["rate"] - target))
+        rates = [entry["rate"] for entry in tries]
+        if abs(best["rate"] / target - 1) <= tolerance or min(rates) <= target <= max(rates):
             return best, tries
         if len(tries) >= limit:
             raise BenchError(f"the open run found no vctrl within {tolerance * 100:g} % of {N * F_REF / 1e6:.0f} MHz "
                              f"in {len(tries)} tries, the nearest {best['error'] * 100:+.4f} % at "
                              f"{best['vctrl']:.6f} V")
-        pending = [pool.submit(run_try, next_voltage(tries), len(tries))]
+        pending = [pool.submit(run_try, next_voltage(tries, target), len(tries))]
+
+
+def short_line(tries, vctrl):
+    """The short tries' rate at vctrl, on the straight line through every short try."""
+    levels = np.array([entry["vctrl"] for entry in tries], dtype=float)
+    rates = np.array([entry["rate"] for entry in tries], dtype=float)
+    return float(rates.mean() + ring_gain(tries) * (vctrl - levels.mean()))
+
+
+def open_search(pool, run_try, run_confirm, guesses, tolerance=OPEN_TOLERANCE):
+    """Short tries until one lies within tolerance of the target or two bracket it, then a confirm run where the
+    nearest two meet it, until a confirm run meets the tolerance. run_confirm(vctrl, index) returns a try read over OPEN_CYCLES.
+    Returns the confirm run, the short tries and the confirm runs."""
+    tries, confirms = [], []
+    creep = OPEN_CREEP * N * F_REF
+    for index in range(OPEN_CONFIRMS):
+        limit = len(tries) + (OPEN_TRIES if index == 0 else OPEN_TRIES - 2)
+        _, tries = find_lock_voltage(pool, run_try, guesses, tolerance, limit, tries, creep)
+        confirm = run_confirm(next_voltage(tries, N * F_REF - creep), index)
+        confirm["creep"] = confirm["rate"] - short_line(tries, confirm["vctrl"])
+        confirms.append(confirm)
+        log(f"confirm run {index + 1} at {confirm['vctrl']:.6f} V: {confirm['rate'] / 1e6:.4f} MHz, "
+            f"{confirm['error'] * 1e6:+.0f} ppm over its last {OPEN_CYCLES} cycles, "
+            f"{confirm['creep'] / (N * F_REF) * 1e6:+.0f} ppm from the short tries")
+        if abs(confirm["error"]) <= tolerance:
+            return confirm, tries, confirms
+
+        # Aim the short tries where the confirm run would meet the target
+        creep = confirm["creep"]
+        guesses = []
+    raise BenchError(f"no confirm run within {tolerance * 100:g} % of {N * F_REF / 1e6:.0f} MHz in "
+                     f"{OPEN_CONFIRMS} rounds, the last {confirms[-1]['error'] * 100:+.4f} % at "
+                     f"{confirms[-1]['vctrl']:.6f} V")
 
 
 def settling_part(setup, header, includes, vdd, restart_edge, cycles, folder, judged):
-    """The sequence from the preset on the fitted stand-ins up to the judged cycles, or the judged cycles at
-    the fine step from the saved state."""
-    split = T_FIRST + (cycles - LOCK_CYCLES - 0.5) * T_REF
+    """The sequence from the preset on the fitted stand-ins up to the fine part, or the fine part (the judged
+    cycles and the cycles that lead into them) from the saved state."""
+    split = T_FIRST + (cycles - LOCK_CYCLES - FINE_LEAD_CYCLES - 0.5) * T_REF
     stop = T_FIRST + (cycles + 0.5) * T_REF
     rises = [edge_time(k) for k in range(int((stop - FIRST_EDGE) / T_REF) + 2)]
     params = {"divider_n": N, "divider_restart": restart_edge, "f_ref": F_REF}
-    name, start, end, step = ("judged", split, stop, STEP_FINE) if judged else ("settling", 0.0, split, STEP_SETTLE)
+    name, start, end, step = ("judged", split, stop, STEP_JUDGED) if judged else ("settling", 0.0, split, STEP_SETTLE)
     deck = core_deck(f"soncorepll {name} at N = {N}, fitted ring and divider stand-ins", header, includes, vdd,
                      settling_controls(vdd), rises, setup, end, step, start=start,
                      initial={"xcore.vctrl": setup["vmid"], "xcore.xfilter.plate": setup["vmid"],
@@ -625,18 +809,40 @@ def transistor_rises(opened, offset, shift):
     return rises, first
 
 
-def transistor_run(setup, header, includes, vdd, opened, offset, shift, folder):
-    """Ten reference cycles on transistors from the open run's state, hold falling just after its end."""
+def split_time(first):
+    """End of the part that the stepped and unstepped runs share, before either run's third compared edge."""
+    return first + STEP_EDGE * T_REF - STEP_SIZE - SPLIT_LEAD
+
+
+def transistor_prefix(setup, header, includes, vdd, opened, offset, folder):
+    """The transistor runs' shared part, from the confirm run's state to just before the step, with hold falling
+    just after the confirm run's end."""
+    rises, first = transistor_rises(opened, offset, 0.0)
+    stop = split_time(first)
+    deck = core_deck(f"soncorepll at N = {N} on transistors, up to the reference step", header, includes, vdd,
+                     transistor_controls(vdd, release=opened["end"] + 0.5e-9), rises, setup, stop, STEP_FINE,
+                     start=opened["end"], state=opened["state"], save_state=True)
+    text = run_ngspice(deck, folder, "loop")
+    waves = measure.read_waveforms(folder / "wave.txt")
+    waves["time"] = waves["time"] + opened["end"]
+    return {"waves": waves, "state": folder / "state.ic", "first": first, "stop": stop, "stats": statistics(text)}
+
+
+def transistor_run(setup, header, includes, vdd, opened, offset, shift, prefix, folder):
+    """The transistor run of ten reference cycles, continued from the shared part, with the reference moved by
+    shift from the third compared edge on."""
     rises, first = transistor_rises(opened, offset, shift)
+    if abs(first - prefix["first"]) > 1e-15:
+        raise BenchError("the transistor run and its shared part place their compared edges apart")
     stop = first + TRANSISTOR_CYCLES * T_REF + max(shift, 0.0) + 3e-9
     moved = f", reference moved {shift * 1e12:+.0f} ps" if shift else ""
     deck = core_deck(f"soncorepll at N = {N}, {TRANSISTOR_CYCLES} cycles on transistors{moved}", header, includes,
                      vdd, transistor_controls(vdd, release=opened["end"] + 0.5e-9), rises, setup, stop, STEP_FINE,
-                     start=opened["end"], state=opened["state"])
+                     start=prefix["stop"], state=prefix["state"])
     text = run_ngspice(deck, folder, "loop")
     waves = measure.read_waveforms(folder / "wave.txt")
-    waves["time"] = waves["time"] + opened["end"]
-    return waves, first, statistics(text)
+    waves["time"] = waves["time"] + prefix["stop"]
+    return join_waves([prefix["waves"], waves]), first, statistics(text)
 
 
 # Figures
@@ -657,8 +863,8 @@ def settled_figures(waves, out, vdd):
         "lock_count": state["count"],
         "lock_worst_ps": state["worst"] * 1e12,
         "lock_drift_ps": state["drift"] * 1e12,
-        "spe_ps": abs(error) * 1e12,
-        "spe_signed_ps": error * 1e12,
+        "settling_spe_ps": abs(error) * 1e12,
+        "settling_spe_signed_ps": error * 1e12,
         "tie_pp_ps": measure.tie_peak_to_peak(judged_out, period) * 1e12,
         "spur_dbc": measure.spur_dbc(judged_out, period, F_REF),
         "lock_vctrl_v": float(np.mean(waves["v(xcore.vctrl)"][window])),
@@ -723,6 +929,62 @@ def plate_difference(stepped, unstepped, ref):
     return float((moved[1] - held[1]) - (moved[0] - held[0]))
 
 
+def cycle_charges(waves, ref, c1, c2):
+    """Charge that reached the filter over each cycle between compared reference edges, C1 times the plate's move
+    plus C2 times vctrl's, and the phase error of the cycle's own reference edge as run_edges gives it."""
+    time_ = waves["time"]
+    bounds = np.asarray(ref, dtype=float) - CYCLE_LEAD
+    if bounds.size < 2 or bounds[0] < time_[0] or bounds[-1] > time_[-1]:
+        raise BenchError("the transistor run does not cover its compared cycles")
+    plate = np.interp(bounds, time_, waves["v(xcore.xfilter.plate)"])
+    vctrl = np.interp(bounds, time_, waves["v(xcore.vctrl)"])
+    return c1 * np.diff(plate) + c2 * np.diff(vctrl)
+
+
+def charge_line(errors, charges):
+    """Straight line of charge against phase error: its zero crossing in seconds, its slope in C/s (A), the
+    number of cycles and the rms residual in C."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape:
+        raise BenchError(f"{errors.size} phase errors against {charges.size} charges")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise BenchError("a cycle of the transistor runs has no phase error or charge")
+    if errors.size < FIT_MIN_CYCLES:
+        raise BenchError(f"{errors.size} cycles behind the charge line, {FIT_MIN_CYCLES} needed")
+    centre = errors.mean()
+    spread = errors - centre
+    if float(np.sum(spread ** 2)) <= 0:
+        raise BenchError("every cycle has the same phase error, so the charge line has no slope")
+    slope = float(np.sum(spread * (charges - charges.mean())) / np.sum(spread ** 2))
+    if not slope > 0:
+        raise BenchError(f"the charge falls with the phase error ({slope * 1e6:.2f} uA)")
+    residual = float(np.sqrt(np.mean((charges - charges.mean() - slope * spread) ** 2)))
+    if residual > FIT_MAX_RESIDUAL:
+        raise BenchError(f"the charge line leaves {residual * 1e15:.3f} fC rms, at most {FIT_MAX_RESIDUAL * 1e15:g} "
+                         f"fC allowed")
+    return {"zero_s": float(centre - charges.mean() / slope), "slope_a": slope, "cycles": int(errors.size),
+            "residual_c": residual}
+
+
+def transistor_spe(runs, passives, static_icp):
+    """Static phase error from the charge line through every cycle of the transistor runs, given as
+    (waves, ref, errors) each."""
+    errors, charges = [], []
+    for waves, ref, run_errors in runs:
+        charges.append(cycle_charges(waves, ref, passives["c1"], passives["c2"]))
+        errors.append(np.asarray(run_errors, dtype=float)[:len(ref) - 1])
+    line = charge_line(np.concatenate(errors), np.concatenate(charges))
+    return {
+        "spe_ps": abs(line["zero_s"]) * 1e12,
+        "spe_signed_ps": line["zero_s"] * 1e12,
+        "spe_slope_ua": line["slope_a"] * 1e6,
+        "spe_slope_pct": 100 * line["slope_a"] / static_icp,
+        "spe_cycles": line["cycles"],
+        "spe_residual_fc": line["residual_c"] * 1e15,
+    }
+
+
 def model_run(model, corner, band, trim, phase_error, vctrl0, cycles, shift=0.0):
     """The model's phase error at each of cycles reference edges from one start, and C1's plate after each
     period. A reference edge moved by shift from edge STEP_EDGE on is made by scaling the ring's rate over the
@@ -767,11 +1029,11 @@ def step_agreement(model, corner, band, trim, stepped_errors, unstepped_errors, 
     }, measured, modelled
 
 
-def open_corner(model, setup, taps, passives, pump, band, chosen, partner):
-    """The model's corner with the band's ring as the straight line through two tries of the open run."""
-    points = sorted([(chosen["vctrl"], chosen["rate"]), (partner["vctrl"], partner["rate"])])
-    levels = [point[0] for point in points]
-    rates = [point[1] for point in points]
+def open_corner(model, setup, taps, passives, pump, band, chosen, gain):
+    """The model's corner with the band's ring as the straight line through the confirm run's rate at the short
+    tries' gain."""
+    levels = [chosen["vctrl"] - FLAT_SPAN, chosen["vctrl"] + FLAT_SPAN]
+    rates = [chosen["rate"] - gain * FLAT_SPAN, chosen["rate"] + gain * FLAT_SPAN]
     return model.Corner(setup["corner"], setup["vdd"], taps, {band: (levels, rates)}, pump, passives,
                         restart_lag_s=0.0, process=setup["process"], temp=setup["temp"],
                         generated_by=f"python3 benches/loop.py --corner {setup['corner']}, open run")
@@ -796,7 +1058,7 @@ def compared_errors(waves, vdd, cycles):
 
 def model_corner(model, setup, taps, passives, pump, counts, band, restart_lag):
     """The model's corner from the bench's own figures, holding the one band that the loop runs in."""
-    levels, frequencies = counts.curves[band]
+    levels, frequencies = counts.curve(band)
     return model.Corner(setup["corner"], setup["vdd"], taps, {band: (levels, frequencies)}, pump, passives,
                         restart_lag_s=restart_lag, process=setup["process"], temp=setup["temp"],
                         generated_by=f"python3 benches/loop.py --corner {setup['corner']}")
@@ -820,8 +1082,9 @@ def main():
     parser.add_argument("--cycles", type=int, default=SETTLING_CYCLES,
                         help="compared reference cycles of the settling run")
     args = parser.parse_args()
-    if args.cycles < BOOST_EDGES + LOCK_CYCLES:
-        raise SystemExit(f"loop: --cycles must cover the boosted and {LOCK_CYCLES} judged cycles")
+    if args.cycles < BOOST_EDGES + FINE_LEAD_CYCLES + LOCK_CYCLES:
+        raise SystemExit(f"loop: --cycles must cover the boosted, {FINE_LEAD_CYCLES} fine and {LOCK_CYCLES} judged "
+                         "cycles")
 
     folder = Path(args.dir or ROOT / f"build/loop/{args.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -834,29 +1097,35 @@ def main():
         header = setup.header(temp, vdd)
         log(f"corner {args.corner} ({setup.process}, {vdd:g} V, {temp:g} C), run folder {folder}")
 
-        # Measure the taps and the filter, and calibrate on the ring
+        # Measure the taps and the filter, and calibrate on the ring by the curves and by the logic's cold start
         cells = check_files([*cell_includes().values(), ROOT / "spice/divider.spice"])
         taps, passives = measure_taps(header, cells, vdd, folder)
         result, counts = calibrate(setup, taps, folder)
-        levels, frequencies = counts.curves[result.band]
+        loop_setup = {"vmid": taps["vmid"], "vdd": vdd, "temp": temp, "corner": args.corner,
+                      "process": setup.process}
+        band, trim = cold_start_codes(loop_setup, taps, passives, counts)
+        print_figures({"curve_band": result.band, "curve_trim": result.trim, "band": band, "trim": trim,
+                       "count_low": result.c1, "count_high": result.c2})
+        if (band, trim) != (result.band, result.trim):
+            log(f"the logic's cold start sets band {band}, trim {trim}, where the curves give band {result.band}, "
+                f"trim {result.trim}; the loop runs where the logic sets it")
+        loop_setup.update(band=band, trim=trim)
+        levels, frequencies = counts.curve(band)
         curve = Curve(levels, frequencies)
         v_lock = curve.voltage(N * F_REF)
         if v_lock is None:
-            raise BenchError(f"band {result.band} does not reach {N * F_REF / 1e6:.0f} MHz inside its curve")
-        loop_setup = {"band": result.band, "trim": result.trim, "vmid": taps["vmid"], "vdd": vdd, "temp": temp,
-                      "corner": args.corner, "process": setup.process}
+            raise BenchError(f"band {band} does not reach {N * F_REF / 1e6:.0f} MHz inside its curve")
         transistors = transistor_includes()
 
         with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-            # Measure the pump at the trim beside the open run's lead-in at the fitted lock voltage
-            pump_job = pool.submit(measure_pump, header, cells, vdd, result.trim, folder)
+            # Measure the pump at the loop's trim beside the open run's lead-in at the fitted lock voltage
+            pump_job = pool.submit(measure_pump, header, cells, vdd, trim, folder)
             lead_job = pool.submit(open_lead, loop_setup, header, transistors, v_lock, folder / "open")
             pump = pump_job.result()
-            delivered = measure_delivered(header, cells, vdd, result.trim, pump, taps["vmid"], folder)
-            pump["delivered"] = {str(result.trim): delivered}
+            delivered = measure_delivered(header, cells, vdd, trim, pump, taps["vmid"], folder)
+            pump["delivered"] = {str(trim): delivered}
             lead = lead_job.result()
             print_figures({
-                "band": result.band, "trim": result.trim, "count_low": result.c1, "count_high": result.c2,
                 "ring_gain_mhz_v": (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0]) / 1e6,
                 "f_vlow_mhz": frequencies[0] / 1e6, "f_vmid_mhz": frequencies[2] / 1e6,
                 "f_vhigh_mhz": frequencies[-1] / 1e6,
@@ -875,12 +1144,12 @@ def main():
                            "restart_lag_ps": lead["lag"] * 1e12}, 5)
 
             # Start the settling run's stretch on the fitted stand-ins, restarted as late as the transistor divider
-            stand_in = ring_stand_in(curve, result.band, args.corner, folder / "ring_stand_in.spice")
+            stand_in = ring_stand_in(curve, band, args.corner, folder / "ring_stand_in.spice")
             settling_includes_ = settling_includes(stand_in)
             stretch_job = pool.submit(settling_part, loop_setup, header, settling_includes_, vdd,
                                       lead["restart_edge"], args.cycles, folder, False)
 
-            # Find the open run's vctrl: two tries around the lead-in's rate, then secant steps
+            # Find the open run's vctrl: two short tries around the lead-in's rate, secant steps, then a confirm run
             slope = float(curve.slope(v_lock))
             centre = v_lock - (lead["rate"] * (1 + OPEN_SPEED_UP) - N * F_REF) / slope
             spread = OPEN_SPREAD * N * F_REF / slope
@@ -888,11 +1157,15 @@ def main():
             def run_try(vctrl, index):
                 return open_try(loop_setup, header, transistors, lead, vctrl, folder / f"open_try{index + 1}")
 
-            chosen, tries = find_lock_voltage(pool, run_try, [centre - spread, centre + spread])
-            partner, open_gain = ring_gain(tries, chosen)
-            print_figures({"open_tries": len(tries), "open_vctrl_v": chosen["vctrl"],
+            def run_confirm(vctrl, index):
+                return open_try(loop_setup, header, transistors, lead, vctrl, folder / f"open_confirm{index + 1}",
+                                CONFIRM_CYCLES, OPEN_CYCLES)
+
+            chosen, tries, confirms = open_search(pool, run_try, run_confirm, [centre - spread, centre + spread])
+            open_gain = ring_gain(tries)
+            print_figures({"open_tries": len(tries), "open_confirms": len(confirms), "open_vctrl_v": chosen["vctrl"],
                            "open_ring_mhz": chosen["rate"] / 1e6, "open_rate_error_ppm": chosen["error"] * 1e6,
-                           "open_partner_vctrl_v": partner["vctrl"], "open_partner_ring_mhz": partner["rate"] / 1e6,
+                           "open_creep_ppm": chosen["creep"] / (N * F_REF) * 1e6,
                            "open_gain_mhz_v": open_gain / 1e6}, 7)
 
             # Step the reference toward the divided edge's offset at the end of the settling stretch
@@ -901,13 +1174,14 @@ def main():
             shift = STEP_SIZE if offset > 0 else -STEP_SIZE
             print_figures({"stretch_offset_ps": offset * 1e12, "reference_step_ps": shift * 1e12}, 5)
 
-            # The judged cycles of the settling run beside the two transistor runs
+            # The judged cycles of the settling run beside the transistor runs, which share their part before the step
             judged_job = pool.submit(settling_part, loop_setup, header, settling_includes_, vdd,
                                      lead["restart_edge"], args.cycles, folder, True)
+            prefix = transistor_prefix(loop_setup, header, transistors, vdd, chosen, offset, folder / "shared")
             stepped_job = pool.submit(transistor_run, loop_setup, header, transistors, vdd, chosen, offset, shift,
-                                      folder / "stepped")
+                                      prefix, folder / "stepped")
             unstepped_job = pool.submit(transistor_run, loop_setup, header, transistors, vdd, chosen, offset, 0.0,
-                                        folder / "unstepped")
+                                        prefix, folder / "unstepped")
             judged, judged_stats = judged_job.result()
             stepped, stepped_first, stepped_stats = stepped_job.result()
             unstepped, unstepped_first, unstepped_stats = unstepped_job.result()
@@ -928,42 +1202,54 @@ def main():
         checked["unstepped_first_error_ps"] = unstepped_errors[0] * 1e12
         checked["unstepped_last_error_ps"] = unstepped_errors[-1] * 1e12
 
+        # Static phase error from the charge of every cycle of both transistor runs
+        window = (unstepped["time"] >= unstepped_ref[0]) & (unstepped["time"] <= unstepped_ref[-1])
+        run_vctrl = float(np.mean(unstepped["v(xcore.vctrl)"][window]))
+        static_icp = 0.5 * (np.interp(run_vctrl, pump["vctrl"], pump["up_a"][0])
+                            + np.interp(run_vctrl, pump["vctrl"], pump["dn_a"][0]))
+        spe = transistor_spe([(stepped, ref, stepped_errors), (unstepped, unstepped_ref, unstepped_errors)],
+                             passives, float(static_icp))
+        spe["spe_static_icp_ua"] = float(static_icp) * 1e6
+
         # Difference of the two runs against the model from the open run's ring
         plate_start = float(np.interp(unstepped_ref[0] - 2e-9, unstepped["time"],
                                       unstepped["v(xcore.xfilter.plate)"]))
         plate_move = plate_difference(stepped, unstepped, unstepped_ref)
         model = load_model()
-        corner = open_corner(model, loop_setup, taps, passives, pump, result.band, chosen, partner)
-        agreement, measured, modelled = step_agreement(model, corner, result.band, result.trim, stepped_errors,
+        corner = open_corner(model, loop_setup, taps, passives, pump, band, chosen, open_gain)
+        agreement, measured, modelled = step_agreement(model, corner, band, trim, stepped_errors,
                                                        unstepped_errors, shift, plate_start, plate_move)
         np.savetxt(folder / "step_difference.txt", np.column_stack([measured, modelled]),
                    header="transistors_s model_s, stepped minus unstepped phase error at each compared edge")
-        window = (unstepped["time"] >= unstepped_ref[0]) & (unstepped["time"] <= unstepped_ref[-1])
         checked.update(agreement)
         checked["power_mw"] = measure.supply_power(unstepped["time"], unstepped["i(vdd)"], vdd, unstepped_ref[0],
                                                    unstepped_ref[-1]) * 1e3
+        checked["transistor_vctrl_v"] = run_vctrl
         checked["transistor_steps_per_cycle"] = (T_REF / N) / float(np.max(np.diff(unstepped["time"][window])))
 
         # Lock: the settling run settles, the stepped run holds, and the difference corrects as the model does
         locked = bool(settled["settled"]) and transistor_locked(checked)
         schematic_spur = settled.pop("spur_dbc")
-        figures = {"locked": int(locked), **settled, "spur_schematic_dbc": schematic_spur, **checked}
+        figures = {"locked": int(locked), **spe, **settled, "spur_schematic_dbc": schematic_spur, **checked}
         if drawn(["pfd", "charge_pump"]):
             figures["spur_dbc"] = schematic_spur
         else:
             log("no spur_dbc: the pfd and charge_pump netlists are schematics, not extracted layouts")
         print_figures(figures, 5)
+
+        # Analysis times, which ngspice logs as wall time
+        def analysis_min(*stats):
+            return sum(entry.get("analysis_s", 0.0) for entry in stats) / 60
+
         print_figures({
-            "settling_cpu_min": (stretch_stats.get("analysis_s", 0.0) + judged_stats.get("analysis_s", 0.0)) / 60,
-            "open_cpu_min": (lead["stats"].get("analysis_s", 0.0)
-                             + sum(entry["stats"].get("analysis_s", 0.0) for entry in tries)) / 60,
-            "transistor_cpu_min": (stepped_stats.get("analysis_s", 0.0)
-                                   + unstepped_stats.get("analysis_s", 0.0)) / 60}, 4)
+            "settling_analysis_min": analysis_min(stretch_stats, judged_stats),
+            "open_analysis_min": analysis_min(lead["stats"], *(entry["stats"] for entry in tries + confirms)),
+            "transistor_analysis_min": analysis_min(prefix["stats"], stepped_stats, unstepped_stats)}, 4)
 
         # Compare the model with the settling run's own acquisition, printed apart
-        corner = model_corner(model, loop_setup, taps, passives, pump, counts, result.band, natural)
+        corner = model_corner(model, loop_setup, taps, passives, pump, counts, band, natural)
         (folder / "corner.json").write_text(json.dumps(corner.to_dict(), indent=1) + "\n")
-        modelled = np.asarray(model.acquisition(corner, result.band, result.trim, n=N, phase_error_s=natural,
+        modelled = np.asarray(model.acquisition(corner, band, trim, n=N, phase_error_s=natural,
                                                 vctrl0=taps["vmid"],
                                                 boost_cycles=SYNC_EDGE + BOOST_EDGES - RESTART_EDGE,
                                                 cycles=errors.size), dtype=float)

@@ -462,3 +462,80 @@ moves the mid tap of the plan's ladder, and 13 from the blocks bench's run at tt
      - The blocks bench reads the band and trim that each cold start sets, simulates the pump at those codes too,
        and puts those loops into the bandwidth, phase margin, near-lock and hold rows.
      - Blocks bench at every corner, ``tests/test_blocks_bench.py``, ``doc/notes/blocks-cold-start-codes.md``
+
+Fifth review
+------------
+
+The loop with the reworked pump was read again from its netlists, the benches, the model and the logs and
+waveforms of a fresh-clone CI run at tt, ss and ff, together with a count of where the sign-off's CPU time goes.
+The fixes were then read by a reviewer who had only the specification and the plan, and who worked them by
+arithmetic and with a proxy ring of the kit's devices, which added cases 6 and 7 and amended cases 2 and 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - spe_ps was read in the settling run, whose divider stand-in reaches the PFD with a 117 ps edge, while the
+       real divider's edge is 174 ps (ff) to 231 ps (ss). The two transistor runs put the zero of the filter's
+       charge per cycle at about -69 ps (ss), -41.5 ps (tt) and -21 ps (ff), against -55.8, -31.3 and -15.9 ps
+       printed.
+     - Budget passed by more than the pending list said
+     - spe_ps is the zero of a straight line of the filter's charge per cycle against the phase error over both
+       transistor runs, and its slope is printed as the delivered gain. The settling run's figure is printed as
+       settling_spe_ps. The divider's output edge and the pump's input loads are not matched yet (pending).
+     - Loop bench spe_ps at tt, ss and ff, ``tests/test_loop_bench.py``, ``doc/notes/loop-spe-fit.md``
+   * - 2
+     - A calibration at -40 C and 1.89 V moved to 125 C and 1.71 V leaves ss N = 20 at about 1.35 MHz (band 6,
+       trim 17, lock at 1.005 V where the ring's gain is 640 MHz/V against 888 cold), and an ff die at about
+       1.28 MHz. hold_margin_mv passes, so no row saw it.
+     - Bandwidth out of its range in operation
+     - The hold bench gives the bandwidth and phase margin at the other extreme for every N and both directions,
+       with the ring's curve and the pump's static and near-lock figures simulated there, as own rows. One attempt
+       at a supply-independent unit current is recorded; the rows are pending.
+     - Hold bench bw_mhz and pm_deg at tt, ss and ff, ``tests/test_hold_bench.py``,
+       ``doc/notes/hold-bandwidth-after-move.md``
+   * - 3
+     - At tt, N = 20, the logic's own cold start sets band 5 and trim 19, while the loop bench ran band 6 and trim
+       15 from the curves, so the tt loop rows were judged at 0.739 V where the chip locks at 0.922 V.
+     - Typical lock row judged off the chip's operating point
+     - The loop bench closes the Verilator-built logic around the model on its own ring runs and runs the loop in
+       the band and at the trim that the cold start sets. It prints both pairs of codes.
+     - Loop bench at tt, ss and ff, ``tests/test_loop_bench.py``, ``doc/notes/loop-cold-start-codes.md``
+   * - 4
+     - The pump bench divided each boosted lead's raw charge by its current times its lead, so the aligned boosted
+       pair's -6.5 to -7.6 fC read as a gain split (boost_up 0.891, boost_dn 1.095 at ss) and the model got no
+       boosted offset.
+     - Budget missed without a record; acquisition modelled with the wrong error
+     - The boosted pump has a deck of its own with an aligned pair. The boosted fractions are taken net of that
+       pair from the first pair after boost rises, and the model adds the pair's charge once a cycle in boost.
+     - Blocks bench pump_boost_min_pct, ``tests/test_pump_pulses.py``, ``tests/test_model.py``,
+       ``doc/notes/charge_pump-boost-offset.md``
+   * - 5
+     - A fresh-clone CI run took 55 minutes on 8 cores and about 356 CPU minutes of ngspice. On a 2-core machine
+       it would pass CI's 120-minute limit.
+     - Landing at risk
+     - The ring runs load the divider output with the divider's control cell and first 2/3 cell, the loop bench's
+       open and transistor runs run at 10 ps with short search tries, the boosted pump has a short deck, and the
+       hold bench runs no divider restarts and only the bands that a calibration asks for. Each change was adopted
+       on a before-and-after run at one corner.
+     - bench_cpu_min of every bench, ``doc/notes/bench-time.md``
+   * - 6
+     - Calibrated at 125 C and 1.71 V and run at -40 C and 1.89 V, Icp rises 1.105 times and the ring's gain about
+       1.33 times, so the crossover lands near 2.82 MHz. No budget bounded the product of the two.
+     - Own rows fail as planned
+     - Icp times the ring's gain at the lock point must change by under 25 % either way between the two extremes
+       at a fixed code. The hold bench prints that factor for every N and direction.
+     - Hold bench gain_factor at tt, ss and ff
+   * - 7
+     - Open tries of 4 reference cycles cannot apply the ten-cycle 0.02 % rule, because a start-up creep reads
+       about 0.12 % differently over cycles 2 to 4 than over ten cycles.
+     - Transistor run may not start in lock
+     - The 4-cycle tries serve the search only, and the chosen point is confirmed by a 12-cycle open run judged on
+       its last 10, whose saved state starts the transistor runs.
+     - Loop bench open run at tt, ss and ff, ``doc/notes/loop-bench-time.md``

@@ -356,8 +356,9 @@ def test_settled_figures_of_a_locked_record():
     figures = loop.settled_figures(waves, out, VDD)
     print(f"settled figures: {figures}")
     assert figures["settled"] == 1 and figures["lock_count"] == 20
-    assert figures["spe_signed_ps"] == pytest.approx(-40, abs=0.01)
-    assert figures["spe_ps"] == pytest.approx(40, abs=0.01)
+    assert figures["settling_spe_signed_ps"] == pytest.approx(-40, abs=0.01)
+    assert figures["settling_spe_ps"] == pytest.approx(40, abs=0.01)
+    assert "spe_ps" not in figures
     assert figures["lock_drift_ps"] < 0.01
     assert figures["tie_pp_ps"] < 0.01
     assert figures["lock_vctrl_v"] == pytest.approx(0.85)
@@ -596,8 +597,7 @@ def test_open_search_steps_to_the_lock_voltage():
     print(f"tries at {calls}, chosen error {chosen['error'] * 1e6:.2f} ppm")
     assert len(tries) == 3
     assert abs(chosen["error"]) < 1e-9
-    partner, gain = loop.ring_gain(tries, chosen)
-    assert gain == pytest.approx(800e6 * 1.001)
+    assert loop.ring_gain(tries) == pytest.approx(800e6 * 1.001)
 
 
 def test_open_search_fails_after_its_tries():
@@ -621,14 +621,76 @@ def test_open_search_fails_on_a_falling_rate():
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_secant_and_gain_take_the_nearest_tries_in_either_order(order):
+def test_secant_takes_the_nearest_tries_in_either_order(order):
     tries = [{"vctrl": 0.80, "rate": 0.95e9}, {"vctrl": 0.90, "rate": 1.0002e9}, {"vctrl": 0.91, "rate": 1.0084e9}]
     for entry in tries:
         entry["error"] = entry["rate"] / 1e9 - 1
     ordered = tries if order == 0 else tries[::-1]
     assert loop.next_voltage(ordered) == pytest.approx(0.90 - 0.0002e9 / 0.82e9)
-    partner, gain = loop.ring_gain(ordered, tries[1])
-    assert partner is tries[2] and gain == pytest.approx(0.82e9)
+    assert loop.next_voltage(ordered, 1.0084e9 - 0.41e6) == pytest.approx(0.91 - 0.41e6 / 0.82e9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_ring_gain_is_the_slope_through_every_try_in_either_order(order):
+    tries = [{"vctrl": 0.80, "rate": 0.95e9}, {"vctrl": 0.90, "rate": 1.03e9}, {"vctrl": 0.85, "rate": 0.99e9}]
+    ordered = tries if order == 0 else tries[::-1]
+    assert loop.ring_gain(ordered) == pytest.approx(0.8e9)
+
+
+def test_ring_gain_fails_on_one_level_or_a_falling_rate():
+    with pytest.raises(loop.BenchError, match="no second try"):
+        loop.ring_gain([{"vctrl": 0.9, "rate": 1e9}, {"vctrl": 0.9, "rate": 1.001e9}])
+    with pytest.raises(loop.BenchError, match="gain is"):
+        loop.ring_gain([{"vctrl": 0.9, "rate": 1e9}, {"vctrl": 0.91, "rate": 0.99e9}])
+
+
+def fake_confirm(gain=800e6, offset=0.9, creep=0.0):
+    """A confirm run of the held ring of fake_try, reading creep (relative) faster than a short try."""
+    calls = []
+
+    def run_confirm(vctrl, index):
+        calls.append(vctrl)
+        rate = (1e9 + gain * (vctrl - offset)) * (1 + creep)
+        return {"vctrl": vctrl, "rate": rate, "error": rate / 1e9 - 1}
+    return run_confirm, calls
+
+
+def test_open_search_confirms_where_the_short_tries_meet_the_target(monkeypatch):
+    monkeypatch.setattr(loop, "OPEN_CREEP", 0.0)
+    run_try, tries_at = fake_try()
+    run_confirm, confirms_at = fake_confirm(creep=1e-5)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        chosen, tries, confirms = loop.open_search(pool, run_try, run_confirm, [0.9001, 0.8995])
+    print(f"short tries at {tries_at}, confirms at {confirms_at}")
+    assert len(tries) == 2 and len(confirms) == 1 and chosen is confirms[0]
+    assert chosen["vctrl"] == pytest.approx(0.9, abs=1e-9)
+    assert chosen["creep"] == pytest.approx(1e-5 * 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("expected", [0.0, -1.2e-3])
+def test_open_search_corrects_its_target_by_the_confirm_runs_creep(monkeypatch, expected):
+    monkeypatch.setattr(loop, "OPEN_CREEP", expected)
+    run_try, tries_at = fake_try()
+    run_confirm, confirms_at = fake_confirm(creep=-1.2e-3)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        chosen, tries, confirms = loop.open_search(pool, run_try, run_confirm, [0.8999, 0.9002])
+    print(f"short tries at {tries_at}, confirms at {confirms_at}, chosen error {chosen['error'] * 1e6:.2f} ppm")
+    assert len(confirms) == (2 if expected == 0.0 else 1)
+    assert abs(chosen["error"]) < 5e-6
+
+
+def test_open_search_fails_when_no_confirm_run_meets_the_tolerance():
+    run_try, _ = fake_try()
+    calls = []
+
+    def run_confirm(vctrl, index):
+        calls.append(vctrl)
+        rate = 1e9 * (1.01 + 1e-3 * len(calls))
+        return {"vctrl": vctrl, "rate": rate, "error": rate / 1e9 - 1}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        with pytest.raises(loop.BenchError, match="no confirm run"):
+            loop.open_search(pool, run_try, run_confirm, [0.8999, 0.9002])
+    assert len(calls) == loop.OPEN_CONFIRMS
 
 
 def test_held_state_moves_vctrl_and_the_plate(tmp_path):
@@ -757,7 +819,7 @@ def test_counts_run_each_band_and_tap_once(monkeypatch, tmp_path):
     assert counts(5, "low", 128) == math.floor(0.98e9 * 128 * 20e-9 / 20)
     assert counts(5, "high", 128) == math.floor(1.02e9 * 128 * 20e-9 / 20)
     print(f"runs: {runs}")
-    assert runs == [(5, 1, "ring_band5_mid"), (5, 5, "ring_band5_curve")]
+    assert runs == [(5, 1, "ring_band5_run1"), (5, 4, "ring_band5_run2")]
     assert counts.curves[5][0] == pytest.approx([0.6, 0.7, 0.8, 0.9, 1.0])
     with pytest.raises(loop.BenchError):
         counts(5, "top", 32)
@@ -820,3 +882,262 @@ def test_too_few_cycles_exit_non_zero(tmp_path):
     assert result.returncode != 0
     assert "--cycles" in result.stderr
     assert not any(tmp_path.iterdir())
+
+
+# Static phase error from the transistor runs
+
+C1 = 22.8e-12
+C2 = 1.52e-12
+
+
+def charge_points(zero=-41.5e-12, slope=20e-6, count=20, scatter=0.005e-15):
+    """Phase errors over a step's spread and the charge on a known line, with a small alternating scatter."""
+    errors = np.linspace(-160e-12, 60e-12, count)
+    charges = slope * (errors - zero) + scatter * (-1.0) ** np.arange(count)
+    return errors, charges
+
+
+def test_charge_line_gives_the_known_zero_and_slope():
+    errors, charges = charge_points()
+    line = loop.charge_line(errors, charges)
+    print(f"zero {line['zero_s'] * 1e12:.3f} ps, slope {line['slope_a'] * 1e6:.3f} uA, "
+          f"residual {line['residual_c'] * 1e15:.4f} fC over {line['cycles']} cycles")
+    assert line["zero_s"] == pytest.approx(-41.5e-12, abs=0.2e-12)
+    assert line["slope_a"] == pytest.approx(20e-6, rel=1e-3)
+    assert line["residual_c"] == pytest.approx(0.005e-15, rel=0.05)
+    assert line["cycles"] == 20
+
+
+def test_charge_line_keeps_the_sign_of_a_late_zero():
+    errors, charges = charge_points(zero=+30e-12, slope=10e-6)
+    line = loop.charge_line(errors[::-1], charges[::-1])
+    assert line["zero_s"] == pytest.approx(30e-12, abs=0.2e-12)
+    assert line["slope_a"] == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_charge_line_fails_on_too_few_cycles():
+    errors, charges = charge_points(count=loop.FIT_MIN_CYCLES - 1)
+    with pytest.raises(loop.BenchError, match="cycles behind the charge line"):
+        loop.charge_line(errors, charges)
+    errors, charges = charge_points(count=loop.FIT_MIN_CYCLES)
+    assert loop.charge_line(errors, charges)["cycles"] == loop.FIT_MIN_CYCLES
+
+
+def test_charge_line_fails_on_a_large_residual():
+    errors, charges = charge_points(scatter=0.3e-15)
+    with pytest.raises(loop.BenchError, match="fC rms"):
+        loop.charge_line(errors, charges)
+
+
+@pytest.mark.parametrize("garble", ["nan_error", "nan_charge", "length", "flat", "falling"])
+def test_charge_line_fails_on_garbled_input(garble):
+    errors, charges = charge_points()
+    if garble == "nan_error":
+        errors[3] = math.nan
+    elif garble == "nan_charge":
+        charges[5] = math.inf
+    elif garble == "length":
+        charges = charges[:-1]
+    elif garble == "flat":
+        errors[:] = -40e-12
+    else:
+        charges = -charges
+    with pytest.raises(loop.BenchError):
+        loop.charge_line(errors, charges)
+
+
+def charged_record(errors, zero, slope, start=300e-9, ref_delay=0.75e-9):
+    """A transistor run whose plate and vctrl step after each reference edge by the charge of the line through
+    zero and slope, with a pulse on vctrl inside each cycle that the cycle's bounds do not see."""
+    ref = start + ref_delay + loop.T_REF * np.arange(errors.size + 1)
+    time = np.arange(start - 5e-9, ref[-1] + 3e-9, 10e-12)
+    plate = np.full(time.size, 0.9)
+    vctrl = np.full(time.size, 0.9)
+    for edge, error in zip(ref, errors):
+        move = slope * (error - zero) / (C1 + C2)
+        after = time > edge + 0.5e-9
+        plate[after] += move
+        vctrl[after] += move
+        vctrl += 0.05 * ((time > edge) & (time < edge + 1e-9))
+    return {"time": time, "v(xcore.xfilter.plate)": plate, "v(xcore.vctrl)": vctrl}, ref
+
+
+def test_transistor_spe_takes_every_cycle_of_both_runs():
+    stepped_errors = np.array([-40, -42, -140, -120, -100, -85, -72, -63, -56, -51, -47]) * 1e-12
+    unstepped_errors = np.array([-40, -41, -41.5, -42, -42, -41.8, -41.6, -41.5, -41.4, -41.5, -41.5]) * 1e-12
+    passives = {"c1": C1, "c2": C2}
+    runs = []
+    for errors in (stepped_errors, unstepped_errors):
+        waves, ref = charged_record(errors[:-1], -41.5e-12, 19.6e-6)
+        runs.append((waves, ref, errors))
+    figures = loop.transistor_spe(runs, passives, 18.4e-6)
+    print(figures)
+    assert figures["spe_signed_ps"] == pytest.approx(-41.5, abs=0.05)
+    assert figures["spe_ps"] == pytest.approx(41.5, abs=0.05)
+    assert figures["spe_slope_ua"] == pytest.approx(19.6, rel=1e-3)
+    assert figures["spe_slope_pct"] == pytest.approx(100 * 19.6 / 18.4, rel=1e-3)
+    assert figures["spe_cycles"] == 20
+    assert figures["spe_residual_fc"] < 0.01
+
+
+def test_cycle_charges_use_c1_on_the_plate_and_c2_on_vctrl():
+    ref = np.array([10e-9, 30e-9, 50e-9])
+    time = np.linspace(0, 60e-9, 601)
+    waves = {"time": time, "v(xcore.xfilter.plate)": 0.9 + 1e-3 * (time > 20e-9),
+             "v(xcore.vctrl)": 0.9 + 2e-3 * (time > 40e-9)}
+    charges = loop.cycle_charges(waves, ref, C1, C2)
+    assert charges == pytest.approx([C1 * 1e-3, C2 * 2e-3])
+
+
+def test_cycle_charges_fail_outside_the_record():
+    ref = np.array([10e-9, 30e-9, 50e-9])
+    time = np.linspace(9e-9, 60e-9, 101)
+    waves = {"time": time, "v(xcore.xfilter.plate)": np.full(time.size, 0.9),
+             "v(xcore.vctrl)": np.full(time.size, 0.9)}
+    with pytest.raises(loop.BenchError, match="does not cover"):
+        loop.cycle_charges(waves, ref, C1, C2)
+
+
+def test_the_shared_part_ends_before_either_third_edge():
+    first = 400e-9
+    split = loop.split_time(first)
+    for shift in (-loop.STEP_SIZE, 0.0, loop.STEP_SIZE):
+        third = first + loop.STEP_EDGE * loop.T_REF + shift
+        assert third - split >= loop.SPLIT_LEAD - 1e-15
+    assert split > first + (loop.STEP_EDGE - 1) * loop.T_REF + loop.T_REF / 2
+
+
+# Cold start of the logic
+
+def straight_corner_data():
+    return json.loads((ROOT / "tests/cases/corner_straight.json").read_text())
+
+
+def straight_ring(data, runs):
+    """ring_curve on the straight corner's bands, through the model's own curve so the levels read alike."""
+    curves = {entry["band"]: Curve(entry["vctrl"], entry["freq_hz"]) for entry in data["bands"]}
+    return fake_ring_curve(lambda band, level: float(curves[band](level)), runs)
+
+
+def loop_setup(data):
+    return {"corner": "straight", "vdd": 1.8, "process": "tt", "temp": 27, "vmid": data["taps"]["vmid"]}
+
+
+def test_cold_start_runs_only_the_levels_that_the_logic_holds(monkeypatch, tmp_path):
+    from soncorepll import closed_loop, logic, model
+    data = straight_corner_data()
+    runs = []
+    monkeypatch.setattr(loop, "ring_curve", straight_ring(data, runs))
+    result, counts = loop.calibrate(ring_setup(), data["taps"], tmp_path)
+    band, trim = loop.cold_start_codes(loop_setup(data), data["taps"], data["filter"], counts)
+    print(f"curves give band {result.band}, trim {result.trim}; the logic sets band {band}, trim {trim}")
+    print(f"ring runs: {runs}")
+
+    # The logic on the whole corner sets the same codes
+    whole = model.Corner.from_dict(data)
+    assert (band, trim) == closed_loop.calibrated(logic.Logic(), model.Loop(whole, n=loop.N), loop.N,
+                                                  loop.LOGIC_CYCLES)
+
+    # Only a band that the loop may run in holds its whole curve, and every other level is a tap
+    taps = list(data["taps"].values())
+    for measured_band, levels in counts.points.items():
+        if measured_band not in counts.curves:
+            assert all(min(abs(level - tap) for tap in taps) < 1e-9 for level in levels)
+    assert sum(count for _, count, _ in runs) == sum(len(levels) for levels in counts.points.values())
+    assert sum(count for _, count, _ in runs) < 5 * len(counts.points)
+
+
+def test_cold_start_measures_a_band_that_only_the_logic_visits(monkeypatch, tmp_path):
+    data = straight_corner_data()
+    runs = []
+    monkeypatch.setattr(loop, "ring_curve", straight_ring(data, runs))
+    counts = loop.RingCounts(ring_setup(), data["taps"], tmp_path)
+    loop.cold_start_codes(loop_setup(data), data["taps"], data["filter"], counts)
+    assert counts.points and runs
+    assert {band for band, _, _ in runs} == set(counts.points)
+
+
+class FakeLogic:
+    """A logic whose cold start raises no boost, with a CALFAIL word to read back."""
+
+    def __init__(self, calfail):
+        self.calfail = calfail
+
+    def apb_read(self, address):
+        from soncorepll import logic
+        assert address == logic.CALFAIL
+        return self.calfail, False
+
+
+def failing_modules(calfail=0, error=None):
+    from soncorepll import logic
+
+    def calibrated(controller, ring, n, cycles):
+        if error is not None:
+            raise error
+        return None
+    closed_loop = types.SimpleNamespace(calibrated=calibrated)
+    fake = types.SimpleNamespace(Logic=lambda: FakeLogic(calfail), LogicError=logic.LogicError,
+                                 CALFAIL=logic.CALFAIL, fail_cause=logic.fail_cause)
+    return lambda: (closed_loop, fake)
+
+
+@pytest.mark.parametrize("calfail, error, message", [
+    (0b011, None, "cal_fail, cause no_band"),
+    (0b101, None, "cal_fail, cause trim_range"),
+    (0, None, "no boost within 2000"),
+])
+def test_a_failed_cold_start_fails_the_bench(monkeypatch, tmp_path, calfail, error, message):
+    data = straight_corner_data()
+    monkeypatch.setattr(loop, "ring_curve", straight_ring(data, []))
+    monkeypatch.setattr(loop, "logic_modules", failing_modules(calfail, error))
+    counts = loop.RingCounts(ring_setup(), data["taps"], tmp_path)
+    counts(4, "mid", 32)
+    with pytest.raises(loop.BenchError, match=message):
+        loop.cold_start_codes(loop_setup(data), data["taps"], data["filter"], counts)
+
+
+def test_a_logic_error_fails_the_bench(monkeypatch, tmp_path):
+    from soncorepll import logic
+    data = straight_corner_data()
+    monkeypatch.setattr(loop, "ring_curve", straight_ring(data, []))
+    monkeypatch.setattr(loop, "logic_modules", failing_modules(error=logic.LogicError("library gone")))
+    counts = loop.RingCounts(ring_setup(), data["taps"], tmp_path)
+    counts(4, "mid", 32)
+    with pytest.raises(loop.BenchError, match="library gone"):
+        loop.cold_start_codes(loop_setup(data), data["taps"], data["filter"], counts)
+
+
+def test_a_real_cold_start_on_a_slow_ring_fails(monkeypatch, tmp_path):
+    data = straight_corner_data()
+    slow = dict(data, bands=[dict(entry, freq_hz=[0.2 * f for f in entry["freq_hz"]]) for entry in data["bands"]])
+    monkeypatch.setattr(loop, "ring_curve", straight_ring(slow, []))
+    counts = loop.RingCounts(ring_setup(), data["taps"], tmp_path)
+    with pytest.raises(loop.BenchError, match="cold start"):
+        loop.cold_start_codes(loop_setup(data), data["taps"], data["filter"], counts)
+
+
+def test_a_failed_cold_start_exits_non_zero(monkeypatch, tmp_path, capsys):
+    data = straight_corner_data()
+    folder = tmp_path / "run"
+    setup = types.SimpleNamespace(vdd=1.8, temp=27.0, process="tt", header=lambda temp, vdd: tmp_path / "header")
+    monkeypatch.setattr(loop, "Setup", lambda corner, where: setup)
+    monkeypatch.setattr(loop, "cell_includes", lambda: {})
+    monkeypatch.setattr(loop, "measure_taps", lambda *args: (data["taps"], data["filter"]))
+    monkeypatch.setattr(loop, "ring_curve", straight_ring(data, []))
+    monkeypatch.setattr(loop, "logic_modules", failing_modules(0b011))
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--corner", "tt", "--dir", str(folder)])
+    assert loop.main() == 1
+    output = capsys.readouterr().out
+    print(output)
+    assert "loop: FAILED: the logic's cold start failed with cal_fail, cause no_band" in output
+    assert "bench_cpu_min" not in output
+
+
+def test_open_search_stops_on_a_pair_that_brackets_the_target():
+    run_try, calls = fake_try()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        chosen, tries = loop.find_lock_voltage(pool, run_try, [0.8997, 0.9004])
+    print(f"tries at {calls}")
+    assert len(tries) == 2
+    assert loop.next_voltage(tries) == pytest.approx(0.9)

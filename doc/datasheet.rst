@@ -221,20 +221,39 @@ Icp Kvco (1 + s R1 C1) / (2 pi N s^2 (C1 + C2)(1 + s R1 Cs)), with Cs = C1 C2 / 
 The phase-domain model (``soncorepll.model``) takes each band's simulated frequency against vctrl at the corner,
 R1, C1 and C2 of the filter's own simulation, and for Icp the charge that the pump delivers near lock per unit of
 lead at the chosen trim code. That charge is measured with pulses every cycle and the bias lines free, from pairs
-led by 100 and 300 ps on each side after six aligned pairs, at every code that a calibration picks, and a code
+led by 100 and 300 ps on each side after three aligned pairs, at every code that a calibration picks, and a code
 with no figure of its own is refused. The model computes the crossover and phase margin from the curve's slope at
 the lock voltage for each N.
 
-The loop on transistors is shown in the two-run form. The settling run has the reference buffer, PFD, charge pump,
+The boosted pump is pulsed in a deck of its own. Boost rises one reference period before the first pair, and the
+deck holds pairs led by 2 ns on each side and one aligned pair. An aligned boosted pair leaves a net charge in the
+filter (-6.3 to -12.0 fC over tt, ss and ff, more at higher codes), which is an offset and not a gain. The boosted
+fractions are taken net of that pair, and the model adds the pair's charge to the filter once a cycle while boost
+is high and the loop is closed.
+
+The loop on transistors is shown in the two-run form, at N = 20 in the band and at the trim that pll_ctrl's own
+cold start sets at the corner. The bench closes the Verilator-built logic around the model on its own ring runs to
+read them, because near a tie of the counts the logic can keep another band than the curves give (band 5 and trim
+19 at tt, where the curves give band 6 and trim 15). The settling run has the reference buffer, PFD, charge pump,
 loop filter and bias cell on transistors, and the ring, clock buffer and divider as stand-ins fitted to the
 bench's own ring runs at that corner. It runs the calibration's restart (preset at vmid, the divider's restart,
-64 boosted edges) and settles for 130 reference cycles, the last 20 at 200 time steps a VCO period. The open run
-holds every cell on transistors with hold high and sets vctrl and C1's plate where the ring, with the divider as
-its load, runs within 0.02 % of 20 x 50 MHz over ten reference cycles at the transistor run's 5 ps step. The
-transistor run is then made twice from that state, once with the reference moved by 100 ps at its third edge. The
+64 boosted edges) and settles for 130 reference cycles at a 50 ps step, the last 40 at 100 time steps a VCO
+period. The open run holds every cell on transistors with hold high. Short tries of four reference cycles find
+where the ring runs at 20 x 50 MHz, and a confirm run of twelve cycles sets vctrl and C1's plate where the ring,
+with the divider as its load, runs within 0.02 % of that rate over its last ten cycles at the transistor run's
+10 ps step. The transistor run is then made twice from the confirm run's state, once with the reference moved by
+100 ps at its third edge, and both share their part before that edge. The
 stepped run must count ten divided edges, 20 ring edges in each of the ten divided periods, and keep every edge
 within 200 ps of its reference edge. The sign of the correction and the size of C1's plate move (at least half of
 the model's) are judged on the difference of the two runs.
+
+The static phase error is read from the two transistor runs, because the settling run's divider stand-in reaches
+the PFD with a faster edge than the divider (117 ps against 174 to 231 ps), which moves the PFD's own offset. Each
+cycle, from 2 ns before one reference edge to 2 ns before the next, gives the charge that reached the filter (C1
+times the plate's move plus C2 times vctrl's move) against its phase error. spe_ps is the phase error at which the
+straight line through those points gives zero charge, and its slope is the gain that the loop sees (105.8 to
+107.8 % of the static Icp). The bench fails when fewer than 8 cycles or a residual above 0.1 fC stand behind the
+line. The settling run's own figure is printed as settling_spe_ps.
 
 The model agreement is ``step_error_pct = 100 max|d_model(k) - d_run(k)| / max|d_run(k)|``, where d(k) is the
 difference in phase error (divided edge minus reference edge) between the stepped and the unstepped transistor runs
@@ -252,20 +271,30 @@ the ends of the vctrl window the temperature moves it by 2.7 to 3.5 %.
 
 The hold bench calibrates at -40 C and 1.89 V, moves the die to 125 C and 1.71 V, and the reverse, with every band
 simulated at both extremes, and reports how far the needed lock voltage stays inside the window (hold_margin_mv).
-The taps, the filter and the divider's restart lag are measured at each extreme. A calibration that fails at either
-extreme fails the bench. The margin is 47.9 mV at tt, 15.0 mV at ss and 22.1 mV at ff, each at N = 20 calibrated
-cold and moved hot (``benches/hold.py``, schematic, runs started at 09:11 UTC on 23 December). The bands are taken both as the ring's
+The taps and the filter are measured at each extreme, and the divider's restart lag is taken as 1 ns, because the
+picks and margins did not move with lags of 0, 1 and 3 ns. Only the bands that a calibration at either extreme
+asks for are simulated, and a calibration that asks for a band that was not simulated fails. A calibration that
+fails at either extreme fails the bench. The margin is 48.0 mV at tt, 15.0 mV at ss and 22.2 mV at ff, each at N = 20 calibrated
+cold and moved hot (``benches/hold.py``, schematic, CI run started at 19:27 UTC on 23 December). The bands are taken both as the ring's
 curves pick them and as the logic's own cold start sets them, which can differ by one band near a tie of the counts.
 vmid sits at 0.448 of vdd for this row (see the note Hold across temperature at ss). A drift beyond the window shows as
 loss of lock, and auto_recal or the bring-up code then runs the calibration again.
+
+The same bench gives the loop bandwidth and phase margin at the other extreme, with the calibration's band and trim
+kept, the ring's curve there and the pump's static and near-lock figures simulated there at that code. The loop
+does not hold its bandwidth range over the move. Calibrated cold and moved hot it crosses over at 1.29 to 1.51 MHz,
+under 1.4 MHz for the upper values of N at every corner, and calibrated hot and moved cold at 2.42 to 2.99 MHz,
+over 2.8 MHz at ff. The phase margin stays above 56 degrees. Icp times the ring's gain at the lock point changes by
+0.55 to 1.61 over the move, where both limits need 0.71 to 1.40: the unit current follows the supply, and the lock
+point moves along the ring's curve (hold bench at tt, ss and ff, runs started at 17:36 to 18:25 UTC on 23
+December). Until this is mended, recalibrate after a large change of temperature or supply.
 
 Figures
 -------
 
 Every figure below comes from the schematic netlists (no layout is drawn yet) or from the phase-domain model, as
-the source column says. The blocks bench figures are from ``python3 benches/blocks.py --corner C`` started at
-09:11 UTC on 23 December, the hold row from ``python3 benches/hold.py --corner C`` and the loop rows from
-``python3 benches/loop.py --corner C`` started at the same time, on the tree of this datasheet's commit (the README gives the runs in full). The pump's own static phase error is from
+the source column says. The blocks, hold and loop figures are from ``benches/blocks.py``, ``benches/hold.py`` and ``benches/loop.py``
+at each corner in the fresh-clone CI run started at 19:27 UTC on 23 December (the README gives the runs in full). The pump's own static phase error is from
 ``signoff sim signoff/charge_pump.toml pump`` at each corner, run at 08:47 to 08:49 UTC on 23 December. The PFD alone
 into the pump's inputs gives 18.5, 11.6 and 23.2 ps (``signoff sim signoff/pfd.toml pfd``, runs at 09:13 to 09:15
 UTC on 23 December).
@@ -306,15 +335,15 @@ UTC on 23 December).
    * - Loop bandwidth after trim, N = 12 to 20
      - 1.4 to 2.8 MHz
      - model, delivered pump charge
-     - 1.92 to 2.00 MHz
-     - 1.89 to 2.02 MHz
-     - 2.01 to 2.10 MHz
+     - 1.91 to 1.99 MHz
+     - 1.87 to 2.00 MHz
+     - 2.00 to 2.09 MHz
    * - Phase margin after trim, N = 12 to 20
      - at least 50 degrees
      - model
      - 61.5
-     - 60.2 to 60.6
-     - 60.6 to 60.8
+     - 60.3 to 60.7
+     - 60.5 to 60.8
    * - Cold start to the lock flag, worst N
      - at most 25 us
      - model and RTL
@@ -324,15 +353,21 @@ UTC on 23 December).
    * - Pump delivery near lock, least and most
      - 95 to 105 %
      - transistors
-     - 98.4, 100.0 %
-     - 100.8, 103.2 %
-     - 98.3, 99.2 %
+     - 97.9, 99.4 %
+     - 98.1, 101.6 %
+     - 98.1, 99.1 %
    * - Lock margin after moving across temperature and supply, worst N
      - at least 0 mV
      - model on transistor curves
-     - 47.9 mV
+     - 48.0 mV
      - 15.0 mV
-     - 22.1 mV
+     - 22.2 mV
+   * - Bandwidth after moving across temperature and supply, all N
+     - 1.4 to 2.8 MHz (own row)
+     - model on transistor curves and pump
+     - 1.34 to 2.77 MHz, missed
+     - 1.33 to 2.66 MHz, missed
+     - 1.29 to 2.99 MHz, missed
    * - Lock on transistors at 1 GHz
      - locked
      - settling and stepped transistor runs
@@ -341,28 +376,28 @@ UTC on 23 December).
      - locked
    * - Static phase error, locked loop
      - at most 120 ps
-     - settling run
-     - 31.3 ps
-     - 55.8 ps
-     - 15.9 ps
+     - line of charge against phase error, transistor runs
+     - 33.3 ps
+     - 70.4 ps
+     - 22.1 ps
    * - Deterministic TIE, peak to peak
      - at most 25 ps
      - settling run
-     - 5.7 ps
-     - 6.5 ps
-     - 4.7 ps
+     - 2.6 ps
+     - 5.1 ps
+     - 1.9 ps
    * - Power with the output load
      - at most 14 mW at tt
      - unstepped transistor run
-     - 2.93 mW
+     - 3.10 mW
      - 2.61 mW
      - 3.55 mW
    * - Model agreement on a 100 ps reference step
      - at most 20 %
      - model against the difference of the transistor runs
-     - 7.9 %
-     - 10.8 %
-     - 5.3 %
+     - 7.2 %
+     - 10.3 %
+     - 5.6 %
    * - Static phase error of the pump alone
      - at most 120 ps
      - transistors
@@ -370,7 +405,7 @@ UTC on 23 December).
      - 20.1 ps
      - 29.6 ps
 
-The logic bench (run at 03:12 UTC on 23 December at the committed tt, ss and ff corner files) reports no failure,
+The logic bench (in the CI run started at 19:27 UTC on 23 December, at the committed tt, ss and ff corner files) reports no failure,
 no false lock and no unknown output after reset. The jitter estimate, the reference
 spur with the extracted PFD and pump, and the static phase error under mismatch are not built yet. The spur that the
 loop bench measures on the schematics is not a sign-off figure.

@@ -106,33 +106,39 @@ Runs of one bench
    * - ``pump``
      - UP and DN current at the chosen trim for vctrl from 0.55 V to 1.15 V, normal and boosted
      - none
-   * - ``pulses``
-     - The delivered fraction of the normal pump near lock, from pairs led by 100 ps and 300 ps after six aligned
-       pairs, and of the boosted pump, from pairs led by 1 ns and 2 ns
-     - 10 ps
+   * - ``pulses``, ``boosted``
+     - The delivered fraction of the normal pump near lock, from pairs led by 100 ps and 300 ps after three aligned
+       pairs, and of the boosted pump, from pairs led by 2 ns from the first pair after boost rises, net of an
+       aligned boosted pair, whose charge is the boosted offset
+     - 10 ps, 20 ps
    * - ``open``
      - The lead-in of the open run. Every cell is on transistors from the operating point at the fitted lock
        voltage, with hold high. It gives the ring's rate at 20 ps between 30 and 88 ns, the divider's restart
        edge and the reference path's delay, and it saves its state at 115 ns
      - 20 ps
    * - ``open_tryK``
-     - One try of the open run. It continues from the lead-in's state with vctrl and C1's plate both set to the
-       try's level, runs 10 ns and then ten reference cycles with hold high, and gives the ring's rate over
-       those ten cycles from the clk_out edges, with the divider as its load
-     - 5 ps
+     - A short try of the open run. It continues from the lead-in's state with vctrl and C1's plate both set to
+       the try's level, runs 10 ns and then four reference cycles with hold high, and gives the ring's rate over
+       cycles 2 to 4 from the clk_out edges, with the divider as its load. Short tries serve the search only
+     - 10 ps
+   * - ``open_confirmK``
+     - The confirm run, as a try but twelve reference cycles long, judged over its last ten. Its saved state
+       starts the transistor runs
+     - 10 ps
    * - ``settling``, ``judged``
      - The settling run. The reference buffer, PFD, charge pump, loop filter and bias cell are on transistors.
        The ring is a table of its fitted band curve (``ring_stand_in.spice``, written by the bench), and the
        clock buffer and divider are the phase-domain stand-ins in ``benches/behavioural``. The run starts from
-       the operating point at vmid, follows the sequence below, and ends with the 20 judged cycles at the fine
-       step in ``judged``, which continues from the state that ``settling`` saves
-     - 20 ps, then 5 ps
-   * - ``stepped``, ``unstepped``
+       the operating point at vmid, follows the sequence below, and ends with 40 cycles at the fine step in
+       ``judged``, which continues from the state that ``settling`` saves. The last 20 of them are judged
+     - 50 ps, then 10 ps
+   * - ``shared``, ``stepped``, ``unstepped``
      - The transistor run, made twice. Every cell is on transistors for ten reference cycles, continued from the
-       state of the chosen open try. hold falls 0.5 ns after the start, and the first compared divided edge
-       comes at the settled offset from its reference edge. In ``stepped`` the reference moves by 100 ps at its
-       third compared edge, toward the settled offset, and in ``unstepped`` it does not
-     - 5 ps
+       state of the confirm run. hold falls 0.5 ns after the start, and the first compared divided edge comes at
+       the settled offset from its reference edge. In ``stepped`` the reference moves by 100 ps at its third
+       compared edge, toward the settled offset, and in ``unstepped`` it does not. Both continue ``shared``, which
+       runs up to 2 ns before the earlier of the two third edges
+     - 10 ps
 
 The pump and pulse runs go beside the lead-in. The settling run's stretch up to its judged cycles then runs beside the
 open tries, and its judged cycles run beside the two transistor runs, so at most three ngspice processes run at
@@ -142,18 +148,20 @@ Open run
 --------
 
 The open run sets vctrl and C1's plate where the held transistor ring, with the divider as its load, runs within
-0.02 % of 20 x 50 MHz over its last ten reference cycles, at the transistor run's 5 ps step. The ring's rate depends
+0.02 % of 20 x 50 MHz over the last ten reference cycles of a twelve-cycle confirm run, at the transistor run's
+10 ps step. The ring's rate depends
 on the step (the note "Ring runs faster at the fine step") and keeps creeping for hundreds of nanoseconds after
 its operating point, so a rate taken at 20 ps or early in the run does not say where the transistor run starts.
 The lead-in from the operating point runs at 20 ps, because the rate is taken only in the tries that follow it,
 which all start from the lead-in's state at 115 ns and so see the same creep.
 
-The first two tries run side by side, 0.02 % of the rate below and above the level where the lead-in's rate, raised
-by the ring's expected speed-up, would give 1 GHz. The speed-up is taken as 0.06 % plus half the lead-in's offset
-from the fitted curve, which matched the runs below within 0.02 % at tt, ss and ff. Each later try is a secant step through the
-two tries nearest to 1 GHz. The bench stops with an error when five tries find no level within 0.02 %. It prints
-the number of tries, the chosen level and its rate error in ppm, and the ring gain between the chosen try and the
-nearest other try, with both rates.
+The first two short tries run side by side, 0.02 % of the rate below and above the level where the lead-in's rate
+would give 1 GHz, and later short tries are secant steps. Over cycles 2 to 4 a short try still sees the ring's
+start-up creep, which a ten-cycle window averages differently (by up to 0.12 % within the ring's band-change
+budget), so the short tries aim off 1 GHz by an expected creep and the confirm run is placed where the line
+through them meets that aim. A confirm run that misses 0.02 % replaces the expected creep by the one it read, and
+the search goes on, for at most three confirm runs. The bench prints the number of tries, the chosen level and its
+rate error in ppm, and the ring gain through the short tries, where the creep drops out.
 
 Sequence of the settling run
 ----------------------------
@@ -177,7 +185,7 @@ the PFD 0.70 to 0.80 ns after the source edge.
    * - 66 (1330 ns)
      - boost falls, after 64 boosted edges
    * - 115 to 135
-     - The 20 judged cycles at 5 ps
+     - The 20 judged cycles at 10 ps, after 20 more at that step
 
 The phase error at the close is the restart's own (1558 to 1819 ps). Lock is judged on the last 20 reference
 cycles: exactly 20 divided edges, each within 200 ps of its reference edge, and a phase error that moves by less
@@ -187,7 +195,7 @@ are where N times the divided clock's phase since the restart crosses a whole cy
 Transistor runs
 ---------------
 
-The transistor runs start from the chosen open try with the first compared divided edge at the settled offset,
+The transistor runs start from the confirm run with the first compared divided edge at the settled offset,
 the mean phase error over the last ten cycles of the settling stretch (``stretch_offset_ps``). The reference moves
 by 100 ps at the third compared edge in the direction of that offset (``reference_step_ps``), so the stepped
 error stays near the middle of the lock window. The two runs are identical up to that edge, and their difference
@@ -207,7 +215,7 @@ Model agreement
 
 ``step_error_pct`` compares the model with the difference of the two transistor runs. The model's corner holds the
 bench's taps, pump table at the trim, delivered fractions and R1, C1, C2 and R1b, and its ring is the straight line
-through the chosen open try and the try nearest to it, so the model takes its ring rate and gain from the open
+through the confirm run's rate with the gain of the short tries, so the model takes its ring rate and gain from the open
 run and never from the cycles that it is compared with. The model runs twice from the unstepped run's first
 compared error, with vctrl and C1's plate where the transistor runs had the plate 2 ns before that edge. In one
 run the ring's rate is scaled for the period before the third edge so that every later divided edge moves by the

@@ -63,3 +63,24 @@ hold_bench_time, loop_bench_time_slower_machine, ci_time).
 The fresh-clone CI run started at 12:50 UTC on 23 December took 50 minutes (63 to 70 before), with the spec
 group at 32.7 minutes, the loop benches at 31.1 to 32.6, the blocks benches at 18.5 to 25.0 and the hold benches
 at 12.4 to 21.2, and the faults at 16.9 minutes (28 before).
+
+## Budgets of 180 CPU minutes
+
+The plan now gives the whole of CI 180 CPU minutes of ngspice (loop 18, blocks 8 and hold 6 a corner, faults 50 in
+all), so that CI ends within 30 minutes on 8 cores and within 100 on 2. A count from the ngspice logs of the CI
+run of 12:50 UTC put it at about 356. The changes below were each adopted on a before-and-after run of one bench
+at one corner, and each bench's own note gives the runs.
+
+| Change | Bench | Shown on |
+| --- | --- | --- |
+| The ring runs load the divider output with the divider's control cell and first 2/3 cell instead of the whole chain, which halves their CPU time. Every point of the eight bands stayed within 0.0043 % (tt), 0.00006 % (ff) and 0.000000004 % (ss) of the whole chain | blocks, hold, loop | ring runs at tt, ss and ff, started 16:52 to 17:00 UTC |
+| `.spiceinit` placed by an atomic rename, so no run reads a truncated copy (doc/notes/bench-spiceinit-race.md) | all | the same runs |
+| The pump's code sweeps run without the ring and the fit filters, within 5 ppm | blocks | blocks-bench-time.md |
+| The boosted pump in a short deck of its own at 20 ps, the normal pump alone after three aligned pairs | blocks | blocks-bench-time.md |
+| No divider restarts at the extremes, and only the bands that a calibration asks for | hold | hold-bench-time.md |
+| Open tries of four cycles and a confirm run of twelve at 10 ps, transistor runs at 10 ps sharing their part before the step, settling stretch at 50 ps with its last 40 cycles at 10 ps | loop | loop-bench-time.md |
+
+The loop bench's ngspice iterations fell by about a third, but with other benches on the machine each iteration
+cost 1.6 times as much as alone. The hold bench gained the pump's pulse decks at both extremes for the bandwidth
+after a move, which cost as much as its other savings. None of the three benches reaches its budget, and the
+figures stand in `signoff/pending`.

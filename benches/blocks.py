@@ -184,33 +184,41 @@ def taps_and_filter(setup, folder, temp=None, vdd=None):
     return taps, {"r1": values["r1_ohm"], "c1": values["c1_f"], "c2": values["c2_f"], "r1b": values["r1b_ohm"]}
 
 
-def code_currents(setup, folder, trim, temp=None, vdd=None):
-    """Static UP and DN currents against vctrl at one code, of the normal and the boost legs."""
-    run_ngspice(pump_deck(setup, [trim], temp, vdd), folder, "pump")
-    legs = {}
-    for side in ("up", "dn"):
-        sign = 1.0 if side == "up" else -1.0
-        currents = []
-        for boost in (0, 1):
-            waves = read_table(folder / f"pump_t{trim}_{side}_b{boost}.txt", ["i(vout)"])
-            sweep = waves[next(iter(waves))]
-            if sweep.size != len(PUMP_VCTRL) or np.max(np.abs(sweep - PUMP_VCTRL)) > 1e-6:
-                raise BenchError(f"pump sweep for trim {trim} {side} did not cover {PUMP_VCTRL}")
-            currents.append(sign * waves["i(vout)"])
-        normal, extra = currents[0], currents[1] - currents[0]
-        if np.any(normal <= 0) or np.any(extra <= 0):
-            raise BenchError(f"the pump's {side} current at trim {trim} is not positive: normal "
-                             f"{normal.tolist()}, boost legs {extra.tolist()}")
-        legs[f"{side}_a"] = normal.tolist()
-        legs[f"boost_{side}_a"] = extra.tolist()
-    return legs
+def code_currents(setup, folder, trims, temp=None, vdd=None):
+    """Static UP and DN currents against vctrl at each code, of the normal and the boost legs, in one run."""
+    run_ngspice(pump_deck(setup, list(trims), temp, vdd), folder, "pump")
+    table = []
+    for trim in trims:
+        legs = {}
+        for side in ("up", "dn"):
+            sign = 1.0 if side == "up" else -1.0
+            currents = []
+            for boost in (0, 1):
+                waves = read_table(folder / f"pump_t{trim}_{side}_b{boost}.txt", ["i(vout)"])
+                sweep = waves[next(iter(waves))]
+                if sweep.size != len(PUMP_VCTRL) or np.max(np.abs(sweep - PUMP_VCTRL)) > 1e-6:
+                    raise BenchError(f"pump sweep for trim {trim} {side} did not cover {PUMP_VCTRL}")
+                currents.append(sign * waves["i(vout)"])
+            normal, extra = currents[0], currents[1] - currents[0]
+            if np.any(normal <= 0) or np.any(extra <= 0):
+                raise BenchError(f"the pump's {side} current at trim {trim} is not positive: normal "
+                                 f"{normal.tolist()}, boost legs {extra.tolist()}")
+            legs[f"{side}_a"] = normal.tolist()
+            legs[f"boost_{side}_a"] = extra.tolist()
+        table.append(legs)
+    return table
 
 
-def pump_currents(setup, folder, trims, jobs, temp=None, vdd=None):
-    """The pump table at the given codes, one run a code."""
-    results = run_parallel(jobs, [(code_currents, (setup, folder / f"pump_code{code}", code, temp, vdd))
-                                  for code in trims])
-    pump = {"vctrl": list(PUMP_VCTRL), "trim": list(trims)}
+def pump_currents(setup, folder, trims, jobs=1, temp=None, vdd=None):
+    """The pump table at the given codes.
+
+    Every code runs in one deck, which shares the operating point and the model set-up and costs about half of one
+    run a code, with the same currents to the last printed digit (hold bench runs of 22:17 and 22:28 UTC on
+    23 December).
+    """
+    trims = list(trims)
+    results = code_currents(setup, folder / "pump_codes", trims, temp, vdd)
+    pump = {"vctrl": list(PUMP_VCTRL), "trim": trims}
     for key in ("up_a", "dn_a", "boost_up_a", "boost_dn_a"):
         pump[key] = [legs[key] for legs in results]
     return pump

@@ -31,6 +31,15 @@ RESTART_LAG_S = 1e-9
 # Model bound on a delivered fraction
 DELIVERED_MAX = 1.2
 
+# Extremes whose near-lock fractions are interpolated in code between simulated codes
+# At 125 C and 1.71 V the codes between the ends lay up to 1.0 (tt), 6.7 (ss) and 11.7 (ff) points off the line
+# through the end codes in the runs of 23 December from 20:35 UTC, with single codes apart from their neighbours,
+# so every picked code has its own pulse run there. At -40 C and 1.89 V every code lay within 0.4 point of it.
+INTERPOLATED_EXTREMES = ("cold",)
+
+# Largest departure of the middle code's fractions from the line through the ends before every code is run
+LINE_TOLERANCE = 0.005
+
 
 class MissingBand(BenchError):
     """A calibration asked for a band that is not simulated yet at that extreme."""
@@ -245,30 +254,105 @@ def hold_margins(curves, statics, cases):
 
 # Pump at the extremes
 
-def extreme_pumps(setup, folder, jobs, statics, codes):
-    """Static currents and near-lock fractions at each extreme's codes, by the pump's own decks there.
+def interpolated_fractions(simulated, codes):
+    """Near-lock fractions at every code, linear in code between the nearest simulated codes, per sign.
 
-    The pulse runs take the normal pump only (boosted False), since the moved loop is judged in tracking.
+    simulated maps a code to its up and dn fractions. A code outside the simulated span fails.
     """
+    if not simulated:
+        raise BenchError("no pulse run gave near-lock fractions to interpolate")
+    known = sorted(simulated)
+    fractions = {}
+    for code in sorted(codes):
+        if code in simulated:
+            fractions[code] = {leg: float(simulated[code][leg]) for leg in ("up", "dn")}
+            continue
+        if not known[0] < code < known[-1]:
+            raise BenchError(f"code {code} lies outside the simulated codes {known[0]} to {known[-1]}, so its "
+                             f"near-lock fractions cannot be interpolated")
+        above = next(index for index, value in enumerate(known) if value > code)
+        low, high = known[above - 1], known[above]
+        weight = (code - low) / (high - low)
+        fractions[code] = {leg: (1 - weight) * simulated[low][leg] + weight * simulated[high][leg]
+                           for leg in ("up", "dn")}
+    return fractions
+
+
+def line_codes(codes):
+    """The least and the most code, and the code nearest the middle of them that checks the line."""
+    codes = sorted(set(codes))
+    if not codes:
+        raise BenchError("no picked code to run the pump at")
+    middle = min(codes, key=lambda code: (abs(2 * code - codes[0] - codes[-1]), code))
+    return sorted({codes[0], middle, codes[-1]})
+
+
+def line_departure(simulated, codes):
+    """Largest distance of the middle code's fractions from the line through the end codes."""
+    if len(codes) < 3:
+        return 0.0
+    least, *middle, most = sorted(codes)
+    line = interpolated_fractions({least: simulated[least], most: simulated[most]}, middle)
+    return max(abs(simulated[code][leg] - line[code][leg]) for code in middle for leg in ("up", "dn"))
+
+
+def pulse_pass(setup, folder, jobs, statics, pumps, wanted):
+    """Pulse runs of the normal pump at the wanted (extreme, code) pairs, as checked fractions keyed by extreme and
+    code. The moved loop is judged in tracking, so the boosted pump is not run."""
     import pump_pulses
-    pumps = {}
-    for name, (temp, vdd) in EXTREMES.items():
-        pumps[name] = pump_currents(setup, folder / name, codes[name], jobs, temp, vdd)
-    tasks, keys = [], []
-    for name, (temp, vdd) in EXTREMES.items():
-        header = setup.header(temp, vdd)
-        includes = [str(path) for path in setup.includes]
-        for row, code in enumerate(pumps[name]["trim"]):
-            static = {"vctrl": pumps[name]["vctrl"],
-                      **{key: [pumps[name][key][row]] for key in ("up_a", "dn_a", "boost_up_a", "boost_dn_a")}}
-            tasks.append((pump_pulses.measure_delivered, (header, includes, vdd, code, static,
-                                                          statics[name]["taps"]["vmid"],
-                                                          folder / name / f"near_code{code}", False)))
-            keys.append((name, code))
-    for (name, code), result in zip(keys, run_parallel(jobs, tasks)):
-        fractions = near_fractions(result, code)
-        pumps[name].setdefault("delivered", {})[code] = fractions
-        log(f"{name}, trim {code}: delivers up {100 * fractions['up']:.1f} %, dn {100 * fractions['dn']:.1f} %")
+    tasks = []
+    for name, code in wanted:
+        temp, vdd = EXTREMES[name]
+        row = pumps[name]["trim"].index(code)
+        static = {"vctrl": pumps[name]["vctrl"],
+                  **{key: [pumps[name][key][row]] for key in ("up_a", "dn_a", "boost_up_a", "boost_dn_a")}}
+        tasks.append((pump_pulses.measure_delivered, (setup.header(temp, vdd), [str(path) for path in setup.includes],
+                                                      vdd, code, static, statics[name]["taps"]["vmid"],
+                                                      folder / name / f"near_code{code}", False)))
+    simulated = {}
+    for (name, code), result in zip(wanted, run_parallel(jobs, tasks)):
+        simulated.setdefault(name, {})[code] = near_fractions(result, code)
+    return simulated
+
+
+def extreme_pumps(setup, folder, jobs, statics, codes):
+    """Static currents at each extreme's codes, and near-lock fractions from pulse runs of the normal pump.
+
+    Where the extreme allows it, the pulse runs take the least, the middle and the most code, and the codes between
+    get fractions interpolated linearly in code. When the middle code lies off the line through the ends, every
+    code is run.
+    """
+    # Sweep every code of an extreme in one static run
+    tables = run_parallel(jobs, [(pump_currents, (setup, folder / name, codes[name], 1, temp, vdd))
+                                 for name, (temp, vdd) in EXTREMES.items()])
+    pumps = dict(zip(EXTREMES, tables))
+
+    # Run the end and middle codes, or every code
+    first = {name: line_codes(codes[name]) if name in INTERPOLATED_EXTREMES else sorted(codes[name])
+             for name in EXTREMES}
+    simulated = pulse_pass(setup, folder, jobs, statics, pumps,
+                           [(name, code) for name in EXTREMES for code in first[name]])
+
+    # Run the rest where the middle code is off the line
+    rest = []
+    for name in INTERPOLATED_EXTREMES:
+        departure = line_departure(simulated[name], first[name])
+        log(f"{name}: middle code off the line through the end codes by {100 * departure:.2f} points")
+        if departure > LINE_TOLERANCE:
+            rest += [(name, code) for code in codes[name] if code not in simulated[name]]
+    for name, fractions in pulse_pass(setup, folder, jobs, statics, pumps, rest).items():
+        simulated[name].update(fractions)
+
+    # Interpolate the fractions of the codes between simulated ones
+    for name in EXTREMES:
+        delivered = interpolated_fractions(simulated[name], codes[name])
+        pumps[name]["delivered"] = delivered
+        interpolated = [code for code in codes[name] if code not in simulated[name]]
+        log(f"{name}: near-lock pulses simulated at codes {', '.join(map(str, sorted(simulated[name])))}, "
+            f"interpolated at {', '.join(map(str, interpolated)) or 'none'}")
+        for code in codes[name]:
+            log(f"{name}, trim {code}: delivers up {100 * delivered[code]['up']:.1f} %, "
+                f"dn {100 * delivered[code]['dn']:.1f} %" + (" (interpolated)" if code in interpolated else ""))
     return pumps
 
 
@@ -327,11 +411,15 @@ def main(argv=None):
             margin = extreme_case([case for case in cases if case["from"] == first], "margin_v")["margin_v"]
             print(f"hold_{first}_to_{second}_mv = {margin * 1e3:.1f}")
 
-        # Simulate the pump at every picked code at both extremes
+        # Simulate the pump at the picked codes at both extremes
         codes = {name: sorted({trim for first in EXTREMES for _, trim in picked_codes(picks[first])})
                  for name in EXTREMES}
+        before_pump = cpu_minutes()
         pumps = extreme_pumps(setup, folder, args.jobs, statics, codes)
+        log(f"pump runs took {cpu_minutes() - before_pump:.2f} CPU minutes")
         corners = {name: extreme_corner(model, setup, name, statics, curves, pumps[name]) for name in EXTREMES}
+
+        # Write the extremes' figures
         for name, corner in corners.items():
             document = corner_document(setup, command, statics[name]["taps"],
                                        [curves[name][band] for band in sorted(curves[name])],

@@ -55,31 +55,30 @@ FINE_LEAD_CYCLES = 20
 STEP_SETTLE = 50e-12
 STEP_JUDGED = 10e-12
 
-# Open run: a lead-in through the divider's restart, then short tries at the transistor runs' step, each holding
-# vctrl and C1's plate at one level, and a confirm run at the chosen level
-# A short try lasts four reference cycles and is read over its last three, which serves the search only. A
-# start-up creep reads differently over a short try than over ten cycles, so the level is taken only when a confirm
-# run of twelve cycles, read over its last ten, meets the tolerance. A confirm run that misses corrects the
-# search's target by the creep it saw.
+# Open run: a lead-in through the divider's restart on every transistor, tries of the ring alone at the transistor
+# runs' step, then a confirm run of the whole loop from the lead-in's state, holding vctrl and C1's plate at the
+# chosen level
+# A try runs the ring with the ring runs' load (the divider's control and first 2/3 cell) for TRY_TIME and is read
+# after the ring runs' settling time, which serves the search only. The level is taken only when a confirm run of
+# twelve cycles, read over its last ten, meets the tolerance. A confirm run that misses corrects the search's target
+# by the creep it saw, its rate less the tries' at its level.
 STEP_LEAD = 20e-12
 STEP_FINE = 10e-12
 T_LEAD = 115e-9
 RING_WINDOW = (30e-9, 88e-9)
-TRY_CYCLES = 4
-TRY_JUDGED = 3
+TRY_TIME = 45e-9
 CONFIRM_CYCLES = 12
 OPEN_CYCLES = 10
 OPEN_TOLERANCE = 2e-4
 OPEN_TRIES = 5
 OPEN_CONFIRMS = 3
 
-# The first pair of short tries is placed around the lead-in's rate, corrected for the ring's speed-up at the fine
-# step. The short tries aim off 1 GHz by the creep, the confirm run's rate less the short tries' at one level. The
-# runs of 23 December read a speed-up of about 0 from the lead-in to the confirm run and a creep of -151 ppm (tt,
-# 18:31 UTC), -383 ppm (ss, 17:30 UTC) and -22 ppm (ff, 18:57 UTC), so the guess sits between them. A wrong guess
-# costs a short try or a confirm run, never the result.
-OPEN_SPEED_UP = 0.0
-OPEN_CREEP = -2.0e-4
+# The first pair of tries is placed around the level where the ring runs' curve crosses 1 GHz. The ring alone at
+# 10 ps against the confirm runs of the CI run started 20:35 UTC on 23 December read +122 ppm (tt), -156 ppm (ss)
+# and +128 ppm (ff) at one level, with the divider's control cell held in one state where the loop's cycles
+# through its states, so the tries aim at 1 GHz itself. A wrong guess costs a try or a confirm run, never the
+# result.
+OPEN_CREEP = 0.0
 OPEN_SPREAD = 2e-4
 
 # Transistor runs: ten cycles from the confirm run, stepped by 100 ps at the third reference edge and not stepped
@@ -631,7 +630,7 @@ def open_window(time_, out, fb, stop, cycles=OPEN_CYCLES):
     return (inside.size - 1) / (inside[-1] - inside[0]), divided
 
 
-def open_try(setup, header, includes, lead, vctrl, folder, cycles=TRY_CYCLES, judged=TRY_JUDGED):
+def open_try(setup, header, includes, lead, vctrl, folder, cycles=CONFIRM_CYCLES, judged=OPEN_CYCLES):
     """vctrl and C1's plate moved to one level from the lead-in's state, then cycles reference cycles at the
     fine step, read over the last judged ones."""
     vdd = setup["vdd"]
@@ -648,6 +647,13 @@ def open_try(setup, header, includes, lead, vctrl, folder, cycles=TRY_CYCLES, ju
     return {"vctrl": vctrl, "rate": rate, "error": rate / (N * F_REF) - 1, "divided": divided,
             "divided_period": float(np.mean(np.diff(divided))), "end": stop, "ref_delay": lead["ref_delay"],
             "state": folder / "state.ic", "stats": statistics(text)}
+
+
+def ring_try(setup, band, vctrl, folder):
+    """The ring alone in the loop's band at one level and the fine step, read as the ring runs are."""
+    result = ring_curve(setup, band, setup.temp, setup.vdd, folder, [vctrl], STEP_FINE, TRY_TIME)
+    rate = result["freq_hz"][0]
+    return {"vctrl": vctrl, "rate": rate, "error": rate / (N * F_REF) - 1, "stats": result.get("stats", {})}
 
 
 def next_voltage(tries, target=N * F_REF):
@@ -1117,10 +1123,22 @@ def main():
             raise BenchError(f"band {band} does not reach {N * F_REF / 1e6:.0f} MHz inside its curve")
         transistors = transistor_includes()
 
-        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-            # Measure the pump at the loop's trim beside the open run's lead-in at the fitted lock voltage
+        with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+            # Measure the pump at the loop's trim beside the open run's lead-in at the fitted lock voltage, and
+            # start the tries of the ring alone around the curve's level for 1 GHz
             pump_job = pool.submit(measure_pump, header, cells, vdd, trim, folder)
             lead_job = pool.submit(open_lead, loop_setup, header, transistors, v_lock, folder / "open")
+            slope = float(curve.slope(v_lock))
+            spread = OPEN_SPREAD * N * F_REF / slope
+
+            def run_try(vctrl, index):
+                return ring_try(setup, band, vctrl, folder / f"open_try{index + 1}")
+
+            def run_confirm(vctrl, index):
+                return open_try(loop_setup, header, transistors, lead_job.result(), vctrl,
+                                folder / f"open_confirm{index + 1}")
+
+            search_job = pool.submit(open_search, pool, run_try, run_confirm, [v_lock - spread, v_lock + spread])
             pump = pump_job.result()
             delivered = measure_delivered(header, cells, vdd, trim, pump, taps["vmid"], folder)
             pump["delivered"] = {str(trim): delivered}
@@ -1137,7 +1155,7 @@ def main():
                 "r1b_kohm": passives["r1b"] / 1e3, "vmid_v": taps["vmid"],
                 **{f"delivered_{key}": value for key, value in delivered.items()},
                 "fitted_lock_vctrl_v": v_lock,
-                "fitted_gain_mhz_v": float(curve.slope(v_lock)) / 1e6,
+                "fitted_gain_mhz_v": slope / 1e6,
             })
             print_figures({"lead_ring_mhz": lead["rate"] / 1e6,
                            "lead_fit_error_pct": 100 * (lead["rate"] / (N * F_REF) - 1),
@@ -1149,19 +1167,8 @@ def main():
             stretch_job = pool.submit(settling_part, loop_setup, header, settling_includes_, vdd,
                                       lead["restart_edge"], args.cycles, folder, False)
 
-            # Find the open run's vctrl: two short tries around the lead-in's rate, secant steps, then a confirm run
-            slope = float(curve.slope(v_lock))
-            centre = v_lock - (lead["rate"] * (1 + OPEN_SPEED_UP) - N * F_REF) / slope
-            spread = OPEN_SPREAD * N * F_REF / slope
-
-            def run_try(vctrl, index):
-                return open_try(loop_setup, header, transistors, lead, vctrl, folder / f"open_try{index + 1}")
-
-            def run_confirm(vctrl, index):
-                return open_try(loop_setup, header, transistors, lead, vctrl, folder / f"open_confirm{index + 1}",
-                                CONFIRM_CYCLES, OPEN_CYCLES)
-
-            chosen, tries, confirms = open_search(pool, run_try, run_confirm, [centre - spread, centre + spread])
+            # The open run's vctrl: tries of the ring alone, secant steps, then a confirm run of the whole loop
+            chosen, tries, confirms = search_job.result()
             open_gain = ring_gain(tries)
             print_figures({"open_tries": len(tries), "open_confirms": len(confirms), "open_vctrl_v": chosen["vctrl"],
                            "open_ring_mhz": chosen["rate"] / 1e6, "open_rate_error_ppm": chosen["error"] * 1e6,

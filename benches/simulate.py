@@ -342,7 +342,60 @@ def divider_input():
     return lines
 
 
-def ring_deck(setup, band, temp, vdd, points):
+_GUESS_LOCK = threading.Lock()
+
+
+def start_lines(saved):
+    """.ic lines for the divider's nodes and .nodeset lines for every other inner node of a saved state, without
+    the kicked ring node."""
+    lines = []
+    for line in saved.splitlines():
+        match = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line)
+        if not match or "." not in match.group(1) or match.group(1) == "xvco.ring1":
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise BenchError(f"the saved state gives {match.group(1)} = {match.group(2)}") from error
+        if not math.isfinite(value):
+            raise BenchError(f"the saved state gives {match.group(1)} = {match.group(2)}")
+        kind = ".ic" if match.group(1).startswith("xdivider.") else ".nodeset"
+        lines.append(f"{kind} v({match.group(1)})={value:.9g}")
+    if sum(line.startswith(".ic") for line in lines) < 20 or len(lines) < 100:
+        raise BenchError(f"the saved state holds {len(lines)} inner nodes, too few for a start")
+    return lines
+
+
+def operating_guess(setup, temp, vdd):
+    """Start lines for the operating points of the ring runs at one temperature and supply, made once a run folder.
+
+    From the zero starting point every operating point of a ring run failed its direct and dynamic gmin
+    iterations and ended in true gmin stepping, about 1660 Newton iterations against about 4700 for the point's
+    transient. From this start it takes about 870. The divider's control cell and first 2/3 cell are bistable at
+    the operating point, and the ring's loaded rate differs by up to 0.05 % between their states, so they are held
+    (.ic) in the state that the stepping from zero reaches, taken from band 0 at 0.85 V. Every other inner node
+    gets a nodeset there, which only starts the iterations.
+    """
+    name = f"guess_{temp:g}C_{vdd:g}V".replace("-", "m")
+    path = setup.folder / name / "start.spice"
+    with _GUESS_LOCK:
+        if path.is_file():
+            return path
+        deck = ring_deck(setup, 0, temp, vdd, [0.85])
+        head, _ = deck.split(".control", 1)
+        lines = [head.rstrip(), ".control", "set num_threads=1", "option method=trap klu",
+                 "tran 1e-15 1e-15 0 1e-15", "wrnodev start.ic", ".endc", ".end"]
+        folder = path.parent
+        run_ngspice("\n".join(lines) + "\n", folder, "guess")
+        start = start_lines((folder / "start.ic").read_text())
+        partial = path.with_suffix(".part")
+        partial.write_text("\n".join(start) + "\n")
+        os.replace(partial, path)
+        return path
+
+
+def ring_deck(setup, band, temp, vdd, points, step=MAX_STEP, point_time=None, start=None):
+    point_time = POINT_TIME[band] if point_time is None else point_time
     lines = setup.preamble(f"soncorepll ring band {band} at {temp:g} C, {vdd:g} V", temp, vdd)
 
     # Hold every control at its level, with N = 20 and sync low
@@ -357,6 +410,8 @@ def ring_deck(setup, band, temp, vdd, points):
     lines += [instance("xdivider").rsplit(" ", 1)[0] + " divider_input"] + divider_input()
     lines += wires({"vco_out", "div_in", "div_clk", "ibias", "iref", "vlow", "vmid", "vhigh"})
     lines += ["rload_iref iref 0 60k", "cload_clk_out clk_out 0 150f"]
+    if start is not None:
+        lines.append(f'.include "{start}"')
 
     # Start every run from the operating point at its vctrl, with the ring kicked off its balanced state.
     # A staircase read 1 to 2 % off at low vctrl, because the mirrors settle slowly there. The ring's own
@@ -377,15 +432,18 @@ def ring_deck(setup, band, temp, vdd, points):
     ]
     for index, level in enumerate(points):
         lines += [f"alter vcontrol dc = {level:g}",
-                  f"tran 10p {POINT_TIME[band]:.4e} 0 {MAX_STEP:.3e}",
+                  f"tran 10p {point_time:.4e} 0 {step:.3e}",
                   f"wrdata ring_band{band}_{index}.txt v(div_in) v(vctrl)"]
-    lines += [".endc", ".end"]
+    lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ring_curve(setup, band, temp, vdd, folder, points):
+def ring_curve(setup, band, temp, vdd, folder, points, step=MAX_STEP, point_time=None):
     """Frequency of one band at each vctrl point, with the bias taps of its operating point."""
-    text = run_ngspice(ring_deck(setup, band, temp, vdd, points), folder, f"ring_band{band}")
+    point_time = POINT_TIME[band] if point_time is None else point_time
+    start = operating_guess(setup, temp, vdd)
+    text = run_ngspice(ring_deck(setup, band, temp, vdd, points, step, point_time, start), folder,
+                       f"ring_band{band}")
     taps = read_values(text, ["vlow_v", "vmid_v", "vhigh_v"])
     measured = {}
     for index, level in enumerate(points):
@@ -393,10 +451,10 @@ def ring_curve(setup, band, temp, vdd, folder, points):
         if abs(float(waves["v(vctrl)"][-1]) - level) > 5e-3:
             raise BenchError(f"band {band}: vctrl is {waves['v(vctrl)'][-1]:.4f} V, not {level} V")
         try:
-            measured[level] = point_frequency(waves["time"], waves["v(div_in)"], vdd / 2, SETTLE_TIME,
-                                              POINT_TIME[band])
+            measured[level] = point_frequency(waves["time"], waves["v(div_in)"], vdd / 2, SETTLE_TIME, point_time)
         except (BenchError, measure.MeasurementError) as error:
             raise BenchError(f"band {band} at {level} V: {error}") from error
     return {"band": band, "vctrl": list(points), "freq_hz": [measured[level][0] for level in points],
+            "stats": statistics(text),
             "drift_pct": max(measured[level][1] for level in points),
             "taps": {"vlow": taps["vlow_v"], "vmid": taps["vmid_v"], "vhigh": taps["vhigh_v"]}}

@@ -238,8 +238,8 @@ read them, because near a tie of the counts the logic can keep another band than
 loop filter and bias cell on transistors, and the ring, clock buffer and divider as stand-ins fitted to the
 bench's own ring runs at that corner. It runs the calibration's restart (preset at vmid, the divider's restart,
 64 boosted edges) and settles for 130 reference cycles at a 50 ps step, the last 40 at 100 time steps a VCO
-period. The open run holds every cell on transistors with hold high. Short tries of four reference cycles find
-where the ring runs at 20 x 50 MHz, and a confirm run of twelve cycles sets vctrl and C1's plate where the ring,
+period. The open run holds every cell on transistors with hold high. Tries of the ring alone at 10 ps find where it
+runs at 20 x 50 MHz, and a confirm run of twelve cycles sets vctrl and C1's plate where the ring,
 with the divider as its load, runs within 0.02 % of that rate over its last ten cycles at the transistor run's
 10 ps step. The transistor run is then made twice from the confirm run's state, once with the reference moved by
 100 ps at its third edge, and both share their part before that edge. The

@@ -117,9 +117,10 @@ Runs of one bench
        edge and the reference path's delay, and it saves its state at 115 ns
      - 20 ps
    * - ``open_tryK``
-     - A short try of the open run. It continues from the lead-in's state with vctrl and C1's plate both set to
-       the try's level, runs 10 ns and then four reference cycles with hold high, and gives the ring's rate over
-       cycles 2 to 4 from the clk_out edges, with the divider as its load. Short tries serve the search only
+     - A try of the open run: the ring alone in the loop's band at the try's level, with the bias cell, the clock
+       buffer and the ring runs' load (the divider's control cell and first 2/3 cell), from its operating point
+       for 45 ns. Its rate is read on the divider output after 15 ns, as in the ring runs. Tries serve the search
+       only
      - 10 ps
    * - ``open_confirmK``
      - The confirm run, as a try but twelve reference cycles long, judged over its last ten. Its saved state
@@ -140,28 +141,28 @@ Runs of one bench
        runs up to 2 ns before the earlier of the two third edges
      - 10 ps
 
-The pump and pulse runs go beside the lead-in. The settling run's stretch up to its judged cycles then runs beside the
-open tries, and its judged cycles run beside the two transistor runs, so at most three ngspice processes run at
-once.
+The pump and pulse runs and the tries go beside the lead-in. The settling run's stretch up to its judged cycles then
+runs beside the confirm run, and its judged cycles run beside the two transistor runs, so at most four ngspice
+processes run at once.
 
 Open run
 --------
 
 The open run sets vctrl and C1's plate where the held transistor ring, with the divider as its load, runs within
 0.02 % of 20 x 50 MHz over the last ten reference cycles of a twelve-cycle confirm run, at the transistor run's
-10 ps step. The ring's rate depends
-on the step (the note "Ring runs faster at the fine step") and keeps creeping for hundreds of nanoseconds after
-its operating point, so a rate taken at 20 ps or early in the run does not say where the transistor run starts.
-The lead-in from the operating point runs at 20 ps, because the rate is taken only in the tries that follow it,
-which all start from the lead-in's state at 115 ns and so see the same creep.
+10 ps step. The ring's rate depends on the step (the note "Ring runs faster at the fine step") and keeps creeping
+for hundreds of nanoseconds after its operating point, so a rate taken at 20 ps or early in the run does not say
+where the transistor run starts. The lead-in from the operating point runs at 20 ps, because the rate is taken only
+in the confirm run that follows it.
 
-The first two short tries run side by side, 0.02 % of the rate below and above the level where the lead-in's rate
-would give 1 GHz, and later short tries are secant steps. Over cycles 2 to 4 a short try still sees the ring's
-start-up creep, which a ten-cycle window averages differently (by up to 0.12 % within the ring's band-change
-budget), so the short tries aim off 1 GHz by an expected creep and the confirm run is placed where the line
-through them meets that aim. A confirm run that misses 0.02 % replaces the expected creep by the one it read, and
-the search goes on, for at most three confirm runs. The bench prints the number of tries, the chosen level and its
-rate error in ppm, and the ring gain through the short tries, where the creep drops out.
+The search runs the ring alone, which costs about a fifteenth of a try on every transistor. The first two tries run
+side by side, 0.02 % of the rate below and above the level where the bench's ring curve crosses 1 GHz, and later
+tries are secant steps, until one lies within 0.02 % or two bracket the rate. The confirm run is placed where the
+line through the two nearest tries meets 1 GHz. The ring alone reads 122 ppm above the confirm run at tt, 156 ppm
+below at ss and 128 ppm above at ff (see the note "Open tries on the ring alone"), because the divider's control
+cell stays in one state there, where the loop's cycles through its states. A confirm run that misses 0.02 %
+corrects the search's aim by the difference it read, and the search goes on, for at most three confirm runs. The
+bench prints the number of tries, the chosen level and its rate error in ppm, and the ring gain through the tries.
 
 Sequence of the settling run
 ----------------------------
@@ -215,7 +216,7 @@ Model agreement
 
 ``step_error_pct`` compares the model with the difference of the two transistor runs. The model's corner holds the
 bench's taps, pump table at the trim, delivered fractions and R1, C1, C2 and R1b, and its ring is the straight line
-through the confirm run's rate with the gain of the short tries, so the model takes its ring rate and gain from the open
+through the confirm run's rate with the gain of the tries, so the model takes its ring rate and gain from the open
 run and never from the cycles that it is compared with. The model runs twice from the unstepped run's first
 compared error, with vctrl and C1's plate where the transistor runs had the plate 2 ns before that edge. In one
 run the ring's rate is scaled for the period before the third edge so that every later divided edge moves by the

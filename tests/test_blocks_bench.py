@@ -296,3 +296,33 @@ def test_a_failure_after_a_simulation_still_prints_the_cpu_minutes(monkeypatch, 
     assert "blocks: FAILED: missing nokit.spice" in out
     assert ("bench_cpu_min = 1.50" in out) == printed
     assert ("bench_cpu_min" in out) == printed
+
+
+# Start of the ring runs' operating points
+
+def saved_state(divider=30, other=90):
+    lines = ["* Intermediate Transient Solution", ".ic v(vdd) = 1.8", ".ic v(xvco.ring1) = 0.9"]
+    lines += [f".ic v(xdivider.xcontrol.net{k}) = {1.8 if k % 2 else 0.0}" for k in range(divider)]
+    lines += [f".ic v(xbias.net{k}) = {0.01 * k}" for k in range(other)]
+    return "\n".join(lines) + "\n"
+
+
+def test_the_start_holds_the_divider_and_guesses_the_rest():
+    lines = simulate.start_lines(saved_state())
+    print(lines[:3])
+    assert ".ic v(xdivider.xcontrol.net1)=1.8" in lines
+    assert ".ic v(xdivider.xcontrol.net2)=0" in lines
+    assert ".nodeset v(xbias.net7)=0.07" in lines
+    assert not any("ring1" in line or "v(vdd)" in line for line in lines)
+    assert len(lines) == 120
+
+
+def test_a_start_with_too_few_nodes_or_a_garbled_value_fails():
+    with pytest.raises(simulate.BenchError):
+        simulate.start_lines(saved_state(divider=5))
+    with pytest.raises(simulate.BenchError):
+        simulate.start_lines(saved_state(other=20))
+    with pytest.raises(simulate.BenchError):
+        simulate.start_lines(saved_state() + ".ic v(xbias.net99) = nan0x\n")
+    with pytest.raises(simulate.BenchError):
+        simulate.start_lines(saved_state() + ".ic v(xbias.net99) = nan\n")

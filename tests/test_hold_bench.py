@@ -96,6 +96,67 @@ def test_missing_or_garbled_fractions_fail(result):
         hold.near_fractions(result, 17)
 
 
+# Fractions between simulated codes
+
+ENDS = {12: {"up": 0.98, "dn": 0.97}, 22: {"up": 1.00, "dn": 0.95}}
+
+
+def test_fractions_between_the_ends_lie_on_the_line_of_each_sign():
+    fractions = hold.interpolated_fractions(ENDS, range(12, 23))
+    print({code: (round(legs["up"], 4), round(legs["dn"], 4)) for code, legs in fractions.items()})
+    assert sorted(fractions) == list(range(12, 23))
+    assert fractions[17] == pytest.approx({"up": 0.99, "dn": 0.96}, abs=1e-12)
+    assert fractions[14] == pytest.approx({"up": 0.984, "dn": 0.966}, abs=1e-12)
+    assert fractions[12] == ENDS[12] and fractions[22] == ENDS[22]
+
+
+def test_a_middle_run_splits_the_line():
+    simulated = {**ENDS, 16: {"up": 0.95, "dn": 0.97}}
+    fractions = hold.interpolated_fractions(simulated, [13, 16, 20])
+    assert fractions[13] == pytest.approx({"up": 0.9725, "dn": 0.97}, abs=1e-12)
+    assert fractions[20] == pytest.approx({"up": 0.9833333333, "dn": 0.9566666667}, abs=1e-9)
+
+
+def test_codes_in_either_order_give_the_same_fractions():
+    codes = [12, 15, 19, 22]
+    forward = hold.interpolated_fractions(ENDS, codes)
+    reverse = hold.interpolated_fractions(dict(reversed(list(ENDS.items()))), codes[::-1])
+    assert forward == reverse
+    assert forward[15] == pytest.approx({"up": 0.986, "dn": 0.964}, abs=1e-12)
+
+
+def test_one_code_alone_keeps_its_own_run():
+    assert hold.interpolated_fractions({16: {"up": 0.99, "dn": 0.98}}, [16]) == {16: {"up": 0.99, "dn": 0.98}}
+    assert hold.line_codes([16]) == [16]
+    assert hold.line_departure({16: {"up": 0.99, "dn": 0.98}}, [16]) == 0.0
+
+
+@pytest.mark.parametrize("simulated, codes", [({12: ENDS[12], 17: {"up": 0.99, "dn": 0.96}}, range(12, 23)),
+                                              ({17: {"up": 0.99, "dn": 0.96}, 22: ENDS[22]}, range(12, 23)),
+                                              ({}, [16]),
+                                              (ENDS, [11, 16])])
+def test_a_code_past_the_simulated_ends_fails(simulated, codes):
+    with pytest.raises(blocks.BenchError):
+        hold.interpolated_fractions(simulated, codes)
+
+
+def test_the_middle_code_is_the_nearest_to_the_centre_in_either_order():
+    assert hold.line_codes([14, 15, 16, 18, 19, 20]) == [14, 16, 20]
+    assert hold.line_codes([20, 19, 18, 16, 15, 14]) == [14, 16, 20]
+    assert hold.line_codes(range(12, 23)) == [12, 17, 22]
+    assert hold.line_codes([13, 21, 14]) == [13, 14, 21]
+    assert hold.line_codes([15, 16]) == [15, 16]
+    with pytest.raises(blocks.BenchError):
+        hold.line_codes([])
+
+
+def test_the_departure_is_the_middle_codes_distance_from_the_end_line():
+    simulated = {**ENDS, 17: {"up": 0.99, "dn": 0.968}}
+    assert hold.line_departure(simulated, [22, 17, 12]) == pytest.approx(0.008, abs=1e-12)
+    simulated[17] = {"up": 0.983, "dn": 0.96}
+    assert hold.line_departure(simulated, [12, 17, 22]) == pytest.approx(0.007, abs=1e-12)
+
+
 # Bench flow on straight bands
 
 def straight_document():
@@ -157,8 +218,11 @@ def fake_bench(monkeypatch, speed=SPEED, fractions=None, reshape=None):
                 "boost_up_a": [[3 * value for value in row] for row in rows],
                 "boost_dn_a": [[3 * value for value in row] for row in rows]}
 
-    def measure_delivered(header, includes, vdd, trim, pump, vmid, folder, boosted=True):
-        calls["pulses"].append((vdd, trim, boosted))
+    def measure_delivered(header, includes, vdd, code, pump, vmid, folder, boosted=True):
+        calls["pulses"].append((vdd, code))
+        assert boosted is False
+        if callable(fractions):
+            return fractions(vdd, code)
         return dict(fractions or {"up": 0.97, "dn": 0.99})
 
     monkeypatch.setattr(hold, "Setup", FakeSetup)
@@ -201,8 +265,8 @@ def test_each_band_asked_for_is_simulated_once_and_the_moved_loop_is_printed(mon
             band = int(line.split("band ")[1].split(",")[0])
             assert all((temp, band) in calls["ring"] for temp, _ in hold.EXTREMES.values())
 
-    # One pulse run of the normal pump at each code and extreme
-    assert all(boosted is False for _, _, boosted in calls["pulses"])
+    # One static run at each extreme, and at most one pulse run at each code and extreme
+    assert sorted(temp for temp, _ in calls["pump"]) == sorted(temp for temp, _ in hold.EXTREMES.values())
     assert len(calls["pulses"]) == len(set(calls["pulses"]))
 
     # A straight ring and a pump that follows the extreme give one factor each way
@@ -247,6 +311,60 @@ def test_a_failed_calibration_at_an_extreme_fails_the_bench(monkeypatch, tmp_pat
     print(text)
     assert "hold: FAILED: hold: N = " in text and "fails to calibrate at the hot extreme" in text
     assert "bench_cpu_min" not in text
+
+
+def sloped(bend):
+    """Fractions on a line in code at -40 C with the codes between 13 and 26 bent by bend, and a bump at 125 C."""
+    def fractions(vdd, code):
+        if vdd == hold.EXTREMES["hot"][1]:
+            return {"up": 1.01 - 0.1 * (code % 2), "dn": 0.98}
+        return {"up": 0.97 + 0.002 * code + (bend if 13 < code < 26 else 0.0), "dn": 1.0 - 0.001 * code}
+    return fractions
+
+
+def picked(text, name):
+    """Codes of the pulse runs and the interpolated codes that the bench names at one extreme."""
+    line = next(line for line in text.splitlines() if f"{name}: near-lock pulses simulated at codes" in line)
+    simulated, interpolated = line.split("simulated at codes ")[1].split(", interpolated at ")
+    return [int(code) for code in simulated.split(", ")], \
+        [] if interpolated == "none" else [int(code) for code in interpolated.split(", ")]
+
+
+@pytest.mark.parametrize("bend", [0.0, 0.004])
+def test_cold_codes_between_the_ends_are_interpolated_and_hot_codes_run(monkeypatch, tmp_path, capsys, bend):
+    calls = fake_bench(monkeypatch, fractions=sloped(bend))
+    assert hold.main(["--corner", "straight", "--dir", str(tmp_path), "--jobs", "1"]) == 0
+    text = capsys.readouterr().out
+    simulated, interpolated = picked(text, "cold")
+    codes = sorted(simulated + interpolated)
+    print(f"cold: simulated {simulated}, interpolated {interpolated}")
+    assert (codes[0], codes[-1]) == (13, 26)
+    assert simulated == hold.line_codes(codes) and len(simulated) == 3 and len(interpolated) == len(codes) - 3
+    assert picked(text, "hot") == (codes, [])
+    assert len(calls["pulses"]) == len(set(calls["pulses"])) == len(simulated) + len(codes)
+
+    # Interpolated codes carry the line through the simulated codes
+    middle = simulated[1]
+    document = json.loads((tmp_path / "corner_cold.json").read_text())
+    for code in interpolated:
+        low, high = (codes[0], middle) if code < middle else (middle, codes[-1])
+        weight = (code - low) / (high - low)
+        expected = {leg: (1 - weight) * sloped(bend)(1.89, low)[leg] + weight * sloped(bend)(1.89, high)[leg]
+                    for leg in ("up", "dn")}
+        assert document["pump"]["delivered"][str(code)] == pytest.approx(expected, abs=1e-12)
+    assert document["pump"]["delivered"][str(middle)] == pytest.approx(sloped(bend)(1.89, middle), abs=1e-12)
+    assert f"cold, trim {interpolated[0]}: delivers" in text and "(interpolated)" in text
+
+
+def test_a_middle_code_off_the_line_runs_every_code(monkeypatch, tmp_path, capsys):
+    calls = fake_bench(monkeypatch, fractions=sloped(0.006))
+    assert hold.main(["--corner", "straight", "--dir", str(tmp_path), "--jobs", "1"]) == 0
+    text = capsys.readouterr().out
+    print([line for line in text.splitlines() if "near-lock" in line or "off the line" in line])
+    assert "cold: middle code off the line through the end codes by 0.60 points" in text
+    simulated, interpolated = picked(text, "cold")
+    assert interpolated == [] and simulated == picked(text, "hot")[0]
+    assert len(calls["pulses"]) == len(set(calls["pulses"])) == 2 * len(simulated)
 
 
 def test_a_garbled_pulse_run_fails_the_bench(monkeypatch, tmp_path, capsys):

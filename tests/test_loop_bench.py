@@ -1141,3 +1141,21 @@ def test_open_search_stops_on_a_pair_that_brackets_the_target():
     print(f"tries at {calls}")
     assert len(tries) == 2
     assert loop.next_voltage(tries) == pytest.approx(0.9)
+
+
+def test_a_ring_try_runs_the_ring_alone_at_the_fine_step(monkeypatch):
+    seen = {}
+
+    def ring_curve(setup, band, temp, vdd, folder, points, step, point_time):
+        seen.update(band=band, points=list(points), step=step, point_time=point_time)
+        return {"freq_hz": [1.0004e9], "stats": {"analysis_s": 12.0}}
+
+    class RingSetup:
+        temp, vdd = 27.0, 1.8
+
+    monkeypatch.setattr(loop, "ring_curve", ring_curve)
+    entry = loop.ring_try(RingSetup(), 5, 0.9207, Path("try"))
+    print(entry, seen)
+    assert seen == {"band": 5, "points": [0.9207], "step": loop.STEP_FINE, "point_time": loop.TRY_TIME}
+    assert entry["error"] == pytest.approx(4e-4, rel=1e-9)
+    assert entry["vctrl"] == 0.9207 and entry["stats"]["analysis_s"] == 12.0

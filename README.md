@@ -63,7 +63,7 @@ cold start sets, read by closing the Verilator-built logic around the model on t
 makes the specification's two-run form. The settling run keeps the reference buffer, PFD, pump, filter and bias on
 transistors, with the ring, clock buffer and divider fitted to the bench's ring runs, runs pll_ctrl's restart from
 the vmid preset, boosts for 64 edges and settles for 130 reference cycles. The open run holds every cell on
-transistors: short tries of four reference cycles find 1 GHz, and a confirm run of twelve cycles sets vctrl where
+transistors: tries of the ring alone find 1 GHz, and a confirm run of twelve cycles sets vctrl where
 the held ring runs within 0.02 % of 1 GHz over its last ten, at 10 ps. The transistor run is made twice from that
 state, with and without a 100 ps reference step at its third edge. The static phase error is the zero of the line
 of the filter's charge per cycle against the phase error over both transistor runs, and the model agreement is

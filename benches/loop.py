@@ -670,9 +670,9 @@ def next_voltage(tries, target=N * F_REF):
 
 
 def ring_gain(tries):
-    """The held ring's gain in Hz/V, the slope of the straight line through every short try.
+    """The ring's gain in Hz/V, the slope of the straight line through every try.
 
-    The tries share their start and length, so a start-up creep moves them alike and drops out of the slope.
+    Each try starts the ring alone from its own operating point, so no earlier state leans on the slope.
     """
     levels = np.array([entry["vctrl"] for entry in tries], dtype=float)
     rates = np.array([entry["rate"] for entry in tries], dtype=float)
@@ -685,7 +685,7 @@ def ring_gain(tries):
 
 
 def find_lock_voltage(pool, run_try, guesses, tolerance=OPEN_TOLERANCE, limit=OPEN_TRIES, tries=None, creep=0.0):
-    """Short tries until one runs within tolerance of N x 50 MHz once corrected by creep (in Hz), or two of them
+    """Tries until one runs within tolerance of N x 50 MHz once corrected by creep (in Hz), or two of them
     bracket it: the guesses side by side, then secant steps one at a time. run_try(vctrl, index) returns a try, and tries holds the tries
     of earlier rounds, to which the new ones are added."""
     tries = [] if tries is None else tries
@@ -709,16 +709,16 @@ def find_lock_voltage(pool, run_try, guesses, tolerance=OPEN_TOLERANCE, limit=OP
 
 
 def short_line(tries, vctrl):
-    """The short tries' rate at vctrl, on the straight line through every short try."""
+    """The tries' rate at vctrl, on the straight line through every try."""
     levels = np.array([entry["vctrl"] for entry in tries], dtype=float)
     rates = np.array([entry["rate"] for entry in tries], dtype=float)
     return float(rates.mean() + ring_gain(tries) * (vctrl - levels.mean()))
 
 
 def open_search(pool, run_try, run_confirm, guesses, tolerance=OPEN_TOLERANCE):
-    """Short tries until one lies within tolerance of the target or two bracket it, then a confirm run where the
-    nearest two meet it, until a confirm run meets the tolerance. run_confirm(vctrl, index) returns a try read over OPEN_CYCLES.
-    Returns the confirm run, the short tries and the confirm runs."""
+    """Tries until one lies within tolerance of the target or two bracket it, then a confirm run where the nearest
+    two meet it, until a confirm run meets the tolerance. run_confirm(vctrl, index) returns a run read over
+    OPEN_CYCLES. Returns the confirm run, the tries and the confirm runs."""
     tries, confirms = [], []
     creep = OPEN_CREEP * N * F_REF
     for index in range(OPEN_CONFIRMS):
@@ -729,11 +729,11 @@ def open_search(pool, run_try, run_confirm, guesses, tolerance=OPEN_TOLERANCE):
         confirms.append(confirm)
         log(f"confirm run {index + 1} at {confirm['vctrl']:.6f} V: {confirm['rate'] / 1e6:.4f} MHz, "
             f"{confirm['error'] * 1e6:+.0f} ppm over its last {OPEN_CYCLES} cycles, "
-            f"{confirm['creep'] / (N * F_REF) * 1e6:+.0f} ppm from the short tries")
+            f"{confirm['creep'] / (N * F_REF) * 1e6:+.0f} ppm from the tries")
         if abs(confirm["error"]) <= tolerance:
             return confirm, tries, confirms
 
-        # Aim the short tries where the confirm run would meet the target
+        # Aim the tries where the confirm run would meet the target
         creep = confirm["creep"]
         guesses = []
     raise BenchError(f"no confirm run within {tolerance * 100:g} % of {N * F_REF / 1e6:.0f} MHz in "

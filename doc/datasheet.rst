@@ -275,13 +275,16 @@ The taps and the filter are measured at each extreme, and the divider's restart 
 picks and margins did not move with lags of 0, 1 and 3 ns. Only the bands that a calibration at either extreme
 asks for are simulated, and a calibration that asks for a band that was not simulated fails. A calibration that
 fails at either extreme fails the bench. The margin is 48.0 mV at tt, 15.0 mV at ss and 22.2 mV at ff, each at N = 20 calibrated
-cold and moved hot (``benches/hold.py``, schematic, CI run started at 19:27 UTC on 23 December). The bands are taken both as the ring's
+cold and moved hot (``benches/hold.py``, schematic, CI run started at 23:05 UTC on 23 December). The bands are taken both as the ring's
 curves pick them and as the logic's own cold start sets them, which can differ by one band near a tie of the counts.
 vmid sits at 0.448 of vdd for this row (see the note Hold across temperature at ss). A drift beyond the window shows as
 loss of lock, and auto_recal or the bring-up code then runs the calibration again.
 
 The same bench gives the loop bandwidth and phase margin at the other extreme, with the calibration's band and trim
-kept, the ring's curve there and the pump's static and near-lock figures simulated there at that code. The loop
+kept, the ring's curve there and the pump's static currents simulated there at that code. Its near-lock fractions
+are simulated at every picked code at 125 C and 1.71 V, where single codes depart by up to 12 points from their
+neighbours, and at -40 C and 1.89 V at the least, middle and most picked code, with the codes between interpolated
+linearly in code (within 0.36 point of simulated values in the CI run started at 20:35 UTC on 23 December). The loop
 does not hold its bandwidth range over the move. Calibrated cold and moved hot it crosses over at 1.29 to 1.51 MHz,
 under 1.4 MHz for the upper values of N at every corner, and calibrated hot and moved cold at 2.42 to 2.99 MHz,
 over 2.8 MHz at ff. The phase margin stays above 56 degrees. Icp times the ring's gain at the lock point changes by
@@ -294,7 +297,7 @@ Figures
 
 Every figure below comes from the schematic netlists (no layout is drawn yet) or from the phase-domain model, as
 the source column says. The blocks, hold and loop figures are from ``benches/blocks.py``, ``benches/hold.py`` and ``benches/loop.py``
-at each corner in the fresh-clone CI run started at 19:27 UTC on 23 December (the README gives the runs in full). The pump's own static phase error is from
+at each corner in the fresh-clone CI run started at 23:05 UTC on 23 December (the README gives the runs in full). The pump's own static phase error is from
 ``signoff sim signoff/charge_pump.toml pump`` at each corner, run at 08:47 to 08:49 UTC on 23 December. The PFD alone
 into the pump's inputs gives 18.5, 11.6 and 23.2 ps (``signoff sim signoff/pfd.toml pfd``, runs at 09:13 to 09:15
 UTC on 23 December).
@@ -377,13 +380,13 @@ UTC on 23 December).
    * - Static phase error, locked loop
      - at most 120 ps
      - line of charge against phase error, transistor runs
-     - 33.3 ps
-     - 70.4 ps
-     - 22.1 ps
+     - 33.4 ps
+     - 70.9 ps
+     - 22.0 ps
    * - Deterministic TIE, peak to peak
      - at most 25 ps
      - settling run
-     - 2.6 ps
+     - 2.0 ps
      - 5.1 ps
      - 1.9 ps
    * - Power with the output load
@@ -395,8 +398,8 @@ UTC on 23 December).
    * - Model agreement on a 100 ps reference step
      - at most 20 %
      - model against the difference of the transistor runs
-     - 7.2 %
-     - 10.3 %
+     - 7.8 %
+     - 10.1 %
      - 5.6 %
    * - Static phase error of the pump alone
      - at most 120 ps

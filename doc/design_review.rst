@@ -536,6 +536,7 @@ arithmetic and with a proxy ring of the kit's devices, which added cases 6 and 7
      - Open tries of 4 reference cycles cannot apply the ten-cycle 0.02 % rule, because a start-up creep reads
        about 0.12 % differently over cycles 2 to 4 than over ten cycles.
      - Transistor run may not start in lock
-     - The 4-cycle tries serve the search only, and the chosen point is confirmed by a 12-cycle open run judged on
-       its last 10, whose saved state starts the transistor runs.
-     - Loop bench open run at tt, ss and ff, ``doc/notes/loop-bench-time.md``
+     - The tries serve the search only, and the chosen point is confirmed by a 12-cycle open run judged on its
+       last 10, whose saved state starts the transistor runs. The tries now run the ring alone from its operating
+       point, which also gives the model a ring gain that agrees with the ring curve.
+     - Loop bench open run at tt, ss and ff, ``doc/notes/loop-bench-time.md``, ``doc/notes/loop-open-tries-ring.md``

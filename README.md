@@ -21,7 +21,7 @@ Acquisition runs boosted (four times the pump current with R1 halved by a switch
 Every figure names the run that made it. Transistor figures come from the xschem netlists of the leaf cells
 (schematic), with junction areas and estimated wire loads. No layout is drawn or extracted yet. The datasheet
 (`doc/datasheet.rst`) gives the registers, the calibration sequence and every row at each corner. Unless a row says
-otherwise, the figures below are from the fresh-clone CI run started at 19:27 UTC on 23 December, in which
+otherwise, the figures below are from the fresh-clone CI run started at 23:05 UTC on 23 December, in which
 `signoff run` ran the blocks, hold and loop benches at tt, ss and ff side by side on 8 cores.
 
 The blocks bench (`python3 benches/blocks.py --corner C`) simulates every band's tuning curve with the real bias
@@ -52,7 +52,9 @@ into the same rows.
 The hold bench (`python3 benches/hold.py --corner C`) simulates the bands that a calibration asks for at -40 C and
 1.89 V and at 125 C and 1.71 V, with the taps and the filter measured there, calibrates every N at one extreme by
 the curves and by the logic's own cold start, and finds the lock voltage, the bandwidth and the phase margin at
-the other, with the pump's static and near-lock figures simulated there at the calibrated code. The lock holds at
+the other, with the pump's static currents simulated there at the calibrated code and its near-lock fractions
+simulated at every picked code at 125 C, and at -40 C at the least, middle and most code with the codes between
+interpolated. The lock holds at
 every corner. The bandwidth does not: a calibration made cold and moved hot crosses over under 1.4 MHz for the
 upper values of N, and one made hot and moved cold crosses over above 2.8 MHz at ff, because Icp times the ring's
 gain changes by 0.55 to 1.61 over the move. The row stands in `signoff/pending` with one recorded attempt
@@ -72,35 +74,37 @@ judged on their difference. `doc/loop_bringup.rst` gives the runs in full.
 | Row of the specification | Limit | Run | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
 | --- | --- | --- | --- | --- | --- |
 | Lock on transistors | locked | settling and stepped transistor runs | locked | locked | locked |
-| Static phase error, locked loop | at most 120 ps | line of charge against phase error, transistor runs | 33.3 ps | 70.4 ps | 22.1 ps |
-| Deterministic TIE, peak to peak | at most 25 ps | settling | 2.6 ps | 5.1 ps | 1.9 ps |
+| Static phase error, locked loop | at most 120 ps | line of charge against phase error, transistor runs | 33.4 ps | 70.9 ps | 22.0 ps |
+| Deterministic TIE, peak to peak | at most 25 ps | settling | 2.0 ps | 5.1 ps | 1.9 ps |
 | Power with the output load | at most 14 mW at tt | unstepped transistor run | 3.10 mW | 2.61 mW | 3.55 mW |
-| Model agreement on a 100 ps step | at most 20 % | difference of the transistor runs | 7.2 % | 10.3 % | 5.6 % |
-| Reference spur | at most -32 dBc at ss, extracted PFD and pump | settling | -54.2 dBc (schematic) | -50.8 dBc (schematic) | -56.6 dBc (schematic) |
+| Model agreement on a 100 ps step | at most 20 % | difference of the transistor runs | 7.8 % | 10.1 % | 5.6 % |
+| Reference spur | at most -32 dBc at ss, extracted PFD and pump | settling | -54.1 dBc (schematic) | -50.8 dBc (schematic) | -56.6 dBc (schematic) |
 
 | Loop bench run | tt | ss | ff |
 | --- | --- | --- | --- |
 | Band and trim of the logic's cold start (the loop's), and of the curves | 5, 19 (6, 15) | 7, 19 (7, 19) | 3, 16 (3, 16) |
 | Pump current up and down at that trim | 23.6, 23.6 uA | 18.8, 18.7 uA | 25.0, 24.9 uA |
-| Charge line: slope over static Icp, cycles, rms residual | 107.1 %, 20, 0.012 fC | 107.8 %, 20, 0.020 fC | 105.7 %, 20, 0.013 fC |
-| Static phase error of the settling run (`settling_spe_ps`) | 23.4 ps | 56.6 ps | 16.6 ps |
-| Open run: short tries, confirm runs, rate error, ring gain | 2, 1, +48 ppm, 832 MHz/V | 2, 1, -183 ppm, 874 MHz/V | 2, 1, +178 ppm, 908 MHz/V |
-| Stepped run: divided edges, ring edges each period, worst edge | 10, 20, 62.2 ps | 10, 20, 72.1 ps | 10, 20, 68.3 ps |
-| Plate move of the difference against the model's | 0.336 / 0.309 mV | 0.261 / 0.235 mV | 0.370 / 0.350 mV |
+| Charge line: slope over static Icp, cycles, rms residual | 106.8 %, 20, 0.013 fC | 107.1 %, 20, 0.022 fC | 105.8 %, 20, 0.012 fC |
+| Static phase error of the settling run (`settling_spe_ps`) | 23.1 ps | 56.6 ps | 16.6 ps |
+| Open run: tries of the ring alone, confirm runs, rate error, ring gain | 3, 1, -119 ppm, 820 MHz/V | 3, 1, +158 ppm, 878 MHz/V | 3, 1, -122 ppm, 903 MHz/V |
+| Stepped run: divided edges, ring edges each period, worst edge | 10, 20, 62.3 ps | 10, 20, 72.0 ps | 10, 20, 79.5 ps |
+| Plate move of the difference against the model's | 0.337 / 0.313 mV | 0.260 / 0.233 mV | 0.371 / 0.352 mV |
 | Settling run against the model (`settling_step_error_pct`) | 3.7 % | 4.9 % | 4.0 % |
 
 ### CPU time
 
-Each bench prints the CPU minutes of its ngspice runs (`bench_cpu_min`). The CI run took 42 minutes on 8 cores and
-270 CPU minutes in all. None of the benches is within the plan's budget yet, and the whole of CI would pass its
-120-minute limit on a 2-core machine. These figures stand in `signoff/pending` (`doc/notes/bench-time.md`).
+Each bench prints the CPU minutes of its ngspice runs (`bench_cpu_min`). The CI run took 42 minutes on 8 cores
+(the spec group 24.5, the faults 15.6) and 253 CPU minutes in all, of which the benches' ngspice runs took 171 in
+the spec group and 75 in the two circuit faults. The plan budgets 30 minutes and 180 CPU minutes, and none of the
+benches is within its budget a corner yet. On a 2-core machine CI would take about 126 minutes, over its 120. These
+figures stand in `signoff/pending` (`doc/notes/bench-time.md`).
 
 | Bench | Budget a corner | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| blocks, CPU and wall minutes | 8 | 11.3, 11.4 | 11.5, 11.7 | 16.7, 15.4 |
-| hold | 6 | 20.5, 17.4 | 16.9, 15.2 | 22.6, 13.5 |
-| loop | 18 | 32.0, 25.0 | 28.1, 22.6 | 33.7, 25.7 |
-| two circuit faults, blocks bench rerun | 50 in all | 21.9 | 22.0 | 29.0 |
+| blocks, CPU and wall minutes | 8 | 11.3, 11.1 | 11.3, 11.5 | 19.9, 17.5 |
+| hold | 6 | 19.6, 17.2 | 14.0, 13.1 | 20.9, 13.4 |
+| loop | 18 | 24.2, 20.9 | 23.1, 19.4 | 27.1, 22.1 |
+| two circuit faults, blocks bench rerun | 50 in all | 19.8 | 19.5 | 35.2 |
 
 ### Pump and logic
 
@@ -159,8 +163,8 @@ under `$PDK_ROOT`.
 | `make table` | Writes the trim table into `soncorepll/cal_table.py` and `rtl/pll_ctrl_table.svh` from the corner files |
 | `python3 tb/logic_bench.py` | The logic bench: pll_ctrl closed around the model at each corner, and the Icarus reset test |
 | `python3 -m soncorepll.model soncorepll/corners/tt.json` | Band, trim, crossover and phase margin for N = 12 to 20 |
-| `python3 benches/hold.py --corner tt` | The lock hold, bandwidth and phase margin after a move across temperature and supply, with the bands that a calibration asks for simulated at both extremes (16.9 to 22.6 CPU minutes a corner in the CI run started at 19:27 UTC on 23 December) |
-| `python3 benches/loop.py --corner tt` | The loop at N = 20 in the two-run form, at the logic's cold-start codes (28 to 34 CPU minutes and 23 to 26 of wall time a corner with nine benches side by side on 8 cores, CI run started at 19:27 UTC on 23 December) |
+| `python3 benches/hold.py --corner tt` | The lock hold, bandwidth and phase margin after a move across temperature and supply, with the bands that a calibration asks for simulated at both extremes (14.0 to 20.9 CPU minutes a corner in the CI run started at 23:05 UTC on 23 December) |
+| `python3 benches/loop.py --corner tt` | The loop at N = 20 in the two-run form, at the logic's cold-start codes (23 to 27 CPU minutes and 19 to 22 of wall time a corner with nine benches side by side on 8 cores, CI run started at 23:05 UTC on 23 December) |
 | `make plots` | The plots in `doc/img` from a loop run and a ring sweep |
 
 After a change to a leaf cell, run `make corners` and then `make table`, because the logic bench and the trim

@@ -84,3 +84,43 @@ The loop bench's ngspice iterations fell by about a third, but with other benche
 cost 1.6 times as much as alone. The hold bench gained the pump's pulse decks at both extremes for the bandwidth
 after a move, which cost as much as its other savings. None of the three benches reaches its budget, and the
 figures stand in `signoff/pending`.
+
+## Second pass
+
+The fresh-clone CI run started at 20:35 UTC on 23 December, on the tree of the first pass, took 42 minutes and
+281 CPU minutes. Its benches took 209 CPU minutes in the spec group (loop 95.7, hold 65.9, blocks 47.9) and 66 in
+the two circuit faults. The changes below were each adopted on a before-and-after run, and their notes give the
+runs.
+
+| Change | Bench | Shown on |
+| --- | --- | --- |
+| The open run's tries run the ring alone at 10 ps from its operating point, about a fifteenth of a try on every transistor, and the confirm run on every transistor still sets the level. The ring gain that the model takes from the tries now agrees with the ring curve within 0.1 % | loop | loop-open-tries-ring.md, tt run started 22:36 UTC |
+| The ring runs start each operating point from a saved state of their condition, with the divider's control cell and first 2/3 cell held in the state that stepping from zero reaches, which leaves about 12 % fewer iterations a point. All 64 points of the eight bands stayed within 0.0009 % of the CI run at tt, ss and ff | blocks, hold, loop | ring-run-start.md, runs started 23:02 to 23:10 UTC |
+| The pump's static currents at every code that a bench needs come from one deck, with the same currents to the last digit | blocks, hold | hold-pump-decks.md, tt run started 22:37 UTC |
+| At -40 C and 1.89 V the hold bench runs the near-lock pulses at the least, middle and most picked code and interpolates the rest. At 125 C and 1.71 V every code runs, because single codes there depart by up to 12 points from their neighbours (`charge_pump_hot_near_lock` in `signoff/pending`) | hold | hold-pump-decks.md, tt runs started 22:17 and 22:37 UTC |
+
+In the fresh-clone CI run started at 23:05 UTC on 23 December the blocks figures came out equal to those of the run
+of 20:35 UTC except one bandwidth at tt (1.9621 against 1.9622 MHz), the hold bench's margins were equal and its
+bandwidths and gain factors moved by at most 0.07 % and 0.12 %. The loop moved by at most 0.72 ps on every
+settling figure, by at most 0.57 ps on spe_ps, and by 0.66 points on step_error_pct at tt, 0.46 of them from the
+corrected ring gain. The worst stepped edge at ff moved by 11 ps with the confirm run's rate error (-122 against
++178 ppm), inside the 200 ps window.
+
+| Bench | CPU minutes, 20:35 UTC | CPU minutes, 23:05 UTC |
+| --- | --- | --- |
+| blocks, tt, ss, ff | 13.9, 14.1, 19.9 | 11.3, 11.3, 19.9 |
+| hold | 24.0, 19.5, 22.3 | 19.6, 14.0, 20.9 |
+| loop | 32.2, 30.4, 33.2 | 24.2, 23.1, 27.1 |
+| two circuit faults | 65.8 | 74.6 |
+| CI, CPU minutes of every command | 281 | 253 |
+| CI, wall minutes | 42 | 42 |
+
+The saving went mostly to the loop bench, and the faults ran slower. In both runs the faults' reruns of the blocks
+bench at ff took 17.5 to 17.7 CPU minutes and close to 10 minutes of wall time each, and the faults ran one after
+the other, so with two ngspice processes at once they left cores idle. The blocks bench now runs four at once.
+
+What is left is the work itself. At tt the ring runs take about three quarters of the blocks bench, and the
+eight bands of eight points each start from an operating point where the ring does not run, so each point spends
+15 ns of its 21 to 32 ns settling the ring's supply node. The loop bench's confirm run and two transistor runs, all
+on every transistor at 10 ps, take about 13 of its CPU minutes at tt when run alone. Neither fits the plan's budget
+without a change to the run form that the plan fixes, and the figures stand in `signoff/pending` with this note.

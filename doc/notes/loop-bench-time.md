@@ -90,3 +90,8 @@ of an iteration rose from 1.6 ms to 2.6 and 2.7 ms with the other benches on the
 The bench stays over its 18 minutes. Each confirm run of twelve cycles costs about 90 thousand iterations (about
 2.5 CPU minutes at the "before" run's rate), so a first guess of the creep that misses by more than the tolerance
 costs a quarter of the budget.
+
+## Later
+The short tries on every transistor were replaced by tries of the ring alone, which left the loop bench at 23.1 to
+27.1 CPU minutes a corner in the CI run started at 23:05 UTC on 23 December (the note "Open tries on the ring
+alone").

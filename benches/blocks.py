@@ -445,8 +445,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--write", metavar="PATH", help="write the corner figures to PATH and stop before the model")
-    # Four at once, because the fault runs rerun this bench at three corners alone, where two left cores idle
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice processes at once")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     args = parser.parse_args(argv)
 
     folder = Path(args.dir or ROOT / f"build/blocks/{args.corner}").resolve()

@@ -117,7 +117,10 @@ corrected ring gain. The worst stepped edge at ff moved by 11 ps with the confir
 
 The saving went mostly to the loop bench, and the faults ran slower. In both runs the faults' reruns of the blocks
 bench at ff took 17.5 to 17.7 CPU minutes and close to 10 minutes of wall time each, and the faults ran one after
-the other, so with two ngspice processes at once they left cores idle. The blocks bench now runs four at once.
+the other, so with two ngspice processes at once they left cores idle. A fresh-clone CI run started at 23:52 UTC
+with the blocks bench at four processes at once was stopped after its spec group: there the blocks bench took
+14.8, 14.7 and 24.9 CPU minutes (11.3, 11.3 and 19.9 at two), and the loop benches ended 2.9 to 3.1 minutes later,
+so the bench stays at two.
 
 What is left is the work itself. At tt the ring runs take about three quarters of the blocks bench, and the
 eight bands of eight points each start from an operating point where the ring does not run, so each point spends

@@ -95,7 +95,7 @@ runs.
 | Change | Bench | Shown on |
 | --- | --- | --- |
 | The open run's tries run the ring alone at 10 ps from its operating point, about a fifteenth of a try on every transistor, and the confirm run on every transistor still sets the level. The ring gain that the model takes from the tries now agrees with the ring curve within 0.1 % | loop | loop-open-tries-ring.md, tt run started 22:36 UTC |
-| The ring runs start each operating point from a saved state of their condition, with the divider's control cell and first 2/3 cell held in the state that stepping from zero reaches, which leaves about 12 % fewer iterations a point. All 64 points of the eight bands stayed within 0.0009 % of the CI run at tt, ss and ff | blocks, hold, loop | ring-run-start.md, runs started 23:02 to 23:10 UTC |
+| The ring runs start each operating point from a saved state of their condition, with the divider's control cell and first 2/3 cell held in the state that stepping from zero reaches, which leaves about 12 % fewer iterations a point. All 64 points of the eight bands stayed within 0.0009 % of the CI run at tt, ss and ff | blocks, hold, loop | ring-run-start.md, runs started 22:56 to 23:01 UTC |
 | The pump's static currents at every code that a bench needs come from one deck, with the same currents to the last digit | blocks, hold | hold-pump-decks.md, tt run started 22:37 UTC |
 | At -40 C and 1.89 V the hold bench runs the near-lock pulses at the least, middle and most picked code and interpolates the rest. At 125 C and 1.71 V every code runs, because single codes there depart by up to 12 points from their neighbours (`charge_pump_hot_near_lock` in `signoff/pending`) | hold | hold-pump-decks.md, tt runs started 22:17 and 22:37 UTC |
 

@@ -18,7 +18,7 @@ where the ring curve crosses 1 GHz. The confirm run of twelve cycles on every tr
 decides the level.
 
 At one level the ring alone at 10 ps read +122 ppm (tt), -156 ppm (ss) and +128 ppm (ff) against the CI run's
-confirm runs (runs started 22:27 UTC on 23 December, levels and rates from the CI run of 20:35 UTC). In the ring run
+confirm runs (runs started 22:33 UTC on 23 December, levels and rates from the CI run of 20:35 UTC). In the ring run
 the divider's control cell rests in one state, where in the loop it cycles through its states, and the ring's
 loaded rate differs by up to 0.05 % between those states. So the tries aim at 1 GHz itself (`OPEN_CREEP` = 0), and
 a confirm run that misses the 0.02 % rule corrects the aim by what it read.
@@ -45,7 +45,7 @@ After is `signoff sim signoff/soncorepll.toml loop --corner tt`, started 22:36 U
 Each try took 20 to 28 s of analysis against 312 s. The settling run is the same run, and its figures did not move.
 
 step_error_pct moved by 0.62 points, more than the half point that the plan allows a cheaper run form. The model
-side of the after-run was rerun on the stored transistor runs with three ring gains (script run at 23:00 UTC):
+side of the after-run was rerun on the stored transistor runs with three ring gains (script run at 22:52 UTC):
 
 | Ring gain of the model | step_error_pct |
 | --- | --- |

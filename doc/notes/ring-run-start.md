@@ -3,7 +3,7 @@
 ## Seen
 Every operating point of a ring run, one for each vctrl point, failed its direct Newton iterations from the zero
 starting point, failed its dynamic gmin stepping and ended in true gmin stepping: about 1660 Newton iterations,
-against about 4700 for the point's transient at ff, band 4 (runs of 22:20 UTC on 23 December).
+against about 4700 for the point's transient at ff, band 4 (runs started 22:11 to 22:19 UTC on 23 December).
 
 A first start from a plain operating point as a nodeset for every node cut that to about 30 iterations, but moved
 the ring curves at ff by up to 0.023 % against the CI run of 20:35 UTC (band 4 at 1.2 V, 1410.2 against
@@ -20,7 +20,7 @@ Holding only the 16 nodes whose state differed kept the curves to the last bit b
 iterations.
 
 ## Runs
-All eight bands at the blocks bench's eight points, started 23:02 UTC (ff) and 23:10 UTC (tt, ss) on 23 December,
+All eight bands at the blocks bench's eight points, started 22:56 UTC (ff), 23:00 UTC (tt) and 23:01 UTC (ss) on 23 December,
 against the fresh-clone CI run started 20:35 UTC:
 
 | Corner | Largest difference over 64 points |

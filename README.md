@@ -93,18 +93,19 @@ judged on their difference. `doc/loop_bringup.rst` gives the runs in full.
 
 ### CPU time
 
-Each bench prints the CPU minutes of its ngspice runs (`bench_cpu_min`). The CI run took 42 minutes on 8 cores
-(the spec group 24.5, the faults 15.6) and 253 CPU minutes in all, of which the benches' ngspice runs took 171 in
-the spec group and 75 in the two circuit faults. The plan budgets 30 minutes and 180 CPU minutes, and none of the
-benches is within its budget a corner yet. On a 2-core machine CI would take about 126 minutes, over its 120. These
-figures stand in `signoff/pending` (`doc/notes/bench-time.md`).
+Each bench prints the CPU minutes of its ngspice runs (`bench_cpu_min`). A second fresh-clone CI run of the same
+benches, started at 00:23 UTC on 24 December, gave every figure above to the last digit and took 38 minutes on 8
+cores (the spec group 22.7, the faults 14.0) and 233 CPU minutes in all, of which the benches' ngspice runs took
+161 in the spec group and 66 in the two circuit faults. The plan budgets 30 minutes and 180 CPU minutes, and none of
+the benches is within its budget a corner yet. On a 2-core machine CI would take at least 117 minutes, at the edge
+of its 120. These figures stand in `signoff/pending` (`doc/notes/bench-time.md`).
 
 | Bench | Budget a corner | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| blocks, CPU and wall minutes | 8 | 11.3, 11.1 | 11.3, 11.5 | 19.9, 17.5 |
-| hold | 6 | 19.6, 17.2 | 14.0, 13.1 | 20.9, 13.4 |
-| loop | 18 | 24.2, 20.9 | 23.1, 19.4 | 27.1, 22.1 |
-| two circuit faults, blocks bench rerun | 50 in all | 19.8 | 19.5 | 35.2 |
+| blocks, CPU and wall minutes | 8 | 10.3, 10.3 | 10.0, 10.3 | 18.8, 16.6 |
+| hold | 6 | 18.0, 15.6 | 13.0, 12.3 | 19.2, 12.4 |
+| loop | 18 | 23.1, 19.7 | 22.2, 18.1 | 26.3, 21.0 |
+| two circuit faults, blocks bench rerun | 50 in all | 16.8 | 17.2 | 32.1 |
 
 ### Pump and logic
 
@@ -163,8 +164,8 @@ under `$PDK_ROOT`.
 | `make table` | Writes the trim table into `soncorepll/cal_table.py` and `rtl/pll_ctrl_table.svh` from the corner files |
 | `python3 tb/logic_bench.py` | The logic bench: pll_ctrl closed around the model at each corner, and the Icarus reset test |
 | `python3 -m soncorepll.model soncorepll/corners/tt.json` | Band, trim, crossover and phase margin for N = 12 to 20 |
-| `python3 benches/hold.py --corner tt` | The lock hold, bandwidth and phase margin after a move across temperature and supply, with the bands that a calibration asks for simulated at both extremes (14.0 to 20.9 CPU minutes a corner in the CI run started at 23:05 UTC on 23 December) |
-| `python3 benches/loop.py --corner tt` | The loop at N = 20 in the two-run form, at the logic's cold-start codes (23 to 27 CPU minutes and 19 to 22 of wall time a corner with nine benches side by side on 8 cores, CI run started at 23:05 UTC on 23 December) |
+| `python3 benches/hold.py --corner tt` | The lock hold, bandwidth and phase margin after a move across temperature and supply, with the bands that a calibration asks for simulated at both extremes (13.0 to 19.2 CPU minutes a corner in the CI run started at 00:23 UTC on 24 December) |
+| `python3 benches/loop.py --corner tt` | The loop at N = 20 in the two-run form, at the logic's cold-start codes (22 to 26 CPU minutes and 18 to 21 of wall time a corner with nine benches side by side on 8 cores, CI run started at 00:23 UTC on 24 December) |
 | `make plots` | The plots in `doc/img` from a loop run and a ring sweep |
 
 After a change to a leaf cell, run `make corners` and then `make table`, because the logic bench and the trim

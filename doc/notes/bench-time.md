@@ -115,6 +115,11 @@ corrected ring gain. The worst stepped edge at ff moved by 11 ps with the confir
 | CI, CPU minutes of every command | 281 | 253 |
 | CI, wall minutes | 42 | 42 |
 
+A second fresh-clone CI run of the same benches, started at 00:23 UTC on 24 December, gave every figure to the last
+digit and took 38 minutes (spec group 22.7, faults 14.0) and 233 CPU minutes, with the benches at 161 CPU minutes in
+the spec group (blocks 39.2, hold 50.2, loop 71.5) and 66.2 in the faults. Between the two runs the CPU minutes of
+one bench at one corner differ by up to 18 %, with the machine's load.
+
 The saving went mostly to the loop bench, and the faults ran slower. In both runs the faults' reruns of the blocks
 bench at ff took 17.5 to 17.7 CPU minutes and close to 10 minutes of wall time each, and the faults ran one after
 the other, so with two ngspice processes at once they left cores idle. A fresh-clone CI run started at 23:52 UTC

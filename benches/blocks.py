@@ -209,7 +209,7 @@ def code_currents(setup, folder, trims, temp=None, vdd=None):
     return table
 
 
-def pump_currents(setup, folder, trims, jobs=1, temp=None, vdd=None):
+def pump_currents(setup, folder, trims, temp=None, vdd=None):
     """The pump table at the given codes.
 
     Every code runs in one deck, which shares the operating point and the model set-up and costs about half of one
@@ -507,7 +507,7 @@ def main(argv=None):
         if extra:
             codes = sorted(set(codes) | set(extra))
             log(f"trim codes that only a cold start sets: {', '.join(map(str, extra))}")
-        pump = pump_currents(setup, folder, TRIMS if args.write else codes, args.jobs)
+        pump = pump_currents(setup, folder, TRIMS if args.write else codes)
         pump["delivered"] = near_lock(setup, codes, pump, taps["vmid"], folder, args.jobs)
         document = corner_document(setup, command, taps, bands, pump, filter_values, lag)
         near = [(code, leg, fractions[leg]) for code, fractions in pump["delivered"].items() for leg in ("up", "dn")]

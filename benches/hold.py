@@ -323,7 +323,7 @@ def extreme_pumps(setup, folder, jobs, statics, codes):
     code is run.
     """
     # Sweep every code of an extreme in one static run
-    tables = run_parallel(jobs, [(pump_currents, (setup, folder / name, codes[name], 1, temp, vdd))
+    tables = run_parallel(jobs, [(pump_currents, (setup, folder / name, codes[name], temp, vdd))
                                  for name, (temp, vdd) in EXTREMES.items()])
     pumps = dict(zip(EXTREMES, tables))
 

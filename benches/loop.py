@@ -653,7 +653,7 @@ def ring_try(setup, band, vctrl, folder):
     """The ring alone in the loop's band at one level and the fine step, read as the ring runs are."""
     result = ring_curve(setup, band, setup.temp, setup.vdd, folder, [vctrl], STEP_FINE, TRY_TIME)
     rate = result["freq_hz"][0]
-    return {"vctrl": vctrl, "rate": rate, "error": rate / (N * F_REF) - 1, "stats": result.get("stats", {})}
+    return {"vctrl": vctrl, "rate": rate, "error": rate / (N * F_REF) - 1, "stats": result["stats"]}
 
 
 def next_voltage(tries, target=N * F_REF):

@@ -62,19 +62,24 @@ def point_frequency(time_s, wave, level, start, end):
     return float(frequency), float(drift)
 
 
+def finite_number(name, text):
+    """A printed value as a float, failing on a garbled or infinite one."""
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise BenchError(f"{name} is not a number: {text}") from error
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite: {text}")
+    return value
+
+
 def read_values(text, names):
     """Pick 'name = value' lines that a deck printed, failing on a missing or garbled one."""
     values = {}
     for line in text.splitlines():
         match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
         if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError as error:
-                raise BenchError(f"{match.group(1)} is not a number: {match.group(2)}") from error
-            if not math.isfinite(value):
-                raise BenchError(f"{match.group(1)} is not finite")
-            values[match.group(1)] = value
+            values[match.group(1)] = finite_number(match.group(1), match.group(2))
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")
@@ -353,12 +358,7 @@ def start_lines(saved):
         match = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line)
         if not match or "." not in match.group(1) or match.group(1) == "xvco.ring1":
             continue
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise BenchError(f"the saved state gives {match.group(1)} = {match.group(2)}") from error
-        if not math.isfinite(value):
-            raise BenchError(f"the saved state gives {match.group(1)} = {match.group(2)}")
+        value = finite_number(f"the saved state's v({match.group(1)})", match.group(2))
         kind = ".ic" if match.group(1).startswith("xdivider.") else ".nodeset"
         lines.append(f"{kind} v({match.group(1)})={value:.9g}")
     if sum(line.startswith(".ic") for line in lines) < 20 or len(lines) < 100:

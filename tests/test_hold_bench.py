@@ -211,7 +211,7 @@ def fake_bench(monkeypatch, speed=SPEED, fractions=None, reshape=None):
     def taps_and_filter(setup, folder, temp, vdd):
         return dict(document["taps"]), dict(document["filter"])
 
-    def pump_currents(setup, folder, trims, jobs, temp, vdd):
+    def pump_currents(setup, folder, trims, temp, vdd):
         calls["pump"].append((temp, list(trims)))
         rows = [[UNIT_A[temp] * code] * len(blocks.PUMP_VCTRL) for code in trims]
         return {"vctrl": list(blocks.PUMP_VCTRL), "trim": list(trims), "up_a": rows, "dn_a": rows,

@@ -15,7 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from soncorepll import measure  # noqa: E402
+from soncorepll import measure, provenance  # noqa: E402
+from header import header as corner_header  # noqa: E402
 from simulate import (MAX_STEP, BenchError, Setup, instance, load_model, log, pulse_level, read_table,  # noqa: E402
                       read_values, ring_curve, run_ngspice, static_level, wires, word_levels)
 
@@ -410,8 +411,8 @@ def cold_starts(model, corner):
 
 # Main
 
-def corner_document(setup, command, taps, bands, pump, filter_values, lag):
-    return {
+def corner_document(setup, command, taps, bands, pump, filter_values, lag, inputs=None):
+    document = {
         "generated_by": command,
         "corner": setup.corner, "process": setup.process, "vdd": setup.vdd, "temp": setup.temp,
         "taps": taps,
@@ -420,6 +421,28 @@ def corner_document(setup, command, taps, bands, pump, filter_values, lag):
         "filter": filter_values,
         "restart_lag_s": lag,
     }
+    if inputs is not None:
+        document["inputs"] = dict(inputs)
+    return document
+
+
+def written_inputs(setup):
+    """Digests of the inputs of a corner file, after checking that the run reads exactly those inputs.
+
+    The digest names the netlists of build/xschem, the header of benches/header.py and the limits file's corner,
+    so a run that takes its netlist or header from signoff's variables cannot write a corner file.
+    """
+    expected = [ROOT / f"build/xschem/{cell}.spice" for cell in provenance.cells()] + [ROOT / "spice/divider.spice"]
+    if sorted(setup.includes) != sorted(expected):
+        raise BenchError("a corner file is written only from the netlists of build/xschem, not from "
+                         + ", ".join(str(path) for path in setup.includes if path not in expected))
+    if setup.header_text != corner_header(setup.corner):
+        raise BenchError(f"{setup.header_path} is not the header of benches/header.py, run `make headers`")
+    entry = provenance.corner_entry(setup.corner)
+    run = {"process": setup.process, "vdd": setup.vdd, "temp": setup.temp}
+    if any(entry.get(key) != value for key, value in run.items()):
+        raise BenchError(f"the run's corner {run} is not the limits file's {setup.corner}: {entry}")
+    return provenance.inputs(setup.corner)
 
 
 def corner_text(document):
@@ -456,6 +479,11 @@ def main(argv=None):
     try:
         setup = Setup(args.corner, folder)
         log(f"corner {setup.corner} ({setup.process}, {setup.vdd:g} V, {setup.temp:g} C), run folder {folder}")
+
+        # Take the digests of the corner file's inputs before any run
+        made_from = written_inputs(setup) if args.write else None
+        if made_from:
+            log(f"digests of {len(made_from)} inputs taken")
 
         # Simulate the bands, the pump and the filter
         tasks = [(ring_curve, (setup, band, setup.temp, setup.vdd, folder, VCTRL)) for band in BANDS]
@@ -521,7 +549,12 @@ def main(argv=None):
         log(f"near lock the least delivery is {least[1]} at trim {least[0]}, the most {most[1]} at trim {most[0]}")
         log(f"boosted, net of the aligned pair, the least delivery is {boost_least[1]} at trim {boost_least[0]}")
 
-        # Write the corner figures
+        # Check that no input moved during the runs, then write the corner figures
+        if made_from:
+            moved = provenance.differences(made_from, provenance.inputs(setup.corner))
+            if moved:
+                raise BenchError("inputs changed during the run: " + ", ".join(moved))
+            document = corner_document(setup, command, taps, bands, pump, filter_values, lag, made_from)
         target = Path(args.write) if args.write else folder / "corner.json"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(corner_text(document))

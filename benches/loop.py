@@ -1087,6 +1087,8 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--cycles", type=int, default=SETTLING_CYCLES,
                         help="compared reference cycles of the settling run")
+    parser.add_argument("--require-lock", action="store_true",
+                        help="exit non-zero when the judged figure locked is 0 (for make lock)")
     args = parser.parse_args()
     if args.cycles < BOOST_EDGES + FINE_LEAD_CYCLES + LOCK_CYCLES:
         raise SystemExit(f"loop: --cycles must cover the boosted, {FINE_LEAD_CYCLES} fine and {LOCK_CYCLES} judged "
@@ -1268,6 +1270,9 @@ def main():
 
     print(f"bench_cpu_min = {(cpu_seconds() - cpu_start) / 60:.2f}")
     log(f"wall time {(time.time() - wall_start) / 60:.1f} min")
+    if args.require_lock and not locked:
+        print("loop: FAILED: the loop is not locked (locked = 0)", flush=True)
+        return 1
     return 0
 
 

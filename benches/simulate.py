@@ -348,6 +348,7 @@ def divider_input():
 
 
 _GUESS_LOCK = threading.Lock()
+_GUESSES = set()
 
 
 def start_lines(saved):
@@ -367,7 +368,7 @@ def start_lines(saved):
 
 
 def operating_guess(setup, temp, vdd):
-    """Start lines for the operating points of the ring runs at one temperature and supply, made once a run folder.
+    """Start lines for the operating points of the ring runs at one temperature and supply, made once a process.
 
     From the zero starting point every operating point of a ring run failed its direct and dynamic gmin
     iterations and ended in true gmin stepping, about 1660 Newton iterations against about 4700 for the point's
@@ -379,7 +380,8 @@ def operating_guess(setup, temp, vdd):
     name = f"guess_{temp:g}C_{vdd:g}V".replace("-", "m")
     path = setup.folder / name / "start.spice"
     with _GUESS_LOCK:
-        if path.is_file():
+        # Remake a start left in the folder by an earlier run, which may hold another circuit's nodes
+        if path in _GUESSES:
             return path
         deck = ring_deck(setup, 0, temp, vdd, [0.85])
         head, _ = deck.split(".control", 1)
@@ -391,6 +393,7 @@ def operating_guess(setup, temp, vdd):
         partial = path.with_suffix(".part")
         partial.write_text("\n".join(start) + "\n")
         os.replace(partial, path)
+        _GUESSES.add(path)
         return path
 
 

@@ -8,6 +8,56 @@ synthesisable SystemVerilog clocked by the reference. The logic brings the loop 
 trims the pump current for the loop bandwidth and reports lock. No layout is drawn yet, so every transistor
 figure on this sheet comes from the schematic netlists with junction areas and estimated wire loads.
 
+Recommended operating conditions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage (vdd)
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Reference frequency (ref_in)
+     -
+     - 50
+     -
+     - MHz
+   * - Reference source impedance, with edges of about 1 ns
+     -
+     - 50
+     -
+     - ohm
+   * - Division ratio N, written to the N register
+     - 12
+     -
+     - 20
+     -
+   * - Output frequency (clk_out), N x 50 MHz in steps of 50 MHz
+     - 600
+     -
+     - 1000
+     - MHz
+   * - Output load, a sky130_fd_sc_hd__clkbuf_16 behind an estimated 1 mm of met3
+     -
+     - 150
+     -
+     - fF of wire
+
+The process corners that are simulated are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high)
+and ff (1.89 V, -40 C, low).
+
 Pins of the analog core
 -----------------------
 
@@ -43,7 +93,7 @@ Pins of the analog core
      - Oscillator band, 000 slowest and 111 fastest
    * - trim4..trim0
      - input
-     - Pump current, trim times 2 uA at the typical corner, a fixed fraction of vdd over a resistor
+     - Pump current, trim times about 1.25 uA at the typical corner, a fixed fraction of vdd over a resistor
    * - boost
      - input
      - Adds three times the pump current and switches R1b across R1
@@ -101,38 +151,69 @@ released on ref_clk.
    * - Address
      - Register
      - Bits
+     - Access
      - Reset
    * - 0x00
      - CTRL
-     - 0 enable, 1 start (write only, reads 0), 2 manual, 3 out_hold, 4 auto_recal
+     - 0 enable, 2 manual, 3 out_hold, 4 auto_recal
+     - R/W
+     - 0
+   * -
+     -
+     - 1 start
+     - W, reads 0
      - 0
    * - 0x04
      - N
      - 4:0 n, 12 to 20
+     - R/W
      - 20
    * - 0x08
      - BAND
      - 2:0 band
+     - R/W
      - 0
    * - 0x0C
      - TRIM
      - 4:0 trim
+     - R/W
      - 16
    * - 0x10
      - STATUS
-     - 0 locked, 1 loss_of_lock (sticky, write 1 to clear), 2 cal_done, 3 busy
+     - 0 locked, 2 cal_done, 3 busy
+     - R
+     - 0
+   * -
+     -
+     - 1 loss_of_lock (sticky)
+     - W1C
      - 0
    * - 0x14
      - CALFAIL
-     - 0 cal_fail, 1 no_band, 2 trim_range, 3 count_timeout (read only, cleared when a calibration starts)
+     - 0 cal_fail, 1 no_band, 2 trim_range, 3 count_timeout (cleared when a calibration starts)
+     - R
      - 0
 
 Writing enable from idle starts the sequence below. Writing start together with enable runs the calibration again
 on a running loop, and a write of N while the loop is locked or after a failed calibration does the same. A start
 written during the bias does not shorten it, and the calibration then runs once. Writing
 enable low closes the output gate first, and enable to the core falls one cycle later. In manual mode the band and
-trim come from BAND and TRIM. A write of N outside 12 to 20, a write of N, BAND or TRIM while busy, and an access to
-any other address are answered with pslverr, and no register changes.
+trim come from BAND and TRIM, and a start skips the band search and trim. After an automatic calibration BAND and
+TRIM read the band and code that it set. Writes to the read-only bits of STATUS and to CALFAIL are accepted and
+ignored.
+
+The logic is busy from the start of the bias to the end of the settle step (STATUS.busy). The following accesses
+are answered with pslverr, and no register or output changes:
+
+* a write of N outside 12 to 20
+* a write of N, BAND or TRIM while busy
+* in auto mode, a write of BAND or TRIM while the logic calibrates or tracks
+* a read or write of an address that is not in the table, or not a multiple of 4
+
+In manual mode a write of BAND or TRIM while the logic tracks is handled as a write of N. The lock flag and
+out_enable drop, the band or trim then moves, and the loop settles and locks again through the preset and boost
+steps. The n, band and trim outputs to the core change only while out_enable is low and the logic is not
+tracking, so they never move under an open clock gate.
 
 Calibration and lock
 --------------------
@@ -187,8 +268,9 @@ not depend on resistor and capacitor corners, mobility, supply, band or N.
 The calibration stops with cal_fail set and the loop held open when no band brackets the target after the retry
 (no_band), when the trim code falls outside 1 to 31 (trim_range), or when a count window does not close because
 div_clk has stopped (count_timeout). A late pulse or any window count other than 32 drops the lock flag at once
-and sets the sticky loss_of_lock bit. A write of N drops the lock flag, closes the output gate and runs the band
-search, trim and boost again. out_enable follows the lock flag unless out_hold is set.
+and sets the sticky loss_of_lock bit. A write of N while the logic tracks drops the lock flag, closes the output
+gate and runs the band search, trim and boost again, or in manual mode the preset and boost. out_enable follows
+the lock flag unless out_hold is set.
 
 From the start write to the lock flag a cold start takes 913 cycles (18.26 us). The hand-back of each count to the
 reference domain overlaps the next step's settling, so the retry adds 328 cycles (24.8 us in all).
@@ -202,7 +284,7 @@ Loop
    * - Parameter
      - Value
    * - Pump current
-     - trim times 1.25 uA at the typical corner (iref / 8 a code), set from iref = Vt / Rref
+     - trim times 1.25 uA at the typical corner (iref / 8 a code), with iref a ladder tap voltage over a res_high_po
    * - Filter
      - R1 = 14.0 kohm (res_high_po), C1 = 22.8 pF, C2 = 1.52 pF (cap_mim_m3_1)
    * - Zero, crossover, pole
@@ -275,7 +357,7 @@ The taps and the filter are measured at each extreme, and the divider's restart 
 picks and margins did not move with lags of 0, 1 and 3 ns. Only the bands that a calibration at either extreme
 asks for are simulated, and a calibration that asks for a band that was not simulated fails. A calibration that
 fails at either extreme fails the bench. The margin is 48.0 mV at tt, 15.0 mV at ss and 22.2 mV at ff, each at N = 20 calibrated
-cold and moved hot (``benches/hold.py``, schematic, CI run started at 23:05 UTC on 23 December). The bands are taken both as the ring's
+cold and moved hot (``benches/hold.py``, schematic, CI run started at 01:44 UTC on 24 December). The bands are taken both as the ring's
 curves pick them and as the logic's own cold start sets them, which can differ by one band near a tie of the counts.
 vmid sits at 0.448 of vdd for this row (see the note Hold across temperature at ss). A drift beyond the window shows as
 loss of lock, and auto_recal or the bring-up code then runs the calibration again.
@@ -292,123 +374,291 @@ over 2.8 MHz at ff. The phase margin stays above 56 degrees. Icp times the ring'
 point moves along the ring's curve (hold bench at tt, ss and ff, runs started at 17:36 to 18:25 UTC on 23
 December). Until this is mended, recalibrate after a large change of temperature or supply.
 
-Figures
--------
+Electrical characteristics
+--------------------------
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) or from the phase-domain model, as
-the source column says. The blocks, hold and loop figures are from ``benches/blocks.py``, ``benches/hold.py`` and ``benches/loop.py``
-at each corner in the fresh-clone CI run started at 23:05 UTC on 23 December (the README gives the runs in full). The pump's own static phase error is from
-``signoff sim signoff/charge_pump.toml pump`` at each corner, run at 08:47 to 08:49 UTC on 23 December. The PFD alone
-into the pump's inputs gives 18.5, 11.6 and 23.2 ps (``signoff sim signoff/pfd.toml pfd``, runs at 09:13 to 09:15
-UTC on 23 December).
+Every figure below comes from the fresh-clone CI run started at 01:44 UTC on 24 December (commit b60ce92), in which
+``signoff run`` ran the blocks, hold and loop benches at tt, ss and ff and the logic bench once, and the pfd and
+charge_pump configurations at tt, ss and ff. Typ is the tt figure, and min and max are the extremes over the
+three corners, with the corner that gives each. Where a row covers N = 12 to 20, the typical figure is the range
+at tt, and the loops that the logic's own cold start sets are included. The transistor figures come from the
+schematics (no layout is drawn yet), the others from the phase-domain model as the row says. Power is judged at
+tt only, and the ss and ff figures are given for reference.
 
-.. list-table::
+.. list-table:: Rows of the specification
    :header-rows: 1
 
-   * - Row
+   * - Parameter
      - Limit
-     - Source
-     - tt (1.8 V, 27 C)
-     - ss (1.71 V, 125 C)
-     - ff (1.89 V, -40 C)
-   * - Lowest frequency of the slowest band
-     - at most 600 MHz
-     - transistors
-     - 412.9 MHz
-     - 311.8 MHz
-     - 569.7 MHz
-   * - Highest frequency of the fastest band
-     - at least 1000 MHz
-     - transistors
-     - 1562.6 MHz
-     - 1223.9 MHz
-     - 2013.0 MHz
-   * - Least adjacent band overlap
-     - at least 10 %
-     - transistors
-     - 27.5 %
-     - 19.7 %
-     - 33.6 %
-   * - Values of N that no band reaches
-     - none
-     - transistors
-     - none
-     - none
-     - none
-   * - Loop bandwidth after trim, N = 12 to 20
-     - 1.4 to 2.8 MHz
-     - model, delivered pump charge
-     - 1.91 to 1.99 MHz
-     - 1.87 to 2.00 MHz
-     - 2.00 to 2.09 MHz
-   * - Phase margin after trim, N = 12 to 20
-     - at least 50 degrees
-     - model
-     - 61.5
-     - 60.3 to 60.7
-     - 60.5 to 60.8
-   * - Cold start to the lock flag, worst N
-     - at most 25 us
-     - model and RTL
-     - 18.26 us
-     - 18.26 us
-     - 18.26 us
-   * - Pump delivery near lock, least and most
-     - 95 to 105 %
-     - transistors
-     - 97.9, 99.4 %
-     - 98.1, 101.6 %
-     - 98.1, 99.1 %
-   * - Lock margin after moving across temperature and supply, worst N
-     - at least 0 mV
-     - model on transistor curves
-     - 48.0 mV
-     - 15.0 mV
-     - 22.2 mV
-   * - Bandwidth after moving across temperature and supply, all N
-     - 1.4 to 2.8 MHz (own row)
-     - model on transistor curves and pump
-     - 1.34 to 2.77 MHz, missed
-     - 1.33 to 2.66 MHz, missed
-     - 1.29 to 2.99 MHz, missed
-   * - Lock on transistors at 1 GHz
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Bench
+     - Status
+   * - Lowest frequency of the slowest band (transistors)
+     - at most 600
+     - 311.8 (ss)
+     - 412.9
+     - 569.7 (ff)
+     - MHz
+     - blocks
+     - met
+   * - Highest frequency of the fastest band (transistors)
+     - at least 1000
+     - 1223.9 (ss)
+     - 1562.6
+     - 2013.0 (ff)
+     - MHz
+     - blocks
+     - met
+   * - Least overlap of two adjacent bands (transistors)
+     - at least 10
+     - 19.65 (ss)
+     - 27.49
+     - 33.64 (ff)
+     - %
+     - blocks
+     - met
+   * - Values of N from 12 to 20 that no band reaches (transistors)
+     - 0
+     - 0 (all)
+     - 0
+     - 0 (all)
+     -
+     - blocks
+     - met
+   * - Loop bandwidth after trim, N = 12 to 20 (model, delivered pump charge)
+     - 1.4 to 2.8
+     - 1.875 (ss, N = 12)
+     - 1.912 to 1.986
+     - 2.091 (ff, N = 17)
+     - MHz
+     - blocks
+     - met
+   * - Phase margin after trim, N = 12 to 20 (model)
+     - at least 50
+     - 60.25 (ss, N = 15)
+     - 61.46
+     - 61.46 (tt)
+     - deg
+     - blocks
+     - met
+   * - Integrated jitter, 10 kHz to 25 MHz, an estimate (model)
+     - at most 12
+     -
+     -
+     -
+     - ps rms
+     - blocks
+     - not built (1)
+   * - Cold start to the lock flag, band search and trim included (model and RTL)
+     - at most 25
+     - 18.26 (all)
+     - 18.26
+     - 18.26 (all)
+     - us
+     - blocks
+     - met
+   * - Lock of the transistor loop at 1 GHz, at typical and at every corner
      - locked
-     - settling and stepped transistor runs
+     - locked (all)
      - locked
-     - locked
-     - locked
-   * - Static phase error, locked loop
-     - at most 120 ps
-     - line of charge against phase error, transistor runs
-     - 33.4 ps
-     - 70.9 ps
-     - 22.0 ps
-   * - Deterministic TIE, peak to peak
-     - at most 25 ps
-     - settling run
-     - 2.0 ps
-     - 5.1 ps
-     - 1.9 ps
-   * - Power with the output load
-     - at most 14 mW at tt
-     - unstepped transistor run
-     - 3.10 mW
-     - 2.61 mW
-     - 3.55 mW
-   * - Model agreement on a 100 ps reference step
-     - at most 20 %
-     - model against the difference of the transistor runs
-     - 7.8 %
-     - 10.1 %
-     - 5.6 %
-   * - Static phase error of the pump alone
-     - at most 120 ps
-     - transistors
-     - 17.9 ps
-     - 20.1 ps
-     - 29.6 ps
+     - locked (all)
+     -
+     - loop
+     - met
+   * - Reference spur at ss, extracted PFD and pump (transistors)
+     - at most -32
+     - -56.6 (ff)
+     - -54.1
+     - -50.8 (ss)
+     - dBc
+     - loop
+     - not measured (schematic only) (2)
+   * - Deterministic TIE, peak to peak over locked cycles (transistors)
+     - at most 25
+     - 1.86 (ff)
+     - 1.99
+     - 5.06 (ss)
+     - ps
+     - loop
+     - met
+   * - Static phase error of the locked loop, untrimmed (transistors)
+     - at most 120
+     - 22.0 (ff)
+     - 33.4
+     - 70.9 (ss)
+     - ps
+     - loop
+     - met
+   * - Static phase error of the PFD and pump under mismatch (transistors)
+     - at most 120
+     -
+     -
+     -
+     - ps
+     - pfdcp
+     - not built (3)
+   * - Supply power of the locked loop with its output load (transistors)
+     - at most 14 at tt
+     - 2.61 (ss)
+     - 3.10
+     - 3.55 (ff)
+     - mW
+     - loop
+     - met
+   * - Model against transistors on a 100 ps reference step
+     - at most 20
+     - 5.56 (ff)
+     - 7.83
+     - 10.08 (ss)
+     - %
+     - loop
+     - met
+   * - Failed checks of the logic bench, a failing calibration among its cases
+     - 0
+     -
+     - 0
+     -
+     -
+     - logic
+     - met
+   * - Lock flag asserted while the divided count was off
+     - 0
+     -
+     - 0
+     -
+     - windows
+     - logic
+     - met
+   * - Outputs of the logic unknown after reset (Icarus)
+     - 0
+     -
+     - 0
+     -
+     -
+     - logic
+     - met
+   * - Failed cases of the C bring-up code
+     - 0
+     -
+     -
+     -
+     -
+     - bringup
+     - not built (4)
+   * - Routing violations, setup and hold slack of the logic's flow
+     - 0, at least 0 ns
+     -
+     -
+     -
+     -
+     - flow
+     - not built (4)
 
-The logic bench (in the CI run started at 19:27 UTC on 23 December, at the committed tt, ss and ff corner files) reports no failure,
-no false lock and no unknown output after reset. The jitter estimate, the reference
-spur with the extracted PFD and pump, and the static phase error under mismatch are not built yet. The spur that the
-loop bench measures on the schematics is not a sign-off figure.
+.. list-table:: Rows of the project
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Bench
+     - Status
+   * - Lock margin after a move across temperature and supply, worst N
+     - at least 0
+     - 15.0 (ss)
+     - 48.0
+     - 48.0 (tt)
+     - mV
+     - hold
+     - met
+   * - Bandwidth after a move across temperature and supply, every N
+     - 1.4 to 2.8
+     - 1.286 (ff)
+     - 1.341 to 2.770
+     - 2.986 (ff)
+     - MHz
+     - hold
+     - missed (5)
+   * - Phase margin after a move across temperature and supply
+     - at least 50
+     - 56.71 (ff)
+     - 60.24 to 60.87
+     - 61.47 (ss)
+     - deg
+     - hold
+     - met
+   * - Least delivery of either pump sign near lock, picked codes
+     - at least 95
+     - 97.91 (tt)
+     - 97.91
+     - 98.09 (ss, ff)
+     - %
+     - blocks
+     - met
+   * - Most delivery of either pump sign near lock, picked codes
+     - at most 105
+     - 99.13 (ff)
+     - 99.36
+     - 101.56 (ss)
+     - %
+     - blocks
+     - met
+   * - Static phase error of the PFD alone into the pump's inputs (schematic)
+     - at most 120
+     - 11.57 (ss)
+     - 18.53
+     - 23.23 (ff)
+     - ps
+     - pfd
+     - met on the schematic (6)
+   * - Static phase error of the pump alone (schematic)
+     - at most 120
+     - 17.86 (tt)
+     - 17.86
+     - 29.58 (ff)
+     - ps
+     - pump
+     - met on the schematic (6)
+
+Notes on the rows that are not met:
+
+1. The phase-noise estimate (ring impulse sensitivity, device and pump noise shaped by the model) is not built
+   yet, so the blocks bench prints no jitter_ps.
+2. The PFD and charge pump are not drawn yet, and the loop bench gives no spur_dbc from their schematics. The
+   figures in the row are its spur_schematic_dbc, which is not a sign-off figure.
+3. The pfdcp bench (PFD and pump under mismatch) is not built yet.
+4. The C bring-up code and the OpenROAD flow script for the logic are not built yet.
+5. After a calibration at -40 C and 1.89 V moves to 125 C and 1.71 V the loop crosses over under 1.4 MHz for the
+   upper values of N at every corner, and after the reverse move at up to 2.986 MHz at ff. Icp times the ring's
+   gain changes by 0.55 to 1.61 over the move, against the 0.71 to 1.40 that both limits need. One attempt, a
+   unit current taken from the beta multiplier instead of the supply ladder, moved the calibrated loop with
+   temperature and was not adopted (the note "Bandwidth after a move between the extremes").
+6. Neither block has a layout yet, so its row is met on the schematic only. The stretch goals (15 ps for the PFD,
+   45 ps for the pump) are printed and gate nothing. The PFD misses its goal at tt and ff, because dn and dnb
+   carry 23.3 um of gate in the pump against 6.2 um on up and upb.
+
+The stretch rows of the specification (spur at most -36 dBc, jitter at most 9 ps) are not measured either.
+
+Plots
+-----
+
+.. figure:: img/lock_transient_tt.png
+
+   The settling run of the loop bench at tt: vctrl, and the phase error of each divided edge (divided edge
+   minus reference edge). It comes from ``make lock`` on a copy of the tree without ``build``, started at
+   03:06:59 UTC on 24 December, in band 5 at trim 19. The phase error sits near 100 ps while boosted and
+   settles to -23 ps after boost falls at about 1.35 us.
+
+.. figure:: img/tuning_tt.png
+
+   The ring's frequency against vctrl in every band at tt, from ``soncorepll/corners/tt.json`` as written by
+   the run started at 03:27 UTC on 24 December, ``python3 benches/blocks.py --corner tt --write soncorepll/corners/tt.json``
+   (ring runs with the bias cell, loaded by the clock buffer and the divider's control cell and first 2/3
+   cell). The vctrl window
+   (vlow to vhigh) and the output range are shaded. ``make plots`` draws both from the blocks and loop benches
+   at tt.

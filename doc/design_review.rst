@@ -82,7 +82,7 @@ First review
      - Sign-off fails as planned
      - The loop bench measures only the ring gain and pump current before its lock run, carries minutes = 45, and
        no fault is aimed at it.
-     - CPU and wall times of the loop bench in the README
+     - bench_cpu_min of the loop bench, and its CPU and wall times in the note "Bench time"
    * - 11
      - The static phase error budget had no charge-sharing term, and a source switch sized for the boost current
        holds enough charge to pass 120 ps.
@@ -208,8 +208,8 @@ the first transistor runs and on reading the benches against the specification.
      - The bench uses the specification's two-run form. A settling run with the ring, clock buffer and divider as
        stand-ins fitted to the bench's own ring runs settles the loop, and ten reference cycles with every cell on
        transistors show the count and the correction. The two run side by side.
-     - CPU and wall minutes of every corner in the README (10.7, 11.0 and 11.2 CPU minutes, 7.2 to 7.7 of wall
-       time), ``doc/notes/loop-two-run-form.md``
+     - CPU and wall minutes of every corner when the form was adopted (10.7, 11.0 and 11.2 CPU minutes, 7.2 to
+       7.7 of wall time), ``doc/notes/loop-two-run-form.md``
    * - 7
      - The 5 ps stretch of the loop bench never ran at 5 ps, because its pulse source added no time points, so
        every earlier loop figure came from 20 ps steps. At a true 5 ps step the ring runs 0.03 to 0.06 % faster
@@ -353,8 +353,8 @@ The calibrated loop was reviewed from its netlists, the logs and waveforms of a 
 ff, and a few short runs at ss. One reviewer read the circuits, one the benches and one the logic, and a linear
 loop written apart from the project was run against the settling runs. The plan's fixes were then read once more
 by a reviewer who worked them by arithmetic and with a small time-step model of the ideal loop, which added
-cases 8, 9 and 11 below and amended case 1 before any work started. The logic's findings of that review are not
-covered here. Cases 12 and 13 came later: 12 from the hold row's miss at ss once every band it uses was simulated, which
+cases 8, 9 and 11 below and amended case 1 before any work started. The findings of that review on the logic, the
+corner files and a new user's first commands are cases 14 to 18 in the second table. Cases 12 and 13 came later: 12 from the hold row's miss at ss once every band it uses was simulated, which
 moves the mid tap of the plan's ladder, and 13 from the blocks bench's run at tt after that move.
 
 .. list-table::
@@ -462,6 +462,60 @@ moves the mid tap of the plan's ladder, and 13 from the blocks bench's run at tt
      - The blocks bench reads the band and trim that each cold start sets, simulates the pump at those codes too,
        and puts those loops into the bandwidth, phase margin, near-lock and hold rows.
      - Blocks bench at every corner, ``tests/test_blocks_bench.py``, ``doc/notes/blocks-cold-start-codes.md``
+
+.. list-table:: Logic, corner file and first-use findings of the fourth review
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The logic bench ran on corner files made at an older commit, fell back silently to synthetic files when one
+       was missing, and took the counts from the RTL on trust.
+     - Circuit change hidden from the logic rows
+     - Each corner file holds a digest of the inputs that made it, and the logic bench refuses a missing or stale
+       file with no fallback. The harness compares every count that the logic takes with the divided edges in its
+       window.
+     - ``tb/logic_bench.py`` with the digest check of ``soncorepll/provenance.py`` (``tests/test_provenance.py``),
+       and its line "counts checked against the divided edges"
+   * - 15
+     - In auto mode at tt, N = 20, a write of BAND = 6 after lock was accepted, moved the ring to 1179.6 MHz a
+       cycle later and left out_enable high for three cycles. TRIM = 31 was accepted while locked, at 4.57 MHz and
+       36.6 degrees with the sampling delay.
+     - Core sees a wrong clock, rows broken in operation
+     - In auto mode a write of BAND or TRIM while the logic calibrates or tracks gets pslverr and nothing moves. In
+       manual mode a write while tracking is handled as a write of N, so the lock flag and out_enable drop before
+       the band or trim moves.
+     - Logic bench cases "BAND write while locked in auto mode refused", "TRIM write while locked in auto mode
+       refused", "BAND write while locked in manual mode retunes" and "TRIM write while locked in manual mode
+       retunes"
+   * - 16
+     - Yosys's own front end failed on the generated trim table (``unexpected '['``), and the Icarus reset test
+       rewrote the table, which hid it.
+     - Flow fails as configured by default
+     - ``rtl/pll_ctrl_table.svh`` is a SystemVerilog function, which every front end reads.
+     - ``tests/test_rtl_read.py`` (the RTL read by Yosys's own front end), and the Icarus reset test in the logic
+       bench, which compiles the real table
+   * - 17
+     - Tried as a new user would, ``make lock`` printed nothing for 8 minutes after the netlists and ended
+       ``Error 1``, because ``signoff sim`` exits non-zero while the spur row has no value, although every lock
+       row was met. ``make plots`` could not run on a fresh clone.
+     - The main command fails for a newcomer
+     - The README gives two commands after its results table. ``make lock`` runs the loop bench script, which logs
+       its steps, and exits 0 when its own locked figure is 1. ``make plots`` has rules for its inputs.
+     - The README's two commands. ``.ci/run`` runs ``make test`` from the README on a fresh clone with an empty
+       HOME
+   * - 18
+     - xschem writes the sheet's absolute path into each netlist, so a digest made in the working tree never
+       matches a CI clone, and a digest of netlists alone misses the generator, the corner table and the kit
+       models.
+     - Logic bench fails on every landing, or passes on stale curves
+     - The digest drops comment lines and covers the decks, the generator, the corner table of the limits file and
+       the kit model files, and the bench prints which input differs.
+     - The logic bench in a fresh-clone ``.ci/run``
 
 Fifth review
 ------------

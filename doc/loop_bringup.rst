@@ -1,18 +1,24 @@
 Closing the loop
 ================
 
-The loop was first closed on behavioural stand-ins of every leaf cell (``benches/behavioural``), and the cells
-were then replaced by their transistor schematics a few at a time, with the loop locked after every step. The
-stand-ins keep the ports of the cells. The ring and divider stand-ins are XSPICE models (``d_osc`` with eight band
-tables, ``d_fdiv`` behind a restart gate), and they serve as the behavioural oscillator and dividers of the
-two-run form if the transistor lock run ever exceeds its time.
+The loop was first closed on behavioural stand-ins of every leaf cell, and the cells were then replaced by their
+transistor schematics a few at a time, with the loop locked after every step. The stand-ins kept the ports of the
+cells. The ring and divider stand-ins were XSPICE models (``d_osc`` with eight band tables, ``d_fdiv`` behind a
+restart gate). Of the stand-ins, only those of the clock buffer and divider are kept (``benches/behavioural``),
+and the settling run of the present bench uses them with a table of the ring's fitted curve.
 
-Each row below is one run of ``python3 benches/loop.py --corner tt --settle-us 2.5 --behavioural CELLS`` at the
-typical corner, N = 20, from the vmid preset with a 2 ns phase error, boosted for the first 64 reference cycles.
+The table below was made by an earlier form of the loop bench, whose options for the settling time and for the
+cells on stand-ins no longer exist. Each row was one run of the command below at the typical corner, N = 20, from
+the vmid preset with a 2 ns phase error, boosted for the first 64 reference cycles. The command is kept as the
+record of those runs and is no longer available::
+
+    python3 benches/loop.py --corner tt --settle-us 2.5 --behavioural CELLS    # earlier form, no longer available
+
 The figures are over the last 20 reference cycles. The spur is the schematic figure, since the PFD and pump are not
-drawn yet. That version of the bench took the settling time in microseconds, and its last 21 cycles ran at 20 ps
-rather than 5 ps, as the note "Fine stretch ran at the settling step" records. These runs were made before the estimated wire loads were added inside the cells, and the ring
-schematic changed between the last two rows, so the final figures are those of the sign-off run in the README.
+drawn yet. That form of the bench took the settling time in microseconds, and its last 21 cycles ran at 20 ps
+rather than 5 ps, as the note "Fine stretch ran at the settling step" records. These runs were made before the
+estimated wire loads were added inside the cells, and the ring schematic changed between the last two rows, so
+the table is history and the present figures are those of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +81,9 @@ Running the loop bench
 ======================
 
 ``python3 benches/loop.py --corner CORNER`` measures the parts that the model needs, calibrates the ring through
-``soncorepll.model.calibrate``, and then closes the loop at N = 20 in the two-run form of the specification. A lock
+``soncorepll.model.calibrate``, reads the band and trim that the logic's own cold start sets by closing the
+Verilator-built logic around the model on its own ring runs, and then closes the loop at N = 20 in that band and
+at that trim, in the two-run form of the specification. A lock
 run with every cell on transistors, settled and then judged at 200 steps a VCO cycle, took 14 to 21 CPU minutes
 at 50 steps a cycle alone, so it would not fit a third of the bench's 45-minute limit on a machine 1.6 times
 slower. The settling run therefore replaces the ring, the clock buffer and the divider with stand-ins fitted to
@@ -83,7 +91,31 @@ the bench's own ring runs, and ten reference cycles on transistors alone show th
 figure names the run that gives it.
 
 The bench writes into ``build/loop/CORNER``, or into the folder given with ``--dir``. Under ``signoff sim`` and
-``signoff run`` it takes the models from ``$SIGNOFF_HEADER`` and the netlists from ``$SIGNOFF_NETLIST``.
+``signoff run`` it takes the models from ``$SIGNOFF_HEADER`` and the netlists from ``$SIGNOFF_NETLIST``. Outside
+them it reads ``build/header/CORNER.spice``, ``build/xschem`` and ``build/logic/libpll_ctrl.so``, which
+``make netlists headers logic`` builds. It prints each figure as ``name = value``, and exits non-zero with a line
+``loop: FAILED: reason`` when a simulation or a measurement fails.
+
+.. list-table:: Options of the loop bench
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Effect
+   * - ``--corner``
+     - ``$SIGNOFF_CORNER``, else tt
+     - Corner of the models, supply and temperature (tt, ss or ff)
+   * - ``--dir``
+     - ``$SIGNOFF_DIR``, else ``build/loop/CORNER``
+     - Run folder
+   * - ``--cycles``
+     - 130
+     - Compared reference cycles of the settling run, at least the 64 boosted, 20 fine and 20 judged cycles
+   * - ``--require-lock``
+     - off
+     - Exit non-zero with ``loop: FAILED: the loop is not locked (locked = 0)`` when the judged figure locked is
+       0. ``make lock`` sets it. Without it the bench exits 0 whenever its runs and measurements succeed, and
+       the sign-off judges the figures
 
 Runs of one bench
 -----------------
@@ -98,11 +130,12 @@ Runs of one bench
      - Operating point of the bias ladder (vlow, vmid, vhigh), and R1, C1, C2 and R1b from the loop filter's
        admittance at 1 MHz and 100 MHz with boost off and on
      - none
-   * - ``ring_bandB_mid``, ``ring_bandB_curve``
-     - The ring in band B with the real bias cell, loaded by the clock buffer and the divider, vctrl held at vmid
-       or at five levels from vlow to vhigh. Each level starts from its operating point and is counted after it
-       has settled
-     - 12 ps
+   * - ``ring_bandB_runK``, ``guess_*``
+     - The ring in band B with the real bias cell, loaded by the clock buffer and the divider's control cell and
+       first 2/3 cell, vctrl held at the levels that the calibration (vmid, then five levels from vlow to vhigh)
+       or the logic's cold start asks for. Each level starts from its operating point, reached from the saved
+       start in ``guess_*``, and is counted after 15 ns
+     - 25 ps
    * - ``pump``
      - UP and DN current at the chosen trim for vctrl from 0.55 V to 1.15 V, normal and boosted
      - none
@@ -237,14 +270,67 @@ filter against transistors. ``step_response.txt`` holds both.
 Results
 -------
 
-The figures below come from ``python3 benches/loop.py --corner CORNER --dir build/loop_CORNER``, one corner at a
-time on the schematic netlists, with other simulations sharing the machine's 8 cores. The tt run started at 20:47
-UTC, the ss run at 21:04 UTC and the ff run at 21:18 UTC. The pump in these netlists still delivers only 0.60 to
-0.82 of its static current near lock, and the ring's off band plates still floated. The same bench on the reworked
-pump and ring, with vmid at 13.5 ladder units and nbias_boost's capacitor at 50 um, started at 07:55 UTC on 23
-December, locked at all three corners with step_error_pct of 8.1 % (tt), 10.5 % (ss) and 5.8 % (ff), and a worst
-stepped edge of 71.5, 66.0 and 88.0 ps. The README's loop tables give those runs in full, and the table below stays
-as the record of the bench's first form of the two runs.
+The present figures come from the loop bench at tt, ss and ff in the fresh-clone CI run started at 01:44 UTC on 24
+December (commit b60ce92), with the other benches of the sign-off beside it on 8 cores. The datasheet's
+electrical characteristics give the judged rows.
+
+.. list-table:: Loop bench in the CI run started at 01:44 UTC on 24 December
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band and trim of the logic's cold start (the curves' band and trim)
+     - 5, 19 (6, 15)
+     - 7, 19 (7, 19)
+     - 3, 16 (3, 16)
+   * - Pump current up and down at that trim
+     - 23.6, 23.6 uA
+     - 18.8, 18.7 uA
+     - 25.0, 24.9 uA
+   * - Charge line: slope over the static Icp, cycles, rms residual
+     - 106.8 %, 20, 0.013 fC
+     - 107.1 %, 20, 0.022 fC
+     - 105.8 %, 20, 0.012 fC
+   * - Static phase error of the transistor runs (spe_ps)
+     - 33.4 ps
+     - 70.9 ps
+     - 22.0 ps
+   * - Static phase error of the settling run (settling_spe_ps)
+     - 23.1 ps
+     - 56.6 ps
+     - 16.6 ps
+   * - Open run: tries of the ring alone, confirm runs, rate error, ring gain
+     - 3, 1, -119 ppm, 820 MHz/V
+     - 3, 1, +158 ppm, 878 MHz/V
+     - 3, 1, -122 ppm, 903 MHz/V
+   * - Stepped run: divided edges, ring edges in each period, worst edge
+     - 10, 20, 62.3 ps
+     - 10, 20, 72.0 ps
+     - 10, 20, 79.5 ps
+   * - Plate move of the difference, and the model's
+     - 0.337, 0.313 mV
+     - 0.260, 0.233 mV
+     - 0.371, 0.352 mV
+   * - step_error_pct (difference of the transistor runs)
+     - 7.8 %
+     - 10.1 %
+     - 5.6 %
+   * - settling_step_error_pct
+     - 3.7 %
+     - 4.9 %
+     - 4.0 %
+   * - CPU and wall minutes of the bench
+     - 22.5, 19.1
+     - 21.5, 18.1
+     - 24.3, 20.8
+
+The table after it is the record of the bench's first form of the two runs. Its figures come from
+``python3 benches/loop.py --corner CORNER --dir build/loop_CORNER``, one corner at a time on the schematic
+netlists, with other simulations sharing the machine's 8 cores. The tt run started at 20:47 UTC, the ss run at
+21:04 UTC and the ff run at 21:18 UTC on 22 December. The pump in these netlists still delivered only 0.60 to 0.82
+of its static current near lock, and the ring's off band plates still floated.
 
 .. list-table::
    :header-rows: 1

@@ -118,18 +118,18 @@ module pll_ctrl (
   measure_t   measure;
   logic [7:0] measure_timer;
   logic       measure_start;
-  logic       count_pending;
+  logic       count_pending /* verilator public_flat_rd */;
   logic [7:0] pending_timer;
   logic       window_phase /* verilator public_flat_rd */;
   logic       late_seen;
-  logic       ack_event;
-  logic       ack_phase;
-  logic [8:0] result;
+  logic       ack_event /* verilator public_flat_rd */;
+  logic       ack_phase /* verilator public_flat_rd */;
+  logic [8:0] result /* verilator public_flat_rd */;
   logic [8:0] count_value /* verilator public_flat_rd */;
   logic       count_taken /* verilator public_flat_rd */;
   logic       count_timeout;
   logic [4:0] lock_timer;
-  logic       lock_pending;
+  logic       lock_pending /* verilator public_flat_rd */;
   logic [2:0] good_windows;
   logic [7:0] quiet_cycles;
 
@@ -151,6 +151,7 @@ module pll_ctrl (
   logic write_access;
   logic mapped;
   logic busy;
+  logic setting;
   logic refused;
   logic write_ok;
   logic n_in_range;
@@ -159,10 +160,15 @@ module pll_ctrl (
   assign write_access = access && pwrite;
   assign mapped = (paddr[1:0] == 2'b00) && (paddr <= ADDR_CALFAIL);
   assign n_in_range = (pwdata >= 32'd12) && (pwdata <= 32'd20);
+  assign setting = paddr == ADDR_BAND || paddr == ADDR_TRIM;
 
+  // Refuse band and trim writes that would move a running loop under the calibration
   always_comb begin
     refused = !mapped;
-    if (write_access && (paddr == ADDR_N || paddr == ADDR_BAND || paddr == ADDR_TRIM) && busy) begin
+    if (write_access && (paddr == ADDR_N || setting) && busy) begin
+      refused = 1'b1;
+    end
+    if (write_access && setting && !ctrl_manual && state == TRACK) begin
       refused = 1'b1;
     end
     if (write_access && paddr == ADDR_N && !n_in_range) begin
@@ -205,7 +211,8 @@ module pll_ctrl (
   assign start_request = write_ok && paddr == ADDR_CTRL && pwdata[0]
                          && (state == IDLE || (pwdata[1] && state != BIAS));
   assign stop_request = write_ok && paddr == ADDR_CTRL && !pwdata[0] && state != IDLE;
-  assign retune_request = write_ok && paddr == ADDR_N && (state == TRACK || state == FAIL);
+  assign retune_request = write_ok && (paddr == ADDR_N || (setting && ctrl_manual))
+                          && (state == TRACK || state == FAIL);
 
   // Judge each lock window
   logic lock_toggle;
@@ -217,7 +224,7 @@ module pll_ctrl (
   logic [7:0] quiet_next;
   logic lock_next;
   logic lock_opening;
-  logic tracking;
+  logic tracking /* verilator public_flat_rd */;
 
   // Open the first lock window before the settle ends
   // The last window's result then comes back by the end of the quiet count, so the hand-back adds no time.
@@ -387,7 +394,7 @@ module pll_ctrl (
   assign divide_subtract = remainder >= divisor_shifted;
   assign quotient_next = quotient | (5'(divide_subtract) << divide_bit);
   assign bin_final = divide_saturate ? 3'd7 : quotient_next[2:0];
-  assign trim_numerator = 18'(KG[bin_final]) + {8'd0, difference, 1'b0};
+  assign trim_numerator = 18'(kg(bin_final)) + {8'd0, difference, 1'b0};
 
   // Calibration failures
   logic       bracketed;
@@ -729,10 +736,12 @@ module pll_ctrl (
       preset_high <= state == TRIM && high_tap;
       preset_mid <= state == BIAS || state == STOP || state == SEARCH || state == COLLECT || state == SOLVE
                     || state == DIVIDE || state == PRESET || state == FAIL || sync_step;
-      band <= calibrating ? search_band : band_reg;
-      trim <= trim_reg;
+
+      // Move n, band and trim only behind a closed output gate
       if (!out_enable && state != TRACK) begin
         n <= n_reg;
+        band <= calibrating ? search_band : band_reg;
+        trim <= trim_reg;
       end
     end
   end

@@ -112,6 +112,8 @@ def build(paths, taps=(NOMINAL_TAPS["vlow"], NOMINAL_TAPS["vhigh"])):
     g = np.exp(np.mean(np.log(ratios), axis=0))
     k = straight_count_difference(span=float(np.mean(spans)))
     table = [int(round(64 * k * value)) for value in g]
+    if not all(0 < value < 2 ** 16 for value in table):
+        raise TableError(f"table {table} does not fit the logic's 16-bit entries")
     return {"k": k, "g": g, "kg": table, "low": ratios.min(axis=0), "high": ratios.max(axis=0),
             "span": float(np.mean(spans)), "names": names, "curves": len(ratios), "provisional": provisional}
 
@@ -139,8 +141,15 @@ def rtl_text(result, command):
     if result["provisional"]:
         lines.append("// Provisional: curves from ring_sweep.py tuning files with an ideal 20 uA ibias")
     lines += [
-        f"// KG[bin] = round(64 K g(bin)), K = {result['k']:.4f} counts",
-        f"localparam int KG [0:{BINS - 1}] = '{{{', '.join(str(v) for v in result['kg'])}}};",
+        f"// kg(bin) = round(64 K g(bin)), K = {result['k']:.4f} counts",
+        "function automatic logic [15:0] kg(input logic [2:0] bin);",
+        "  case (bin)",
+    ]
+    lines += [f"    3'd{b}: kg = 16'd{value};" for b, value in enumerate(result["kg"][:-1])]
+    lines += [
+        f"    default: kg = 16'd{result['kg'][-1]};",
+        "  endcase",
+        "endfunction",
     ]
     return "\n".join(lines) + "\n"
 

@@ -34,7 +34,7 @@ CALFAIL_CAUSES = {1 << 1: "no_band", 1 << 2: "trim_range", 1 << 3: "count_timeou
 
 OUTPUTS = ("enable", "out_enable", "hold", "sync", "boost", "preset_low", "preset_mid", "preset_high", "n",
            "band", "trim", "locked", "prdata", "pslverr", "pready", "count_taken", "count_value",
-           "window_phase")
+           "window_phase", "result", "ack_event", "ack_phase", "count_pending", "lock_pending", "tracking")
 
 T_REF = 20e-9
 

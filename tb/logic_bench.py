@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb"))
 
-from soncorepll import model  # noqa: E402
+from soncorepll import model, provenance  # noqa: E402
 from soncorepll.closed_loop import run  # noqa: E402
 from soncorepll.logic import (BAND, CALFAIL, CTRL, CTRL_AUTO_RECAL, CTRL_ENABLE, CTRL_MANUAL,  # noqa: E402
                               CTRL_OUT_HOLD, CTRL_START, N, STATUS, STATUS_BUSY, STATUS_CAL_DONE, STATUS_LOCKED,
@@ -21,6 +21,7 @@ import logic_reset  # noqa: E402
 T_REF = 20e-9
 LOCK_LIMIT_S = 25e-6
 LOCK_WINDOW = 32
+COUNT_MAX = 511
 BIAS_CYCLES = 64
 CORNERS = ("tt", "ss", "ff")
 
@@ -138,17 +139,64 @@ class Injected:
 
 # Logic and loop together
 
+class Counts:
+    """Every count that the logic takes, against the divided edges in its window.
+
+    A window opens and closes on the falling reference edge of the periods in which window_phase toggles, so
+    an edge belongs to the window that was open at its time. The logic takes a count when a returned result
+    carries the present window phase while a calibration count or a lock window is pending.
+    """
+
+    checked = 0
+    errors = []
+
+    def __init__(self):
+        self.shifted = []
+        self.toggles = []
+        self.phase = None
+
+    def add(self, entry):
+        k = entry["index"]
+        self.shifted.append(0)
+        for t in entry["div_edges"]:
+            if t >= T_REF / 2:
+                self.shifted[k] += 1
+            elif k > 0:
+                self.shifted[k - 1] += 1
+        outputs = entry["outputs"]
+        if self.phase is not None and outputs["window_phase"] != self.phase:
+            self.toggles.append(k)
+        self.phase = outputs["window_phase"]
+
+        # Compare a count as the logic takes it
+        taken = outputs["ack_event"] and outputs["ack_phase"] == outputs["window_phase"] and (
+            outputs["count_pending"] or (outputs["tracking"] and outputs["lock_pending"]))
+        if not taken:
+            return
+        if len(self.toggles) < 2:
+            Counts.errors.append(f"period {k}: a count was taken before a window had closed")
+            return
+        opened, closed = self.toggles[-2], self.toggles[-1]
+        edges = min(sum(self.shifted[opened:closed]), COUNT_MAX)
+        Counts.checked += 1
+        if outputs["result"] != edges:
+            Counts.errors.append(f"period {k}: the logic counted {outputs['result']} in the window of periods "
+                               f"{opened} to {closed}, which holds {edges} divided edges")
+
+
 class Session:
     def __init__(self, loop):
         self.logic = Logic()
         self.loop = loop
         self.trace = []
+        self.counts = Counts()
 
     def step(self, cycles, stop=None, actions=None):
         offset = len(self.trace)
         part = run(self.logic, self.loop, cycles, stop=stop, actions=actions)
         for entry in part:
             entry["index"] += offset
+            self.counts.add(entry)
         self.trace += part
         return part
 
@@ -816,6 +864,92 @@ class Bench:
         self.account(session)
         self.result(f"{name} (band {calibration.band}, trim {calibration.trim})", reason)
 
+    # Band and trim writes to a locked loop
+
+    def locked_write(self, corner_name, corner, manual, register):
+        """A write of BAND or TRIM while the loop tracks.
+
+        In auto mode the write must be refused with nothing moved. In manual mode it must act as a write of N:
+        the lock flag and out_enable fall before the band or trim moves, and the loop relocks on the new value.
+        """
+        n = 17
+        mode = "manual" if manual else "auto"
+        name = f"{register} write while locked in {mode} mode {'retunes' if manual else 'refused'} at {corner_name}"
+        calibration = model.calibrate(model.curve_count(corner, n), n)
+        session = Session(model.Loop(corner, n=n))
+        if manual:
+            for addr, value in ((N, n), (BAND, calibration.band), (TRIM, calibration.trim)):
+                if session.logic.apb_write(addr, value):
+                    raise BenchError(f"a write of {value} to {addr:#04x} after reset was refused")
+            session.write(CTRL, CTRL_ENABLE | CTRL_MANUAL)
+        else:
+            if session.logic.apb_write(N, n):
+                raise BenchError(f"a write of N {n} after reset was refused")
+            session.write(CTRL, CTRL_ENABLE | CTRL_START)
+        if session.until_locked(1500) is None:
+            self.result(name, "no first lock")
+            return
+        session.step(40)
+
+        # Pick a value that moves the loop: a neighbouring band that also reaches the target, or another trim
+        before = session.registers()
+        key = "band" if register == "BAND" else "trim"
+        if register == "BAND":
+            target = n * model.F_REF
+            neighbours = [band for band in (before["BAND"] + 1, before["BAND"] - 1) if 0 <= band < model.BANDS
+                          and corner.curve(band)(corner.tap("low")) < target < corner.curve(band)(corner.tap("high"))]
+            if not neighbours:
+                raise BenchError(f"no band beside {before['BAND']} reaches {target / 1e6:.0f} MHz at {corner_name}")
+            addr, value = BAND, neighbours[0]
+        else:
+            addr, value = TRIM, before["TRIM"] + 3 if before["TRIM"] <= 28 else before["TRIM"] - 3
+        held = {k: session.trace[-1]["controls"][k] for k in ("band", "trim", "n", "out_enable")}
+        response = session.write(addr, value)
+        commit = response["commit"]
+        reason = None
+        if not manual:
+            session.step(100)
+            after = session.registers()
+            moved = [k for k in before if k != "STATUS" and before[k] != after[k]]
+            changed = [k for k in held if any(e["controls"][k] != held[k] for e in session.trace[commit:])]
+            if not response["pslverr"]:
+                reason = "no pslverr"
+            elif moved:
+                reason = "registers moved: " + ", ".join(f"{k} {before[k]:#x} -> {after[k]:#x}" for k in moved)
+            elif changed:
+                reason = "outputs moved: " + ", ".join(changed)
+            elif not all(e["outputs"]["locked"] for e in session.trace[commit:]):
+                reason = "the lock flag fell"
+        else:
+            locked = session.until_locked(1500)
+            session.step(40)
+            trace = session.trace
+            moved = next((k for k in range(commit, len(trace)) if trace[k]["controls"][key] == value), None)
+            if response["pslverr"]:
+                reason = "the write was refused"
+            elif trace[commit]["outputs"]["locked"]:
+                reason = "the lock flag did not fall on the write"
+            elif moved is None:
+                reason = f"{key} never moved to {value}"
+            elif trace[moved - 1]["controls"]["out_enable"] or trace[moved - 1]["outputs"]["locked"]:
+                reason = f"{key} moved while the lock flag or the output gate was still up"
+            elif locked is None:
+                reason = "no relock"
+            elif (locked - commit) * T_REF > LOCK_LIMIT_S:
+                reason = f"relock after {(locked - commit) * T_REF * 1e6:.2f} us"
+            elif session.read(addr)[0] != value:
+                reason = f"{register} does not read back {value}"
+            elif not trace[-1]["controls"]["out_enable"]:
+                reason = "out_enable is low after the relock"
+            else:
+                gate = next(k for k in range(commit, len(trace)) if not trace[k]["controls"]["out_enable"])
+                name += (f" ({key} {held[key]} -> {value}, moved {moved - gate} cycles after the gate closed, "
+                         f"relock {(locked - commit) * T_REF * 1e6:.2f} us)")
+        found = self.account(session)
+        if found and not reason:
+            reason = f"{found} false lock periods"
+        self.result(name, reason)
+
     def out_hold(self, corner_name, corner):
         name = f"out_hold keeps the gate closed at {corner_name}"
         session, _ = self.start(corner, 15, extra=CTRL_ENABLE | CTRL_START | CTRL_OUT_HOLD)
@@ -860,32 +994,29 @@ class Bench:
 
 
 def load_corners():
-    committed = {name: ROOT / "soncorepll" / "corners" / f"{name}.json" for name in CORNERS}
-    if all(path.is_file() for path in committed.values()):
-        paths = committed
-    else:
-        paths = {name: ROOT / "tests" / "cases" / f"logic_corner_{name}.json" for name in CORNERS}
-        log("soncorepll/corners/*.json are not all there, so the bench uses the synthetic corners "
-            "tests/cases/logic_corner_*.json")
+    """The committed corner files, each checked against the inputs that made it."""
     corners = {}
-    for name, path in paths.items():
+    for name in CORNERS:
+        path = ROOT / "soncorepll" / "corners" / f"{name}.json"
         try:
+            provenance.check(path, name)
             corners[name] = model.Corner.load(path)
-        except (OSError, model.CornerError) as error:
-            raise BenchError(f"cannot load corner {path}: {error}") from error
-        log(f"corner {name}: {path.relative_to(ROOT)}")
+        except (OSError, provenance.ProvenanceError, model.CornerError) as error:
+            raise BenchError(f"corner {name}: {error}") from error
+        log(f"corner {name}: {path.relative_to(ROOT)} matches its inputs")
     return corners
 
 
 def main():
     started = time.process_time()
 
-    # Build the Verilated logic
-    log("make logic")
-    built = subprocess.run(["make", "--no-print-directory", "logic"], cwd=ROOT, capture_output=True, text=True)
+    # Build the netlists for the corner check, and the Verilated logic
+    log("make netlists logic")
+    built = subprocess.run(["make", "--no-print-directory", "netlists", "logic"], cwd=ROOT, capture_output=True,
+                           text=True)
     if built.returncode != 0:
         print(built.stdout + built.stderr, file=sys.stderr)
-        log("make logic failed")
+        log("make netlists logic failed")
         return 1
 
     try:
@@ -923,8 +1054,19 @@ def main():
         bench.late_pulse("tt", corners["tt"], auto_recal=True)
         log("manual mode and the output gate")
         bench.manual("tt", corners["tt"])
+        for manual in (False, True):
+            for register in ("BAND", "TRIM"):
+                bench.locked_write("tt", corners["tt"], manual, register)
         bench.out_hold("tt", corners["tt"])
         bench.disable("tt", corners["tt"])
+
+        log("counts against the divided edges")
+        reason = None
+        if Counts.errors:
+            reason = f"{len(Counts.errors)} counts differ, first: {Counts.errors[0]}"
+        elif not Counts.checked:
+            reason = "no count was checked"
+        bench.result(f"{Counts.checked} counts checked against the divided edges", reason)
 
         log("Icarus reset test")
         unknowns = logic_reset.run()
@@ -938,6 +1080,8 @@ def main():
     print(f"failures = {bench.failures}")
     print(f"false_locks = {bench.false_locks}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"counts_checked = {Counts.checked}")
+    print(f"miscounts = {len(Counts.errors)}")
     for name, lock_s in retry_lock_s.items():
         print(f"retry_lock_us_{name} = {lock_s * 1e6:.2f}" if lock_s is not None else f"retry_lock_us_{name} = none")
     print(f"hold_lag_worst_lock_us = {hold_lock_s * 1e6:.2f}")

@@ -12,7 +12,8 @@ namespace {
 
 enum Output {
   ENABLE, OUT_ENABLE, HOLD, SYNC, BOOST, PRESET_LOW, PRESET_MID, PRESET_HIGH, N, BAND, TRIM, LOCKED,
-  PRDATA, PSLVERR, PREADY, COUNT_TAKEN, COUNT_VALUE, WINDOW_PHASE, OUTPUT_COUNT
+  PRDATA, PSLVERR, PREADY, COUNT_TAKEN, COUNT_VALUE, WINDOW_PHASE, RESULT, ACK_EVENT, ACK_PHASE,
+  COUNT_PENDING, LOCK_PENDING, TRACKING, OUTPUT_COUNT
 };
 
 struct Harness {
@@ -40,6 +41,12 @@ void read_outputs(Harness* harness, uint32_t* out) {
   out[COUNT_TAKEN] = m->rootp->pll_ctrl__DOT__count_taken;
   out[COUNT_VALUE] = m->rootp->pll_ctrl__DOT__count_value;
   out[WINDOW_PHASE] = m->rootp->pll_ctrl__DOT__window_phase;
+  out[RESULT] = m->rootp->pll_ctrl__DOT__result;
+  out[ACK_EVENT] = m->rootp->pll_ctrl__DOT__ack_event;
+  out[ACK_PHASE] = m->rootp->pll_ctrl__DOT__ack_phase;
+  out[COUNT_PENDING] = m->rootp->pll_ctrl__DOT__count_pending;
+  out[LOCK_PENDING] = m->rootp->pll_ctrl__DOT__lock_pending;
+  out[TRACKING] = m->rootp->pll_ctrl__DOT__tracking;
 }
 
 void pulse_div(Vpll_ctrl* m) {

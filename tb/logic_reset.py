@@ -16,35 +16,15 @@ class ResetTestError(RuntimeError):
     """The reset test could not run or gave no figure."""
 
 
-def icarus_table(text):
-    """The trim table rewritten as a constant net array.
-
-    Icarus takes no array parameters, so the test compiles against this copy, which keeps the values and
-    the name KG that pll_ctrl indexes.
-    """
-    found = re.search(r"localparam\s+int\s+KG\s*\[\s*0\s*:\s*7\s*\]\s*=\s*'\{([^}]*)\}\s*;", text)
-    if not found:
-        raise ResetTestError(f"{TABLE.relative_to(ROOT)} holds no line localparam int KG [0:7] = '{{...}};")
-    values = [word.strip() for word in found.group(1).split(",")]
-    if len(values) != 8 or not all(re.fullmatch(r"\d+", value) for value in values):
-        raise ResetTestError(f"{TABLE.relative_to(ROOT)}: KG must hold 8 non-negative integers, got {values}")
-    lines = ["// Icarus copy of rtl/pll_ctrl_table.svh, written by tb/logic_reset.py", "logic [31:0] KG [0:7];"]
-    lines += [f"assign KG[{i}] = 32'd{value};" for i, value in enumerate(values)]
-    return "\n".join(lines) + "\n"
-
-
 def run():
     """Compile and run the test. Returns the number of unknown output bits."""
     BUILD.mkdir(parents=True, exist_ok=True)
-    try:
-        text = TABLE.read_text()
-    except OSError as error:
-        raise ResetTestError(f"cannot read {TABLE}: {error.strerror}") from error
-    (BUILD / "pll_ctrl_table.svh").write_text(icarus_table(text))
+    if not TABLE.is_file():
+        raise ResetTestError(f"{TABLE.relative_to(ROOT)} is missing; write it with `make table`")
 
-    # Compile with the copied table ahead of rtl/
+    # Compile against the table in rtl/
     image = BUILD / "reset_tb.vvp"
-    command = ["iverilog", "-g2012", "-I", str(BUILD), "-I", str(ROOT / "rtl"), "-o", str(image)]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image)]
     command += [str(path) for path in SOURCES]
     print(f"reset test: compiling with iverilog into {image.relative_to(ROOT)}", flush=True)
     try:

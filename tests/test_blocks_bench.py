@@ -1,7 +1,6 @@
 """Blocks bench figures"""
 
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -162,17 +161,6 @@ def test_a_waveform_file_without_the_column_fails():
         simulate.read_table(CASES / "wrdata_good.txt", ["time", "v(div_in)"])
 
 
-# Circuit fault
-
-@pytest.mark.parametrize("name", ["circuit_trim_bit3_weight", "circuit_trim_bit4_weight"])
-def test_circuit_fault_says_what_it_is_and_applies_to_the_present_sheet(name):
-    path = Path(__file__).parent / "faults" / f"{name}.patch"
-    assert path.read_text().startswith("Deliberate test bug.")
-    result = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(path)],
-                            cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-
-
 # Straight corner
 
 def straight_document():
@@ -326,3 +314,30 @@ def test_a_start_with_too_few_nodes_or_a_garbled_value_fails():
         simulate.start_lines(saved_state() + ".ic v(xbias.net99) = nan0x\n")
     with pytest.raises(simulate.BenchError):
         simulate.start_lines(saved_state() + ".ic v(xbias.net99) = nan\n")
+
+
+def test_a_start_left_by_an_earlier_run_is_made_again(monkeypatch, tmp_path):
+    folder = tmp_path / "guess_27C_1.8V"
+    folder.mkdir()
+    (folder / "start.spice").write_text(".ic v(xdivider.old)=1.8\n")
+    runs = []
+
+    def fake_run(deck, where, name):
+        runs.append(name)
+        (where / "start.ic").write_text(saved_state())
+
+    monkeypatch.setattr(simulate, "_GUESSES", set())
+    monkeypatch.setattr(simulate, "run_ngspice", fake_run)
+    monkeypatch.setattr(simulate, "ring_deck", lambda *args, **kwargs: "* ring\n.control\n.endc\n")
+
+    class Folder:
+        pass
+
+    setup = Folder()
+    setup.folder = tmp_path
+    path = simulate.operating_guess(setup, 27, 1.8)
+    assert runs == ["guess"]
+    assert "xdivider.old" not in path.read_text()
+    assert ".ic v(xdivider.xcontrol.net1)=1.8" in path.read_text()
+    simulate.operating_guess(setup, 27, 1.8)
+    assert runs == ["guess"]

@@ -14,29 +14,52 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from soncorepll import measure  # noqa: E402
 
 
-def main():
+SIGNALS = ("time", "v(xcore.ref_pfd)", "v(div_clk)", "v(xcore.vctrl)")
+
+
+def read_run(path):
+    """The settling run's waveforms, with every signal that the plot needs."""
+    try:
+        waves = measure.read_waveforms(path)
+    except measure.MeasurementError as error:
+        raise SystemExit(f"lock_transient: {error}") from error
+    missing = [name for name in SIGNALS if name not in waves]
+    if missing:
+        raise SystemExit(f"lock_transient: {path} has no {', '.join(missing)}")
+    return waves
+
+
+def phase_errors(waves, vdd, start=120e-9, reach=10e-9):
+    """Times (us) and phase errors (ps, divided edge minus reference edge) of the reference edges after start
+    that have a divided edge within reach."""
+    ref = measure.edges(waves["time"], waves["v(xcore.ref_pfd)"], vdd / 2)
+    fb = measure.edges(waves["time"], waves["v(div_clk)"], vdd / 2)
+    errors, times = [], []
+    if fb.size == 0:
+        return times, errors
+    for edge in ref[ref > start]:
+        nearest = fb[np.abs(fb - edge).argmin()]
+        if abs(nearest - edge) < reach:
+            errors.append((nearest - edge) * 1e12)
+            times.append(edge * 1e6)
+    return times, errors
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description="vctrl and phase error of one loop run")
     parser.add_argument("waveform", help="settling.txt written by benches/loop.py")
     parser.add_argument("output")
     parser.add_argument("--title", required=True, help="the run that made the waveform")
     parser.add_argument("--vdd", type=float, default=1.8)
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
-    # Read the run
+    # Read the run and pair the edges after the loop closes
     print(f"reading {args.waveform}", flush=True)
-    waves = measure.read_waveforms(args.waveform)
+    waves = read_run(args.waveform)
     time_ = waves["time"]
-    ref = measure.edges(time_, waves["v(xcore.ref_pfd)"], args.vdd / 2)
-    fb = measure.edges(time_, waves["v(div_clk)"], args.vdd / 2)
-
-    # Pair the edges after the loop closes
-    ref = ref[ref > 120e-9]
-    errors, times = [], []
-    for edge in ref:
-        nearest = fb[np.abs(fb - edge).argmin()]
-        if abs(nearest - edge) < 10e-9:
-            errors.append((nearest - edge) * 1e12)
-            times.append(edge * 1e6)
+    times, errors = phase_errors(waves, args.vdd)
+    if not errors:
+        raise SystemExit(f"lock_transient: {args.waveform} has no divided edge near a reference edge")
 
     # Draw vctrl and phase error
     step = max(1, time_.size // 20000)

@@ -1,0 +1,3 @@
+* Standard cells of the provenance test kit
+.subckt tie_cell hi lo vdd vss
+.ends

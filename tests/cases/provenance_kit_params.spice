@@ -1,0 +1,2 @@
+* Parameters of the provenance test kit
+.param sheet_res=320

@@ -132,3 +132,16 @@ eight bands of eight points each start from an operating point where the ring do
 15 ns of its 21 to 32 ns settling the ring's supply node. The loop bench's confirm run and two transistor runs, all
 on every transistor at 10 ps, take about 13 of its CPU minutes at tt when run alone. Neither fits the plan's budget
 without a change to the run form that the plan fixes, and the figures stand in `signoff/pending` with this note.
+
+## Corner files and the main command
+
+`make corners` writes the three corner files with the blocks bench, which also runs the pump at all 31 codes there.
+Side by side at two ngspice processes each, the runs started at 03:27 UTC on 24 December took 10.43 (tt), 10.86
+(ss) and 20.40 (ff) CPU minutes and 6.2, 6.9 and 12.4 minutes of wall time. The digest of one corner's inputs
+takes about 0.05 s of CPU time, and the logic bench, now with its corner check and the count check, took 36 s of
+CPU time (run at 03:40 UTC).
+
+`make lock` from a fresh copy with an empty HOME, started at 03:06:59 UTC on 24 December at tt, exited 0 in 12.7
+minutes, with the netlists, the header and the Verilator build. The loop bench took 21.83 CPU minutes and 12.5
+minutes of wall time, with the corner runs on six more cores for most of it, and gave the judged figures of the
+fresh-clone CI run started at 01:44 UTC to the last digit.

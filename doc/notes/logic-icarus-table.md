@@ -1,5 +1,7 @@
-# Trim table not read by Icarus
+# Trim table not read by Icarus or by Yosys
 
-The generated table rtl/pll_ctrl_table.svh declares `localparam int KG [0:7]`, which Verilator and synthesis read. Icarus Verilog 13 stops on it with "sorry: unpacked array parameters are not supported yet", and it also refuses a packed array parameter, so the reset test did not compile.
+The generated table rtl/pll_ctrl_table.svh first declared `localparam int KG [0:7]`, which Verilator reads. Icarus Verilog 13 stops on it with "sorry: unpacked array parameters are not supported yet", and Yosys's own front end stops with `rtl/pll_ctrl_table.svh:3: ERROR: syntax error, unexpected '['`.
 
-The reset test (`python3 tb/logic_reset.py`) now writes build/logic/icarus/pll_ctrl_table.svh, a copy that holds the same eight values as a net array named KG, and puts that folder ahead of rtl/ on the include path. pll_ctrl indexes KG the same way in both. The copy fails the test when the generated line no longer has the expected form, so a change of the generator cannot slip past it.
+The reset test then compiled against a rewritten copy of the table, a net array with the same values. That kept Icarus running but hid the Yosys failure, because no test read the real file with another front end.
+
+`python3 -m soncorepll.gentable` now writes the table as a function, `kg(bin)`, holding a case on the bin, and pll_ctrl calls it. Verilator, Icarus and Yosys (`read_verilog -sv` and `read_slang`) all read that form. The rewrite is gone, and the reset test compiles the file in rtl/. tests/test_rtl_read.py reads the RTL with Yosys's own front end on every test run.

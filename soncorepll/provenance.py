@@ -22,7 +22,6 @@ HEADER = "benches/header.py"
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 SHOWN = 10
-CHUNK = 1 << 20
 
 INCLUDE = re.compile(rb"^[ \t]*\.(?:include|inc|lib)[ \t]+(.*)$", re.I)
 
@@ -90,15 +89,10 @@ def netlist_inputs():
 # Generator and corner table
 
 def file_digest(path):
-    """Digest of a file's bytes, read in chunks."""
-    digest = hashlib.sha256()
     try:
-        with open(path, "rb") as handle:
-            while chunk := handle.read(CHUNK):
-                digest.update(chunk)
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
     except OSError as error:
         raise ProvenanceError(f"cannot read {path}: {error.strerror or error}") from error
-    return digest.hexdigest()
 
 
 def corner_entry(corner):
@@ -139,7 +133,7 @@ def header_text(corner):
         raise ProvenanceError(f"{HEADER} has no corner {corner!r}") from error
 
 
-def named_files(line):
+def named_file(line):
     """The file that an .include, .inc or .lib line names, or None for a .lib section start."""
     match = INCLUDE.match(line)
     if not match:
@@ -160,24 +154,13 @@ def kit_key(path, root):
 
 
 def scan_kit_file(path):
-    """Digest of one kit file and the files that its lines name, in one pass over its bytes."""
-    digest = hashlib.sha256()
-    named = []
-    rest = b""
+    """Digest of one kit file and the (line, file) pairs of the files that its lines name."""
     try:
-        with open(path, "rb") as handle:
-            while chunk := handle.read(CHUNK):
-                digest.update(chunk)
-                lines = (rest + chunk).split(b"\n")
-                rest = lines.pop()
-                named += [(line, name) for line in lines if line.lstrip()[:1] == b"."
-                          for name in [named_files(line)] if name]
+        data = path.read_bytes()
     except OSError as error:
         raise ProvenanceError(f"cannot read the kit file {path}: {error.strerror or error}") from error
-    name = named_files(rest)
-    if name:
-        named.append((rest, name))
-    return digest.hexdigest(), named
+    named = [(line, name) for line in data.splitlines() for name in [named_file(line)] if name]
+    return hashlib.sha256(data).hexdigest(), named
 
 
 def kit_inputs(corner):
@@ -188,7 +171,7 @@ def kit_inputs(corner):
 
     # Start from the header's own lines
     for line in header_text(corner).encode().splitlines():
-        name = named_files(line)
+        name = named_file(line)
         if name is None:
             continue
         if not os.path.isabs(name):

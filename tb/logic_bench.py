@@ -143,8 +143,9 @@ class Counts:
     """Every count that the logic takes, against the divided edges in its window.
 
     A window opens and closes on the falling reference edge of the periods in which window_phase toggles, so
-    an edge belongs to the window that was open at its time. The logic takes a count when a returned result
-    carries the present window phase while a calibration count or a lock window is pending.
+    an edge belongs to the window that was open at its time, and shifted[k] holds the edges from the falling
+    edge of period k to that of period k + 1. The logic takes a count when a returned result carries the present
+    window phase while a calibration count or a lock window is pending.
     """
 
     checked = 0
@@ -226,15 +227,11 @@ class Session:
                  ("CALFAIL", CALFAIL))}
 
 
-def false_locks(trace):
+def false_locks(session):
     """Periods with the lock flag set while the window that ended CHECK_LAG periods earlier was off."""
-    # Count edges in periods shifted by 10 ns, as the logic's windows are
-    shifted = [0] * (len(trace) + 1)
-    for k, entry in enumerate(trace):
-        for t in entry["div_edges"]:
-            shifted[k if t >= T_REF / 2 else max(k - 1, 0)] += 1
+    shifted = session.counts.shifted
     total = 0
-    for k, entry in enumerate(trace):
+    for k, entry in enumerate(session.trace):
         if not entry["outputs"]["locked"]:
             continue
         first = k - CHECK_LAG - LOCK_WINDOW
@@ -356,7 +353,7 @@ class Bench:
             log(f"FAIL {name}: {reason}")
 
     def account(self, session):
-        found = false_locks(session.trace)
+        found = false_locks(session)
         self.false_locks += found
         return found
 
@@ -714,7 +711,7 @@ class Bench:
             session.write(CTRL, CTRL_ENABLE | CTRL_START | CTRL_MANUAL)
             session.step(900)
             status = session.read(STATUS)[0]
-            self.false_locks += false_locks(session.trace)
+            self.false_locks += false_locks(session)
             if status & STATUS_LOSS_OF_LOCK:
                 lost.append(phase)
             if not status & STATUS_LOCKED:

@@ -1,6 +1,7 @@
 """Corner file provenance tests"""
 
 import json
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -132,11 +133,15 @@ def test_a_device_change_changes_the_digest_and_is_named(tree):
     assert message.endswith("run `make corners`")
 
 
-def test_a_top_netlist_change_is_named(tree):
+@pytest.mark.parametrize("name, line, key", [
+    ("spice/divider.spice", "Cextra out0 0 1f", "netlist:spice/divider.spice"),
+    ("benches/simulate.py", "MAX_STEP = 10e-12", "generator:benches/simulate.py"),
+])
+def test_a_changed_top_netlist_or_generator_is_named(tree, name, line, key):
     path = write_corner(tree, inputs=provenance.inputs("tt"))
-    with open(tree.repo / "spice/divider.spice", "a") as handle:
-        handle.write("Cextra out0 0 1f\n")
-    with pytest.raises(StaleCorner, match=r"netlist:spice/divider\.spice differs"):
+    with open(tree.repo / name, "a") as handle:
+        handle.write(line + "\n")
+    with pytest.raises(StaleCorner, match=re.escape(f"{key} differs")):
         provenance.check(path, "tt")
 
 
@@ -153,14 +158,6 @@ def test_a_makefile_without_cells_fails(tree):
 
 
 # Generators and the corner table
-
-def test_a_generator_change_is_named(tree):
-    path = write_corner(tree, inputs=provenance.inputs("tt"))
-    with open(tree.repo / "benches/simulate.py", "a") as handle:
-        handle.write("MAX_STEP = 10e-12\n")
-    with pytest.raises(StaleCorner, match=r"generator:benches/simulate\.py differs"):
-        provenance.check(path, "tt")
-
 
 def test_a_changed_corner_value_is_named(tree):
     path = write_corner(tree, corner="ss", inputs=provenance.inputs("ss"))
@@ -207,11 +204,11 @@ def test_a_missing_file_named_by_a_lib_line_fails(tree):
 
 
 def test_section_starts_and_comments_are_not_followed():
-    assert provenance.named_files(b".lib tt") is None
-    assert provenance.named_files(b".endl tt") is None
-    assert provenance.named_files(b"* .include retired.spice") is None
-    assert provenance.named_files(b"  .LIB '../lib/sections.spice' tt") == "../lib/sections.spice"
-    assert provenance.named_files(b".inc params.spice") == "params.spice"
+    assert provenance.named_file(b".lib tt") is None
+    assert provenance.named_file(b".endl tt") is None
+    assert provenance.named_file(b"* .include retired.spice") is None
+    assert provenance.named_file(b"  .LIB '../lib/sections.spice' tt") == "../lib/sections.spice"
+    assert provenance.named_file(b".inc params.spice") == "params.spice"
 
 
 def test_a_kit_file_outside_the_kit_root_fails(tree):
@@ -220,11 +217,6 @@ def test_a_kit_file_outside_the_kit_root_fails(tree):
     (tree.kit.parent / "outside.spice").write_text("* outside\n")
     with pytest.raises(ProvenanceError, match="outside"):
         provenance.inputs("tt")
-
-
-def test_kit_lines_split_across_read_chunks_are_followed(tree, monkeypatch):
-    monkeypatch.setattr(provenance, "CHUNK", 7)
-    assert "kit:sky130A/lib/params.spice" in provenance.inputs("tt")
 
 
 # Corner files

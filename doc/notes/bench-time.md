@@ -145,3 +145,9 @@ CPU time (run at 03:40 UTC).
 minutes, with the netlists, the header and the Verilator build. The loop bench took 21.83 CPU minutes and 12.5
 minutes of wall time, with the corner runs on six more cores for most of it, and gave the judged figures of the
 fresh-clone CI run started at 01:44 UTC to the last digit.
+
+The fresh-clone CI run started at 03:41 UTC on 24 December, with the same benches and every judged figure of the
+01:44 run, took 40 minutes of wall time (spec group 24.6, faults 14.3) and 248 CPU minutes. The benches took 174.2
+CPU minutes in the spec group (blocks 11.2, 11.0 and 20.0; hold 19.3, 14.0 and 21.1; loop 25.7, 24.0 and 27.9 at
+tt, ss and ff) and 67.0 in the two circuit faults. At that figure a 2-core machine would need at least 124 minutes,
+over CI's 120. The same loop bench alone at tt (`make lock`, 04:22 UTC) took 23.3 CPU minutes against 25.7 in CI.
